@@ -1,0 +1,95 @@
+Design review
+=============
+
+This table carries the findings of the review of the plan (Design review of the dac8 plan) and the cases found after it, each with the test or run that covers it.
+A row stays open until that test or run exists in this repository and passes.
+Nothing of the DAC is built yet (only rc_unit, rf_unit, the tg_* gates and inv_ref are being drawn), so every row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 20 13
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why there is none
+     - test or run
+     - state
+   * - DR1
+     - The settle steps all ended on fine tap 0 or 15, where Rout is only 5 to 8 kΩ. Code 136 sees about 29 kΩ and took 279 to 432 ns from 0 at ``ss_hot``, so a design missing the 300 ns limit could pass.
+     - high
+     - Steps 0→136, 255→119, 0→120, 255→135, 0→8 and 255→247 are added to ``settle``, and the sizer rates settling at every code.
+     - ``settle`` at every corner, and the agreement test on 0→136 against the RC model within 20 %.
+     - open: the settle bench and the distributed RC model are not built yet.
+   * - DR2
+     - The Rout check used Eq. 17 to 19 at every code. A correct netlist gives 5 to 28 kΩ at codes 0, 64, 128, 200 and 255 against 29.4 kΩ from Eq. 18, so CI would fail a good design.
+     - high
+     - Rout(k, j) depends on the code in the model. Eq. 17 to 19 stand only as the maximum at codes 119, 120, 135 and 136, and the noise figure is the worst of codes 128, 119, 120, 135 and 136.
+     - Agreement test on Rout at codes 0, 64, 128, 136, 200 and 255 and on noise at 128 and 136, within 10 %. A model patched to use Eq. 18 at code 128 must fail it.
+     - open: ``model::impedance``, the noise bench and the agreement tests are not written yet.
+   * - DR3
+     - On the design R_LE cancels Ron, so its carry DNL stays within ±0.04 LSB and a 0.05 LSB band accepts a model that counts Ron once instead of twice.
+     - medium
+     - The carry agreement also runs on copies with R_LE = 0, R_LE doubled and switch widths divided by 4, at 15 % of each copy's value.
+     - Agreement test on the copies. A model patched to use 1·Ron must fail a copy.
+     - open: the carry bench, ``model::carry`` and the test copies are not built yet.
+   * - DR4
+     - R_LE taken from the mean Ron (105 Ω, with Ron from 24 to 471 Ω) leaves 0.18 LSB at the node-8 carry at ``ss_cold`` with R_F = 4 kΩ.
+     - low
+     - R_LE comes from a minimax fit over all carries and corners of the nodal solve.
+     - Sizer unit test with Ron {24, 105, 471} Ω in both orders.
+     - open: the sizer is not written yet.
+   * - DR5
+     - At ff, 125 °C and VDD = 1.08 V an off PMOS whose gate sits at VDD next to a 1.2 V node conducts (8.1 µA for 32/64 um). The output came out non-monotonic, with INL +3.4 LSB and DNL −2.75 LSB, and no corner of the first table showed it.
+     - high
+     - PMOS gate drivers and switch NWells are supplied from VREFH, the corner ``ff_hot_lv`` is added and the switch sweep records off conductance at small voltage.
+     - ``static`` and ``carry`` at ``ff_hot_lv``.
+     - open: inv_ref is being drawn, and ``dec_slice``, the switch banks and both benches are not built yet.
+   * - DR6
+     - With VREF present and VDD between 0 and 0.7 V the upper PMOS switches of both buses turn on and short VREFH to VREFL (0.16 mA at 0.7 V, 33 to 53 mA at 0 V through forward-biased NWells).
+     - medium
+     - The VREFH gate drivers hold every PMOS off while VDD is absent. ``iref`` ramps VDD from 0 V with VREF present and VREF with VDD at 0 V.
+     - ``iref`` at every corner.
+     - open: the iref bench and ``dec_slice`` are not built yet.
+   * - DR7
+     - Switch capacitance on the coarse nodes, buses and tree is charged through the fine string. At R_F = 6 kΩ no tree size brought 0→136 at ``ss_hot`` below 279 ns, and with a 16/32 um tree the quarter-width fault settled faster than the design.
+     - high
+     - R_F is searched from 3 to 5 kΩ, settling comes from a distributed RC model with swept capacitances and switches are kept as small as DNL allows. The quarter-width fault entry stays and is listed as a miss if the design does not fail it.
+     - Agreement test on settling, and ``settle`` at ``ss_hot`` and ``ss_cold_rc``.
+     - open: the capacitance sweep, the RC model and the settle bench are not built yet.
+   * - DR8
+     - At codes 0 to 15 the bottom bus sits at VREFL, and 15 off switches leak out of the coarse nodes. The example sizing gave carry DNL +0.55 LSB and INL 0.63 LSB at ff, 125 °C, and L = 0.3 um leaked more than 0.13 um.
+     - medium
+     - Leakage is its own budget term, (W, L) is chosen per node and per bus with L from 0.13 um, and the bottom-bus switches of high nodes are the smallest.
+     - Sizer unit test that rejects the example sizing within 0.1 LSB of 0.55 LSB, and ``carry`` at ``ff_hot_lv``.
+     - open: the leakage tables of the switch sweep, the sizer and the carry bench are not built yet.
+   * - DR9
+     - The rows with samples ran at ``tt`` only, so INL and monotonicity at hot corners were never checked in CI.
+     - medium
+     - ``inl`` and ``monotonic`` hold at every corner, and ``inl_mc`` and ``monotonic_mc`` run 30 samples at ``tt`` and ``ff_hot_lv``.
+     - Sign-off ``spec`` check.
+     - open: the rows are in the locked specification, but the static bench and the sign-off run do not exist yet.
+   * - DR10
+     - ss, −40 °C and 1.08 V with high resistors and capacitors has 1.4 to 1.5 times the Rout·C of ``ss_cold``, and no corner covered it.
+     - medium
+     - Corner ``ss_cold_rc`` is added.
+     - ``settle`` at ``ss_cold_rc``.
+     - open: the corner is in the locked specification, but the settle bench is not built yet.
+   * - DR11
+     - If the sizer picks the decoded fine select, a fault that swaps the tree's select lines has nothing to act on and the faults check fails.
+     - low
+     - D0 and D1 are swapped where the fine select receives them, which exists in both styles.
+     - Fault entry ``tree_swap`` fails ``spec:monotonic`` in both styles.
+     - open: the fine select, the fault patches and the static bench are not built yet.
+   * - DR12
+     - The plan gave −0.6 LSB for the shorted-R_LE fault. Eq. 13 gives (2·Ron + R_C)/R_F − 1, about −0.75 to −0.85 LSB.
+     - low
+     - The figure is corrected in the plan.
+     - Fault entry ``rle_short``.
+     - open: the end resistors, the fault patch and the carry bench are not built yet.
+   * - VR1
+     - VREFL is a port so that a tile can lift it, but every bench and the sizing hold it at 0 V. Lifting it moves the switch dead zone onto nodes that were sized small. With VREFL = 0.3 V at ss, 1.08 V, −40 °C an 8/16 um switch at L = 0.13 um has 10.5 kΩ at node 4 (0.525 V) and 10.1 kΩ at node 5 (0.581 V), and the carry DNL there is about +3.5 to +5.1 LSB against 0.5 LSB.
+     - high
+     - None in the plan yet. The allowed VREFL range must be stated, every switch must be sized for every voltage it sees over that range, and ``static``, ``carry``, ``settle`` and ``noise`` must also run at the highest allowed VREFL. Figures and the proposed range are in the note Lifted VREFL and the switch dead zone.
+     - ``tb/vrefl_lift.sp`` shows the case. It is covered once the sizer works over the stated range and the four benches pass at its top.
+     - open: the VREFL range is not stated, and no sizer or bench runs with VREFL above 0 V.

@@ -1,0 +1,107 @@
+use super::{Cell, Device};
+use crate::Error;
+use crate::geom::{Drawing, Rect, cut_row};
+use crate::tech::Kit;
+use crate::tech::layers::*;
+use crate::tech::rules::*;
+
+/// Coarse unit: two in series make one coarse segment of about 750 ohm.
+pub const RC_UNIT: (i32, i32) = (4000, 5500);
+/// Fine unit, about 4 kohm.
+pub const RF_UNIT: (i32, i32) = (500, 7400);
+
+const HEAD: i32 = RPPD_SAL_SPACE_CNT + CNT_SIZE + CNT_ENCLOSE;
+const TAP_WIDTH: i32 = CNT_SIZE + 2 * CNT_ENCLOSE;
+const TAP_LENGTH: i32 = 780; // pSD.k with its enclosure
+
+pub fn rc_unit(kit: Kit) -> Result<Cell, Error> {
+    rppd_unit(kit, "rc_unit", RC_UNIT.0, RC_UNIT.1)
+}
+
+pub fn rf_unit(kit: Kit) -> Result<Cell, Error> {
+    rppd_unit(kit, "rf_unit", RF_UNIT.0, RF_UNIT.1)
+}
+
+/// One straight rppd of body `width` by `length` (nm), current along y, with a substrate tap beside it.
+pub fn rppd_unit(_kit: Kit, name: &str, width: i32, length: i32) -> Result<Cell, Error> {
+    let refuse = |reason: String| Error::Size {
+        cell: name.to_string(),
+        reason,
+    };
+    if width < RPPD_WIDTH || length < RPPD_SAL_LENGTH {
+        return Err(refuse(format!(
+            "rppd {width} x {length} nm is under {RPPD_WIDTH} x {RPPD_SAL_LENGTH} nm"
+        )));
+    }
+    if width % GRID != 0 || length % GRID != 0 {
+        return Err(refuse(format!(
+            "rppd {width} x {length} nm is off the {GRID} nm grid"
+        )));
+    }
+
+    let mut d = Drawing::default();
+    let body = Rect::new(0, 0, width, length);
+    let poly = Rect::new(0, -HEAD, width, length + HEAD);
+    d.rect(GATPOLY, poly);
+    d.rect(POLYRES, body);
+    d.rect(SALBLOCK, body.grow_xy(SAL_EXTEND_POLY, 0));
+    d.rect(PSD, poly.grow(PSD_ENCLOSE_PRES));
+    let block = poly
+        .grow(RPPD_EXTB_ENCLOSE)
+        .union(&body.grow_xy(SAL_EXTEND_POLY, 0));
+    d.rect(EXTBLOCK, block);
+
+    // HEADS
+    let cuts = cut_row(CNT_ENCLOSE, width - CNT_ENCLOSE, CNT_SIZE, CNT_SPACE);
+    for (port, y0) in [
+        ("A", -RPPD_SAL_SPACE_CNT - CNT_SIZE),
+        ("B", length + RPPD_SAL_SPACE_CNT),
+    ] {
+        for x in &cuts {
+            d.rect(CONT, Rect::new(*x, y0, x + CNT_SIZE, y0 + CNT_SIZE));
+        }
+        let pad = Rect::new(0, y0 - CNT_ENCLOSE, width, y0 + CNT_SIZE + CNT_ENCLOSE);
+        d.pin(METAL1, pad, port);
+    }
+
+    // SUBSTRATE TAP
+    let x0 = block.x1 + EXTB_SPACE_PSD + PSD_ENCLOSE_PACTIV_PWELL;
+    let (_, cy) = body.centre();
+    let tap = Rect::new(x0, cy - TAP_LENGTH / 2, x0 + TAP_WIDTH, cy + TAP_LENGTH / 2);
+    d.rect(ACTIV, tap);
+    d.rect(PSD, tap.grow(PSD_ENCLOSE_PACTIV_PWELL));
+    for y in cut_row(
+        tap.y0 + CNT_ENCLOSE,
+        tap.y1 - CNT_ENCLOSE,
+        CNT_SIZE,
+        CNT_SPACE,
+    ) {
+        d.rect(
+            CONT,
+            Rect::new(
+                tap.x0 + CNT_ENCLOSE,
+                y,
+                tap.x0 + CNT_ENCLOSE + CNT_SIZE,
+                y + CNT_SIZE,
+            ),
+        );
+    }
+    d.pin(METAL1, tap, "VSS");
+
+    if let Some(bbox) = d.bbox() {
+        d.translate(-bbox.x0, -bbox.y0);
+    }
+    Ok(Cell {
+        name: name.to_string(),
+        ports: ["A", "B", "VSS"].map(String::from).to_vec(),
+        devices: vec![Device::Rppd {
+            name: "R0".into(),
+            plus: "A".into(),
+            minus: "B".into(),
+            bulk: "VSS".into(),
+            width,
+            length,
+        }],
+        drawing: d,
+    })
+}

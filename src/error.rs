@@ -1,0 +1,22 @@
+use std::path::PathBuf;
+
+#[derive(Debug, thiserror::Error)]
+pub enum Error {
+    #[error("unknown kit '{0}': bohtap draws for ihp-sg13g2 only")]
+    UnknownKit(String),
+
+    #[error("{cell}: {reason}")]
+    Size { cell: String, reason: String },
+
+    #[error("unknown cell '{0}'")]
+    UnknownCell(String),
+
+    #[error("{path}: {source}")]
+    Io {
+        path: PathBuf,
+        source: std::io::Error,
+    },
+
+    #[error("{path}: {reason}")]
+    Gds { path: PathBuf, reason: String },
+}

@@ -1,0 +1,10 @@
+//! bohtap sizes and generates two-stage resistor-string DACs on IHP SG13G2.
+
+pub mod cells;
+pub mod error;
+pub mod gds;
+pub mod geom;
+pub mod spice;
+pub mod tech;
+
+pub use error::Error;
