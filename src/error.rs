@@ -17,6 +17,16 @@ pub enum Error {
         source: std::io::Error,
     },
 
+    #[error("{path}:{line}: {reason}")]
+    Input {
+        path: PathBuf,
+        line: usize,
+        reason: String,
+    },
+
+    #[error("model: {0}")]
+    Model(String),
+
     #[error("{path}: {reason}")]
     Gds { path: PathBuf, reason: String },
 }

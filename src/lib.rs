@@ -4,6 +4,8 @@ pub mod cells;
 pub mod error;
 pub mod gds;
 pub mod geom;
+pub mod model;
+pub mod spec;
 pub mod spice;
 pub mod tech;
 

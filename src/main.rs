@@ -4,9 +4,9 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use bohtap::cells::{self, Cell};
+use bohtap::cells::{self, Cell, pair};
 use bohtap::tech::Kit;
-use bohtap::{Error, gds, spice};
+use bohtap::{Error, gds, spec, spice};
 
 #[derive(Parser)]
 #[command(
@@ -28,6 +28,9 @@ enum Command {
     Netlist {
         #[arg(long, default_value = "build/cells")]
         out: PathBuf,
+        /// Write the transmission gates of the switch sweep instead of the library
+        #[arg(long)]
+        grid: bool,
     },
     /// Write one GDS file per cell
     Layout {
@@ -36,6 +39,13 @@ enum Command {
     },
     /// List the cells of the library
     Cells,
+    /// List the switch sweep grid: file stem and cell name
+    Grid,
+    /// List the corners of a limits file: name process vdd temp res cap vref
+    Corners {
+        #[arg(default_value = "signoff/dac8.limits.toml")]
+        limits: PathBuf,
+    },
 }
 
 fn create(dir: &Path) -> Result<(), Error> {
@@ -45,13 +55,21 @@ fn create(dir: &Path) -> Result<(), Error> {
     })
 }
 
+fn grid_cells(kit: Kit) -> Result<Vec<Cell>, Error> {
+    cells::sweep_grid()
+        .iter()
+        .map(|p| pair::tg(kit, p.width, p.length, p.fingers))
+        .collect()
+}
+
 fn run(cli: Cli) -> Result<(), Error> {
     let kit = Kit::from_name(&cli.kit)?;
     let library: Vec<Cell> = cells::library(kit)?;
     match cli.command {
-        Command::Netlist { out } => {
+        Command::Netlist { out, grid } => {
             create(&out)?;
-            for cell in &library {
+            let chosen = if grid { grid_cells(kit)? } else { library };
+            for cell in &chosen {
                 let path = out.join(format!("{}.spice", cell.name));
                 fs::write(&path, spice::netlist(&[cell]))
                     .map_err(|source| Error::Io { path, source })?;
@@ -66,6 +84,25 @@ fn run(cli: Cli) -> Result<(), Error> {
         Command::Cells => {
             for cell in &library {
                 println!("{}", cell.name);
+            }
+        }
+        Command::Grid => {
+            for (point, cell) in cells::sweep_grid().iter().zip(grid_cells(kit)?) {
+                println!("{} {}", point.stem(), cell.name);
+            }
+        }
+        Command::Corners { limits } => {
+            for c in spec::corners(&limits)? {
+                println!(
+                    "{} {} {} {} {} {} {}",
+                    c.name,
+                    c.process,
+                    c.vdd,
+                    c.temp,
+                    c.res,
+                    c.cap,
+                    c.vref()
+                );
             }
         }
     }

@@ -57,6 +57,43 @@ pub struct Cell {
 /// Transmission gate sizes that the library builds.
 pub const TG_SIZES: [(i32, i32, usize); 2] = [(4000, 130, 2), (16000, 300, 4)];
 
+/// Channel lengths of the switch sweep, nm.
+pub const SWEEP_LENGTHS: [i32; 4] = [130, 200, 300, 500];
+/// NMOS widths of the switch sweep, nm; the PMOS is twice as wide.
+pub const SWEEP_WIDTHS: [i32; 6] = [2000, 4000, 8000, 16000, 32000, 64000];
+/// NMOS finger width of the sweep, nm.
+pub const SWEEP_FINGER: i32 = 2000;
+
+/// One transmission gate of the sweep grid.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct GridPoint {
+    pub width: i32,
+    pub length: i32,
+    pub fingers: usize,
+}
+
+impl GridPoint {
+    /// File stem of its sweep results, as w8_l130.
+    pub fn stem(&self) -> String {
+        format!("w{}_l{}", mos::micron_name(self.width), self.length)
+    }
+}
+
+pub fn sweep_grid() -> Vec<GridPoint> {
+    let mut grid = Vec::new();
+    for length in SWEEP_LENGTHS {
+        for width in SWEEP_WIDTHS {
+            let fingers = (width / SWEEP_FINGER).max(1) as usize;
+            grid.push(GridPoint {
+                width,
+                length,
+                fingers,
+            });
+        }
+    }
+    grid
+}
+
 /// Every cell of the library, in netlist order.
 pub fn library(kit: Kit) -> Result<Vec<Cell>, Error> {
     let mut cells = vec![resistor::rc_unit(kit)?, resistor::rf_unit(kit)?];

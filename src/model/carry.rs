@@ -1,0 +1,93 @@
+use super::units::Ohms;
+use crate::Error;
+
+/// Major-carry DNL in LSB, Eq. 13.
+pub fn carry_dnl(r_c: Ohms, r_f: Ohms, r_on: Ohms, r_le: Ohms, delta_r: f64) -> f64 {
+    r_c * (1.0 + delta_r) / r_f + 2.0 * ((r_on + r_le) / r_f) - 1.0
+}
+
+/// End resistor that cancels one on-resistance, Eq. 14.
+pub fn end_resistor(r_c: Ohms, r_f: Ohms, r_on: Ohms) -> Ohms {
+    (r_f - r_c) / 2.0 - r_on
+}
+
+/// One major carry at one corner. At the carry into node k the fine string leaves the
+/// top-bus switch of node k and takes the bottom-bus switch of node k, so Eq. 13 holds
+/// with Ron the mean of the two. `scale` is the corner's resistor spread, applied to
+/// R_C, R_F and R_LE alike.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Carry {
+    pub r_c: Ohms,
+    pub r_f: Ohms,
+    pub r_on_top: Ohms,
+    pub r_on_bottom: Ohms,
+    pub scale: f64,
+}
+
+impl Carry {
+    pub fn dnl(&self, r_le: Ohms) -> f64 {
+        let s = self.scale;
+        carry_dnl(
+            self.r_c * s,
+            self.r_f * s,
+            (self.r_on_top + self.r_on_bottom) / 2.0,
+            r_le * s,
+            0.0,
+        )
+    }
+}
+
+/// Worst |DNL| over the carries at a given R_LE, with its index.
+pub fn worst(carries: &[Carry], r_le: Ohms) -> Result<(usize, f64), Error> {
+    carries
+        .iter()
+        .enumerate()
+        .map(|(i, c)| (i, c.dnl(r_le)))
+        .fold(None, |best: Option<(usize, f64)>, (i, d)| match best {
+            Some((_, b)) if b.abs() >= d.abs() => best,
+            _ => Some((i, d)),
+        })
+        .ok_or_else(|| Error::Model("no carry to fit".into()))
+}
+
+/// R_LE that makes the worst |DNL| over all carries and corners least (minimax),
+/// with that worst carry. Every carry's DNL rises with R_LE, so the optimum lies where
+/// the highest and the lowest carry are equal and opposite, found by bisection.
+pub fn fit_end_resistor(carries: &[Carry]) -> Result<(Ohms, usize, f64), Error> {
+    if carries.is_empty() {
+        return Err(Error::Model("no carry to fit".into()));
+    }
+    let balance = |r: f64| {
+        let dnls = carries.iter().map(|c| c.dnl(Ohms(r)));
+        let high = dnls.clone().fold(f64::NEG_INFINITY, f64::max);
+        let low = dnls.fold(f64::INFINITY, f64::min);
+        high + low
+    };
+    let span: f64 = carries
+        .iter()
+        .map(|c| (c.r_f * c.scale).value().abs() + c.r_on_top.value() + c.r_on_bottom.value())
+        .sum::<f64>()
+        + 1.0;
+    let (mut low, mut high) = (-span, span);
+    for _ in 0..200 {
+        let mid = 0.5 * (low + high);
+        if balance(mid) > 0.0 {
+            high = mid;
+        } else {
+            low = mid;
+        }
+    }
+    let r_le = Ohms(0.5 * (low + high));
+    let (index, dnl) = worst(carries, r_le)?;
+    Ok((r_le, index, dnl))
+}
+
+/// Carries whose |DNL| at `r_le` exceeds `limit`, with their DNL.
+pub fn failing(carries: &[Carry], r_le: Ohms, limit: f64) -> Vec<(usize, f64)> {
+    carries
+        .iter()
+        .enumerate()
+        .map(|(i, c)| (i, c.dnl(r_le)))
+        .filter(|(_, d)| d.abs() > limit)
+        .collect()
+}

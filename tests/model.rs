@@ -1,0 +1,361 @@
+use std::path::{Path, PathBuf};
+
+use bohtap::Error;
+use bohtap::model::carry::{self, Carry};
+use bohtap::model::impedance::{self, Path as SwitchPath, Select};
+use bohtap::model::loading;
+use bohtap::model::mismatch;
+use bohtap::model::table::{Sweep, SwitchTable};
+use bohtap::model::units::{Amps, Farads, Microns, Ohms, Siemens, Volts};
+
+const R_C: Ohms = Ohms(750.0);
+const R_F: Ohms = Ohms(4000.0);
+const VREF: Volts = Volts(1.2);
+
+fn close(a: f64, b: f64, tolerance: f64) -> bool {
+    (a - b).abs() <= tolerance
+}
+
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+}
+
+// LOADING
+
+#[test]
+fn eq2_segment_error_at_750_and_4k() {
+    // 1.2 V / 16 * 750 / (750 + 16 * 4000) = 0.075 * 0.0115830 = 0.868726 mV, 0.185328 LSB
+    let dv = loading::segment_error(VREF, R_C, R_F);
+    assert!(close(dv.value(), 0.868726e-3, 1e-9), "{dv}");
+    assert!(close(
+        loading::segment_error_lsb(VREF, R_C, R_F),
+        0.185328,
+        1e-6
+    ));
+}
+
+#[test]
+fn eq1_and_eq3() {
+    // 750 || 64000 = 741.31; 750 * 240 / 256 = 703.125
+    assert!(close(
+        loading::loaded_coarse(R_C, R_F).value(),
+        741.3127,
+        1e-3
+    ));
+    assert!(close(loading::one_lsb_fine(R_C).value(), 703.125, 1e-9));
+}
+
+// CARRY
+
+#[test]
+fn eq14_end_resistor() {
+    // (4000 - 750) / 2 - 325 = 1300
+    assert!(close(
+        carry::end_resistor(R_C, R_F, Ohms(325.0)).value(),
+        1300.0,
+        1e-9
+    ));
+}
+
+#[test]
+fn eq13_without_end_resistor() {
+    // 750/4000 + 2 * 100/4000 - 1 = -0.7625
+    let dnl = carry::carry_dnl(R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);
+    assert!(close(dnl, -0.7625, 1e-12), "{dnl}");
+    let cancelled = carry::carry_dnl(
+        R_C,
+        R_F,
+        Ohms(100.0),
+        carry::end_resistor(R_C, R_F, Ohms(100.0)),
+        0.0,
+    );
+    assert!(close(cancelled, 0.0, 1e-12));
+}
+
+#[test]
+fn eq13_counts_both_switches() {
+    // doubling Ron moves the carry by 2 * 100 / 4000 = 0.05 LSB, not 0.025
+    let once = carry::carry_dnl(R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);
+    let twice = carry::carry_dnl(R_C, R_F, Ohms(200.0), Ohms(0.0), 0.0);
+    assert!(close(twice - once, 0.05, 1e-12));
+}
+
+fn carries(rons: &[f64]) -> Vec<Carry> {
+    rons.iter()
+        .map(|r| Carry {
+            r_c: R_C,
+            r_f: R_F,
+            r_on_top: Ohms(*r),
+            r_on_bottom: Ohms(*r),
+            scale: 1.0,
+        })
+        .collect()
+}
+
+#[test]
+fn dr4_minimax_end_resistor_in_both_orders() {
+    // the fit leaves (471 - 24) / 4000 = 0.11175 LSB, at R_LE = 1625 - (471 + 24) / 2 = 1377.5
+    for rons in [
+        [24.0, 105.0, 471.0],
+        [471.0, 105.0, 24.0],
+        [105.0, 471.0, 24.0],
+    ] {
+        let (r_le, _, worst) = carry::fit_end_resistor(&carries(&rons)).unwrap();
+        assert!(
+            close(worst.abs(), (471.0 - 24.0) / 4000.0, 1e-9),
+            "{rons:?} {worst}"
+        );
+        assert!(close(r_le.value(), 1377.5, 1e-6), "{rons:?} {r_le}");
+    }
+}
+
+#[test]
+fn minimax_beats_the_mean() {
+    // R_LE from the mean Ron, 200 ohm, leaves 2 * (471 - 200) / 4000 = 0.1355 LSB
+    let set = carries(&[24.0, 105.0, 471.0]);
+    let (_, from_mean) = carry::worst(&set, carry::end_resistor(R_C, R_F, Ohms(200.0))).unwrap();
+    assert!(close(from_mean, 0.1355, 1e-9));
+    let (_, _, fitted) = carry::fit_end_resistor(&set).unwrap();
+    assert!(fitted.abs() < from_mean.abs());
+}
+
+#[test]
+fn worst_carry_in_both_orders() {
+    let r_le = carry::end_resistor(R_C, R_F, Ohms(100.0));
+    assert_eq!(carry::worst(&carries(&[100.0, 300.0]), r_le).unwrap().0, 1);
+    assert_eq!(carry::worst(&carries(&[300.0, 100.0]), r_le).unwrap().0, 0);
+    // a low carry is the worst when it is the larger in magnitude
+    assert_eq!(carry::worst(&carries(&[120.0, 0.0]), r_le).unwrap().0, 1);
+}
+
+#[test]
+fn carry_just_past_the_limit_is_flagged() {
+    // Ron 100 + 1000 + d gives 2 * (1000 + d) / 4000 = 0.5 + d / 2000 over the R_LE of 100 ohm
+    let r_le = carry::end_resistor(R_C, R_F, Ohms(100.0));
+    assert_eq!(
+        carry::failing(&carries(&[100.0, 1100.2]), r_le, 0.5).len(),
+        1
+    );
+    assert!(carry::failing(&carries(&[100.0, 1099.8]), r_le, 0.5).is_empty());
+}
+
+#[test]
+fn empty_carry_list_is_refused() {
+    assert!(matches!(carry::fit_end_resistor(&[]), Err(Error::Model(_))));
+}
+
+// IMPEDANCE
+
+fn even(r_on: f64) -> SwitchPath {
+    SwitchPath {
+        r_on_bottom: Ohms(r_on),
+        r_on_top: Ohms(r_on),
+        r_on_select: Ohms(0.0),
+    }
+}
+
+#[test]
+fn rout_at_codes_0_128_136() {
+    // R_LE + Ron = 1625, so below/above at code 0: 1625 || (61625 + 750) = 1583.74
+    // code 128 adds 750 * 8 * 8 / 16 = 3000; code 136: 33625 || 30375 = 15958.74, plus 3000
+    let r_le = Ohms(1300.0);
+    let at = |code| {
+        impedance::rout(code, R_C, R_F, r_le, &even(325.0), Select::Tree)
+            .unwrap()
+            .value()
+    };
+    assert!(close(at(0), 1583.74, 0.01), "{}", at(0));
+    assert!(close(at(128), 4583.74, 0.01), "{}", at(128));
+    assert!(close(at(136), 18958.74, 0.01), "{}", at(136));
+}
+
+#[test]
+fn rout_equals_eq17_at_the_middle() {
+    // with the loop split evenly, 32000 || (31250 + 750) + 3000 = 19000 = 4 * (750 + 4000)
+    let middle = impedance::rout_split(Ohms(32000.0), Ohms(31250.0), R_C, 8, Ohms(0.0));
+    assert!(close(
+        middle.value(),
+        impedance::rout_midscale(R_C, R_F).value(),
+        1e-9
+    ));
+    assert!(close(
+        impedance::rout_midscale(R_C, R_F).value(),
+        19000.0,
+        1e-9
+    ));
+}
+
+#[test]
+fn eq18_and_eq19_add_the_select_path() {
+    let tree = impedance::rout_max(R_C, R_F, Ohms(500.0), Select::Tree);
+    let decoded = impedance::rout_max(R_C, R_F, Ohms(500.0), Select::Decoded);
+    assert!(close(tree.value(), 21000.0, 1e-9));
+    assert!(close(decoded.value(), 19500.0, 1e-9));
+    let code = |select| {
+        impedance::rout(
+            136,
+            R_C,
+            R_F,
+            Ohms(1300.0),
+            &SwitchPath {
+                r_on_select: Ohms(500.0),
+                ..even(325.0)
+            },
+            select,
+        )
+    };
+    assert!(close(
+        (code(Select::Tree).unwrap() - code(Select::Decoded).unwrap()).value(),
+        1500.0,
+        1e-9
+    ));
+}
+
+#[test]
+fn worst_code_is_in_the_middle_and_follows_the_switch() {
+    let (code, r) =
+        impedance::worst_code(R_C, R_F, Ohms(1300.0), &|_| even(325.0), Select::Tree).unwrap();
+    assert!([119, 120, 135, 136].contains(&code), "{code}");
+    assert!(r <= impedance::rout_max(R_C, R_F, Ohms(0.0), Select::Tree));
+    // a slow bottom switch on one side of the middle moves the worst code there, in either order
+    let slow_low = |c: usize| if c < 128 { even(3000.0) } else { even(325.0) };
+    let slow_high = |c: usize| if c >= 128 { even(3000.0) } else { even(325.0) };
+    assert!(
+        impedance::worst_code(R_C, R_F, Ohms(1300.0), &slow_low, Select::Tree)
+            .unwrap()
+            .0
+            < 128
+    );
+    assert!(
+        impedance::worst_code(R_C, R_F, Ohms(1300.0), &slow_high, Select::Tree)
+            .unwrap()
+            .0
+            >= 128
+    );
+}
+
+#[test]
+fn code_past_the_range_is_refused() {
+    assert!(impedance::rout(255, R_C, R_F, Ohms(0.0), &even(0.0), Select::Tree).is_ok());
+    assert!(impedance::rout(256, R_C, R_F, Ohms(0.0), &even(0.0), Select::Tree).is_err());
+}
+
+// MISMATCH
+
+fn kit_mismatch_library() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    Path::new(&root).join("ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib")
+}
+
+#[test]
+fn rppd_variation_from_the_kit() {
+    let v = mismatch::read_variation(&kit_mismatch_library()).unwrap();
+    assert_eq!(
+        v,
+        mismatch::Variation {
+            sheet_pct_um: 1.5,
+            width_um: 0.01,
+            length_um: 0.01
+        }
+    );
+}
+
+#[test]
+fn eq7_and_eq9_midscale_sigma() {
+    // unit 4 x 5.5 um: 1.5 %/sqrt(22) = 0.3198 %, 0.01/sqrt(5.5)/4 = 0.1066 %, 0.01/sqrt(4)/5.5 = 0.0909 %
+    // RSS 0.3492 %, segment of two 0.2469 %, mid-scale sigma 256 * 0.2469 % / 8 = 0.0790 LSB
+    let v = mismatch::read_variation(&kit_mismatch_library()).unwrap();
+    let unit = v.unit_sigma(Microns(4.0), Microns(5.5));
+    assert!(close(unit, 0.003492, 2e-6), "{unit}");
+    let segment = mismatch::series_sigma(unit, 2);
+    let (coarse, fine) = mismatch::midscale_inl_sigma(segment, 0.0);
+    assert!(close(coarse, 0.0790, 2e-4), "{coarse}");
+    assert!(close(coarse, 0.075, 0.0075));
+    assert_eq!(fine, 0.0);
+    // the fine string enters 1/16 as strongly
+    let (_, fine) = mismatch::midscale_inl_sigma(0.0, segment);
+    assert!(close(fine, coarse / 16.0, 1e-12));
+}
+
+#[test]
+fn mismatch_library_without_rppd_is_refused() {
+    let path = cases().join("sweep/no_corner/README.md");
+    assert!(matches!(
+        mismatch::read_variation(&path),
+        Err(Error::Input { .. })
+    ));
+    assert!(matches!(
+        mismatch::read_variation(&cases().join("missing.lib")),
+        Err(Error::Io { .. })
+    ));
+}
+
+// SWEEP TABLES
+
+fn read_case(name: &str) -> Result<SwitchTable, Error> {
+    SwitchTable::read(
+        &cases().join("sweep").join(name).join("tt/w4_l130.csv"),
+        "tt",
+    )
+}
+
+fn refusal(name: &str) -> (usize, String) {
+    match read_case(name) {
+        Err(Error::Input { line, reason, .. }) => (line, reason),
+        other => panic!("{name}: {other:?}"),
+    }
+}
+
+#[test]
+fn good_table_reads() {
+    let t = read_case("good").unwrap();
+    assert_eq!(t.ron.len(), 49);
+    assert_eq!(t.leak.len(), 289);
+    assert_eq!(t.vref, VREF);
+    assert_eq!(t.peak_ron(), (Volts(0.6), Ohms(1100.0)));
+    // halfway between the rows 1100.0 at 0.600 V and 1058.3 at 0.625 V
+    assert!(close(t.ron_at(Volts(0.6125)).value(), 1079.15, 1e-9));
+    assert_eq!(t.leak_at(Volts(0.15), Volts(0.075)), Amps(1e-12));
+    assert_eq!(t.goff[0].1, Siemens(1e-12));
+    assert_eq!(t.cap_on[0].1, Farads(1e-15));
+}
+
+#[test]
+fn garbled_tables_are_refused_with_their_line() {
+    let (line, reason) = refusal("text_value");
+    assert_eq!(line, 23);
+    assert!(reason.contains("'abc' is not a number"));
+    let (line, reason) = refusal("truncated");
+    assert!(line > 0 && reason.contains("3 fields"), "{line} {reason}");
+    assert!(refusal("short_span").1.contains("not 0 V to 1.2 V"));
+    assert!(refusal("no_header").1.contains("header"));
+    assert!(refusal("other_corner").1.contains("ss_cold"));
+    assert!(refusal("negative_ron").1.contains("not positive"));
+    assert!(refusal("gap").1.contains("25 mV"));
+}
+
+#[test]
+fn missing_table_or_corner_is_refused() {
+    let root = cases().join("sweep/good");
+    assert!(Sweep::read(&root, &["tt"], &["w4_l130"]).is_ok());
+    assert!(matches!(
+        Sweep::read(&root, &["tt"], &["w8_l130"]),
+        Err(Error::Io { .. })
+    ));
+    assert!(matches!(
+        Sweep::read(&root, &["ss_cold"], &["w4_l130"]),
+        Err(Error::Input { .. })
+    ));
+}
+
+#[test]
+fn peak_and_worst_leak_in_both_orders() {
+    let mut t = read_case("good").unwrap();
+    let peak = t.peak_ron();
+    let worst = t.worst_leak();
+    t.ron.reverse();
+    t.leak.reverse();
+    assert_eq!(t.peak_ron(), peak);
+    assert_eq!(t.worst_leak().2.abs(), worst.2.abs());
+    assert!(close(worst.2.abs().value(), 16e-12, 1e-18));
+}
