@@ -156,28 +156,32 @@ fn even(r_on: f64) -> SwitchPath {
 
 #[test]
 fn rout_at_codes_0_128_136() {
-    // R_LE + Ron = 1625, so below/above at code 0: 1625 || (61625 + 750) = 1583.74
-    // code 128 adds 750 * 8 * 8 / 16 = 3000; code 136: 33625 || 30375 = 15958.74, plus 3000
+    // R_LE + Ron = 1625 on each end of the fine string, segment k returns through k * 750 and (15 - k) * 750.
+    // code 0: 1625 || (61625 + 750 || 11250) = 1583.7
+    // code 128: t0 of segment 8, 1625 to node 8, which sees 6000 || (750 + 5250) and the string, 4562.5
+    // code 136: 33625 to node 8 and 29625 to node 9, 18549.3
     let r_le = Ohms(1300.0);
     let at = |code| {
         impedance::rout(code, R_C, R_F, r_le, &even(325.0), Select::Tree)
             .unwrap()
             .value()
     };
-    assert!(close(at(0), 1583.74, 0.01), "{}", at(0));
-    assert!(close(at(128), 4583.74, 0.01), "{}", at(128));
-    assert!(close(at(136), 18958.74, 0.01), "{}", at(136));
+    assert!(close(at(0), 1583.7, 0.1), "{}", at(0));
+    assert!(close(at(128), 4562.5, 0.1), "{}", at(128));
+    assert!(close(at(136), 18549.3, 0.1), "{}", at(136));
+    // the form is symmetric about mid-scale
+    assert!(close(at(0), at(255), 1e-6) && close(at(119), at(136), 1e-6));
 }
 
 #[test]
-fn rout_equals_eq17_at_the_middle() {
-    // with the loop split evenly, 32000 || (31250 + 750) + 3000 = 19000 = 4 * (750 + 4000)
-    let middle = impedance::rout_split(Ohms(32000.0), Ohms(31250.0), R_C, 8, Ohms(0.0));
-    assert!(close(
-        middle.value(),
-        impedance::rout_midscale(R_C, R_F).value(),
-        1e-9
-    ));
+fn rout_at_the_middle_is_eq17_less_the_string_split() {
+    // Eq. 17 gives 4 * (750 + 4000) = 19000; the split coarse string leaves 18552.2 at codes 120 and 135
+    let (code, worst) =
+        impedance::worst_code(R_C, R_F, Ohms(1300.0), &|_| even(325.0), Select::Decoded).unwrap();
+    assert!([120, 135].contains(&code), "{code}");
+    assert!(close(worst.value(), 18552.2, 0.1), "{worst}");
+    assert!(worst < impedance::rout_midscale(R_C, R_F));
+    assert!(worst / impedance::rout_midscale(R_C, R_F) > 0.97);
     assert!(close(
         impedance::rout_midscale(R_C, R_F).value(),
         19000.0,

@@ -1,3 +1,4 @@
+use super::linear::Matrix;
 use super::units::Ohms;
 use super::{FINE_BITS, SEGMENTS, TAPS};
 use crate::Error;
@@ -30,12 +31,34 @@ pub fn rout_max(r_c: Ohms, r_f: Ohms, r_on: Ohms, select: Select) -> Ohms {
     rout_midscale(r_c, r_f) + r_on * select.switches_in_path() as f64
 }
 
-/// Resistances around one code: the fine string splits at the tap into `below` (to coarse
-/// node k) and `above` (to node k+1), and the coarse string meets node k.
+/// Resistance at a fine tap that splits the fine string into `below` (to coarse node k)
+/// and `above` (to node k+1). The coarse string below node k and above node k+1 returns to
+/// the references, R_C spans the segment, and `r_select` is the select path in series.
+/// At the middle of the middle segment this is the largest value, a few percent under Eq. 17,
+/// which takes the coarse string as one series resistor.
 pub fn rout_split(below: Ohms, above: Ohms, r_c: Ohms, segment: usize, r_select: Ohms) -> Ohms {
-    let k = segment as f64;
-    let n = SEGMENTS as f64;
-    below.parallel(above + r_c) + r_c * (k * (n - k) / n) + r_select
+    let mut g = Matrix::zeros(3);
+    let mut stamp = |a: usize, b: Option<usize>, r: f64| {
+        let y = 1.0 / r.max(1e-3);
+        g.add(a, a, y);
+        if let Some(b) = b {
+            g.add(b, b, y);
+            g.add(a, b, -y);
+            g.add(b, a, -y);
+        }
+    };
+    let (tap, low, high) = (0, 1, 2);
+    stamp(tap, Some(low), below.value());
+    stamp(tap, Some(high), above.value());
+    stamp(low, Some(high), r_c.value());
+    let down = segment as f64 * r_c.value();
+    let up = (SEGMENTS - 1 - segment) as f64 * r_c.value();
+    stamp(low, None, down);
+    stamp(high, None, up);
+    let v = g
+        .solve(&[1.0, 0.0, 0.0])
+        .expect("three nodes with paths to the references");
+    Ohms(v[tap]) + r_select
 }
 
 /// The switches that a code sees.

@@ -2,9 +2,12 @@
 //! Analysis and Practical Design Considerations" (Dimitrov), Section II.
 
 pub mod carry;
+pub mod dynamic;
 pub mod impedance;
+pub mod linear;
 pub mod loading;
 pub mod mismatch;
+pub mod network;
 pub mod table;
 pub mod units;
 

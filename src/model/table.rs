@@ -21,6 +21,8 @@ pub struct SwitchTable {
     pub cap_on: Vec<(Volts, Farads)>,
     pub cap_off_a: Vec<(Volts, Farads)>,
     pub cap_off_b: Vec<(Volts, Farads)>,
+    leak_axis: Vec<f64>,
+    leak_grid: Vec<f64>,
 }
 
 fn fail(path: &Path, line: usize, reason: impl Into<String>) -> Error {
@@ -116,6 +118,7 @@ impl SwitchTable {
         }
         table.vref = Volts(vref.ok_or_else(|| fail(path, 1, "no vref in the comment line"))?);
         table.check_span(path)?;
+        table.grid_leakage(path)?;
         Ok(table)
     }
 
@@ -160,6 +163,69 @@ impl SwitchTable {
             }
         }
         Ok(())
+    }
+
+    /// The leakage rows must form a full square grid of node and bus voltages.
+    fn grid_leakage(&mut self, path: &Path) -> Result<(), Error> {
+        let mut axis: Vec<f64> = self.leak.iter().map(|r| r.0.value()).collect();
+        axis.sort_by(f64::total_cmp);
+        axis.dedup_by(|a, b| (*a - *b).abs() < SPAN_TOLERANCE);
+        let n = axis.len();
+        if n < 2 || self.leak.len() != n * n {
+            return Err(fail(
+                path,
+                0,
+                format!("{} leakage rows do not form a square grid", self.leak.len()),
+            ));
+        }
+        let index = |v: f64| axis.iter().position(|a| (a - v).abs() < SPAN_TOLERANCE);
+        let mut grid = vec![f64::NAN; n * n];
+        for (a, b, i) in &self.leak {
+            match (index(a.value()), index(b.value())) {
+                (Some(ia), Some(ib)) => grid[ia * n + ib] = i.value(),
+                _ => {
+                    return Err(fail(
+                        path,
+                        0,
+                        format!("leakage row at {a}, {b} is off the grid"),
+                    ));
+                }
+            }
+        }
+        if grid.iter().any(|v| v.is_nan()) {
+            return Err(fail(path, 0, "leakage grid has a hole"));
+        }
+        self.leak_axis = axis;
+        self.leak_grid = grid;
+        Ok(())
+    }
+
+    /// Leakage out of terminal A at `a` with B at `b`, bilinear on the grid.
+    pub fn leakage(&self, a: Volts, b: Volts) -> Amps {
+        let axis = &self.leak_axis;
+        let n = axis.len();
+        let locate = |v: f64| {
+            let v = v.clamp(axis[0], axis[n - 1]);
+            let i = axis.partition_point(|x| *x <= v).clamp(1, n - 1) - 1;
+            (i, (v - axis[i]) / (axis[i + 1] - axis[i]))
+        };
+        let ((i, s), (j, t)) = (locate(a.value()), locate(b.value()));
+        let g = |i: usize, j: usize| self.leak_grid[i * n + j];
+        Amps(
+            g(i, j) * (1.0 - s) * (1.0 - t)
+                + g(i + 1, j) * s * (1.0 - t)
+                + g(i, j + 1) * (1.0 - s) * t
+                + g(i + 1, j + 1) * s * t,
+        )
+    }
+
+    /// Capacitance of a closed switch, of an open one at its node side and at its bus side.
+    pub fn caps_at(&self, v: Volts) -> (Farads, Farads, Farads) {
+        (
+            interpolate(&self.cap_on, v),
+            interpolate(&self.cap_off_a, v),
+            interpolate(&self.cap_off_b, v),
+        )
     }
 
     /// Ron at `v`, linear between rows.
@@ -249,5 +315,33 @@ impl Sweep {
 
     pub fn get(&self, corner: &str, stem: &str) -> Option<&SwitchTable> {
         self.tables.get(&(corner.to_string(), stem.to_string()))
+    }
+}
+
+impl SwitchTable {
+    /// A switch of constant Ron, no leakage and constant capacitance, for closed-form checks.
+    pub fn constant(corner: &str, ron: Ohms, vref: Volts, cap: Farads) -> SwitchTable {
+        let steps = (vref.value() / RON_STEP.value()).round() as usize;
+        let volts: Vec<Volts> = (0..=steps).map(|i| RON_STEP * i as f64).collect();
+        let mut table = SwitchTable {
+            corner: corner.to_string(),
+            cell: "constant".to_string(),
+            vref,
+            ron: volts.iter().map(|v| (*v, ron)).collect(),
+            goff: volts.iter().map(|v| (*v, Siemens(0.0))).collect(),
+            cap_on: volts.iter().map(|v| (*v, cap)).collect(),
+            cap_off_a: volts.iter().map(|v| (*v, cap / 2.0)).collect(),
+            cap_off_b: volts.iter().map(|v| (*v, cap / 2.0)).collect(),
+            ..SwitchTable::default()
+        };
+        for a in [Volts(0.0), vref] {
+            for b in [Volts(0.0), vref] {
+                table.leak.push((a, b, Amps(0.0)));
+            }
+        }
+        table
+            .grid_leakage(Path::new("constant"))
+            .expect("a 2 x 2 grid");
+        table
     }
 }

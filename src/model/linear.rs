@@ -1,0 +1,116 @@
+use crate::Error;
+
+/// Dense square system, row-major.
+#[derive(Clone, Debug)]
+pub struct Matrix {
+    pub n: usize,
+    pub a: Vec<f64>,
+}
+
+impl Matrix {
+    pub fn zeros(n: usize) -> Matrix {
+        Matrix {
+            n,
+            a: vec![0.0; n * n],
+        }
+    }
+
+    pub fn add(&mut self, row: usize, column: usize, value: f64) {
+        self.a[row * self.n + column] += value;
+    }
+
+    pub fn get(&self, row: usize, column: usize) -> f64 {
+        self.a[row * self.n + column]
+    }
+
+    /// LU factors with partial pivoting.
+    pub fn factor(mut self) -> Result<Lu, Error> {
+        let n = self.n;
+        let mut pivots: Vec<usize> = (0..n).collect();
+        for k in 0..n {
+            let (p, largest) =
+                (k..n)
+                    .map(|r| (r, self.a[r * n + k].abs()))
+                    .fold(
+                        (k, -1.0),
+                        |best, item| if item.1 > best.1 { item } else { best },
+                    );
+            if largest <= 0.0 || !largest.is_finite() {
+                return Err(Error::Model(format!("singular network at unknown {k}")));
+            }
+            if p != k {
+                for c in 0..n {
+                    self.a.swap(k * n + c, p * n + c);
+                }
+                pivots.swap(k, p);
+            }
+            let diagonal = self.a[k * n + k];
+            for r in k + 1..n {
+                let factor = self.a[r * n + k] / diagonal;
+                self.a[r * n + k] = factor;
+                if factor != 0.0 {
+                    for c in k + 1..n {
+                        self.a[r * n + c] -= factor * self.a[k * n + c];
+                    }
+                }
+            }
+        }
+        Ok(Lu { m: self, pivots })
+    }
+
+    pub fn solve(self, b: &[f64]) -> Result<Vec<f64>, Error> {
+        Ok(self.factor()?.solve(b))
+    }
+}
+
+pub struct Lu {
+    m: Matrix,
+    pivots: Vec<usize>,
+}
+
+impl Lu {
+    pub fn solve(&self, b: &[f64]) -> Vec<f64> {
+        let n = self.m.n;
+        let a = &self.m.a;
+        let mut x: Vec<f64> = self.pivots.iter().map(|&p| b[p]).collect();
+        for r in 0..n {
+            let mut sum = x[r];
+            for c in 0..r {
+                sum -= a[r * n + c] * x[c];
+            }
+            x[r] = sum;
+        }
+        for r in (0..n).rev() {
+            let mut sum = x[r];
+            for c in r + 1..n {
+                sum -= a[r * n + c] * x[c];
+            }
+            x[r] = sum / a[r * n + r];
+        }
+        x
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn solves_with_a_pivot() {
+        // 0x + 2y = 4, 3x + y = 5 -> x = 1, y = 2
+        let mut m = Matrix::zeros(2);
+        m.add(0, 1, 2.0);
+        m.add(1, 0, 3.0);
+        m.add(1, 1, 1.0);
+        let x = m.solve(&[4.0, 5.0]).unwrap();
+        assert!((x[0] - 1.0).abs() < 1e-12 && (x[1] - 2.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn singular_is_refused() {
+        let mut m = Matrix::zeros(2);
+        m.add(0, 0, 1.0);
+        m.add(1, 0, 1.0);
+        assert!(m.solve(&[1.0, 1.0]).is_err());
+    }
+}
