@@ -2,7 +2,7 @@ CARGO ?= cargo
 BOHTAP := target/release/bohtap
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all netlist gds test signoff clean
+.PHONY: all netlist gds test design signoff clean
 
 all: netlist gds
 
@@ -18,8 +18,13 @@ gds: $(BOHTAP)
 test: all
 	$(CARGO) test --release --locked
 
+design: ron
+	$(BOHTAP) size --sweep build/ron --limits signoff/dac8.limits.toml --out design/dac8.toml
+
 signoff: all
 	signoff run signoff/dac8.toml
 
 clean:
 	rm -rf build target
+
+include tb/ron.mk

@@ -3,7 +3,7 @@ Design review
 
 This table carries the findings of the review of the plan (Design review of the dac8 plan) and the cases found after it, each with the test or run that covers it.
 A row stays open until that test or run exists in this repository and passes.
-Nothing of the DAC is built yet (only rc_unit, rf_unit, the tg_* gates and inv_ref are being drawn), so every row is open.
+The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model and the sizer are built; the DAC itself, its benches and the model-versus-ngspice proofs are not, so most rows are still open.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Nothing of the DAC is built yet (only rc_unit, rf_unit, the tg_* gates and inv_r
      - high
      - Rout(k, j) depends on the code in the model. Eq. 17 to 19 stand only as the maximum at codes 119, 120, 135 and 136, and the noise figure is the worst of codes 128, 119, 120, 135 and 136.
      - Agreement test on Rout at codes 0, 64, 128, 136, 200 and 255 and on noise at 128 and 136, within 10 %. A model patched to use Eq. 18 at code 128 must fail it.
-     - open: ``model::impedance``, the noise bench and the agreement tests are not written yet.
+     - open: ``model::impedance`` has the code-dependent form (see RV1), but the noise bench and the agreement tests are not written yet.
    * - DR3
      - On the design R_LE cancels Ron, so its carry DNL stays within ±0.04 LSB and a 0.05 LSB band accepts a model that counts Ron once instead of twice.
      - medium
@@ -38,7 +38,7 @@ Nothing of the DAC is built yet (only rc_unit, rf_unit, the tg_* gates and inv_r
      - low
      - R_LE comes from a minimax fit over all carries and corners of the nodal solve.
      - Sizer unit test with Ron {24, 105, 471} Ω in both orders.
-     - open: the sizer is not written yet.
+     - closed: ``dr4_minimax_end_resistor_in_both_orders`` passes, leaving (471 − 24)/R_F in every order.
    * - DR5
      - At ff, 125 °C and VDD = 1.08 V an off PMOS whose gate sits at VDD next to a 1.2 V node conducts (8.1 µA for 32/64 um). The output came out non-monotonic, with INL +3.4 LSB and DNL −2.75 LSB, and no corner of the first table showed it.
      - high
@@ -62,7 +62,7 @@ Nothing of the DAC is built yet (only rc_unit, rf_unit, the tg_* gates and inv_r
      - medium
      - Leakage is its own budget term, (W, L) is chosen per node and per bus with L from 0.13 um, and the bottom-bus switches of high nodes are the smallest.
      - Sizer unit test that rejects the example sizing within 0.1 LSB of 0.55 LSB, and ``carry`` at ``ff_hot_lv``.
-     - open: the leakage tables of the switch sweep, the sizer and the carry bench are not built yet.
+     - open: the sizer rejects the example (``dr8_review_example_is_rejected_by_leakage``, carry DNL 0.489 LSB at ``ff_hot_lv`` with a leakage term of +0.508 LSB), but the carry bench is not built yet.
    * - DR9
      - The rows with samples ran at ``tt`` only, so INL and monotonicity at hot corners were never checked in CI.
      - medium
@@ -93,3 +93,9 @@ Nothing of the DAC is built yet (only rc_unit, rf_unit, the tg_* gates and inv_r
      - None in the plan yet. The allowed VREFL range must be stated, every switch must be sized for every voltage it sees over that range, and ``static``, ``carry``, ``settle`` and ``noise`` must also run at the highest allowed VREFL. Figures and the proposed range are in the note Lifted VREFL and the switch dead zone.
      - ``tb/vrefl_lift.sp`` shows the case. It is covered once the sizer works over the stated range and the four benches pass at its top.
      - open: the VREFL range is not stated, and no sizer or bench runs with VREFL above 0 V.
+   * - RV1
+     - The plan's code-dependent Rout(k, j) takes the tap's path to node k+1 through R_C into node k. Near the ends of the coarse string that path returns to a reference instead, so the form reads 4990 Ω at code 255 where the network has 3584 Ω (with R_C = 750 Ω, R_F = 4 kΩ, R_LE = 1.3 kΩ, Ron = 325 Ω and a 500 Ω tree), 39 % high, and a 10 % agreement test would fail a correct model.
+     - medium
+     - The model solves the tap, node k and node k+1 with the coarse string returning to both references. The form is then symmetric about mid-scale and peaks at 18.55 kΩ at codes 120 and 135, 2.4 % under Eq. 17, which stays the bound.
+     - ``rout_at_codes_0_128_136`` and ``rout_at_the_middle_is_eq17_less_the_string_split`` against hand calculations, and ``network_rout_near_the_code_dependent_form``, which holds the form within 10 % of the full network at codes 0, 64, 128, 136, 200 and 255 in both select styles.
+     - open: the model tests pass, but the agreement test against ngspice is not built yet.

@@ -5,6 +5,7 @@ pub mod error;
 pub mod gds;
 pub mod geom;
 pub mod model;
+pub mod size;
 pub mod spec;
 pub mod spice;
 pub mod tech;

@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 
 use bohtap::cells::{self, Cell, pair};
 use bohtap::tech::Kit;
-use bohtap::{Error, gds, spec, spice};
+use bohtap::{Error, gds, size, spec, spice};
 
 #[derive(Parser)]
 #[command(
@@ -41,6 +41,18 @@ enum Command {
     Cells,
     /// List the switch sweep grid: file stem and cell name
     Grid,
+    /// Choose the string resistors, switches and select style from the switch sweep
+    Size {
+        #[arg(long, default_value = "build/ron")]
+        sweep: PathBuf,
+        #[arg(long, default_value = "signoff/dac8.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "design/dac8.toml")]
+        out: PathBuf,
+        /// Read only these switch sizes of the grid (for a reduced sweep)
+        #[arg(long, value_delimiter = ',')]
+        stems: Vec<String>,
+    },
     /// List the corners of a limits file: name process vdd temp res cap vref
     Corners {
         #[arg(default_value = "signoff/dac8.limits.toml")]
@@ -89,6 +101,54 @@ fn run(cli: Cli) -> Result<(), Error> {
         Command::Grid => {
             for (point, cell) in cells::sweep_grid().iter().zip(grid_cells(kit)?) {
                 println!("{} {}", point.stem(), cell.name);
+            }
+        }
+        Command::Size {
+            sweep,
+            limits,
+            out,
+            stems,
+        } => {
+            let only: Vec<&str> = stems.iter().map(String::as_str).collect();
+            let context = size::Context::load(
+                &limits,
+                &sweep,
+                (!only.is_empty()).then_some(only.as_slice()),
+            )?;
+            let outcome = size::search(&context)?;
+            print!("{}", outcome.report(&context));
+            let design = outcome.design(&context, &sweep);
+            if let Some(parent) = out.parent() {
+                create(parent)?;
+            }
+            let command = format!(
+                "bohtap size --sweep {} --limits {}",
+                sweep.display(),
+                limits.display()
+            );
+            fs::write(&out, design.to_toml(&command)).map_err(|source| Error::Io {
+                path: out.clone(),
+                source,
+            })?;
+            if !outcome.failing.is_empty() {
+                let rows: Vec<String> = outcome
+                    .failing
+                    .iter()
+                    .map(|c| {
+                        format!(
+                            "{} at {} by {:.4} ({:.4} against {:.4})",
+                            c.row,
+                            c.corner,
+                            c.value - c.bound,
+                            c.value,
+                            c.bound
+                        )
+                    })
+                    .collect();
+                return Err(Error::Model(format!(
+                    "no point meets every margin; the best fails {}",
+                    rows.join("; ")
+                )));
             }
         }
         Command::Corners { limits } => {

@@ -22,10 +22,50 @@ pub struct Params {
     pub vref: Option<f64>,
 }
 
+/// One row of the specification.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+pub struct Row {
+    pub name: String,
+    pub figure: String,
+    pub max: Option<f64>,
+    pub min: Option<f64>,
+    #[serde(default)]
+    pub stretch: bool,
+    #[serde(default)]
+    pub samples: Option<u32>,
+}
+
 #[derive(Deserialize)]
 struct Table {
     #[serde(default)]
     corner: Vec<Corner>,
+    #[serde(default)]
+    spec: Vec<Row>,
+}
+
+fn table(path: &Path) -> Result<Table, Error> {
+    let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
+        path: path.to_path_buf(),
+        source,
+    })?;
+    toml::from_str(&text).map_err(|e| Error::Input {
+        path: path.to_path_buf(),
+        line: 0,
+        reason: e.to_string(),
+    })
+}
+
+/// Rows of a limits file.
+pub fn rows(path: &Path) -> Result<Vec<Row>, Error> {
+    Ok(table(path)?.spec)
+}
+
+/// Upper limit of the row `name`, refused when the row is missing or has none.
+pub fn max_of(rows: &[Row], name: &str) -> Result<f64, Error> {
+    rows.iter()
+        .find(|r| r.name == name)
+        .and_then(|r| r.max)
+        .ok_or_else(|| Error::Model(format!("the specification has no upper limit for {name}")))
 }
 
 impl Corner {

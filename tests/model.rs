@@ -363,3 +363,54 @@ fn peak_and_worst_leak_in_both_orders() {
     assert_eq!(t.worst_leak().2.abs(), worst.2.abs());
     assert!(close(worst.2.abs().value(), 16e-12, 1e-18));
 }
+
+// RESISTORS
+
+#[test]
+fn rppd_units_against_ngspice() {
+    // ngspice op of the kit's rppd at res_typ, 27 C (doc/rppd_noise.rst): 373.931 ohm for 4 x 5.5 um,
+    // 3897.81 ohm for 0.5 x 7.4 um, 2018.91 ohm for 0.5 x 3.7 um
+    let rppd =
+        bohtap::model::resistor::Rppd::from_kit(&bohtap::model::kit::models(), "typ").unwrap();
+    for (w, l, sim) in [
+        (4000, 5500, 373.931),
+        (500, 7400, 3897.81),
+        (500, 3700, 2018.91),
+    ] {
+        let r = rppd.resistance(w, l, 27.0).value();
+        assert!((r / sim - 1.0).abs() < 1e-4, "{w} x {l}: {r} against {sim}");
+    }
+    let length = rppd.length_for(500, Ohms(3897.81));
+    assert!((length - 7400).abs() <= 5, "{length}");
+}
+
+#[test]
+fn rppd_flicker_against_ngspice() {
+    // ngspice .noise of one 4 x 5.5 um unit at 100 uA, 1 kHz: 9.11042e-18 V2/Hz above 4kTR,
+    // and of 0.5 x 7.4 um at 1 uA: 7.95635e-19 V2/Hz
+    let rppd =
+        bohtap::model::resistor::Rppd::from_kit(&bohtap::model::kit::models(), "typ").unwrap();
+    for (w, l, i, sim) in [
+        (4000, 5500, 100e-6, 9.11042e-18),
+        (500, 7400, 1e-6, 7.95635e-19),
+    ] {
+        let body = rppd.body(w, l, 27.0).value();
+        let s = rppd.flicker_current(w, l, i, 1e3) * body * body;
+        assert!((s / sim - 1.0).abs() < 1e-3, "{w} x {l}: {s} against {sim}");
+    }
+}
+
+#[test]
+fn rppd_sheet_follows_the_corner() {
+    let models = bohtap::model::kit::models();
+    let sheet = |c| {
+        bohtap::model::resistor::Rppd::from_kit(&models, c)
+            .unwrap()
+            .sheet
+    };
+    assert_eq!(
+        (sheet("typ"), sheet("bcs"), sheet("wcs")),
+        (260.0, 234.0, 286.0)
+    );
+    assert!(bohtap::model::resistor::Rppd::from_kit(&models, "nokit").is_err());
+}

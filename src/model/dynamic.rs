@@ -14,6 +14,14 @@ const TOP: usize = SEGMENTS;
 const FIRST_TAP: usize = SEGMENTS + 1;
 const FIRST_TREE: usize = STATIC_UNKNOWNS;
 
+/// Which string a resistor belongs to.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Part {
+    Coarse, // one segment, two units in series
+    Fine,
+    End,
+}
+
 /// A switch of the select path: lower terminal, upper terminal, closed.
 #[derive(Clone, Copy, Debug)]
 struct SelectSwitch {
@@ -178,6 +186,41 @@ impl<'a> Instance<'a> {
         let mut rhs = vec![0.0; net.g.n];
         rhs[net.out] = 1.0;
         Ok(Ohms(net.g.solve(&rhs)?[net.out]))
+    }
+
+    /// For every string resistor: its part, its DC current and the voltage at OUT per ampere
+    /// driven across it (by reciprocity, from one ampere into OUT).
+    pub fn string_transfers(
+        &self,
+        code: usize,
+        dc: &Point,
+    ) -> Result<Vec<(Part, f64, f64)>, Error> {
+        let net = self.linearise(code, dc, Farads(0.0))?;
+        let mut rhs = vec![0.0; net.g.n];
+        rhs[net.out] = 1.0;
+        let v = net.g.solve(&rhs)?;
+        let at = |node: Option<usize>| node.map(|i| v[i]).unwrap_or(0.0);
+        let coarse = |node: usize| (1..SEGMENTS).contains(&node).then(|| node - 1);
+        let mut out = Vec::new();
+        for i in 0..SEGMENTS {
+            let current = (dc.coarse[i + 1] - dc.coarse[i]) / self.r_c.value();
+            out.push((Part::Coarse, current, at(coarse(i + 1)) - at(coarse(i))));
+        }
+        out.push((
+            Part::End,
+            (dc.taps[0] - dc.bottom_bus) / self.r_le.value(),
+            v[FIRST_TAP] - v[BOTTOM],
+        ));
+        for t in 0..TAPS - 1 {
+            let current = (dc.taps[t + 1] - dc.taps[t]) / self.r_f.value();
+            out.push((Part::Fine, current, v[FIRST_TAP + t + 1] - v[FIRST_TAP + t]));
+        }
+        out.push((
+            Part::End,
+            (dc.top_bus - dc.taps[TAPS - 1]) / self.r_le.value(),
+            v[TOP] - v[FIRST_TAP + TAPS - 1],
+        ));
+        Ok(out)
     }
 
     /// Voltages of every unknown at the DC point of `code`; the select nodes follow their closed switch.

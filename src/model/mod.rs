@@ -4,10 +4,12 @@
 pub mod carry;
 pub mod dynamic;
 pub mod impedance;
+pub mod kit;
 pub mod linear;
 pub mod loading;
 pub mod mismatch;
 pub mod network;
+pub mod resistor;
 pub mod table;
 pub mod units;
 

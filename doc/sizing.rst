@@ -1,0 +1,133 @@
+Sizing of dac8
+==============
+
+``bohtap size`` chooses the string resistors, the coarse switch of every node on each bus, the fine-select switch and the select style from the switch sweep, and writes ``design/dac8.toml``.
+``make design`` runs the sweep and the sizer; CI runs it and fails when the result differs from the committed file.
+
+Method
+------
+
+Each figure is predicted at each corner of the specification and held to the limit less the margin below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound used by the sizer
+   * - DNL and carry DNL, Ron spread and leakage
+     - 0.2 LSB under the limit
+   * - INL, systematic
+     - 0.2 LSB under the limit
+   * - INL with mismatch
+     - systematic part plus 4 sigma under the limit
+   * - settling
+     - 30 % under the limit
+   * - noise at 1 kHz
+     - 30 % under the limit
+   * - VREF current
+     - 15 % under the limit
+
+- The static figures come from a nodal solve of the whole network at all 256 codes, with each closed switch at its Ron from the sweep at the node voltage and each open switch drawing its measured terminal currents. The solve is repeated without leakage, and the difference is reported as the leakage term.
+- R_LE is fitted by the minimax of Eq. 13 over all carries and corners ("Voltage-Scaling D/A Converters – Analysis and Practical Design Considerations", Section II.C) and drawn as a 0.5 um rppd unit.
+- The mismatch sigma at mid-scale follows Eq. 7 and 9 (Section II.B) with the rppd local variation of the kit's mismatch library.
+- Output resistance and settling come from the same network with the swept switch capacitances and the 1 pF load, stepped by backward Euler at 0.25 ns for 1 µs. The steps are those of the settle bench and, at each corner, 0 and 255 to the code of the highest output resistance.
+- Noise is 4kT·Rout of the network plus the rppd flicker noise of every string resistor carried to OUT, at codes 128, 119, 120, 135 and 136. The flicker formula was checked against ngspice (see Flicker noise of rppd).
+- The search runs R_F from 3 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate and the switch at the worst carry is widened, one step of the grid at a time, until the linearity bounds hold. Then the least select gate (L = 0.13 um) and style that settle are taken. Among the R_F that pass, the least summed cell area wins.
+- R_C is two ``rc_unit`` of 4 x 5.5 um and is not searched.
+
+The search is greedy, so a smaller design that needs two switches widened at once can be missed.
+The network has no wiring capacitance or resistance, no decoder delay and no charge injection; signoff's benches on the extracted netlist are the measure of those.
+
+Result
+------
+
+From ``make design`` on the full sweep of 144 runs:
+
+- R_C = 747.9 Ω, R_F = 2999 Ω (0.5 x 5.63 um), R_LE = 614.8 Ω (0.5 x 0.935 um).
+- Coarse switches, bottom bus for nodes 0 to 15: w2_l130 w2_l130 w2_l130 w4_l130 w4_l130 w4_l200 w8_l200 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
+- Top bus for nodes 1 to 16: w2_l130 w2_l130 w4_l130 w4_l130 w4_l200 w8_l200 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130.
+- Decoded fine select with w16_l130 gates. The summed cell area is 3138 um², without the decoders and wiring.
+
+Predicted figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_cold_rc``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot_lv``
+   * - dnl (LSB)
+     - 0.3
+     - 0.25
+     - 0.293
+     - 0.176
+     - 0.185
+     - 0.275
+     - 0.282
+   * - carry_dnl (LSB)
+     - 0.3
+     - 0.25
+     - 0.293
+     - 0.176
+     - 0.185
+     - 0.275
+     - 0.282
+   * - inl (LSB)
+     - 0.8
+     - 0.152
+     - 0.17
+     - 0.12
+     - 0.142
+     - 0.157
+     - 0.174
+   * - inl_mc (LSB, INL + 4 sigma)
+     - 1
+     - 0.569
+     - 0.586
+     - 0.537
+     - 0.558
+     - 0.573
+     - 0.59
+   * - noise (nV/rtHz)
+     - 28
+     - 17.8
+     - 18.3
+     - 19.3
+     - 21.1
+     - 15.5
+     - 20.8
+   * - settle (ns)
+     - 210
+     - 139
+     - 179
+     - 204
+     - 158
+     - 124
+     - 156
+   * - iref (µA)
+     - 127.5
+     - 100
+     - 112
+     - 92.2
+     - 90.3
+     - 112
+     - 90.9
+
+The binding row is the DNL at ``ss_cold``, 0.293 LSB against the bound of 0.3 LSB, at the carry into node 5.
+At ``ff_hot_lv`` leakage adds -0.147 LSB to the INL and +0.099 LSB to the DNL; at the other corners it adds less than 0.03 LSB.
+Settling binds next, 203.5 ns at ``ss_cold_rc`` for the step 255 to 119 against the bound of 210 ns.
+
+These are model figures. None is signed off until the DAC is built and signoff's benches pass on its extracted netlist.
+
+Design-review example
+---------------------
+
+The example sizing of the design review (32/64 um at L = 0.3 um on nodes 5 to 11, 8/16 um at L = 0.3 um elsewhere, R_F = 6 kΩ, R_LE from the mean Ron) is rejected only at ``ff_hot_lv``, by the carry into node 1: its DNL is 0.489 LSB against the sizer's 0.3 LSB, and the leakage term alone is +0.508 LSB.
+The INL there is 0.611 LSB with a leakage term of -0.631 LSB.
+The review's 0.55 LSB was found with the PMOS gates at VDD and at ff, 1.32 V, so it is not the same case; with the gate drivers on VREFH the leakage of the wide L = 0.3 um switches is still what rejects the example.
+The figures come from the test ``dr8_review_example_is_rejected_by_leakage`` on the sweep fixture in ``tests/cases/ron_dr8/``.

@@ -1,0 +1,59 @@
+Switch sweep
+============
+
+The transmission gate is characterised as bohtap netlists it, with its PMOS gate off level and its NWell at VREFH as in the design.
+``tb/tg_sweep.sp`` runs one gate at one corner; ``make ron`` runs every gate of the grid at every corner of the specification, one ngspice thread a run, each in its own folder under ``build/ron/run/``, and writes ``build/ron/CORNER/STEM.csv``.
+
+The grid is L = 0.13, 0.2, 0.3 and 0.5 um with NMOS widths 2, 4, 8, 16, 32 and 64 um in 2 um fingers, and the PMOS twice as wide.
+A file stem names the NMOS width and the length in nm, so ``w8_l130`` is 8/16 um at L = 0.13 um.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - rows
+     - condition
+   * - ``ron``
+     - 49
+     - switch on, 0 to VREF in 25 mV steps, 1 mV across
+   * - ``leak``
+     - 289
+     - switch off, terminal A at each of the 17 coarse node voltages and B at each of them; current into A
+   * - ``goff``
+     - 49
+     - switch off, 10 mV across each way at each signal voltage; the difference cancels the well leakage
+   * - ``cap_on``, ``cap_off_a``, ``cap_off_b``
+     - 13 each
+     - 1 MHz, 0 to 1.2 V in 0.1 V steps; closed switch driven on both terminals, open switch on one
+
+The deck sets abstol to 1 fA because the off currents lie near the default of 1 pA.
+The table reader in ``src/model/table.rs`` refuses a missing file or corner, a non-numeric or short line, a Ron table that does not run from 0 V to VREF in 25 mV steps, and a leakage table that is not a full grid.
+
+Figures
+-------
+
+From the full ``make ron`` of 144 runs, which took 26.5 s on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - peak Ron of ``w2_l130`` at ``ss_cold``
+     - 63.5 kΩ at 0.550 V
+   * - peak Ron of ``w8_l130`` at ``ss_cold``
+     - 15.9 kΩ at 0.550 V
+   * - peak Ron of ``w32_l300`` at ``ss_cold``
+     - 625 Ω at 0.600 V
+   * - largest off leakage of ``w32_l300`` at ``ff_hot_lv``
+     - 1.33 µA, node at 0 V and bus at 1.2 V
+   * - largest off leakage of ``w2_l130`` at ``ff_hot_lv``
+     - 62 nA, node at 0 V and bus at 1.2 V
+
+The Ron of ``w8_l130`` at ``ss_cold`` was also computed by a separate deck with its own device instances (``tb/vrefl_lift.sp``, see Lifted VREFL and the switch dead zone).
+Both give 10 549 Ω at 0.525 V and 15.88 kΩ at 0.55 V.
+
+The fixture in ``tests/cases/ron/`` holds three gates at two corners from the same deck, so the model's tests run without ngspice.

@@ -1,0 +1,261 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use bohtap::Error;
+use bohtap::model::SEGMENTS;
+use bohtap::model::impedance::Select;
+use bohtap::model::units::{Ohms, Volts};
+use bohtap::size::{self, Candidate, Check, Context, Design, Outcome, Unit, checks};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
+}
+
+const FIXTURE_STEMS: [&str; 3] = ["w2_l130", "w8_l130", "w32_l300"];
+
+fn fixture(limits: &str) -> Context {
+    Context::load(
+        &root().join("tests/cases/limits").join(limits),
+        &root().join("tests/cases/ron"),
+        Some(&FIXTURE_STEMS),
+    )
+    .unwrap()
+}
+
+/// The design review's example: 32/64 um at L = 0.3 um on nodes 5 to 11, 8/16 um at L = 0.3 um
+/// elsewhere, R_F = 6 kohm and R_LE from the mean Ron over every carry and corner.
+fn review_example(context: &Context) -> Candidate {
+    let stem = |node: usize| {
+        if (5..=11).contains(&node) {
+            "w32_l300"
+        } else {
+            "w8_l300"
+        }
+        .to_string()
+    };
+    let rppd = &context.nominal;
+    let rf_unit = Unit {
+        width_nm: 500,
+        length_nm: rppd.length_for(500, Ohms(6000.0)),
+    };
+    let mut candidate = Candidate {
+        rc_unit: Unit {
+            width_nm: 4000,
+            length_nm: 5500,
+        },
+        rf_unit,
+        rle_unit: rf_unit,
+        bottom: (0..SEGMENTS).map(stem).collect(),
+        top: (1..=SEGMENTS).map(stem).collect(),
+        select: "w8_l300".into(),
+        style: Select::Tree,
+    };
+    let mut rons = Vec::new();
+    for c in &context.corners {
+        for k in 1..SEGMENTS {
+            let v = Volts(c.vref() * k as f64 / SEGMENTS as f64);
+            let top = context
+                .sweep
+                .get(&c.name, &candidate.top[k - 1])
+                .unwrap()
+                .ron_at(v);
+            let bottom = context
+                .sweep
+                .get(&c.name, &candidate.bottom[k])
+                .unwrap()
+                .ron_at(v);
+            rons.push((top + bottom).value() / 2.0);
+        }
+    }
+    let mean = rons.iter().sum::<f64>() / rons.len() as f64;
+    let r_c = 2.0 * rppd.resistance(4000, 5500, 27.0).value();
+    let r_le = (6000.0 - r_c) / 2.0 - mean;
+    candidate.rle_unit = Unit {
+        width_nm: 500,
+        length_nm: rppd.length_for(500, Ohms(r_le)),
+    };
+    candidate
+}
+
+#[test]
+fn dr8_review_example_is_rejected_by_leakage() {
+    // The example fails only at ff_hot_lv, by the carry at node 1 (code 15 to 16): DNL 0.49 LSB against
+    // the sizer's 0.3, of which the leakage term is +0.51 LSB, so leakage and not the Ron spread rejects it.
+    // Every other corner keeps its carries under 0.15 LSB.
+    let context = Context::load(
+        &root().join("signoff/dac8.limits.toml"),
+        &root().join("tests/cases/ron_dr8"),
+        Some(&["w8_l300", "w32_l300"]),
+    )
+    .unwrap();
+    let candidate = review_example(&context);
+    let mut failing: Vec<Check> = Vec::new();
+    for corner in 0..context.corners.len() {
+        let f = size::static_figures(&candidate, &context, corner).unwrap();
+        if f.corner == "ff_hot_lv" {
+            assert_eq!(f.carry_node, 1);
+            assert!(f.leakage_dnl > 0.4, "{}", f.leakage_dnl);
+            assert!(
+                (f.dnl - f.leakage_dnl).abs() < 0.1,
+                "without leakage the step is small: {} {}",
+                f.dnl,
+                f.leakage_dnl
+            );
+        } else {
+            assert!(f.carry_dnl.abs() < 0.15, "{} {}", f.corner, f.carry_dnl);
+        }
+        failing.extend(
+            checks(&f, &context.limits)
+                .into_iter()
+                .filter(|c| !c.passes()),
+        );
+    }
+    let rows: Vec<(&str, &str)> = failing.iter().map(|c| (c.row, c.corner.as_str())).collect();
+    assert_eq!(rows, [("dnl", "ff_hot_lv"), ("carry_dnl", "ff_hot_lv")]);
+    assert!(
+        failing.iter().all(|c| (0.45..0.55).contains(&c.value)),
+        "{failing:?}"
+    );
+}
+
+#[test]
+fn same_sweep_gives_the_same_design() {
+    let context = fixture("two_corners.toml");
+    let a = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let b = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let sweep = root().join("tests/cases/ron");
+    assert_eq!(
+        a.design(&context, &sweep).to_toml("test"),
+        b.design(&context, &sweep).to_toml("test")
+    );
+}
+
+#[test]
+fn sizer_widens_the_dead_zone_only() {
+    // Three sizes and two corners are too coarse a grid to meet every margin, but the sizer must
+    // still put its larger switches on the nodes near 0.6 V and keep the ends small.
+    let context = fixture("two_corners.toml");
+    let outcome = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let area = |stem: &str| FIXTURE_STEMS.iter().position(|s| *s == stem).unwrap();
+    assert!(area(&outcome.candidate.bottom[8]) > 0 && area(&outcome.candidate.top[7]) > 0);
+    for node in [0, 1, 2, 13, 14, 15] {
+        assert_eq!(outcome.candidate.bottom[node], "w2_l130", "node {node}");
+    }
+}
+
+#[test]
+fn impossible_settling_fails_with_the_row_named() {
+    let context = fixture("settle_10ns.toml");
+    let outcome = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let settle: Vec<&Check> = outcome
+        .failing
+        .iter()
+        .filter(|c| c.row == "settle")
+        .collect();
+    assert_eq!(settle.len(), 2, "{:?}", outcome.failing);
+
+    let out = std::env::temp_dir().join("bohtap_size_settle_10ns.toml");
+    let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .current_dir(root())
+        .args([
+            "size",
+            "--sweep",
+            "tests/cases/ron",
+            "--limits",
+            "tests/cases/limits/settle_10ns.toml",
+        ])
+        .args(["--stems", &FIXTURE_STEMS.join(","), "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    let said = String::from_utf8_lossy(&run.stderr);
+    assert!(!run.status.success());
+    assert!(
+        said.contains("settle at ss_cold") || said.contains("settle at ff_hot_lv"),
+        "{said}"
+    );
+    assert!(
+        Design::read(&out).is_ok(),
+        "the best point is still written"
+    );
+}
+
+fn outcome(area: f64, failing: Vec<Check>, context: &Context) -> Outcome {
+    let candidate = size::size_for(context, 4000.0, "w2_l130")
+        .unwrap()
+        .candidate;
+    Outcome {
+        candidate,
+        figures: Vec::new(),
+        failing,
+        area,
+    }
+}
+
+fn miss(excess: f64) -> Check {
+    Check {
+        row: "settle",
+        corner: "tt".into(),
+        value: 210.0 + excess,
+        bound: 210.0,
+        limit: 300.0,
+    }
+}
+
+#[test]
+fn choice_between_points_in_both_orders() {
+    let context = fixture("two_corners.toml");
+    let small = outcome(100.0, vec![], &context);
+    let large = outcome(200.0, vec![], &context);
+    assert!(size::better(&small, Some(&large)));
+    assert!(!size::better(&large, Some(&small)));
+    let near = outcome(50.0, vec![miss(1.0)], &context);
+    let far = outcome(50.0, vec![miss(30.0)], &context);
+    assert!(size::better(&near, Some(&far)));
+    assert!(!size::better(&far, Some(&near)));
+    assert!(size::better(&large, Some(&near)));
+    assert!(!size::better(&near, Some(&large)));
+}
+
+#[test]
+fn check_just_past_its_bound_fails() {
+    assert!(miss(0.0).passes());
+    assert!(!miss(1e-9).passes());
+    assert!((miss(-30.0).margin() - 0.1).abs() < 1e-12);
+}
+
+#[test]
+fn design_files_are_read_or_refused() {
+    let cases = root().join("tests/cases/design");
+    let good = Design::read(&cases.join("good.toml")).unwrap();
+    assert_eq!(good.bottom.len(), 16);
+    for (name, says) in [
+        ("garbled.toml", ""),
+        ("short_bottom.toml", "15 bottom"),
+        ("unknown_stem.toml", "w3_l130"),
+        ("bad_style.toml", "ladder"),
+        ("unknown_key.toml", "extra"),
+    ] {
+        match Design::read(&cases.join(name)) {
+            Err(Error::Input { reason, .. }) => assert!(reason.contains(says), "{name}: {reason}"),
+            other => panic!("{name}: {other:?}"),
+        }
+    }
+    assert!(matches!(
+        Design::read(&cases.join("missing.toml")),
+        Err(Error::Io { .. })
+    ));
+}
+
+#[test]
+fn garbled_sweep_stops_the_sizer() {
+    let context = Context::load(
+        &root().join("tests/cases/limits/two_corners.toml"),
+        &root().join("tests/cases/sweep/good"),
+        Some(&["w4_l130"]),
+    );
+    assert!(
+        context.is_err(),
+        "the good synthetic sweep has no ss_cold corner"
+    );
+}

@@ -11,7 +11,8 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make` | builds bohtap and writes every cell's netlist (`build/cells/`) and GDS (`build/gds/`) |
 | `make test` | runs every test |
 
-`make signoff` runs `signoff run signoff/dac8.toml` on what `make` built.
+Beside these, `make ron` characterises the transmission gate over a grid of sizes at every corner with ngspice (`build/ron/`), `make design` runs it and then `bohtap size`, which writes `design/dac8.toml`, and `make signoff` runs `signoff run signoff/dac8.toml` on what `make` built.
+`design/dac8.toml` is generated and committed; CI rebuilds it from a fresh sweep and fails when it differs.
 
 ## Cells
 
@@ -28,7 +29,7 @@ Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer
 
 ## Tools
 
-bohtap needs Rust (cargo), GNU make, ngspice, KLayout, Magic and Netgen with the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
+bohtap needs Rust (cargo), GNU make, ngspice 45, KLayout, Magic and Netgen with the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
 `signoff` runs DRC on the kit's KLayout deck, LVS with Magic and Netgen, extraction, and the specification's benches over its corners.
 Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -39,3 +40,6 @@ No package named in the specification had to be replaced.
 
 - `doc/design_review.rst`, the findings on the plan and the test or run that covers each
 - `doc/vrefl_lift.rst`, the switch dead zone with a lifted VREFL
+- `doc/switch_sweep.rst`, the transmission-gate characterisation
+- `doc/rppd_noise.rst`, the flicker noise of the kit's rppd
+- `doc/sizing.rst`, how the sizer chooses and what it predicts

@@ -1,0 +1,4 @@
+# Design files
+
+`good.toml` is the output of `bohtap size` on the full sweep of one run, kept as it was written.
+Every other file is a copy of it with one line changed, which the design reader must refuse.
