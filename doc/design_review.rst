@@ -92,7 +92,7 @@ The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, 
      - high
      - None in the plan yet. The allowed VREFL range must be stated, every switch must be sized for every voltage it sees over that range, and ``static``, ``carry``, ``settle`` and ``noise`` must also run at the highest allowed VREFL. Figures and the proposed range are in the note Lifted VREFL and the switch dead zone.
      - ``tb/vrefl_lift.sp`` shows the case. It is covered once the sizer works over the stated range and the four benches pass at its top.
-     - open: the VREFL range is not stated, and no sizer or bench runs with VREFL above 0 V.
+     - open: the range is stated as 0 V to 50 mV and the sizer holds every margin over it (0.3 V misses the settling margin by 5.5 ns), but no bench runs at 50 mV yet.
    * - RV1
      - The plan's code-dependent Rout(k, j) takes the tap's path to node k+1 through R_C into node k. Near the ends of the coarse string that path returns to a reference instead, so the form reads 4990 Ω at code 255 where the network has 3584 Ω (with R_C = 750 Ω, R_F = 4 kΩ, R_LE = 1.3 kΩ, Ron = 325 Ω and a 500 Ω tree), 39 % high, and a 10 % agreement test would fail a correct model.
      - medium

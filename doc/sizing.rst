@@ -32,8 +32,9 @@ Each figure is predicted at each corner of the specification and held to the lim
 - The mismatch sigma at mid-scale follows Eq. 7 and 9 (Section II.B) with the rppd local variation of the kit's mismatch library.
 - Output resistance and settling come from the same network with the swept switch capacitances and the 1 pF load, stepped by backward Euler at 0.25 ns for 1 µs. The steps are those of the settle bench and, at each corner, 0 and 255 to the code of the highest output resistance.
 - Noise is 4kT·Rout of the network plus the rppd flicker noise of every string resistor carried to OUT, at codes 128, 119, 120, 135 and 136. The flicker formula was checked against ngspice (see Flicker noise of rppd).
-- The search runs R_F from 3 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate and the switch at the worst carry is widened, one step of the grid at a time, until the linearity bounds hold. Then the least select gate (L = 0.13 um) and style that settle are taken. Among the R_F that pass, the least summed cell area wins.
+- The search runs R_F from 3 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate and the switch at the worst carry that can still be widened is widened, one step of the grid at a time, until the linearity bounds hold. Then the least select gate (L = 0.13 um) and style that settle are taken. Among the R_F that pass, the least summed cell area wins.
 - R_C is two ``rc_unit`` of 4 x 5.5 um and is not searched.
+- Every figure is solved over the VREFL range below as well as over the corners.
 
 The search is greedy, so a smaller design that needs two switches widened at once can be missed.
 The network has no wiring capacitance or resistance, no decoder delay and no charge injection; signoff's benches on the extracted netlist are the measure of those.
@@ -41,14 +42,14 @@ The network has no wiring capacitance or resistance, no decoder delay and no cha
 Result
 ------
 
-From ``make design`` on the full sweep of 144 runs:
+From ``make design`` on the full sweep of 144 runs, with VREFL from 0 V to 50 mV:
 
-- R_C = 747.9 Ω, R_F = 2999 Ω (0.5 x 5.63 um), R_LE = 614.8 Ω (0.5 x 0.935 um).
-- Coarse switches, bottom bus for nodes 0 to 15: w2_l130 w2_l130 w2_l130 w4_l130 w4_l130 w4_l200 w8_l200 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
-- Top bus for nodes 1 to 16: w2_l130 w2_l130 w4_l130 w4_l130 w4_l200 w8_l200 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130.
-- Decoded fine select with w16_l130 gates. The summed cell area is 3138 um², without the decoders and wiring.
+- R_C = 747.9 Ω, R_F = 2999 Ω (0.5 x 5.63 um), R_LE = 635.1 Ω (0.5 x 0.975 um).
+- Coarse switches, bottom bus for nodes 0 to 15: w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l200 w16_l200 w32_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
+- Top bus for nodes 1 to 16: w2_l130 w2_l130 w4_l130 w4_l200 w8_l200 w16_l200 w32_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130.
+- Decoded fine select with w16_l130 gates. The summed cell area is 3304 um², without the decoders and wiring.
 
-Predicted figures:
+Predicted figures, the least margin of each row over VREFL:
 
 .. list-table::
    :header-rows: 1
@@ -63,52 +64,52 @@ Predicted figures:
      - ``ff_hot_lv``
    * - dnl (LSB)
      - 0.3
-     - 0.25
-     - 0.293
-     - 0.176
-     - 0.185
-     - 0.275
-     - 0.282
+     - 0.249
+     - 0.287
+     - 0.173
+     - 0.197
+     - 0.265
+     - 0.265
    * - carry_dnl (LSB)
      - 0.3
-     - 0.25
-     - 0.293
-     - 0.176
-     - 0.185
-     - 0.275
-     - 0.282
+     - 0.249
+     - 0.287
+     - 0.173
+     - 0.197
+     - 0.265
+     - 0.265
    * - inl (LSB)
      - 0.8
-     - 0.152
-     - 0.17
-     - 0.12
-     - 0.142
-     - 0.157
+     - 0.155
      - 0.174
+     - 0.103
+     - 0.148
+     - 0.156
+     - 0.196
    * - inl_mc (LSB, INL + 4 sigma)
      - 1
-     - 0.569
-     - 0.586
-     - 0.537
-     - 0.558
-     - 0.573
+     - 0.571
      - 0.59
+     - 0.52
+     - 0.564
+     - 0.573
+     - 0.612
    * - noise (nV/rtHz)
      - 28
      - 17.8
-     - 18.3
+     - 18.2
      - 19.3
      - 21.1
      - 15.5
      - 20.8
    * - settle (ns)
      - 210
-     - 139
-     - 179
+     - 140
+     - 178
      - 204
+     - 160
+     - 125
      - 158
-     - 124
-     - 156
    * - iref (µA)
      - 127.5
      - 100
@@ -116,13 +117,39 @@ Predicted figures:
      - 92.2
      - 90.3
      - 112
-     - 90.9
+     - 91.2
 
-The binding row is the DNL at ``ss_cold``, 0.293 LSB against the bound of 0.3 LSB, at the carry into node 5.
-At ``ff_hot_lv`` leakage adds -0.147 LSB to the INL and +0.099 LSB to the DNL; at the other corners it adds less than 0.03 LSB.
-Settling binds next, 203.5 ns at ``ss_cold_rc`` for the step 255 to 119 against the bound of 210 ns.
+Settling binds, 203.75 ns at ``ss_cold_rc`` for the step 255 to 119 against the bound of 210 ns, and then the DNL at ``ss_cold``, 0.287 LSB at the carry into node 13 against 0.3 LSB.
+At ``ff_hot_lv`` leakage adds up to -0.228 LSB to the INL and +0.150 LSB to the DNL (at VREFL = 0 V); at the other corners it adds less than 0.05 LSB.
 
 These are model figures. None is signed off until the DAC is built and signoff's benches pass on its extracted netlist.
+
+VREFL range
+-----------
+
+A tile may lift VREFL, which moves every coarse node and so the switch dead zone (see Lifted VREFL and the switch dead zone).
+The sizer therefore solves the static figures every 25 mV from VREFL = 0 V to the top of the range, and noise and settling at its ends and middle.
+``bohtap size --vrefl-max`` sets the top; the committed design is sized for 50 mV, the largest of the ranges tried that meets every margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - highest VREFL
+     - result of the search
+   * - 0 V
+     - meets every margin (the design of the previous sizing)
+   * - 50 mV
+     - meets every margin; committed
+   * - 0.1 V
+     - settling 212.0 ns at ``ss_cold_rc`` (VREFL 0.1 V) against the bound of 210 ns
+   * - 0.2 V
+     - settling 212.75 ns at ``ss_cold_rc`` (VREFL 0.1 V)
+   * - 0.3 V
+     - settling 215.5 ns at ``ss_cold_rc`` (VREFL 0.3 V), and carry DNL 0.309 LSB at ``ff_hot_lv`` (VREFL 0.3 V) against 0.3 LSB
+
+Each miss is of the sizer's margin; the predicted figures stay under the limits of the specification (300 ns, 0.5 LSB).
+The wider dead-zone switches that a higher VREFL needs add capacitance on the coarse nodes, and the search already takes the least R_F of its range, so settling is what stops it.
+VREFL above 50 mV is not offered until a design meets the margins there, and the case stays on the pending list.
 
 Design-review example
 ---------------------

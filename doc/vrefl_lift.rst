@@ -168,5 +168,12 @@ Rule for the design
 - Every switch must be sized for every voltage it sees over that range, so the sizer sweeps VREFL as well as the corners.
 - ``static``, ``carry``, ``settle`` and ``noise`` must also run at the highest allowed VREFL.
 
-We propose 0 to 0.3 V as the range. The sizer has not yet checked this proposal.
+We proposed 0 to 0.3 V as the range.
 Over that range every node from 3 to 9 passes through part of the dead zone, against nodes 6 to 9 at VREFL = 0, so more switches get wide and the added capacitance counts against settling.
+
+Outcome
+-------
+
+The sizer now solves every figure over a VREFL range (see Sizing of dac8, VREFL range).
+Up to 0.3 V its best point misses the sizer's settling margin by 5.5 ns and its DNL margin by 0.009 LSB; up to 50 mV it meets every margin, so the committed design is sized for VREFL from 0 V to 50 mV and no more is offered.
+The benches of the specification hold VREFL at 0 V; running ``static``, ``carry``, ``settle`` and ``noise`` at 50 mV waits for the benches themselves.

@@ -49,6 +49,9 @@ enum Command {
         limits: PathBuf,
         #[arg(long, default_value = "design/dac8.toml")]
         out: PathBuf,
+        /// Highest VREFL to size for, V (0 to 0.6)
+        #[arg(long, default_value_t = size::VREFL_RANGE.1)]
+        vrefl_max: f64,
         /// Read only these switch sizes of the grid (for a reduced sweep)
         #[arg(long, value_delimiter = ',')]
         stems: Vec<String>,
@@ -108,12 +111,14 @@ fn run(cli: Cli) -> Result<(), Error> {
             limits,
             out,
             stems,
+            vrefl_max,
         } => {
             let only: Vec<&str> = stems.iter().map(String::as_str).collect();
-            let context = size::Context::load(
+            let context = size::Context::load_range(
                 &limits,
                 &sweep,
                 (!only.is_empty()).then_some(only.as_slice()),
+                vrefl_max,
             )?;
             let outcome = size::search(&context)?;
             print!("{}", outcome.report(&context));
@@ -136,9 +141,10 @@ fn run(cli: Cli) -> Result<(), Error> {
                     .iter()
                     .map(|c| {
                         format!(
-                            "{} at {} by {:.4} ({:.4} against {:.4})",
+                            "{} at {}, VREFL {:.3} V, by {:.4} ({:.4} against {:.4})",
                             c.row,
                             c.corner,
+                            c.vrefl,
                             c.value - c.bound,
                             c.value,
                             c.bound

@@ -26,6 +26,10 @@ pub const NOISE_MARGIN: f64 = 0.3;
 pub const IREF_MARGIN: f64 = 0.15;
 
 pub const NOMINAL_TEMP: f64 = 27.0;
+/// VREFL that a tile may set, with VREFH at the corner's VREF. The static figures are
+/// solved every 25 mV over it, noise and settling at its ends and nearest its middle.
+pub const VREFL_RANGE: (f64, f64) = (0.0, 0.05);
+pub const VREFL_STEP: f64 = 0.025;
 pub const LOAD: Farads = Farads(1e-12);
 pub const FINE_WIDTH: i32 = 500; // nm, fine and end units
 pub const FINE_CHOICES: [f64; 9] = [
@@ -151,11 +155,27 @@ pub struct Context {
     pub variation: Variation,
     pub sweep: Sweep,
     pub stems: Vec<(String, f64)>, // grid stems by drawn area, um2
+    pub vrefl: Vec<f64>,           // static points from 0 V to the highest VREFL
 }
 
 impl Context {
     /// Reads every stem of the grid; `only` narrows the stems, for tests on a reduced sweep.
     pub fn load(limits: &Path, sweep: &Path, only: Option<&[&str]>) -> Result<Context, Error> {
+        Context::load_range(limits, sweep, only, VREFL_RANGE.1)
+    }
+
+    /// As load, with VREFL solved from 0 V up to `vrefl_max`.
+    pub fn load_range(
+        limits: &Path,
+        sweep: &Path,
+        only: Option<&[&str]>,
+        vrefl_max: f64,
+    ) -> Result<Context, Error> {
+        if !(0.0..=0.6).contains(&vrefl_max) {
+            return Err(Error::Model(format!(
+                "VREFL up to {vrefl_max} V is outside 0 to 0.6 V"
+            )));
+        }
         let corners = spec::corners(limits)?;
         let rows = spec::rows(limits)?;
         let models = kit::models();
@@ -177,10 +197,13 @@ impl Context {
         let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         let stem_names: Vec<&str> = stems.iter().map(|s| s.0.as_str()).collect();
         let sweep = Sweep::read(sweep, &names, &stem_names)?;
+        let steps = (vrefl_max / VREFL_STEP).round() as usize;
+        let vrefl = (0..=steps).map(|i| i as f64 * VREFL_STEP).collect();
         Ok(Context {
             corners,
             rppd,
             nominal,
+            vrefl,
             limits: Limits::from_rows(&rows)?,
             variation,
             sweep,
@@ -217,6 +240,8 @@ fn area_um2(bbox: Option<Rect>) -> f64 {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Figures {
     pub corner: String,
+    pub corner_index: usize,
+    pub vrefl: f64,
     pub dnl: f64,
     pub dnl_code: usize,
     pub carry_dnl: f64,
@@ -239,6 +264,7 @@ pub struct Figures {
 pub struct Check {
     pub row: &'static str,
     pub corner: String,
+    pub vrefl: f64,
     pub value: f64,
     pub bound: f64,
     pub limit: f64,
@@ -259,6 +285,7 @@ pub fn checks(figures: &Figures, limits: &Limits) -> Vec<Check> {
     let check = |row, value: f64, bound: f64, limit: f64| Check {
         row,
         corner: figures.corner.clone(),
+        vrefl: figures.vrefl,
         value,
         bound,
         limit,
@@ -340,7 +367,7 @@ pub struct Candidate {
 }
 
 impl Candidate {
-    fn instance<'a>(&self, context: &'a Context, corner: usize) -> Instance<'a> {
+    fn instance<'a>(&self, context: &'a Context, corner: usize, vrefl: f64) -> Instance<'a> {
         let c = &context.corners[corner];
         let rppd = &context.rppd[corner];
         let unit = |u: Unit| rppd.resistance(u.width_nm, u.length_nm, c.temp);
@@ -349,6 +376,7 @@ impl Candidate {
             r_f: unit(self.rf_unit),
             r_le: unit(self.rle_unit),
             vref: Volts(c.vref()),
+            vrefl: Volts(vrefl),
             bottom: self
                 .bottom
                 .iter()
@@ -415,8 +443,9 @@ pub fn static_figures(
     candidate: &Candidate,
     context: &Context,
     corner: usize,
+    vrefl: f64,
 ) -> Result<Figures, Error> {
-    let dac = candidate.instance(context, corner);
+    let dac = candidate.instance(context, corner, vrefl);
     let mut curve = Vec::with_capacity(CODES);
     let mut iref: f64 = 0.0;
     for code in 0..CODES {
@@ -444,6 +473,8 @@ pub fn static_figures(
     let (coarse, fine) = mismatch::midscale_inl_sigma(mismatch::series_sigma(rc, 2), rf);
     Ok(Figures {
         corner: context.corners[corner].name.clone(),
+        corner_index: corner,
+        vrefl,
         dnl,
         dnl_code,
         carry_dnl,
@@ -466,10 +497,10 @@ pub fn static_figures(
 fn dynamic_figures(
     candidate: &Candidate,
     context: &Context,
-    corner: usize,
     figures: &mut Figures,
 ) -> Result<(), Error> {
-    let dac = candidate.instance(context, corner);
+    let corner = figures.corner_index;
+    let dac = candidate.instance(context, corner, figures.vrefl);
     let c = &context.corners[corner];
     let kelvin = c.temp + 273.15;
     let rppd = &context.rppd[corner];
@@ -509,7 +540,7 @@ fn dynamic_figures(
             worst_rout = (code, r);
         }
     }
-    let band = Volts(c.vref() / CODES as f64 / 2.0);
+    let band = Volts((c.vref() - figures.vrefl) / CODES as f64 / 2.0);
     let mut steps: Vec<(usize, usize)> = SETTLE_STEPS.to_vec();
     steps.push((0, worst_rout.0));
     steps.push((CODES - 1, worst_rout.0));
@@ -535,16 +566,18 @@ fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<(), Error> {
     let r_f_nominal = context.nominal_ohms(candidate.rf_unit);
     let mut carries = Vec::new();
     for (corner, c) in context.corners.iter().enumerate() {
-        let dac = candidate.instance(context, corner);
-        for k in 1..SEGMENTS {
-            let v = Volts(c.vref() * k as f64 / SEGMENTS as f64);
-            carries.push(Carry {
-                r_c: dac.r_c / (dac.r_f / r_f_nominal),
-                r_f: r_f_nominal,
-                r_on_top: dac.top[k - 1].ron_at(v),
-                r_on_bottom: dac.bottom[k].ron_at(v),
-                scale: dac.r_f / r_f_nominal,
-            });
+        for &vrefl in &context.vrefl {
+            let dac = candidate.instance(context, corner, vrefl);
+            for k in 1..SEGMENTS {
+                let v = Volts(vrefl + (c.vref() - vrefl) * k as f64 / SEGMENTS as f64);
+                carries.push(Carry {
+                    r_c: dac.r_c / (dac.r_f / r_f_nominal),
+                    r_f: r_f_nominal,
+                    r_on_top: dac.top[k - 1].ron_at(v),
+                    r_on_bottom: dac.bottom[k].ron_at(v),
+                    scale: dac.r_f / r_f_nominal,
+                });
+            }
         }
     }
     let (r_le, _, _) = carry::fit_end_resistor(&carries)?;
@@ -580,10 +613,31 @@ pub struct Outcome {
     pub area: f64,
 }
 
+/// Static figures at every corner and VREFL point, one thread a corner; the order does not
+/// depend on the threads.
 fn static_all(candidate: &Candidate, context: &Context) -> Result<Vec<Figures>, Error> {
-    (0..context.corners.len())
-        .map(|c| static_figures(candidate, context, c))
-        .collect()
+    let per_corner: Vec<Result<Vec<Figures>, Error>> = std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..context.corners.len())
+            .map(|corner| {
+                scope.spawn(move || {
+                    context
+                        .vrefl
+                        .iter()
+                        .map(|&vrefl| static_figures(candidate, context, corner, vrefl))
+                        .collect()
+                })
+            })
+            .collect();
+        workers
+            .into_iter()
+            .map(|w| w.join().expect("a static worker panicked"))
+            .collect()
+    });
+    let mut all = Vec::new();
+    for corner in per_corner {
+        all.extend(corner?);
+    }
+    Ok(all)
 }
 
 fn failing_static(figures: &[Figures], limits: &Limits) -> Vec<Check> {
@@ -621,48 +675,55 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
         fit_end(&mut candidate, context)?;
         figures = static_all(&candidate, context)?;
         let fails = failing_static(&figures, &context.limits);
-        let carry_fail = fails
+        let mut linear: Vec<&Check> = fails
             .iter()
             .filter(|c| c.row == "carry_dnl" || c.row == "dnl")
-            .max_by(|a, b| (a.value - a.bound).total_cmp(&(b.value - b.bound)));
-        let Some(fail) = carry_fail else { break };
-        if upsizes == MAX_UPSIZES {
+            .collect();
+        if linear.is_empty() || upsizes == MAX_UPSIZES {
             break;
         }
-        let corner = context
-            .corners
-            .iter()
-            .position(|c| c.name == fail.corner)
-            .unwrap();
-        let f = &figures[corner];
-        let node = if fail.row == "carry_dnl" {
-            f.carry_node
-        } else {
-            (f.dnl_code + 1) / TAPS
-        };
-        if node == 0 || node >= SEGMENTS {
-            break;
-        }
-        let v = Volts(context.corners[corner].vref() * node as f64 / SEGMENTS as f64);
-        let top = context.table(corner, &candidate.top[node - 1]).ron_at(v);
-        let bottom = context.table(corner, &candidate.bottom[node]).ron_at(v);
+        linear.sort_by(|a, b| (b.value - b.bound).total_cmp(&(a.value - a.bound)));
+
+        // widen at the worst carry that still has a larger switch to take
         let mut changed = false;
-        for (slot, ron) in [(0, top), (1, bottom)] {
-            if ron < top.max(bottom) * 0.8 {
+        for fail in linear {
+            let f = figures
+                .iter()
+                .find(|f| f.corner == fail.corner && f.vrefl == fail.vrefl)
+                .expect("every check comes from a figure");
+            let corner = f.corner_index;
+            let node = if fail.row == "carry_dnl" {
+                f.carry_node
+            } else {
+                (f.dnl_code + 1) / TAPS
+            };
+            if node == 0 || node >= SEGMENTS {
                 continue;
             }
-            let stem = if slot == 0 {
-                &candidate.top[node - 1]
-            } else {
-                &candidate.bottom[node]
-            };
-            if let Some(bigger) = upsize(context, corner, stem, v) {
-                if slot == 0 {
-                    candidate.top[node - 1] = bigger;
-                } else {
-                    candidate.bottom[node] = bigger;
+            let high = context.corners[corner].vref();
+            let v = Volts(f.vrefl + (high - f.vrefl) * node as f64 / SEGMENTS as f64);
+            let top = context.table(corner, &candidate.top[node - 1]).ron_at(v);
+            let bottom = context.table(corner, &candidate.bottom[node]).ron_at(v);
+            for (slot, ron) in [(0, top), (1, bottom)] {
+                if ron < top.max(bottom) * 0.8 {
+                    continue;
                 }
-                changed = true;
+                let stem = if slot == 0 {
+                    &candidate.top[node - 1]
+                } else {
+                    &candidate.bottom[node]
+                };
+                if let Some(bigger) = upsize(context, corner, stem, v) {
+                    if slot == 0 {
+                        candidate.top[node - 1] = bigger;
+                    } else {
+                        candidate.bottom[node] = bigger;
+                    }
+                    changed = true;
+                }
+            }
+            if changed {
+                break;
             }
         }
         if !changed {
@@ -679,8 +740,28 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
             trial.style = style;
             trial.select = stem.clone();
             let mut trial_figures = figures.clone();
-            for (corner, f) in trial_figures.iter_mut().enumerate() {
-                dynamic_figures(&trial, context, corner, f)?;
+            let top = *context.vrefl.last().unwrap();
+            let dynamic = [0.0, top / 2.0, top];
+            let results: Vec<Result<(), Error>> = std::thread::scope(|scope| {
+                let workers: Vec<_> = trial_figures
+                    .iter_mut()
+                    .filter(|f| {
+                        dynamic
+                            .iter()
+                            .any(|v| (v - f.vrefl).abs() < VREFL_STEP / 2.0 + 1e-9)
+                    })
+                    .map(|f| {
+                        let trial = &trial;
+                        scope.spawn(move || dynamic_figures(trial, context, f))
+                    })
+                    .collect();
+                workers
+                    .into_iter()
+                    .map(|w| w.join().expect("a dynamic worker panicked"))
+                    .collect()
+            });
+            for result in results {
+                result?;
             }
             let failing: Vec<Check> = trial_figures
                 .iter()
@@ -786,17 +867,32 @@ impl Outcome {
         writeln!(out, "top bus, nodes 1..16:    {}", c.top.join(" ")).unwrap();
         writeln!(
             out,
-            "{:<11} {:<10} {:>10} {:>10} {:>10} {:>8}",
-            "corner", "row", "predicted", "bound", "limit", "margin"
+            "{:<11} {:<10} {:>6} {:>10} {:>10} {:>10} {:>8}",
+            "corner", "row", "VREFL", "predicted", "bound", "limit", "margin"
         )
         .unwrap();
-        for f in &self.figures {
-            for check in checks(f, &context.limits) {
+        // the least margin of each row at each corner, over the VREFL points
+        for corner in &context.corners {
+            let mut rows: Vec<Check> = Vec::new();
+            for check in self
+                .figures
+                .iter()
+                .filter(|f| f.corner == corner.name)
+                .flat_map(|f| checks(f, &context.limits))
+            {
+                match rows.iter_mut().find(|r| r.row == check.row) {
+                    Some(r) if check.margin() < r.margin() => *r = check,
+                    Some(_) => {}
+                    None => rows.push(check),
+                }
+            }
+            for check in rows {
                 writeln!(
                     out,
-                    "{:<11} {:<10} {:>10.4} {:>10.4} {:>10.4} {:>7.1}%{}",
+                    "{:<11} {:<10} {:>6.3} {:>10.4} {:>10.4} {:>10.4} {:>7.1}%{}",
                     check.corner,
                     check.row,
+                    check.vrefl,
                     check.value,
                     check.bound,
                     check.limit,
@@ -805,12 +901,18 @@ impl Outcome {
                 )
                 .unwrap();
             }
-            writeln!(
-                out,
-                "{:<11} terms: leakage part of INL {:+.4} LSB and of DNL {:+.4} LSB; worst DNL at code {}, carry at node {}, INL at code {}, noise at code {}, settle {:?}",
-                f.corner, f.leakage_inl, f.leakage_dnl, f.dnl_code, f.carry_node, f.inl_code, f.noise_code, f.settle_step
-            )
-            .unwrap();
+            for f in self
+                .figures
+                .iter()
+                .filter(|f| f.corner == corner.name && f.noise_nv.is_some())
+            {
+                writeln!(
+                    out,
+                    "{:<11} at VREFL {:.3} V: leakage part of INL {:+.4} LSB and of DNL {:+.4} LSB; worst DNL at code {}, carry at node {}, INL at code {}, noise at code {}, settle {:?}",
+                    f.corner, f.vrefl, f.leakage_inl, f.leakage_dnl, f.dnl_code, f.carry_node, f.inl_code, f.noise_code, f.settle_step
+                )
+                .unwrap();
+            }
         }
         let binding = self
             .figures
@@ -821,9 +923,10 @@ impl Outcome {
         if let Some(b) = binding {
             writeln!(
                 out,
-                "binding: {} at {} ({:.1}% of the limit left)",
+                "binding: {} at {}, VREFL {:.3} V ({:.1}% of the limit left)",
                 b.row,
                 b.corner,
+                b.vrefl,
                 100.0 * b.margin()
             )
             .unwrap();

@@ -12,6 +12,7 @@ fn instance<'a>(coarse: &'a SwitchTable, select: &'a SwitchTable, style: Select)
         r_f: Ohms(4000.0),
         r_le: Ohms(1300.0),
         vref: Volts(VREF),
+        vrefl: Volts(0.0),
         bottom: vec![coarse; 16],
         top: vec![coarse; 16],
         select,

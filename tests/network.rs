@@ -7,11 +7,16 @@ use bohtap::model::units::{Farads, Ohms, Volts};
 const VREF: f64 = 1.2;
 
 fn ideal<'a>(switch: &'a SwitchTable, r_le: f64) -> Instance<'a> {
+    lifted(switch, r_le, 0.0)
+}
+
+fn lifted<'a>(switch: &'a SwitchTable, r_le: f64, vrefl: f64) -> Instance<'a> {
     Instance {
         r_c: Ohms(750.0),
         r_f: Ohms(4000.0),
         r_le: Ohms(r_le),
         vref: Volts(VREF),
+        vrefl: Volts(vrefl),
         bottom: vec![switch; 16],
         top: vec![switch; 16],
         select: switch,
@@ -21,12 +26,16 @@ fn ideal<'a>(switch: &'a SwitchTable, r_le: f64) -> Instance<'a> {
 
 /// Closed form: segment k shunted by the fine string (Eq. 1), taps spaced by R_F along it (Eq. 12).
 fn closed_form(code: usize, r_on: f64, r_le: f64) -> f64 {
+    closed_form_from(code, r_on, r_le, 0.0)
+}
+
+fn closed_form_from(code: usize, r_on: f64, r_le: f64, vrefl: f64) -> f64 {
     let (r_c, r_f) = (750.0, 4000.0);
     let (k, j) = ((code / 16) as f64, (code % 16) as f64);
     let string = 2.0 * r_on + 2.0 * r_le + 15.0 * r_f;
     let shunted = r_c * string / (r_c + string);
-    let current = VREF / (15.0 * r_c + shunted);
-    let bottom = k * r_c * current;
+    let current = (VREF - vrefl) / (15.0 * r_c + shunted);
+    let bottom = vrefl + k * r_c * current;
     bottom + shunted * current * (r_on + r_le + j * r_f) / string
 }
 
@@ -103,4 +112,19 @@ fn wrong_switch_count_is_refused() {
     let mut instance = ideal(&switch, 0.0);
     instance.top.pop();
     assert!(instance.solve(0, false).is_err());
+}
+
+#[test]
+fn lifted_vrefl_follows_the_closed_form() {
+    let switch = SwitchTable::constant("tt", Ohms(200.0), Volts(VREF), Farads(0.0));
+    let lsb = (VREF - 0.3) / 256.0;
+    let curve = lifted(&switch, 1000.0, 0.3).transfer(false).unwrap();
+    assert!((curve[0] - 0.3).abs() < 0.01);
+    for (code, v) in curve.iter().enumerate() {
+        let expected = closed_form_from(code, 200.0, 1000.0, 0.3);
+        assert!(
+            ((v - expected) / lsb).abs() < 0.001,
+            "code {code}: {v} against {expected}"
+        );
+    }
 }

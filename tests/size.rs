@@ -91,7 +91,7 @@ fn dr8_review_example_is_rejected_by_leakage() {
     let candidate = review_example(&context);
     let mut failing: Vec<Check> = Vec::new();
     for corner in 0..context.corners.len() {
-        let f = size::static_figures(&candidate, &context, corner).unwrap();
+        let f = size::static_figures(&candidate, &context, corner, 0.0).unwrap();
         if f.corner == "ff_hot_lv" {
             assert_eq!(f.carry_node, 1);
             assert!(f.leakage_dnl > 0.4, "{}", f.leakage_dnl);
@@ -152,7 +152,13 @@ fn impossible_settling_fails_with_the_row_named() {
         .iter()
         .filter(|c| c.row == "settle")
         .collect();
-    assert_eq!(settle.len(), 2, "{:?}", outcome.failing);
+    // settling fails at both corners, at every VREFL point where it is solved, and nothing else fails
+    assert_eq!(settle.len(), outcome.failing.len(), "{:?}", outcome.failing);
+    assert!(
+        ["ss_cold", "ff_hot_lv"]
+            .iter()
+            .all(|c| settle.iter().any(|s| s.corner == *c))
+    );
 
     let out = std::env::temp_dir().join("bohtap_size_settle_10ns.toml");
     let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
@@ -164,7 +170,13 @@ fn impossible_settling_fails_with_the_row_named() {
             "--limits",
             "tests/cases/limits/settle_10ns.toml",
         ])
-        .args(["--stems", &FIXTURE_STEMS.join(","), "--out"])
+        .args([
+            "--stems",
+            &FIXTURE_STEMS.join(","),
+            "--vrefl-max",
+            "0",
+            "--out",
+        ])
         .arg(&out)
         .output()
         .unwrap();
@@ -196,6 +208,7 @@ fn miss(excess: f64) -> Check {
     Check {
         row: "settle",
         corner: "tt".into(),
+        vrefl: 0.0,
         value: 210.0 + excess,
         bound: 210.0,
         limit: 300.0,
@@ -258,4 +271,20 @@ fn garbled_sweep_stops_the_sizer() {
         context.is_err(),
         "the good synthetic sweep has no ss_cold corner"
     );
+}
+
+#[test]
+fn vrefl_range_outside_the_kit_is_refused() {
+    let load = |top| {
+        Context::load_range(
+            &root().join("tests/cases/limits/two_corners.toml"),
+            &root().join("tests/cases/ron"),
+            Some(&FIXTURE_STEMS),
+            top,
+        )
+    };
+    assert!(load(0.6).is_ok());
+    assert!(load(0.65).is_err());
+    assert!(load(-0.05).is_err());
+    assert_eq!(load(0.1).unwrap().vrefl.len(), 5);
 }

@@ -93,7 +93,13 @@ impl<'a> Instance<'a> {
         let mut b = vec![0.0; n];
         let mut c = vec![0.0; n];
         let coarse = |node: usize| (1..SEGMENTS).contains(&node).then(|| node - 1);
-        let fixed = |node: usize| if node == 0 { 0.0 } else { self.vref.value() };
+        let fixed = |node: usize| {
+            if node == 0 {
+                self.vrefl.value()
+            } else {
+                self.vref.value()
+            }
+        };
         let mut stamp = |a: Option<usize>, va: f64, bb: Option<usize>, vb: f64, r: Ohms| {
             let y = 1.0 / r.value().max(1e-3);
             match (a, bb) {

@@ -15,7 +15,8 @@ pub struct Instance<'a> {
     pub r_c: Ohms, // one coarse segment
     pub r_f: Ohms,
     pub r_le: Ohms,
-    pub vref: Volts,
+    pub vref: Volts,                  // VREFH
+    pub vrefl: Volts,                 // bottom of the coarse string
     pub bottom: Vec<&'a SwitchTable>, // bottom-bus switch at node i, i = 0..15
     pub top: Vec<&'a SwitchTable>,    // top-bus switch at node i + 1
     pub select: &'a SwitchTable,
@@ -60,7 +61,7 @@ impl<'a> Instance<'a> {
     fn coarse_voltage(&self, x: &[f64], node: usize) -> f64 {
         match coarse_index(node) {
             Some(i) => x[i],
-            None if node == 0 => 0.0,
+            None if node == 0 => self.vrefl.value(),
             None => self.vref.value(),
         }
     }
@@ -73,14 +74,17 @@ impl<'a> Instance<'a> {
             return Err(Error::Model(format!("code {code} is out of range")));
         }
         let (k, j) = (code / TAPS, code % TAPS);
-        let vref = self.vref.value();
+        let low = self.vrefl.value();
+        let span = self.vref.value() - low;
         let n = STATIC_UNKNOWNS;
         let mut x: Vec<f64> = (0..n)
             .map(|i| match i {
-                i if i < BOTTOM => vref * (i + 1) as f64 / SEGMENTS as f64,
-                BOTTOM => vref * k as f64 / SEGMENTS as f64,
-                TOP => vref * (k + 1) as f64 / SEGMENTS as f64,
-                _ => vref * (k as f64 + (i - FIRST_TAP) as f64 / TAPS as f64) / SEGMENTS as f64,
+                i if i < BOTTOM => low + span * (i + 1) as f64 / SEGMENTS as f64,
+                BOTTOM => low + span * k as f64 / SEGMENTS as f64,
+                TOP => low + span * (k + 1) as f64 / SEGMENTS as f64,
+                _ => {
+                    low + span * (k as f64 + (i - FIRST_TAP) as f64 / TAPS as f64) / SEGMENTS as f64
+                }
             })
             .collect();
 

@@ -27,6 +27,8 @@ Beside these, `make ron` characterises the transmission gate over a grid of size
 The gate, the PMOS gate and the NWell of a transmission gate are separate ports, because the PMOS gate driver and the switch NWells are tied to VREFH.
 Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer map; no kit cell or PCell output is placed.
 
+VREFL, the bottom of the coarse string, may be lifted from 0 V to 50 mV; the sizer holds every margin over that range and no higher (doc/sizing.rst).
+
 ## Tools
 
 bohtap needs Rust (cargo), GNU make, ngspice 45, KLayout, Magic and Netgen with the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
