@@ -1,6 +1,6 @@
 use super::impedance::Select;
 use super::linear::Matrix;
-use super::network::{Instance, Point, STATIC_UNKNOWNS};
+use super::network::{Instance, Point, STATIC_UNKNOWNS, coarse_index};
 use super::units::{Farads, Ohms, Volts};
 use super::{FINE_BITS, SEGMENTS, TAPS};
 use crate::Error;
@@ -92,50 +92,12 @@ impl<'a> Instance<'a> {
         let mut g = Matrix::zeros(n);
         let mut b = vec![0.0; n];
         let mut c = vec![0.0; n];
-        let coarse = |node: usize| (1..SEGMENTS).contains(&node).then(|| node - 1);
-        let fixed = |node: usize| {
-            if node == 0 {
-                self.vrefl.value()
-            } else {
-                self.vref.value()
-            }
-        };
+        let coarse = coarse_index;
+        let fixed = |node: usize| self.reference(node);
+        self.stamp_strings(&mut g, &mut b);
         let mut stamp = |a: Option<usize>, va: f64, bb: Option<usize>, vb: f64, r: Ohms| {
-            let y = 1.0 / r.value().max(1e-3);
-            match (a, bb) {
-                (Some(a), Some(bb)) => {
-                    g.add(a, a, y);
-                    g.add(bb, bb, y);
-                    g.add(a, bb, -y);
-                    g.add(bb, a, -y);
-                }
-                (Some(a), None) => {
-                    g.add(a, a, y);
-                    b[a] += y * vb;
-                }
-                (None, Some(bb)) => {
-                    g.add(bb, bb, y);
-                    b[bb] += y * va;
-                }
-                (None, None) => {}
-            }
+            g.resistor(&mut b, a, va, bb, vb, r.value())
         };
-
-        // STRINGS
-        for i in 0..SEGMENTS {
-            stamp(coarse(i), fixed(i), coarse(i + 1), fixed(i + 1), self.r_c);
-        }
-        stamp(Some(BOTTOM), 0.0, Some(FIRST_TAP), 0.0, self.r_le);
-        for t in 0..TAPS - 1 {
-            stamp(
-                Some(FIRST_TAP + t),
-                0.0,
-                Some(FIRST_TAP + t + 1),
-                0.0,
-                self.r_f,
-            );
-        }
-        stamp(Some(FIRST_TAP + TAPS - 1), 0.0, Some(TOP), 0.0, self.r_le);
 
         // COARSE SWITCHES
         let mut caps: Vec<(Option<usize>, f64)> = Vec::new();

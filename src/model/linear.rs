@@ -19,6 +19,37 @@ impl Matrix {
         self.a[row * self.n + column] += value;
     }
 
+    /// Stamps a resistor between unknowns `a` and `b`; None is a node held at the given voltage.
+    /// A zero resistor (R_LE = 0 in a test copy) is taken as 1 mohm.
+    pub fn resistor(
+        &mut self,
+        rhs: &mut [f64],
+        a: Option<usize>,
+        va: f64,
+        b: Option<usize>,
+        vb: f64,
+        r: f64,
+    ) {
+        let y = 1.0 / r.max(1e-3);
+        match (a, b) {
+            (Some(a), Some(b)) => {
+                self.add(a, a, y);
+                self.add(b, b, y);
+                self.add(a, b, -y);
+                self.add(b, a, -y);
+            }
+            (Some(a), None) => {
+                self.add(a, a, y);
+                rhs[a] += y * vb;
+            }
+            (None, Some(b)) => {
+                self.add(b, b, y);
+                rhs[b] += y * va;
+            }
+            (None, None) => {}
+        }
+    }
+
     pub fn get(&self, row: usize, column: usize) -> f64 {
         self.a[row * self.n + column]
     }

@@ -41,7 +41,7 @@ const TOP: usize = SEGMENTS;
 const FIRST_TAP: usize = SEGMENTS + 1;
 pub const STATIC_UNKNOWNS: usize = FIRST_TAP + TAPS;
 
-fn coarse_index(node: usize) -> Option<usize> {
+pub(crate) fn coarse_index(node: usize) -> Option<usize> {
     (1..SEGMENTS).contains(&node).then(|| node - 1)
 }
 
@@ -57,12 +57,60 @@ impl<'a> Instance<'a> {
         Ok(())
     }
 
+    /// Voltage of a reference node of the coarse string, 0 or 16.
+    pub(crate) fn reference(&self, node: usize) -> f64 {
+        if node == 0 {
+            self.vrefl.value()
+        } else {
+            self.vref.value()
+        }
+    }
+
+    /// The coarse string, both end resistors and the fine string.
+    pub(crate) fn stamp_strings(&self, g: &mut Matrix, rhs: &mut [f64]) {
+        for i in 0..SEGMENTS {
+            g.resistor(
+                rhs,
+                coarse_index(i),
+                self.reference(i),
+                coarse_index(i + 1),
+                self.reference(i + 1),
+                self.r_c.value(),
+            );
+        }
+        g.resistor(
+            rhs,
+            Some(BOTTOM),
+            0.0,
+            Some(FIRST_TAP),
+            0.0,
+            self.r_le.value(),
+        );
+        for t in 0..TAPS - 1 {
+            g.resistor(
+                rhs,
+                Some(FIRST_TAP + t),
+                0.0,
+                Some(FIRST_TAP + t + 1),
+                0.0,
+                self.r_f.value(),
+            );
+        }
+        g.resistor(
+            rhs,
+            Some(FIRST_TAP + TAPS - 1),
+            0.0,
+            Some(TOP),
+            0.0,
+            self.r_le.value(),
+        );
+    }
+
     /// Node voltage that a fixed or solved coarse node has.
     fn coarse_voltage(&self, x: &[f64], node: usize) -> f64 {
         match coarse_index(node) {
             Some(i) => x[i],
-            None if node == 0 => self.vrefl.value(),
-            None => self.vref.value(),
+            None => self.reference(node),
         }
     }
 
@@ -91,45 +139,11 @@ impl<'a> Instance<'a> {
         for _ in 0..MAX_ITERATIONS {
             let mut g = Matrix::zeros(n);
             let mut rhs = vec![0.0; n];
+            self.stamp_strings(&mut g, &mut rhs);
             let mut conductance =
                 |a: Option<usize>, va: f64, b: Option<usize>, vb: f64, r: Ohms| {
-                    // A zero resistor (R_LE = 0 in a test copy) is taken as 1 mohm.
-                    let y = 1.0 / r.value().max(1e-3);
-                    match (a, b) {
-                        (Some(a), Some(b)) => {
-                            g.add(a, a, y);
-                            g.add(b, b, y);
-                            g.add(a, b, -y);
-                            g.add(b, a, -y);
-                        }
-                        (Some(a), None) => {
-                            g.add(a, a, y);
-                            rhs[a] += y * vb;
-                        }
-                        (None, Some(b)) => {
-                            g.add(b, b, y);
-                            rhs[b] += y * va;
-                        }
-                        (None, None) => {}
-                    }
+                    g.resistor(&mut rhs, a, va, b, vb, r.value())
                 };
-
-            // STRINGS
-            for i in 0..SEGMENTS {
-                let (va, vb) = (self.coarse_voltage(&x, i), self.coarse_voltage(&x, i + 1));
-                conductance(coarse_index(i), va, coarse_index(i + 1), vb, self.r_c);
-            }
-            conductance(Some(BOTTOM), 0.0, Some(FIRST_TAP), 0.0, self.r_le);
-            for t in 0..TAPS - 1 {
-                conductance(
-                    Some(FIRST_TAP + t),
-                    0.0,
-                    Some(FIRST_TAP + t + 1),
-                    0.0,
-                    self.r_f,
-                );
-            }
-            conductance(Some(FIRST_TAP + TAPS - 1), 0.0, Some(TOP), 0.0, self.r_le);
 
             // CLOSED SWITCHES
             let v_k = self.coarse_voltage(&x, k);
