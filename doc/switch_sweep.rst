@@ -56,4 +56,9 @@ From the full ``make ron`` of 144 runs, which took 26.5 s on 8 cores:
 The Ron of ``w8_l130`` at ``ss_cold`` was also computed by a separate deck with its own device instances (``tb/vrefl_lift.sp``, see Lifted VREFL and the switch dead zone).
 Both give 10 549 Ω at 0.525 V and 15.88 kΩ at 0.55 V.
 
+Two more decks take figures of the sweep by other means, on the kit's device subcircuits instanced directly rather than through bohtap's netlist, each run once in ``build/sweep_check/`` with ``PDK=ihp-sg13g2 ngspice -b``:
+
+- ``tb/sweep_check.sp`` gives the off leakage of 32/64 um at L = 0.3 um at ff, 125 °C with the node at 0 V and the bus at 1.2 V as 1.32715 µA, where the sweep has 1.32715 µA.
+- ``tb/sweep_check_cap.sp`` ramps terminal A of an off 8/16 um gate at L = 0.13 um by 10 mV in 10 ns at tt and takes the capacitance from the ramp current: 12.647 fF, where the sweep's 1 MHz AC figure is 12.657 fF.
+
 The fixture in ``tests/cases/ron/`` holds three gates at two corners from the same deck, so the model's tests run without ngspice.
