@@ -73,6 +73,21 @@ fn eq13_without_end_resistor() {
 }
 
 #[test]
+fn eq10_and_eq12_carry_step() {
+    // Eq. 10: 0.075 * 750 / (64000 + 750) + 0.0046875 * 200 / 4000 = 0.86873 mV + 0.23438 mV = 1.10311 mV
+    // Eq. 12: 0.0046875 * (750 / 4000 + 200 / 4000) = 1.11328 mV, and with dR = 1 %: 0.0046875 * 0.239375 = 1.12207 mV
+    let full = carry::carry_step(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);
+    let simple = carry::carry_step_simplified(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);
+    assert!(close(full.value(), 1.10311e-3, 1e-8), "{full}");
+    assert!(close(simple.value(), 1.11328e-3, 1e-8), "{simple}");
+    let skewed = carry::carry_step_simplified(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), 0.01);
+    assert!(close(skewed.value(), 1.12207e-3, 1e-8), "{skewed}");
+    // Eq. 13 is Eq. 12 in LSB less one
+    let dnl = carry::carry_dnl(R_C, R_F, Ohms(100.0), Ohms(0.0), 0.01);
+    assert!(close(skewed / loading::lsb(VREF) - 1.0, dnl, 1e-12));
+}
+
+#[test]
 fn eq13_counts_both_switches() {
     // doubling Ron moves the carry by 2 * 100 / 4000 = 0.05 LSB, not 0.025
     let once = carry::carry_dnl(R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);

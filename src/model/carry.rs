@@ -1,5 +1,35 @@
-use super::units::Ohms;
+use super::units::{Ohms, Volts};
+use super::{BITS, COARSE_BITS};
 use crate::Error;
+
+/// Voltage step at a major carry, Eq. 10, with R_L the fine resistor.
+pub fn carry_step(
+    vref: Volts,
+    r_c: Ohms,
+    r_f: Ohms,
+    r_on: Ohms,
+    r_le: Ohms,
+    delta_r: f64,
+) -> Volts {
+    let coarse = (1u32 << COARSE_BITS) as f64;
+    let full = (1u32 << BITS) as f64;
+    let grown = r_c * (1.0 + delta_r);
+    vref / coarse * ((r_c * (1.0 + delta_r) * (1.0 + delta_r)) / (r_f * coarse + grown))
+        + vref / full * (2.0 * ((r_on + r_le) / r_f))
+}
+
+/// The same step with R_C much less than 2^(N/2) R_F and (1 + dR)^2 taken as 1 + 2 dR, Eq. 12.
+pub fn carry_step_simplified(
+    vref: Volts,
+    r_c: Ohms,
+    r_f: Ohms,
+    r_on: Ohms,
+    r_le: Ohms,
+    delta_r: f64,
+) -> Volts {
+    let full = (1u32 << BITS) as f64;
+    vref / full * (r_c * (1.0 + delta_r) / r_f + 2.0 * ((r_on + r_le) / r_f))
+}
 
 /// Major-carry DNL in LSB, Eq. 13.
 pub fn carry_dnl(r_c: Ohms, r_f: Ohms, r_on: Ohms, r_le: Ohms, delta_r: f64) -> f64 {
