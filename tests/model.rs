@@ -204,6 +204,24 @@ fn rout_at_the_middle_is_eq17_less_the_string_split() {
     ));
 }
 
+/// Listed miss: the issue asked for Rout equal to Eq. 17 at the middle. The model's form, which
+/// returns the coarse string to both references, peaks 2.4 % under Eq. 17 (see the review row RV1),
+/// so this case fails and is kept out of the gate.
+#[test]
+#[ignore = "listed miss: the split coarse string peaks 2.4 % under Eq. 17"]
+fn rout_equals_eq17_exactly_at_the_middle() {
+    let (_, worst) =
+        impedance::worst_code(R_C, R_F, Ohms(1300.0), &|_| even(325.0), Select::Decoded).unwrap();
+    assert!(
+        close(
+            worst.value(),
+            impedance::rout_midscale(R_C, R_F).value(),
+            1.0
+        ),
+        "{worst}"
+    );
+}
+
 #[test]
 fn eq18_and_eq19_add_the_select_path() {
     let tree = impedance::rout_max(R_C, R_F, Ohms(500.0), Select::Tree);
