@@ -12,10 +12,14 @@ pub fn carry_step(
     delta_r: f64,
 ) -> Volts {
     let coarse = (1u32 << COARSE_BITS) as f64;
-    let full = (1u32 << BITS) as f64;
     let grown = r_c * (1.0 + delta_r);
-    vref / coarse * ((r_c * (1.0 + delta_r) * (1.0 + delta_r)) / (r_f * coarse + grown))
-        + vref / full * (2.0 * ((r_on + r_le) / r_f))
+    vref / coarse * (grown * (1.0 + delta_r) / (r_f * coarse + grown))
+        + switch_step(vref, r_f, r_on, r_le)
+}
+
+/// The switch part of the carry step, shared by Eq. 10 and Eq. 12.
+fn switch_step(vref: Volts, r_f: Ohms, r_on: Ohms, r_le: Ohms) -> Volts {
+    vref / (1u32 << BITS) as f64 * (2.0 * ((r_on + r_le) / r_f))
 }
 
 /// The same step with R_C much less than 2^(N/2) R_F and (1 + dR)^2 taken as 1 + 2 dR, Eq. 12.
@@ -27,8 +31,8 @@ pub fn carry_step_simplified(
     r_le: Ohms,
     delta_r: f64,
 ) -> Volts {
-    let full = (1u32 << BITS) as f64;
-    vref / full * (r_c * (1.0 + delta_r) / r_f + 2.0 * ((r_on + r_le) / r_f))
+    vref / (1u32 << BITS) as f64 * (r_c * (1.0 + delta_r) / r_f)
+        + switch_step(vref, r_f, r_on, r_le)
 }
 
 /// Major-carry DNL in LSB, Eq. 13.
