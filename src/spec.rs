@@ -60,12 +60,25 @@ pub fn rows(path: &Path) -> Result<Vec<Row>, Error> {
     Ok(table(path)?.spec)
 }
 
-/// Upper limit of the row `name`, refused when the row is missing or has none.
-pub fn max_of(rows: &[Row], name: &str) -> Result<f64, Error> {
+/// The row `name`, refused when the specification has none.
+pub fn row<'a>(rows: &'a [Row], name: &str) -> Result<&'a Row, Error> {
     rows.iter()
         .find(|r| r.name == name)
-        .and_then(|r| r.max)
-        .ok_or_else(|| Error::Model(format!("the specification has no upper limit for {name}")))
+        .ok_or_else(|| Error::Model(format!("the specification has no row {name}")))
+}
+
+/// Upper limit of the row `name`, refused when the row is missing or has none.
+pub fn max_of(rows: &[Row], name: &str) -> Result<f64, Error> {
+    row(rows, name)?
+        .max
+        .ok_or_else(|| Error::Model(format!("row {name} of the specification has no max")))
+}
+
+/// Lower limit of the row `name`, refused when the row is missing or has none.
+pub fn min_of(rows: &[Row], name: &str) -> Result<f64, Error> {
+    row(rows, name)?
+        .min
+        .ok_or_else(|| Error::Model(format!("row {name} of the specification has no min")))
 }
 
 impl Corner {

@@ -1,5 +1,7 @@
 use bohtap::model::dynamic::SETTLE_STEPS;
-use bohtap::model::impedance::{self, Path, Select};
+mod common;
+
+use common::impedance::{self, Path, Select};
 use bohtap::model::network::Instance;
 use bohtap::model::table::SwitchTable;
 use bohtap::model::units::{Farads, Ohms, Volts};
@@ -50,8 +52,8 @@ fn tree_adds_three_switches_over_decoded() {
     let select = SwitchTable::constant("tt", Ohms(500.0), Volts(VREF), Farads(0.0));
     let tree = instance(&coarse, &select, Select::Tree);
     let decoded = instance(&coarse, &select, Select::Decoded);
-    let dc = tree.solve(136, false).unwrap();
-    let difference = tree.rout(136, &dc).unwrap() - decoded.rout(136, &dc).unwrap();
+    let rout = |dac: &Instance| dac.rout(136, &dac.solve(136, false).unwrap()).unwrap();
+    let difference = rout(&tree) - rout(&decoded);
     assert!((difference.value() - 1500.0).abs() < 1e-6, "{difference}");
 }
 
@@ -69,6 +71,7 @@ fn single_pole_settling_against_hand_calculation() {
     let settled = dac
         .settle(0, 136, Farads(1e-12), Volts(band))
         .unwrap()
+        .time
         .unwrap();
     assert!(
         (settled / expected - 1.0).abs() < 0.01,
@@ -86,10 +89,12 @@ fn switch_capacitance_slows_settling() {
     let fast = instance(&bare, &bare, Select::Tree)
         .settle(0, 136, Farads(1e-12), band)
         .unwrap()
+        .time
         .unwrap();
     let slow = instance(&loaded, &loaded, Select::Tree)
         .settle(0, 136, Farads(1e-12), band)
         .unwrap()
+        .time
         .unwrap();
     assert!(slow > fast, "{slow} {fast}");
 }
@@ -100,7 +105,8 @@ fn unsettled_at_the_horizon_is_none() {
     let dac = instance(&coarse, &coarse, Select::Tree);
     assert_eq!(
         dac.settle(0, 255, Farads(1e-9), Volts(VREF / 512.0))
-            .unwrap(),
+            .unwrap()
+            .time,
         None
     );
 }

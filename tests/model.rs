@@ -2,8 +2,10 @@ use std::path::{Path, PathBuf};
 
 use bohtap::Error;
 use bohtap::model::carry::{self, Carry};
-use bohtap::model::impedance::{self, Path as SwitchPath, Select};
-use bohtap::model::loading;
+mod common;
+
+use common::impedance::{self, Path as SwitchPath, Select};
+use common::loading;
 use bohtap::model::mismatch;
 use bohtap::model::table::{Sweep, SwitchTable};
 use bohtap::model::units::{Amps, Farads, Microns, Ohms, Siemens, Volts};

@@ -5,7 +5,7 @@ use bohtap::Error;
 use bohtap::model::SEGMENTS;
 use bohtap::model::impedance::Select;
 use bohtap::model::units::{Ohms, Volts};
-use bohtap::size::{self, Candidate, Check, Context, Design, Outcome, Unit, checks};
+use bohtap::size::{self, Candidate, Check, Context, Design, Outcome, Sense, Unit, checks};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
@@ -79,9 +79,10 @@ fn review_example(context: &Context) -> Candidate {
 
 #[test]
 fn dr8_review_example_is_rejected_by_leakage() {
-    // The example fails only at ff_hot_lv, by the carry at node 1 (code 15 to 16): DNL 0.49 LSB against
-    // the sizer's 0.3, of which the leakage term is +0.51 LSB, so leakage and not the Ron spread rejects it.
-    // Every other corner keeps its carries under 0.15 LSB.
+    // The example fails only at ff_hot_lv. The carry at node 1 (code 15 to 16) reads DNL 0.524 LSB
+    // against the sizer's 0.3, of which the leakage term is +0.543 LSB, so leakage and not the Ron
+    // spread rejects it. INL there is -0.758 LSB with a leakage term of -0.770 LSB, which takes
+    // INL + 4 sigma to 1.14 LSB. Every other corner keeps its carries under 0.15 LSB.
     let context = Context::load(
         &root().join("signoff/dac8.limits.toml"),
         &root().join("tests/cases/ron_dr8"),
@@ -101,6 +102,7 @@ fn dr8_review_example_is_rejected_by_leakage() {
                 f.dnl,
                 f.leakage_dnl
             );
+            assert!(f.leakage_inl < -0.6, "{}", f.leakage_inl);
         } else {
             assert!(f.carry_dnl.abs() < 0.15, "{} {}", f.corner, f.carry_dnl);
         }
@@ -111,9 +113,16 @@ fn dr8_review_example_is_rejected_by_leakage() {
         );
     }
     let rows: Vec<(&str, &str)> = failing.iter().map(|c| (c.row, c.corner.as_str())).collect();
-    assert_eq!(rows, [("dnl", "ff_hot_lv"), ("carry_dnl", "ff_hot_lv")]);
+    assert_eq!(
+        rows,
+        [
+            ("dnl", "ff_hot_lv"),
+            ("carry_dnl", "ff_hot_lv"),
+            ("inl_mc", "ff_hot_lv")
+        ]
+    );
     assert!(
-        failing.iter().all(|c| (0.45..0.55).contains(&c.value)),
+        failing[..2].iter().all(|c| (0.45..0.55).contains(&c.value)),
         "{failing:?}"
     );
 }
@@ -152,8 +161,18 @@ fn impossible_settling_fails_with_the_row_named() {
         .iter()
         .filter(|c| c.row == "settle")
         .collect();
-    // settling fails at both corners, at every VREFL point where it is solved, and nothing else fails
-    assert_eq!(settle.len(), outcome.failing.len(), "{:?}", outcome.failing);
+    // Settling fails at both corners and at every VREFL point where it is solved. No static row
+    // fails. The nearest miss keeps the least select, whose Ron also misses noise at ss_cold,
+    // because every wider select on this fixture misses INL at ff_hot_lv.
+    assert_eq!(settle.len(), 6, "{:?}", outcome.failing);
+    assert!(
+        outcome
+            .failing
+            .iter()
+            .all(|c| c.row == "settle" || c.row == "noise"),
+        "{:?}",
+        outcome.failing
+    );
     assert!(
         ["ss_cold", "ff_hot_lv"]
             .iter()
@@ -190,6 +209,16 @@ fn impossible_settling_fails_with_the_row_named() {
         Design::read(&out).is_ok(),
         "the best point is still written"
     );
+    // the header and the report carry the whole command line
+    let command = format!(
+        "`bohtap size --sweep tests/cases/ron --limits tests/cases/limits/settle_10ns.toml --out {} --vrefl-max 0 --stems w2_l130,w8_l130,w32_l300`",
+        out.display()
+    );
+    let header = std::fs::read_to_string(&out).unwrap();
+    assert!(header.lines().next().unwrap().contains(&command), "{header}");
+    let report = std::fs::read_to_string(out.with_extension("report")).unwrap();
+    assert!(report.lines().next().unwrap().contains(&command), "{report}");
+    assert!(report.contains("settle") && report.contains("FAILS"), "{report}");
 }
 
 fn outcome(area: f64, failing: Vec<Check>, context: &Context) -> Outcome {
@@ -212,6 +241,7 @@ fn miss(excess: f64) -> Check {
         value: 210.0 + excess,
         bound: 210.0,
         limit: 300.0,
+        sense: Sense::AtMost,
     }
 }
 
@@ -287,4 +317,96 @@ fn vrefl_range_outside_the_kit_is_refused() {
     assert!(load(0.65).is_err());
     assert!(load(-0.05).is_err());
     assert_eq!(load(0.1).unwrap().vrefl.len(), 5);
+}
+
+#[test]
+fn top_of_the_vrefl_range_is_always_solved() {
+    let close = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-12);
+    for (top, points) in [
+        (0.06, vec![0.0, 0.025, 0.05, 0.06]),
+        (0.035, vec![0.0, 0.025, 0.035]),
+        (0.05, vec![0.0, 0.025, 0.05]),
+        (0.01, vec![0.0, 0.01]),
+        (0.0, vec![0.0]),
+    ] {
+        let got = size::vrefl_points(top).unwrap();
+        assert!(close(&got, &points), "{top}: {got:?}");
+    }
+    // noise and settling at the ends and nearest the middle
+    assert_eq!(size::dynamic_points(&size::vrefl_points(0.06).unwrap()), [0, 1, 3]);
+    assert_eq!(size::dynamic_points(&size::vrefl_points(0.3).unwrap()), [0, 6, 12]);
+    assert_eq!(size::dynamic_points(&[0.0]), [0]);
+    assert!(size::vrefl_points(f64::NAN).is_err());
+}
+
+fn limits_case(name: &str) -> Result<size::Limits, Error> {
+    let path = root().join("tests/cases/limits").join(name);
+    size::Limits::from_rows(&bohtap::spec::rows(&path)?)
+}
+
+#[test]
+fn every_bound_comes_from_its_own_row() {
+    let full = limits_case("two_corners.toml").unwrap();
+    assert_eq!((full.inl, full.inl_mc, full.monotonic), (1.0, 1.0, 1.0));
+    let tight = limits_case("inl_mc_08.toml").unwrap();
+    assert_eq!((tight.inl, tight.inl_mc), (1.0, 0.8));
+
+    // INL + 4 sigma is held to the inl_mc row: 0.3 + 4 * 0.1 = 0.7 passes 0.8 and 0.75 fails
+    let context = fixture("two_corners.toml");
+    let candidate = size::size_for(&context, 4000.0, "w2_l130").unwrap().candidate;
+    let mut f = size::static_figures(&candidate, &context, 0, 0.0).unwrap();
+    let inl_mc = |f: &size::Figures, limits: &size::Limits| {
+        checks(f, limits).into_iter().find(|c| c.row == "inl_mc").unwrap()
+    };
+    f.inl = 0.3;
+    f.inl_sigma = 0.1;
+    assert!(inl_mc(&f, &tight).passes());
+    assert_eq!(inl_mc(&f, &tight).bound, 0.8);
+    f.inl = 0.4 + 1e-9;
+    assert!(!inl_mc(&f, &tight).passes());
+    assert!(inl_mc(&f, &full).passes());
+
+    // monotonic is held to the row's min
+    let monotonic = |f: &size::Figures| {
+        checks(f, &full).into_iter().find(|c| c.row == "monotonic").unwrap()
+    };
+    assert_eq!(monotonic(&f).sense, Sense::AtLeast);
+    assert!(monotonic(&f).passes());
+    f.monotonic = false;
+    assert!(!monotonic(&f).passes());
+
+    for (name, says) in [
+        ("no_inl_mc.toml", "no row inl_mc"),
+        ("inl_mc_no_max.toml", "row inl_mc of the specification has no max"),
+        ("no_monotonic.toml", "no row monotonic"),
+        ("monotonic_no_min.toml", "row monotonic of the specification has no min"),
+    ] {
+        match limits_case(name) {
+            Err(Error::Model(reason)) => assert!(reason.contains(says), "{name}: {reason}"),
+            other => panic!("{name}: {other:?}"),
+        }
+        let sizer = Context::load(
+            &root().join("tests/cases/limits").join(name),
+            &root().join("tests/cases/ron"),
+            Some(&FIXTURE_STEMS),
+        );
+        assert!(sizer.is_err(), "{name}");
+    }
+}
+
+#[test]
+fn unknown_switch_is_refused_not_priced() {
+    let context = fixture("two_corners.toml");
+    assert!(context.stem_area("w8_l130").unwrap() > 0.0);
+    let refused = context.stem_area("w3_l130").unwrap_err();
+    assert!(refused.to_string().contains("w3_l130"), "{refused}");
+    let mut candidate = size::size_for(&context, 4000.0, "w2_l130").unwrap().candidate;
+    candidate.bottom[4] = "w3_l130".into();
+    assert!(candidate.cell_area(&context).is_err());
+    let narrowed = Context::load(
+        &root().join("tests/cases/limits/two_corners.toml"),
+        &root().join("tests/cases/ron"),
+        Some(&["w2_l130", "w3_l130"]),
+    );
+    assert!(narrowed.is_err());
 }

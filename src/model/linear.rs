@@ -19,18 +19,19 @@ impl Matrix {
         self.a[row * self.n + column] += value;
     }
 
-    /// Stamps a resistor between unknowns `a` and `b`; None is a node held at the given voltage.
-    /// A zero resistor (R_LE = 0 in a test copy) is taken as 1 mohm.
-    pub fn resistor(
+    /// Stamps a conductance between unknowns `a` and `b`; None is a node held at the given voltage.
+    pub fn conductance(
         &mut self,
         rhs: &mut [f64],
         a: Option<usize>,
         va: f64,
         b: Option<usize>,
         vb: f64,
-        r: f64,
-    ) {
-        let y = 1.0 / r.max(1e-3);
+        y: f64,
+    ) -> Result<(), Error> {
+        if !(y >= 0.0 && y.is_finite()) {
+            return Err(Error::Model(format!("conductance {y} S is negative or not finite")));
+        }
         match (a, b) {
             (Some(a), Some(b)) => {
                 self.add(a, a, y);
@@ -48,6 +49,24 @@ impl Matrix {
             }
             (None, None) => {}
         }
+        Ok(())
+    }
+
+    /// Stamps a resistor. A zero resistor (R_LE = 0 in a test copy) is taken as 1 mohm;
+    /// a negative or NaN one is refused.
+    pub fn resistor(
+        &mut self,
+        rhs: &mut [f64],
+        a: Option<usize>,
+        va: f64,
+        b: Option<usize>,
+        vb: f64,
+        r: f64,
+    ) -> Result<(), Error> {
+        if r.is_nan() || r < 0.0 {
+            return Err(Error::Model(format!("resistor of {r} ohm")));
+        }
+        self.conductance(rhs, a, va, b, vb, 1.0 / r.max(1e-3))
     }
 
     pub fn get(&self, row: usize, column: usize) -> f64 {
@@ -135,6 +154,19 @@ mod tests {
         m.add(1, 1, 1.0);
         let x = m.solve(&[4.0, 5.0]).unwrap();
         assert!((x[0] - 1.0).abs() < 1e-12 && (x[1] - 2.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn negative_or_nan_resistor_is_refused() {
+        let mut m = Matrix::zeros(2);
+        let mut rhs = vec![0.0; 2];
+        assert!(m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, 0.0).is_ok());
+        assert!((m.get(0, 0) - 1e3).abs() < 1e-9, "zero is 1 mohm");
+        assert!(m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, f64::INFINITY).is_ok());
+        for r in [-1.0, -1e-12, f64::NAN] {
+            assert!(m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, r).is_err(), "{r}");
+        }
+        assert!(m.conductance(&mut rhs, Some(0), 0.0, None, 0.0, -1e-9).is_err());
     }
 
     #[test]

@@ -1,13 +1,26 @@
 use super::impedance::Select;
 use super::linear::Matrix;
+use super::pick::largest;
 use super::table::SwitchTable;
 use super::units::{Amps, Ohms, Volts};
-use super::{CODES, SEGMENTS, TAPS};
+use super::{CODES, FINE_BITS, SEGMENTS, TAPS};
 use crate::Error;
 
 /// Iterations of the nonlinear solve before it is refused.
 pub const MAX_ITERATIONS: usize = 100;
 const CONVERGED: f64 = 1e-9; // V
+
+// UNKNOWNS
+// coarse nodes 1..15, the two buses, the 16 taps, then the select nodes with OUT last;
+// nodes 0 and 16 are the references
+pub(crate) const BOTTOM: usize = SEGMENTS - 1;
+pub(crate) const TOP: usize = SEGMENTS;
+pub(crate) const FIRST_TAP: usize = SEGMENTS + 1;
+pub(crate) const FIRST_SELECT: usize = FIRST_TAP + TAPS;
+
+pub(crate) fn coarse_index(node: usize) -> Option<usize> {
+    (1..SEGMENTS).contains(&node).then(|| node - 1)
+}
 
 /// The DAC at one corner: string resistors as they are at that corner, and the switch tables.
 #[derive(Clone, Debug)]
@@ -26,6 +39,7 @@ pub struct Instance<'a> {
 /// DC solution at one code.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
+    pub nodes: Vec<f64>,  // every unknown
     pub coarse: Vec<f64>, // nodes 0..16
     pub bottom_bus: f64,
     pub top_bus: f64,
@@ -34,15 +48,55 @@ pub struct Point {
     pub iref: Amps,
 }
 
-// UNKNOWNS
-// coarse nodes 1..15, then the two buses, then the 16 taps; nodes 0 and 16 are the references
-const BOTTOM: usize = SEGMENTS - 1;
-const TOP: usize = SEGMENTS;
-const FIRST_TAP: usize = SEGMENTS + 1;
-pub const STATIC_UNKNOWNS: usize = FIRST_TAP + TAPS;
+/// A switch of the select path between two unknowns.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) struct SelectSwitch {
+    pub lower: usize,
+    pub upper: usize,
+    pub closed: bool,
+}
 
-pub(crate) fn coarse_index(node: usize) -> Option<usize> {
-    (1..SEGMENTS).contains(&node).then(|| node - 1)
+/// Select nodes of a style, OUT among them.
+fn select_nodes(style: Select) -> usize {
+    match style {
+        Select::Tree => TAPS - 1,
+        Select::Decoded => 1,
+    }
+}
+
+/// The select switches at `code`, tap side first; a tree is listed level by level from the taps.
+pub(crate) fn select_switches(style: Select, code: usize) -> Vec<SelectSwitch> {
+    let j = code % TAPS;
+    let mut switches = Vec::new();
+    match style {
+        Select::Decoded => {
+            for t in 0..TAPS {
+                switches.push(SelectSwitch {
+                    lower: FIRST_TAP + t,
+                    upper: FIRST_SELECT,
+                    closed: t == j,
+                });
+            }
+        }
+        Select::Tree => {
+            let mut lower: Vec<usize> = (0..TAPS).map(|t| FIRST_TAP + t).collect();
+            let mut next = FIRST_SELECT;
+            for level in 0..FINE_BITS as usize {
+                let upper: Vec<usize> = (0..lower.len() / 2).map(|i| next + i).collect();
+                next += upper.len();
+                let bit = (j >> level) & 1;
+                for (i, node) in lower.iter().enumerate() {
+                    switches.push(SelectSwitch {
+                        lower: *node,
+                        upper: upper[i / 2],
+                        closed: i % 2 == bit,
+                    });
+                }
+                lower = upper;
+            }
+        }
+    }
+    switches
 }
 
 impl<'a> Instance<'a> {
@@ -57,6 +111,14 @@ impl<'a> Instance<'a> {
         Ok(())
     }
 
+    pub fn unknowns(&self) -> usize {
+        FIRST_SELECT + select_nodes(self.style)
+    }
+
+    pub fn out_index(&self) -> usize {
+        self.unknowns() - 1
+    }
+
     /// Voltage of a reference node of the coarse string, 0 or 16.
     pub(crate) fn reference(&self, node: usize) -> f64 {
         if node == 0 {
@@ -66,8 +128,28 @@ impl<'a> Instance<'a> {
         }
     }
 
-    /// The coarse string, both end resistors and the fine string.
-    pub(crate) fn stamp_strings(&self, g: &mut Matrix, rhs: &mut [f64]) {
+    /// Node voltage that a fixed or solved coarse node has.
+    pub(crate) fn coarse_voltage(&self, x: &[f64], node: usize) -> f64 {
+        match coarse_index(node) {
+            Some(i) => x[i],
+            None => self.reference(node),
+        }
+    }
+
+    /// The strings, every switch at the voltages `x` and, with `leakage`, every open switch:
+    /// the coarse ones as their measured terminal currents, the select ones as their off
+    /// conductance at the mean of their two nodes.
+    pub(crate) fn stamp(
+        &self,
+        code: usize,
+        x: &[f64],
+        leakage: bool,
+        g: &mut Matrix,
+        rhs: &mut [f64],
+    ) -> Result<(), Error> {
+        let k = code / TAPS;
+
+        // STRINGS
         for i in 0..SEGMENTS {
             g.resistor(
                 rhs,
@@ -76,16 +158,9 @@ impl<'a> Instance<'a> {
                 coarse_index(i + 1),
                 self.reference(i + 1),
                 self.r_c.value(),
-            );
+            )?;
         }
-        g.resistor(
-            rhs,
-            Some(BOTTOM),
-            0.0,
-            Some(FIRST_TAP),
-            0.0,
-            self.r_le.value(),
-        );
+        g.resistor(rhs, Some(BOTTOM), 0.0, Some(FIRST_TAP), 0.0, self.r_le.value())?;
         for t in 0..TAPS - 1 {
             g.resistor(
                 rhs,
@@ -94,7 +169,7 @@ impl<'a> Instance<'a> {
                 Some(FIRST_TAP + t + 1),
                 0.0,
                 self.r_f.value(),
-            );
+            )?;
         }
         g.resistor(
             rhs,
@@ -103,19 +178,40 @@ impl<'a> Instance<'a> {
             Some(TOP),
             0.0,
             self.r_le.value(),
-        );
-    }
+        )?;
 
-    /// Node voltage that a fixed or solved coarse node has.
-    fn coarse_voltage(&self, x: &[f64], node: usize) -> f64 {
-        match coarse_index(node) {
-            Some(i) => x[i],
-            None => self.reference(node),
+        // COARSE SWITCHES
+        for i in 0..SEGMENTS {
+            for (node, table, bus) in [(i, self.bottom[i], BOTTOM), (i + 1, self.top[i], TOP)] {
+                let v_node = self.coarse_voltage(x, node);
+                if i == k {
+                    let ron = table.ron_at(Volts(v_node)).value();
+                    g.resistor(rhs, coarse_index(node), v_node, Some(bus), 0.0, ron)?;
+                } else if leakage {
+                    let v_bus = x[bus];
+                    if let Some(c) = coarse_index(node) {
+                        rhs[c] -= table.leakage(Volts(v_node), Volts(v_bus)).value();
+                    }
+                    rhs[bus] -= table.leakage(Volts(v_bus), Volts(v_node)).value();
+                }
+            }
         }
+
+        // SELECT PATH
+        for switch in select_switches(self.style, code) {
+            let mean = Volts(0.5 * (x[switch.lower] + x[switch.upper]));
+            let (a, b) = (Some(switch.lower), Some(switch.upper));
+            if switch.closed {
+                g.resistor(rhs, a, 0.0, b, 0.0, self.select.ron_at(mean).value())?;
+            } else if leakage {
+                g.conductance(rhs, a, 0.0, b, 0.0, self.select.goff_at(mean).value())?;
+            }
+        }
+        Ok(())
     }
 
-    /// DC solution at `code`, with Ron at each closed switch's node voltage and, when
-    /// `leakage` is set, each open switch's measured terminal currents.
+    /// DC solution at `code`, with Ron at each closed switch's voltage and, when `leakage`
+    /// is set, every open switch as in `stamp`.
     pub fn solve(&self, code: usize, leakage: bool) -> Result<Point, Error> {
         self.check()?;
         if code >= CODES {
@@ -124,65 +220,28 @@ impl<'a> Instance<'a> {
         let (k, j) = (code / TAPS, code % TAPS);
         let low = self.vrefl.value();
         let span = self.vref.value() - low;
-        let n = STATIC_UNKNOWNS;
+        let n = self.unknowns();
         let mut x: Vec<f64> = (0..n)
             .map(|i| match i {
                 i if i < BOTTOM => low + span * (i + 1) as f64 / SEGMENTS as f64,
                 BOTTOM => low + span * k as f64 / SEGMENTS as f64,
                 TOP => low + span * (k + 1) as f64 / SEGMENTS as f64,
-                _ => {
+                i if i < FIRST_SELECT => {
                     low + span * (k as f64 + (i - FIRST_TAP) as f64 / TAPS as f64) / SEGMENTS as f64
                 }
+                _ => low + span * (k as f64 + j as f64 / TAPS as f64) / SEGMENTS as f64,
             })
             .collect();
+        for switch in select_switches(self.style, code) {
+            if switch.closed {
+                x[switch.upper] = x[switch.lower];
+            }
+        }
 
         for _ in 0..MAX_ITERATIONS {
             let mut g = Matrix::zeros(n);
             let mut rhs = vec![0.0; n];
-            self.stamp_strings(&mut g, &mut rhs);
-            let mut conductance =
-                |a: Option<usize>, va: f64, b: Option<usize>, vb: f64, r: Ohms| {
-                    g.resistor(&mut rhs, a, va, b, vb, r.value())
-                };
-
-            // CLOSED SWITCHES
-            let v_k = self.coarse_voltage(&x, k);
-            let v_k1 = self.coarse_voltage(&x, k + 1);
-            conductance(
-                coarse_index(k),
-                v_k,
-                Some(BOTTOM),
-                0.0,
-                self.bottom[k].ron_at(Volts(v_k)),
-            );
-            conductance(
-                coarse_index(k + 1),
-                v_k1,
-                Some(TOP),
-                0.0,
-                self.top[k].ron_at(Volts(v_k1)),
-            );
-
-            // OPEN SWITCHES
-            if leakage {
-                for i in 0..SEGMENTS {
-                    for (node, table, bus, closed) in [
-                        (i, self.bottom[i], BOTTOM, i == k),
-                        (i + 1, self.top[i], TOP, i == k),
-                    ] {
-                        if closed {
-                            continue;
-                        }
-                        let v_node = self.coarse_voltage(&x, node);
-                        let v_bus = x[bus];
-                        if let Some(c) = coarse_index(node) {
-                            rhs[c] -= table.leakage(Volts(v_node), Volts(v_bus)).value();
-                        }
-                        rhs[bus] -= table.leakage(Volts(v_bus), Volts(v_node)).value();
-                    }
-                }
-            }
-
+            self.stamp(code, &x, leakage, &mut g, &mut rhs)?;
             let next = g.solve(&rhs)?;
             let change = next
                 .iter()
@@ -191,7 +250,7 @@ impl<'a> Instance<'a> {
                 .fold(0.0, f64::max);
             x = next;
             if change < CONVERGED {
-                return Ok(self.point(&x, k, j, leakage));
+                return Ok(self.point(x, k, leakage));
             }
         }
         Err(Error::Model(format!(
@@ -199,8 +258,8 @@ impl<'a> Instance<'a> {
         )))
     }
 
-    fn point(&self, x: &[f64], k: usize, j: usize, leakage: bool) -> Point {
-        let coarse: Vec<f64> = (0..=SEGMENTS).map(|i| self.coarse_voltage(x, i)).collect();
+    fn point(&self, x: Vec<f64>, k: usize, leakage: bool) -> Point {
+        let coarse: Vec<f64> = (0..=SEGMENTS).map(|i| self.coarse_voltage(&x, i)).collect();
         let taps: Vec<f64> = x[FIRST_TAP..FIRST_TAP + TAPS].to_vec();
         let v_top = coarse[SEGMENTS];
         let mut iref = (v_top - coarse[SEGMENTS - 1]) / self.r_c.value();
@@ -212,12 +271,13 @@ impl<'a> Instance<'a> {
                 .value();
         }
         Point {
-            out: taps[j],
+            out: x[self.out_index()],
             coarse,
             bottom_bus: x[BOTTOM],
             top_bus: x[TOP],
             taps,
             iref: Amps(iref),
+            nodes: x,
         }
     }
 
@@ -261,27 +321,15 @@ impl Linearity {
         Ok(Linearity { inl, dnl })
     }
 
-    pub fn inl_max(&self) -> (usize, f64) {
-        largest(&self.inl)
+    pub fn inl_max(&self) -> Result<(usize, f64), Error> {
+        largest(&self.inl, "INL")
     }
 
-    pub fn dnl_max(&self) -> (usize, f64) {
-        largest(&self.dnl)
+    pub fn dnl_max(&self) -> Result<(usize, f64), Error> {
+        largest(&self.dnl, "DNL")
     }
 
     pub fn monotonic(&self) -> bool {
         self.dnl.iter().all(|d| *d > -1.0)
     }
-}
-
-/// Index and value of the largest magnitude; the first of equals.
-pub fn largest(values: &[f64]) -> (usize, f64) {
-    values
-        .iter()
-        .copied()
-        .enumerate()
-        .fold(
-            (0, 0.0),
-            |best, (i, v)| if v.abs() > best.1.abs() { (i, v) } else { best },
-        )
 }

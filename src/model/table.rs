@@ -233,6 +233,11 @@ impl SwitchTable {
         interpolate(&self.ron, v)
     }
 
+    /// Off conductance at signal level `v`, linear between rows.
+    pub fn goff_at(&self, v: Volts) -> Siemens {
+        interpolate(&self.goff, v)
+    }
+
     /// Highest Ron over the signal range, with its voltage.
     pub fn peak_ron(&self) -> (Volts, Ohms) {
         self.ron.iter().copied().fold(

@@ -1,0 +1,292 @@
+use super::figures::{Figures, dynamic_figures, static_figures};
+use super::limits::{Check, checks};
+use super::{Candidate, Context, FINE_CHOICES, FINE_WIDTH, MAX_UPSIZES, Unit, dynamic_points};
+use crate::Error;
+use crate::cells::resistor as cell_resistor;
+use crate::model::carry::{self, Carry};
+use crate::model::impedance::Select;
+use crate::model::units::{Ohms, Volts};
+use crate::model::{SEGMENTS, TAPS};
+
+/// Result of sizing one fine-resistor choice.
+#[derive(Clone, Debug)]
+pub struct Outcome {
+    pub candidate: Candidate,
+    pub figures: Vec<Figures>,
+    pub failing: Vec<Check>,
+    pub area: f64,
+}
+
+/// Fits R_LE by the minimax of Eq. 13 over all carries and corners, and draws it as a unit.
+fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<(), Error> {
+    let r_f_nominal = context.nominal_ohms(candidate.rf_unit);
+    let mut carries = Vec::new();
+    for (corner, c) in context.corners.iter().enumerate() {
+        for &vrefl in &context.vrefl {
+            let dac = candidate.instance(context, corner, vrefl);
+            for k in 1..SEGMENTS {
+                let v = Volts(vrefl + (c.vref() - vrefl) * k as f64 / SEGMENTS as f64);
+                carries.push(Carry {
+                    r_c: dac.r_c / (dac.r_f / r_f_nominal),
+                    r_f: r_f_nominal,
+                    r_on_top: dac.top[k - 1].ron_at(v),
+                    r_on_bottom: dac.bottom[k].ron_at(v),
+                    scale: dac.r_f / r_f_nominal,
+                });
+            }
+        }
+    }
+    let (r_le, _, _) = carry::fit_end_resistor(&carries)?;
+    let length = context
+        .nominal
+        .length_for(FINE_WIDTH, r_le)
+        .max(crate::tech::rules::RPPD_SAL_LENGTH);
+    candidate.rle_unit = Unit {
+        width_nm: FINE_WIDTH,
+        length_nm: length,
+    };
+    Ok(())
+}
+
+/// The next larger switch with a lower on-resistance at `v` at `corner`, least area first.
+fn upsize(
+    context: &Context,
+    corner: usize,
+    stem: &str,
+    v: Volts,
+) -> Result<Option<String>, Error> {
+    let now = context.table(corner, stem).ron_at(v);
+    let area = context.stem_area(stem)?;
+    Ok(context
+        .stems
+        .iter()
+        .filter(|(s, a)| *a > area && context.table(corner, s).ron_at(v) < now * 0.8)
+        .map(|(s, _)| s.clone())
+        .next())
+}
+
+/// Static figures at every corner and VREFL point, one thread a corner; the order does not
+/// depend on the threads.
+fn static_all(candidate: &Candidate, context: &Context) -> Result<Vec<Figures>, Error> {
+    let per_corner: Vec<Result<Vec<Figures>, Error>> = std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..context.corners.len())
+            .map(|corner| {
+                scope.spawn(move || {
+                    context
+                        .vrefl
+                        .iter()
+                        .map(|&vrefl| static_figures(candidate, context, corner, vrefl))
+                        .collect()
+                })
+            })
+            .collect();
+        workers
+            .into_iter()
+            .map(|w| w.join().expect("a static worker panicked"))
+            .collect()
+    });
+    let mut all = Vec::new();
+    for corner in per_corner {
+        all.extend(corner?);
+    }
+    Ok(all)
+}
+
+/// Noise and settling at the first, middle and last VREFL point of every corner, one thread each.
+fn dynamic_all(
+    candidate: &Candidate,
+    context: &Context,
+    figures: &mut [Figures],
+) -> Result<(), Error> {
+    let chosen = dynamic_points(&context.vrefl);
+    let results: Vec<Result<(), Error>> = std::thread::scope(|scope| {
+        let workers: Vec<_> = figures
+            .iter_mut()
+            .filter(|f| {
+                chosen
+                    .iter()
+                    .any(|&i| (context.vrefl[i] - f.vrefl).abs() < 1e-12)
+            })
+            .map(|f| scope.spawn(move || dynamic_figures(candidate, context, f)))
+            .collect();
+        workers
+            .into_iter()
+            .map(|w| w.join().expect("a dynamic worker panicked"))
+            .collect()
+    });
+    results.into_iter().collect()
+}
+
+fn failing_of(figures: &[Figures], context: &Context) -> Vec<Check> {
+    figures
+        .iter()
+        .flat_map(|f| checks(f, &context.limits))
+        .filter(|c| !c.passes())
+        .collect()
+}
+
+/// Sizes the coarse switches for one fine resistor with the least select, then picks the least
+/// select path, in each style, that keeps the static figures and settles.
+pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, Error> {
+    let rc_unit = Unit {
+        width_nm: cell_resistor::RC_UNIT.0,
+        length_nm: cell_resistor::RC_UNIT.1,
+    };
+    let rf_unit = Unit {
+        width_nm: FINE_WIDTH,
+        length_nm: context.nominal.length_for(FINE_WIDTH, Ohms(r_f)),
+    };
+    let mut candidate = Candidate {
+        rc_unit,
+        rf_unit,
+        rle_unit: rf_unit,
+        bottom: vec![smallest.to_string(); SEGMENTS],
+        top: vec![smallest.to_string(); SEGMENTS],
+        select: smallest.to_string(),
+        style: Select::Tree,
+    };
+
+    // COARSE SWITCHES
+    let mut upsizes = 0;
+    loop {
+        fit_end(&mut candidate, context)?;
+        let figures = static_all(&candidate, context)?;
+        let fails = failing_of(&figures, context);
+        let mut linear: Vec<&Check> = fails
+            .iter()
+            .filter(|c| c.row == "carry_dnl" || c.row == "dnl")
+            .collect();
+        if linear.is_empty() || upsizes == MAX_UPSIZES {
+            break;
+        }
+        linear.sort_by(|a, b| (b.value - b.bound).total_cmp(&(a.value - a.bound)));
+
+        // widen at the worst carry that still has a larger switch to take
+        let mut changed = false;
+        for fail in linear {
+            let f = figures
+                .iter()
+                .find(|f| f.corner == fail.corner && f.vrefl == fail.vrefl)
+                .expect("every check comes from a figure");
+            let corner = f.corner_index;
+            let node = if fail.row == "carry_dnl" {
+                f.carry_node
+            } else {
+                (f.dnl_code + 1) / TAPS
+            };
+            if node == 0 || node >= SEGMENTS {
+                continue;
+            }
+            let high = context.corners[corner].vref();
+            let v = Volts(f.vrefl + (high - f.vrefl) * node as f64 / SEGMENTS as f64);
+            let top = context.table(corner, &candidate.top[node - 1]).ron_at(v);
+            let bottom = context.table(corner, &candidate.bottom[node]).ron_at(v);
+            for (slot, ron) in [(0, top), (1, bottom)] {
+                if ron < top.max(bottom) * 0.8 {
+                    continue;
+                }
+                let stem = if slot == 0 {
+                    &candidate.top[node - 1]
+                } else {
+                    &candidate.bottom[node]
+                };
+                if let Some(bigger) = upsize(context, corner, stem, v)? {
+                    if slot == 0 {
+                        candidate.top[node - 1] = bigger;
+                    } else {
+                        candidate.bottom[node] = bigger;
+                    }
+                    changed = true;
+                }
+            }
+            if changed {
+                break;
+            }
+        }
+        if !changed {
+            break;
+        }
+        upsizes += 1;
+    }
+
+    // SELECT PATH
+    // The open select switches leak into the output bus, so the static figures are solved
+    // again for each select. Within one channel length a wider select only leaks more, so
+    // a length stops at its first static miss. Across lengths the longer channel has both
+    // less dead-zone Ron and less leakage near VREFH in this kit, so every length is tried.
+    let mut best: Option<Outcome> = None;
+    let mut lengths: Vec<&str> = context.stems.iter().map(|(s, _)| length_of(s)).collect();
+    lengths.sort_unstable();
+    lengths.dedup();
+    for style in [Select::Tree, Select::Decoded] {
+        for length in &lengths {
+            for (stem, _) in context.stems.iter().filter(|(s, _)| length_of(s) == *length) {
+                let mut trial = candidate.clone();
+                trial.style = style;
+                trial.select = stem.clone();
+                let mut figures = static_all(&trial, context)?;
+                let static_miss = !failing_of(&figures, context).is_empty();
+                if !static_miss {
+                    dynamic_all(&trial, context, &mut figures)?;
+                }
+                let failing = failing_of(&figures, context);
+                let area = trial.cell_area(context)?;
+                let outcome = Outcome {
+                    candidate: trial,
+                    figures,
+                    failing,
+                    area,
+                };
+                let passes = outcome.failing.is_empty();
+                if better(&outcome, best.as_ref()) {
+                    best = Some(outcome);
+                }
+                if passes || static_miss {
+                    break;
+                }
+            }
+        }
+    }
+    best.ok_or_else(|| Error::Model("no select size".into()))
+}
+
+/// Channel length part of a grid stem, as "l130" of "w8_l130".
+fn length_of(stem: &str) -> &str {
+    stem.rsplit_once('_').map_or(stem, |(_, length)| length)
+}
+
+/// Passing before failing, then least area; among failing, the smallest worst excess.
+/// A point whose noise and settling were not solved ranks behind one whose were.
+pub fn better(new: &Outcome, old: Option<&Outcome>) -> bool {
+    let Some(old) = old else { return true };
+    let excess = |o: &Outcome| o.failing.iter().map(Check::excess).fold(0.0, f64::max);
+    let solved = |o: &Outcome| o.figures.iter().any(|f| f.dynamic.is_some());
+    match (new.failing.is_empty(), old.failing.is_empty()) {
+        (true, false) => true,
+        (false, true) => false,
+        (true, true) => new.area < old.area,
+        (false, false) => match (solved(new), solved(old)) {
+            (true, false) => true,
+            (false, true) => false,
+            _ => excess(new) < excess(old),
+        },
+    }
+}
+
+/// The whole search over the fine resistor; the least area among passing points, else the nearest miss.
+pub fn search(context: &Context) -> Result<Outcome, Error> {
+    let smallest = context
+        .stems
+        .first()
+        .ok_or_else(|| Error::Model("no switch size to start from".into()))?
+        .0
+        .clone();
+    let mut best: Option<Outcome> = None;
+    for r_f in FINE_CHOICES {
+        let outcome = size_for(context, r_f, &smallest)?;
+        if better(&outcome, best.as_ref()) {
+            best = Some(outcome);
+        }
+    }
+    best.ok_or_else(|| Error::Model("no fine resistor to try".into()))
+}
