@@ -77,16 +77,32 @@ fn eq13_without_end_resistor() {
 #[test]
 fn eq10_and_eq12_carry_step() {
     // Eq. 10: 0.075 * 750 / (64000 + 750) + 0.0046875 * 200 / 4000 = 0.86873 mV + 0.23438 mV = 1.10311 mV
-    // Eq. 12: 0.0046875 * (750 / 4000 + 200 / 4000) = 1.11328 mV, and with dR = 1 %: 0.0046875 * 0.239375 = 1.12207 mV
+    // Eq. 12: 0.0046875 * (750 / 4000 + 200 / 4000) = 1.11328 mV, and with dR = 1 %: 0.0046875 * (765 / 4000 + 200 / 4000) = 1.13086 mV
     let full = carry::carry_step(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);
     let simple = carry::carry_step_simplified(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), 0.0);
     assert!(close(full.value(), 1.10311e-3, 1e-8), "{full}");
     assert!(close(simple.value(), 1.11328e-3, 1e-8), "{simple}");
     let skewed = carry::carry_step_simplified(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), 0.01);
-    assert!(close(skewed.value(), 1.12207e-3, 1e-8), "{skewed}");
+    assert!(close(skewed.value(), 1.13086e-3, 1e-8), "{skewed}");
     // Eq. 13 is Eq. 12 in LSB less one
     let dnl = carry::carry_dnl(R_C, R_F, Ohms(100.0), Ohms(0.0), 0.01);
     assert!(close(skewed / loading::lsb(VREF) - 1.0, dnl, 1e-12));
+}
+
+#[test]
+fn eq10_and_eq12_move_alike_with_delta_r() {
+    // The whole steps agree within 2 % with either factor on dR, so the moves from dR = 0 to 1 % are compared.
+    // Eq. 10: 0.075 * (750 * 1.0201 / (64000 + 757.5) - 750 / 64750) = 0.075 * (0.0118145 - 0.0115830) = 17.359 uV
+    // Eq. 12: 0.0046875 * 750 * 0.02 / 4000 = 0.0046875 * 15 / 4000 = 17.578 uV, 1.3 % above Eq. 10
+    let full = |delta_r: f64| carry::carry_step(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), delta_r);
+    let simple = |delta_r: f64| {
+        carry::carry_step_simplified(VREF, R_C, R_F, Ohms(100.0), Ohms(0.0), delta_r)
+    };
+    let full_move = (full(0.01) - full(0.0)).value();
+    let simple_move = (simple(0.01) - simple(0.0)).value();
+    assert!(close(full_move, 17.359e-6, 1e-9), "{full_move}");
+    assert!(close(simple_move, 17.578e-6, 1e-9), "{simple_move}");
+    assert!(close(simple_move / full_move, 1.0, 0.02));
 }
 
 #[test]

@@ -23,6 +23,7 @@ fn switch_step(vref: Volts, r_f: Ohms, r_on: Ohms, r_le: Ohms) -> Volts {
 }
 
 /// The same step with R_C much less than 2^(N/2) R_F and (1 + dR)^2 taken as 1 + 2 dR, Eq. 12.
+/// The printed Eq. 12 carries R_C(1 + dR), which drops the factor 2 of Eq. 11, so R_C(1 + 2 dR) is used here.
 pub fn carry_step_simplified(
     vref: Volts,
     r_c: Ohms,
@@ -31,13 +32,13 @@ pub fn carry_step_simplified(
     r_le: Ohms,
     delta_r: f64,
 ) -> Volts {
-    vref / (1u32 << BITS) as f64 * (r_c * (1.0 + delta_r) / r_f)
+    vref / (1u32 << BITS) as f64 * (r_c * (1.0 + 2.0 * delta_r) / r_f)
         + switch_step(vref, r_f, r_on, r_le)
 }
 
-/// Major-carry DNL in LSB, Eq. 13.
+/// Major-carry DNL in LSB, Eq. 13, with R_C(1 + 2 dR) as in Eq. 12.
 pub fn carry_dnl(r_c: Ohms, r_f: Ohms, r_on: Ohms, r_le: Ohms, delta_r: f64) -> f64 {
-    r_c * (1.0 + delta_r) / r_f + 2.0 * ((r_on + r_le) / r_f) - 1.0
+    r_c * (1.0 + 2.0 * delta_r) / r_f + 2.0 * ((r_on + r_le) / r_f) - 1.0
 }
 
 /// End resistor that cancels one on-resistance, Eq. 14.
