@@ -30,7 +30,10 @@ Tables
      - 1 MHz, 0 to 1.2 V in 0.1 V steps; closed switch driven on both terminals, open switch on one
 
 The deck sets abstol to 1 fA because the off currents lie near the default of 1 pA.
-The table reader in ``src/model/table.rs`` refuses a missing file or corner, a non-numeric or short line, a Ron table that does not run from 0 V to VREF in 25 mV steps, and a leakage table that is not a full grid.
+The table reader in ``src/model/table.rs`` refuses a missing file or corner, a non-numeric or short line, and any kind whose rows are not its full grid above in the order the script writes them.
+Each row must lie within 1 µV of its grid voltage, leakage rows run with v_a outer and v_b inner, and every other row has v_a equal to v_b.
+Ron, goff and the capacitances must be positive, while leakage may take either sign.
+A refusal gives the line of the offending row, or of the last row of a kind that is cut short.
 
 Figures
 -------

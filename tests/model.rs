@@ -382,11 +382,143 @@ fn garbled_tables_are_refused_with_their_line() {
     assert!(reason.contains("'abc' is not a number"));
     let (line, reason) = refusal("truncated");
     assert!(line > 0 && reason.contains("3 fields"), "{line} {reason}");
+    assert_eq!(refusal("short_span").0, 50);
     assert!(refusal("short_span").1.contains("not 0 V to 1.2 V"));
     assert!(refusal("no_header").1.contains("header"));
     assert!(refusal("other_corner").1.contains("ss_cold"));
+    assert_eq!(refusal("negative_ron").0, 27);
     assert!(refusal("negative_ron").1.contains("not positive"));
+    assert_eq!(refusal("gap").0, 27);
     assert!(refusal("gap").1.contains("25 mV"));
+}
+
+fn assert_refused(name: &str, line: usize, words: &[&str]) {
+    let (found, reason) = refusal(name);
+    assert_eq!(found, line, "{name}: {reason}");
+    for word in words {
+        assert!(reason.contains(word), "{name}: '{word}' not in '{reason}'");
+    }
+}
+
+#[test]
+fn cap_table_cut_to_one_row_is_refused() {
+    assert_refused(
+        "cap_cut",
+        390,
+        &["cap_on", "1 of 13 rows", "not 0 V to 1.2 V"],
+    );
+}
+
+#[test]
+fn negative_cap_is_refused() {
+    assert_refused(
+        "negative_cap",
+        396,
+        &["cap_on", "-5e-12", "0.6 V", "not positive"],
+    );
+}
+
+#[test]
+fn zero_goff_is_refused() {
+    assert_refused("zero_goff", 353, &["goff", "0.3 V", "not positive"]);
+}
+
+#[test]
+fn negative_goff_is_refused() {
+    assert_refused("negative_goff", 377, &["goff", "0.9 V", "not positive"]);
+}
+
+#[test]
+fn missing_goff_row_is_refused() {
+    assert_refused("goff_gap", 365, &["goff", "0.625 V", "0.6 V", "25 mV"]);
+    assert_refused(
+        "goff_short",
+        388,
+        &["goff", "48 of 49 rows", "not 0 V to 1.2 V"],
+    );
+}
+
+#[test]
+fn short_or_missing_kind_is_refused() {
+    assert_refused("leak_short", 339, &["leak", "288 of 289 rows", "17 by 17"]);
+    assert_refused("no_cap_off_b", 415, &["no cap_off_b rows"]);
+}
+
+#[test]
+fn extra_ron_row_is_refused() {
+    assert_refused("extra_ron", 52, &["ron", "more than 49 rows"]);
+}
+
+#[test]
+fn cap_rows_out_of_order_are_refused() {
+    assert_refused("cap_order", 419, &["cap_off_b", "0.4 V", "0.3 V", "100 mV"]);
+}
+
+#[test]
+fn leak_row_out_of_order_is_refused() {
+    assert_refused(
+        "leak_order",
+        87,
+        &["leak", "0.15 V, 0.15 V", "0.15 V, 0.075 V"],
+    );
+}
+
+#[test]
+fn unequal_terminals_are_refused() {
+    assert_refused(
+        "unequal",
+        361,
+        &["goff", "v_a 0.5 V", "v_b 0.525 V", "equal"],
+    );
+}
+
+#[test]
+fn voltage_just_off_the_grid_is_refused() {
+    // 2 uV off is refused and 0.9 uV off reads, against the 1 uV tolerance
+    assert_refused("off_grid", 393, &["cap_on", "0.300002 V", "0.3 V"]);
+    assert!(read_case("near_grid").is_ok());
+}
+
+#[test]
+fn zero_vref_is_refused() {
+    assert_refused("zero_vref", 1, &["vref 0", "not positive"]);
+}
+
+#[test]
+fn empty_table_is_refused() {
+    assert_refused("empty", 1, &["no header"]);
+}
+
+#[test]
+fn goff_between_rows_and_in_the_real_sweep() {
+    // good: halfway between 1.6e-12 at 0.600 V and 1.625e-12 at 0.625 V, and the end rows outside the range
+    let t = read_case("good").unwrap();
+    assert!(close(t.goff_at(Volts(0.6125)).value(), 1.6125e-12, 1e-24));
+    assert_eq!(t.goff_at(Volts(-0.1)), Siemens(1e-12));
+    assert_eq!(t.goff_at(Volts(1.5)), Siemens(2.2e-12));
+    // ss_cold w8_l130: halfway between 5.29694812e-12 at 0 V and 4.04694120e-12 at 25 mV
+    let root = cases().join("ron");
+    let sweep = Sweep::read(
+        &root,
+        &["ss_cold", "ff_hot_lv"],
+        &["w2_l130", "w8_l130", "w32_l300"],
+    )
+    .unwrap();
+    let table = sweep.get("ss_cold", "w8_l130").unwrap();
+    assert!(close(
+        table.goff_at(Volts(0.0125)).value(),
+        4.67194466e-12,
+        1e-20
+    ));
+    let corners = [
+        "tt",
+        "ss_cold",
+        "ss_cold_rc",
+        "ss_hot",
+        "ff_cold",
+        "ff_hot_lv",
+    ];
+    assert!(Sweep::read(&cases().join("ron_dr8"), &corners, &["w8_l300", "w32_l300"]).is_ok());
 }
 
 #[test]

@@ -4,10 +4,89 @@ use std::path::{Path, PathBuf};
 use super::units::{Amps, Farads, Ohms, Siemens, Volts};
 use crate::Error;
 
-/// Ron rows are 25 mV apart from 0 to VREF.
+/// Ron rows of `SwitchTable::constant` are 25 mV apart.
 pub const RON_STEP: Volts = Volts(0.025);
-/// A table must reach VREF within this.
-const SPAN_TOLERANCE: f64 = 1e-6;
+/// A row must lie this close to its grid voltage.
+const GRID_TOLERANCE: f64 = 1e-6;
+
+// SWEEP GRID
+
+/// The rows of one kind as tb/tg_sweep.sh writes them, at VREF / `divisions` steps from 0 V to VREF.
+#[derive(Clone, Copy)]
+struct Grid {
+    kind: &'static str,
+    unit: &'static str,
+    divisions: usize,
+    square: bool,   // v_a outer and v_b inner, else v_a = v_b
+    positive: bool, // only leakage may take either sign
+}
+
+const GRIDS: [Grid; 6] = [
+    Grid::along("ron", "Ω", 48),
+    Grid {
+        kind: "leak",
+        unit: "A",
+        divisions: 16,
+        square: true,
+        positive: false,
+    },
+    Grid::along("goff", "S", 48),
+    Grid::along("cap_on", "F", 12),
+    Grid::along("cap_off_a", "F", 12),
+    Grid::along("cap_off_b", "F", 12),
+];
+
+impl Grid {
+    /// Positive values with v_a = v_b.
+    const fn along(kind: &'static str, unit: &'static str, divisions: usize) -> Grid {
+        Grid {
+            kind,
+            unit,
+            divisions,
+            square: false,
+            positive: true,
+        }
+    }
+
+    fn points(&self) -> usize {
+        self.divisions + 1
+    }
+
+    fn rows(&self) -> usize {
+        if self.square {
+            self.points() * self.points()
+        } else {
+            self.points()
+        }
+    }
+
+    fn step(&self, vref: f64) -> f64 {
+        vref / self.divisions as f64
+    }
+
+    /// Voltages of terminals A and B at row `index`.
+    fn at(&self, index: usize, vref: f64) -> (f64, f64) {
+        let step = self.step(vref);
+        if self.square {
+            let points = self.points();
+            (
+                (index / points) as f64 * step,
+                (index % points) as f64 * step,
+            )
+        } else {
+            (index as f64 * step, index as f64 * step)
+        }
+    }
+}
+
+/// One data row with its line in the file.
+#[derive(Clone, Copy)]
+struct Row {
+    line: usize,
+    a: f64,
+    b: f64,
+    value: f64,
+}
 
 /// One transmission gate at one corner, as the switch sweep wrote it.
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -33,8 +112,23 @@ fn fail(path: &Path, line: usize, reason: impl Into<String>) -> Error {
     }
 }
 
+/// Voltage for a message, rounded so that grid points print as 0.6 rather than 0.6000000000000001.
+fn shown(v: f64) -> f64 {
+    (v * 1e9).round() / 1e9
+}
+
+/// Value for a message.
+fn number(x: f64) -> String {
+    if x == 0.0 || (1e-3..1e6).contains(&x.abs()) {
+        format!("{x}")
+    } else {
+        format!("{x:e}")
+    }
+}
+
 impl SwitchTable {
-    /// Reads build/ron/CORNER/STEM.csv. The corner named in the file must be `corner`.
+    /// Reads build/ron/CORNER/STEM.csv. The corner named in the file must be `corner`, and every
+    /// kind must hold its full grid of rows in the order tb/tg_sweep.sh writes them.
     pub fn read(path: &Path, corner: &str) -> Result<SwitchTable, Error> {
         let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
             path: path.to_path_buf(),
@@ -43,6 +137,11 @@ impl SwitchTable {
         let mut table = SwitchTable::default();
         let mut header = false;
         let mut vref = None;
+        let mut corner_line = 1;
+        let mut rows: [Vec<Row>; 6] = Default::default();
+        let end = text.lines().count().max(1);
+
+        // LINES
         for (index, raw) in text.lines().enumerate() {
             let number = index + 1;
             let line = raw.trim();
@@ -52,14 +151,23 @@ impl SwitchTable {
             if let Some(comment) = line.strip_prefix('#') {
                 for word in comment.split_whitespace() {
                     match word.split_once('=') {
-                        Some(("corner", value)) => table.corner = value.to_string(),
+                        Some(("corner", value)) => {
+                            table.corner = value.to_string();
+                            corner_line = number;
+                        }
                         Some(("cell", value)) => table.cell = value.to_string(),
                         Some(("vref", value)) => {
-                            vref = Some(
-                                value
-                                    .parse::<f64>()
-                                    .map_err(|_| fail(path, number, "vref is not a number"))?,
-                            )
+                            let v = value
+                                .parse::<f64>()
+                                .map_err(|_| fail(path, number, "vref is not a number"))?;
+                            if !(v > 0.0 && v.is_finite()) {
+                                return Err(fail(
+                                    path,
+                                    number,
+                                    format!("vref {v} is not positive"),
+                                ));
+                            }
+                            vref = Some(v);
                         }
                         _ => {}
                     }
@@ -95,109 +203,56 @@ impl SwitchTable {
                     .ok_or_else(|| fail(path, number, format!("'{field}' is not a number")))?;
             }
             let [a, b, value] = values;
-            match fields[0] {
-                "ron" if value > 0.0 => table.ron.push((Volts(a), Ohms(value))),
-                "ron" => return Err(fail(path, number, "Ron is not positive")),
-                "leak" => table.leak.push((Volts(a), Volts(b), Amps(value))),
-                "goff" => table.goff.push((Volts(a), Siemens(value))),
-                "cap_on" => table.cap_on.push((Volts(a), Farads(value))),
-                "cap_off_a" => table.cap_off_a.push((Volts(a), Farads(value))),
-                "cap_off_b" => table.cap_off_b.push((Volts(a), Farads(value))),
-                other => return Err(fail(path, number, format!("unknown kind '{other}'"))),
-            }
+            let kind = GRIDS
+                .iter()
+                .position(|grid| grid.kind == fields[0])
+                .ok_or_else(|| fail(path, number, format!("unknown kind '{}'", fields[0])))?;
+            rows[kind].push(Row {
+                line: number,
+                a,
+                b,
+                value,
+            });
         }
+
+        // HEADER, CORNER AND VREF
         if !header {
-            return Err(fail(path, 0, "no header line"));
+            return Err(fail(path, end, "no header line"));
         }
         if table.corner != corner {
             return Err(fail(
                 path,
-                1,
+                corner_line,
                 format!("made at corner '{}', read as {corner}", table.corner),
             ));
         }
-        table.vref = Volts(vref.ok_or_else(|| fail(path, 1, "no vref in the comment line"))?);
-        table.check_span(path)?;
-        table.grid_leakage(path)?;
+        let vref = vref.ok_or_else(|| fail(path, 1, "no vref in the comment line"))?;
+        table.vref = Volts(vref);
+
+        // GRID
+        for (grid, kind_rows) in GRIDS.iter().zip(&rows) {
+            check_grid(path, grid, kind_rows, vref, end)?;
+        }
+        let [ron, leak, goff, cap_on, cap_off_a, cap_off_b] = &rows;
+        table.ron = column(ron, Ohms);
+        table.leak = leak
+            .iter()
+            .map(|r| (Volts(r.a), Volts(r.b), Amps(r.value)))
+            .collect();
+        table.goff = column(goff, Siemens);
+        table.cap_on = column(cap_on, Farads);
+        table.cap_off_a = column(cap_off_a, Farads);
+        table.cap_off_b = column(cap_off_b, Farads);
+        table.index_leakage();
         Ok(table)
     }
 
-    /// Ron must run from 0 to VREF in 25 mV steps, and the other tables must not be empty.
-    fn check_span(&self, path: &Path) -> Result<(), Error> {
-        if self.ron.is_empty() {
-            return Err(fail(path, 0, "no Ron rows"));
-        }
-        let first = self.ron[0].0.value();
-        let last = self.ron[self.ron.len() - 1].0.value();
-        if first.abs() > SPAN_TOLERANCE || (last - self.vref.value()).abs() > SPAN_TOLERANCE {
-            return Err(fail(
-                path,
-                0,
-                format!(
-                    "Ron spans {first} V to {last} V, not 0 V to {} V",
-                    self.vref.value()
-                ),
-            ));
-        }
-        for pair in self.ron.windows(2) {
-            if ((pair[1].0 - pair[0].0).value() - RON_STEP.value()).abs() > SPAN_TOLERANCE {
-                return Err(fail(
-                    path,
-                    0,
-                    format!(
-                        "Ron rows at {} and {} are not 25 mV apart",
-                        pair[0].0, pair[1].0
-                    ),
-                ));
-            }
-        }
-        for (name, empty) in [
-            ("leak", self.leak.is_empty()),
-            ("goff", self.goff.is_empty()),
-            ("cap_on", self.cap_on.is_empty()),
-            ("cap_off_a", self.cap_off_a.is_empty()),
-            ("cap_off_b", self.cap_off_b.is_empty()),
-        ] {
-            if empty {
-                return Err(fail(path, 0, format!("no {name} rows")));
-            }
-        }
-        Ok(())
-    }
-
-    /// The leakage rows must form a full square grid of node and bus voltages.
-    fn grid_leakage(&mut self, path: &Path) -> Result<(), Error> {
-        let mut axis: Vec<f64> = self.leak.iter().map(|r| r.0.value()).collect();
-        axis.sort_by(f64::total_cmp);
-        axis.dedup_by(|a, b| (*a - *b).abs() < SPAN_TOLERANCE);
-        let n = axis.len();
-        if n < 2 || self.leak.len() != n * n {
-            return Err(fail(
-                path,
-                0,
-                format!("{} leakage rows do not form a square grid", self.leak.len()),
-            ));
-        }
-        let index = |v: f64| axis.iter().position(|a| (a - v).abs() < SPAN_TOLERANCE);
-        let mut grid = vec![f64::NAN; n * n];
-        for (a, b, i) in &self.leak {
-            match (index(a.value()), index(b.value())) {
-                (Some(ia), Some(ib)) => grid[ia * n + ib] = i.value(),
-                _ => {
-                    return Err(fail(
-                        path,
-                        0,
-                        format!("leakage row at {a}, {b} is off the grid"),
-                    ));
-                }
-            }
-        }
-        if grid.iter().any(|v| v.is_nan()) {
-            return Err(fail(path, 0, "leakage grid has a hole"));
-        }
-        self.leak_axis = axis;
-        self.leak_grid = grid;
-        Ok(())
+    /// The leakage rows are a square grid with v_a outer and v_b inner, so the first row of
+    /// v_a holds the axis.
+    fn index_leakage(&mut self) {
+        let points = (self.leak.len() as f64).sqrt().round() as usize;
+        self.leak_axis = self.leak[..points].iter().map(|r| r.1.value()).collect();
+        self.leak_grid = self.leak.iter().map(|r| r.2.value()).collect();
     }
 
     /// Leakage out of terminal A at `a` with B at `b`, bilinear on the grid.
@@ -267,6 +322,92 @@ impl SwitchTable {
             }
         })
     }
+}
+
+fn column<T>(rows: &[Row], unit: fn(f64) -> T) -> Vec<(Volts, T)> {
+    rows.iter().map(|r| (Volts(r.a), unit(r.value))).collect()
+}
+
+/// One kind's rows against its grid. A short kind is refused at its last row, or at the end
+/// of the file when it has none.
+fn check_grid(path: &Path, grid: &Grid, rows: &[Row], vref: f64, end: usize) -> Result<(), Error> {
+    let kind = grid.kind;
+    let step = shown(grid.step(vref) * 1e3);
+    for (index, row) in rows.iter().enumerate() {
+        if index == grid.rows() {
+            return Err(fail(
+                path,
+                row.line,
+                format!("{kind} has more than {} rows", grid.rows()),
+            ));
+        }
+        if !grid.square && (row.a - row.b).abs() > GRID_TOLERANCE {
+            return Err(fail(
+                path,
+                row.line,
+                format!(
+                    "{kind} row has v_a {} V and v_b {} V, which must be equal",
+                    row.a, row.b
+                ),
+            ));
+        }
+        let (a, b) = grid.at(index, vref);
+        if (row.a - a).abs() > GRID_TOLERANCE || (row.b - b).abs() > GRID_TOLERANCE {
+            let reason = if grid.square {
+                format!(
+                    "{kind} row at {} V, {} V where the {step} mV grid has {} V, {} V",
+                    row.a,
+                    row.b,
+                    shown(a),
+                    shown(b)
+                )
+            } else {
+                format!(
+                    "{kind} row at {} V where the {step} mV grid has {} V",
+                    row.a,
+                    shown(a)
+                )
+            };
+            return Err(fail(path, row.line, reason));
+        }
+        if grid.positive && row.value <= 0.0 {
+            return Err(fail(
+                path,
+                row.line,
+                format!(
+                    "{kind} of {} {} at {} V is not positive",
+                    number(row.value),
+                    grid.unit,
+                    row.a
+                ),
+            ));
+        }
+    }
+
+    let Some(last) = rows.last() else {
+        return Err(fail(path, end, format!("no {kind} rows")));
+    };
+    if rows.len() < grid.rows() {
+        let reason = if grid.square {
+            format!(
+                "{kind} has {} of {} rows, ending at {} V, {} V, not a {points} by {points} grid from 0 V to {vref} V",
+                rows.len(),
+                grid.rows(),
+                last.a,
+                last.b,
+                points = grid.points()
+            )
+        } else {
+            format!(
+                "{kind} has {} of {} rows, spanning 0 V to {} V, not 0 V to {vref} V",
+                rows.len(),
+                grid.rows(),
+                last.a
+            )
+        };
+        return Err(fail(path, last.line, reason));
+    }
+    Ok(())
 }
 
 fn interpolate<
@@ -344,9 +485,7 @@ impl SwitchTable {
                 table.leak.push((a, b, Amps(0.0)));
             }
         }
-        table
-            .grid_leakage(Path::new("constant"))
-            .expect("a 2 x 2 grid");
+        table.index_leakage();
         table
     }
 }
