@@ -42,7 +42,7 @@ The network has no wiring capacitance or resistance, no decoder delay and no cha
 Result
 ------
 
-From ``make design`` on the full sweep of 144 runs, with VREFL from 0 V to 50 mV:
+From ``make design`` on the full sweep of the earlier grid of 24 gates (144 runs), with VREFL from 0 V to 50 mV:
 
 - R_C = 747.9 Ω, R_F = 2999 Ω (0.5 x 5.63 um), R_LE = 635.1 Ω (0.5 x 0.975 um).
 - Coarse switches, bottom bus for nodes 0 to 15: w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l200 w16_l200 w32_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
@@ -123,6 +123,12 @@ Settling binds, 203.75 ns at ``ss_cold_rc`` for the step 255 to 119 against the 
 At ``ff_hot_lv`` leakage adds up to -0.228 LSB to the INL and +0.150 LSB to the DNL (at VREFL = 0 V); at the other corners it adds less than 0.05 LSB.
 
 These are model figures. None is signed off until the DAC is built and signoff's benches pass on its extracted netlist.
+
+The sweep now has 0.5 and 1 um gates as well (see Switch sweep), and on its 192 tables ``bohtap size`` finds no point that meets every margin.
+Every coarse switch starts at ``w0p5_l130``, now the smallest gate, and the end switches (bottom node 0 and top node 16) are never widened.
+The nearest miss keeps both at 0.5 um with a 0.5 um tree select. It misses noise and settling at every corner except ``ff_cold``, and at ``ss_cold``, ``ss_cold_rc`` and ``ff_hot_lv`` it does not settle within the 1 µs of the model.
+``bohtap size --stems`` with the 24 stems of the earlier grid gives back ``design/dac8.toml`` unchanged.
+Note that ``make design`` writes the nearest miss to ``design/dac8.toml`` before it reports the failure.
 
 VREFL range
 -----------

@@ -4,8 +4,14 @@ Switch sweep
 The transmission gate is characterised as bohtap netlists it, with its PMOS gate off level and its NWell at VREFH as in the design.
 ``tb/tg_sweep.sp`` runs one gate at one corner; ``make ron`` runs every gate of the grid at every corner of the specification, one ngspice thread a run, each in its own folder under ``build/ron/run/``, and writes ``build/ron/CORNER/STEM.csv``.
 
-The grid is L = 0.13, 0.2, 0.3 and 0.5 um with NMOS widths 2, 4, 8, 16, 32 and 64 um in 2 um fingers, and the PMOS twice as wide.
-A file stem names the NMOS width and the length in nm, so ``w8_l130`` is 8/16 um at L = 0.13 um.
+The grid is L = 0.13, 0.2, 0.3 and 0.5 um with NMOS widths 0.5, 1, 2, 4, 8, 16, 32 and 64 um, and the PMOS twice as wide.
+Gates up to 2 um are one finger and wider ones are split into 2 um fingers.
+The 0.5 and 1 um gates are there for the quarter-width copy of the carry agreement (Design review, DR3), in which 20 of the design's 32 coarse switches are 0.5 or 1 um wide.
+A file stem names the NMOS width and the length in nm, so ``w8_l130`` is 8/16 um at L = 0.13 um and ``w0p5_l130`` is 0.5/1 um.
+
+The grid cells are not in the library and are not signed off.
+As a check on the narrowest drawing we wrote ``tg_w0p5_l130_f1`` and ``tg_w1_l130_f1`` with ``bohtap layout --grid`` and ran the kit's KLayout DRC (``run_drc.py --no_density``, KLayout 0.30.8) on each.
+Both reported no violations in the main and the maximal rule sets.
 
 Tables
 ------
@@ -38,13 +44,17 @@ A refusal gives the line of the offending row, or of the last row of a kind that
 Figures
 -------
 
-From the full ``make ron`` of 144 runs, which took 26.5 s on 8 cores:
+From the full ``make ron`` of 192 runs (32 gates at 6 corners):
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
+   * - peak Ron of ``w0p5_l130`` at ``ss_cold``
+     - 390 kΩ at 0.550 V
+   * - peak Ron of ``w1_l130`` at ``ss_cold``
+     - 158 kΩ at 0.550 V
    * - peak Ron of ``w2_l130`` at ``ss_cold``
      - 63.5 kΩ at 0.550 V
    * - peak Ron of ``w8_l130`` at ``ss_cold``
@@ -55,6 +65,21 @@ From the full ``make ron`` of 144 runs, which took 26.5 s on 8 cores:
      - 1.33 µA, node at 0 V and bus at 1.2 V
    * - largest off leakage of ``w2_l130`` at ``ff_hot_lv``
      - 62 nA, node at 0 V and bus at 1.2 V
+   * - largest off leakage of ``w1_l130`` at ``ff_hot_lv``
+     - 31.7 nA, node at 0 V and bus at 1.2 V
+   * - largest off leakage of ``w0p5_l130`` at ``ff_hot_lv``
+     - 17.0 nA, node at 0 V and bus at 1.2 V
+   * - goff at 1.175 V of ``w0p5_l130``, ``w1_l130``, ``w2_l130`` and ``w16_l130`` at ``ff_hot_lv``
+     - 82.9 nS, 147 nS, 271 nS and 2.16 µS
+
+Every one of the 192 tables has the full row count and positive Ron, goff and capacitances.
+The five figures of the 2 um and wider gates are those of the earlier grid of 24 gates.
+Below 2 um the Ron rises faster than 1/W. At ``ss_cold`` the peak of ``w0p5_l130`` is 6.1 times that of ``w2_l130``, and at ``tt`` it is 4.7 times.
+The leakage falls less than the width, and the 0.5 um gate leaks 27 % as much as the 2 um gate.
+
+``time make ron`` on 8 cores took 17.7 s, 42.2 s and 48.3 s in three runs from an empty ``build/ron/``.
+The machine was not idle, so the time is only a rough guide. The tables of the three runs are identical.
+At ``ss_cold`` and ``ss_cold_rc`` the Ron sweeps of ``w8_l500``, ``w32_l500`` and ``w64_l500`` each reach one point by source stepping after gmin stepping fails, which ngspice logs as a warning.
 
 The Ron of ``w8_l130`` at ``ss_cold`` was also computed by a separate deck with its own device instances (``tb/vrefl_lift.sp``, see Lifted VREFL and the switch dead zone).
 Both give 10 549 Ω at 0.525 V and 15.88 kΩ at 0.55 V.

@@ -36,6 +36,9 @@ enum Command {
     Layout {
         #[arg(long, default_value = "build/gds")]
         out: PathBuf,
+        /// Draw the transmission gates of the switch sweep instead of the library
+        #[arg(long)]
+        grid: bool,
     },
     /// List the cells of the library
     Cells,
@@ -90,9 +93,10 @@ fn run(cli: Cli) -> Result<(), Error> {
                     .map_err(|source| Error::Io { path, source })?;
             }
         }
-        Command::Layout { out } => {
+        Command::Layout { out, grid } => {
             create(&out)?;
-            for cell in &library {
+            let chosen = if grid { grid_cells(kit)? } else { library };
+            for cell in &chosen {
                 gds::write(&[cell], &out.join(format!("{}.gds", cell.name)))?;
             }
         }

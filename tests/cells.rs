@@ -119,7 +119,10 @@ fn rc_unit_is_four_microns_wide() {
 #[test]
 fn tg_fingers_equal_netlist() {
     const TEST: &str = "tg_fingers_equal_netlist";
-    for (width, length, fingers) in cells::TG_SIZES {
+    let grid = cells::sweep_grid()
+        .into_iter()
+        .map(|p| (p.width, p.length, p.fingers));
+    for (width, length, fingers) in cells::TG_SIZES.into_iter().chain(grid) {
         let cell = pair::tg(KIT, width, length, fingers).unwrap();
         let (n, p) = channels(&drawn(&cell, TEST));
         let lines = netlisted(&cell);

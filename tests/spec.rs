@@ -59,8 +59,13 @@ fn bad_limits_files_are_refused() {
 #[test]
 fn sweep_grid_is_drawable() {
     let grid = cells::sweep_grid();
-    assert_eq!(grid.len(), 24);
+    assert_eq!(grid.len(), 32);
     assert!(grid.iter().any(|p| p.stem() == "w8_l130" && p.fingers == 4));
+    assert!(
+        grid.iter()
+            .any(|p| p.stem() == "w0p5_l130" && p.fingers == 1)
+    );
+    assert!(grid.iter().any(|p| p.stem() == "w1_l500" && p.fingers == 1));
     assert!(grid.iter().any(|p| p.stem() == "w2_l500" && p.fingers == 1));
     for p in grid {
         cells::pair::tg(Kit::IhpSg13g2, p.width, p.length, p.fingers).unwrap();

@@ -60,8 +60,8 @@ pub const TG_SIZES: [(i32, i32, usize); 2] = [(4000, 130, 2), (16000, 300, 4)];
 /// Channel lengths of the switch sweep, nm.
 pub const SWEEP_LENGTHS: [i32; 4] = [130, 200, 300, 500];
 /// NMOS widths of the switch sweep, nm; the PMOS is twice as wide.
-pub const SWEEP_WIDTHS: [i32; 6] = [2000, 4000, 8000, 16000, 32000, 64000];
-/// NMOS finger width of the sweep, nm.
+pub const SWEEP_WIDTHS: [i32; 8] = [500, 1000, 2000, 4000, 8000, 16000, 32000, 64000];
+/// NMOS finger width of the sweep, nm; narrower gates take one finger.
 pub const SWEEP_FINGER: i32 = 2000;
 
 /// One transmission gate of the sweep grid.
