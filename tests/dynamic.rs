@@ -1,10 +1,10 @@
 use bohtap::model::dynamic::SETTLE_STEPS;
 mod common;
 
-use common::impedance::{self, Path, Select};
 use bohtap::model::network::Instance;
 use bohtap::model::table::SwitchTable;
 use bohtap::model::units::{Farads, Ohms, Volts};
+use common::impedance::{self, Path, Select};
 
 const VREF: f64 = 1.2;
 

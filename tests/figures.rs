@@ -87,7 +87,10 @@ fn noise_at_code_0_by_hand(kfn: f64, temp: f64) -> f64 {
     let (i_down, i_up) = (up / (down + up), down / (down + up));
     let v_node_1 = i_up * node_1;
     let flicker_current = |unit: Unit, current: f64| {
-        let (w, l) = (unit.width_nm as f64 / 1000.0, unit.length_nm as f64 / 1000.0);
+        let (w, l) = (
+            unit.width_nm as f64 / 1000.0,
+            unit.length_nm as f64 / 1000.0,
+        );
         kfn * (current / w).powi(2) * (w / l) / 1e3
     };
     // each term: (voltage across the element per ampere into OUT / units)^2 * units * S_I of a unit
@@ -108,7 +111,10 @@ fn noise_is_4ktr_plus_flicker_against_hand_calculation() {
     // thermal alone: Rout 2083.7 ohm at 27 C gives 5.88 nV/rtHz
     let thermal = size::noise_density(&dac, 0, 27.0, &plain_rppd(0.0), &STRINGS).unwrap();
     let hand = noise_at_code_0_by_hand(0.0, 27.0);
-    assert!((thermal / hand - 1.0).abs() < 1e-6, "{thermal} against {hand}");
+    assert!(
+        (thermal / hand - 1.0).abs() < 1e-6,
+        "{thermal} against {hand}"
+    );
     assert!((5.87..5.89).contains(&thermal), "{thermal}");
     // with flicker of the size of the thermal term: the two end resistors and the fine string carry it
     let kfn = 2e-8;
@@ -143,10 +149,16 @@ fn worst_rout_code_in_both_orders() {
     let (fast, slow) = (switch(RON), switch(3000.0));
     let select = switch(500.0);
     let low: Vec<&SwitchTable> = (0..16).map(|i| if i < 8 { &slow } else { &fast }).collect();
-    let high: Vec<&SwitchTable> = (0..16).map(|i| if i >= 8 { &slow } else { &fast }).collect();
+    let high: Vec<&SwitchTable> = (0..16)
+        .map(|i| if i >= 8 { &slow } else { &fast })
+        .collect();
     // bottom switch i sits at node i and top switch i at node i + 1
-    let low_top: Vec<&SwitchTable> = (0..16).map(|i| if i + 1 < 8 { &slow } else { &fast }).collect();
-    let high_top: Vec<&SwitchTable> = (0..16).map(|i| if i + 1 >= 8 { &slow } else { &fast }).collect();
+    let low_top: Vec<&SwitchTable> = (0..16)
+        .map(|i| if i + 1 < 8 { &slow } else { &fast })
+        .collect();
+    let high_top: Vec<&SwitchTable> = (0..16)
+        .map(|i| if i + 1 >= 8 { &slow } else { &fast })
+        .collect();
     for (bottom, top, below) in [(low, low_top, true), (high, high_top, false)] {
         let dac = dac(bottom, top, &select);
         let (code, r) = size::worst_rout(&dac).unwrap();
@@ -218,14 +230,21 @@ fn settling_of_one_rc_against_hand_calculation() {
     assert!((size::settle_band(&dac).value() - band).abs() < 1e-15);
     let (step, time) = size::settling(&dac, &[(0, 136)]).unwrap();
     assert_eq!(step, (0, 136));
-    assert!((time / expected - 1.0).abs() < 0.01, "{time} against {expected}");
+    assert!(
+        (time / expected - 1.0).abs() < 0.01,
+        "{time} against {expected}"
+    );
 
     // the slowest of two unequal steps, in both orders
     let (fast_step, fast) = size::settling(&dac, &[(0, 8)]).unwrap();
     assert_eq!(fast_step, (0, 8));
     assert!(fast < 0.5 * time, "{fast} {time}");
     for steps in [[(0, 8), (0, 136)], [(0, 136), (0, 8)]] {
-        assert_eq!(size::settling(&dac, &steps).unwrap(), ((0, 136), time), "{steps:?}");
+        assert_eq!(
+            size::settling(&dac, &steps).unwrap(),
+            ((0, 136), time),
+            "{steps:?}"
+        );
     }
     assert!(size::settling(&dac, &[]).is_err());
 }

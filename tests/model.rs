@@ -1,14 +1,14 @@
 use std::path::{Path, PathBuf};
 
 use bohtap::Error;
-use bohtap::model::carry::{self, Carry};
-mod common;
-
-use common::impedance::{self, Path as SwitchPath, Select};
-use common::loading;
 use bohtap::model::mismatch;
 use bohtap::model::table::{Sweep, SwitchTable};
 use bohtap::model::units::{Amps, Farads, Microns, Ohms, Siemens, Volts};
+use common::carry::{self, Carry};
+use common::impedance::{self, Path as SwitchPath, Select};
+use common::loading;
+
+mod common;
 
 const R_C: Ohms = Ohms(750.0);
 const R_F: Ohms = Ohms(4000.0);
@@ -165,11 +165,15 @@ fn worst_carry_in_both_orders() {
 fn carry_just_past_the_limit_is_flagged() {
     // Ron 100 + 1000 + d gives 2 * (1000 + d) / 4000 = 0.5 + d / 2000 over the R_LE of 100 ohm
     let r_le = carry::end_resistor(R_C, R_F, Ohms(100.0));
-    assert_eq!(
-        carry::failing(&carries(&[100.0, 1100.2]), r_le, 0.5).len(),
-        1
-    );
-    assert!(carry::failing(&carries(&[100.0, 1099.8]), r_le, 0.5).is_empty());
+    let over = |rons: &[f64]| {
+        carries(rons)
+            .iter()
+            .filter(|c| c.dnl(r_le).abs() > 0.5)
+            .count()
+    };
+    assert_eq!(over(&[100.0, 1100.2]), 1);
+    assert_eq!(over(&[100.0, 1099.8]), 0);
+    assert_eq!(carry::worst(&carries(&[100.0, 1100.2]), r_le).unwrap().0, 1);
 }
 
 #[test]
@@ -367,10 +371,13 @@ fn good_table_reads() {
     assert_eq!(t.ron.len(), 49);
     assert_eq!(t.leak.len(), 289);
     assert_eq!(t.vref, VREF);
-    assert_eq!(t.peak_ron(), (Volts(0.6), Ohms(1100.0)));
+    assert_eq!(common::table::peak_ron(&t), (Volts(0.6), Ohms(1100.0)));
     // halfway between the rows 1100.0 at 0.600 V and 1058.3 at 0.625 V
     assert!(close(t.ron_at(Volts(0.6125)).value(), 1079.15, 1e-9));
-    assert_eq!(t.leak_at(Volts(0.15), Volts(0.075)), Amps(1e-12));
+    assert_eq!(
+        common::table::leak_at(&t, Volts(0.15), Volts(0.075)),
+        Amps(1e-12)
+    );
     assert_eq!(t.goff[0].1, Siemens(1e-12));
     assert_eq!(t.cap_on[0].1, Farads(1e-15));
 }
@@ -538,12 +545,12 @@ fn missing_table_or_corner_is_refused() {
 #[test]
 fn peak_and_worst_leak_in_both_orders() {
     let mut t = read_case("good").unwrap();
-    let peak = t.peak_ron();
-    let worst = t.worst_leak();
+    let peak = common::table::peak_ron(&t);
+    let worst = common::table::worst_leak(&t);
     t.ron.reverse();
     t.leak.reverse();
-    assert_eq!(t.peak_ron(), peak);
-    assert_eq!(t.worst_leak().2.abs(), worst.2.abs());
+    assert_eq!(common::table::peak_ron(&t), peak);
+    assert_eq!(common::table::worst_leak(&t).2.abs(), worst.2.abs());
     assert!(close(worst.2.abs().value(), 16e-12, 1e-18));
 }
 

@@ -1,10 +1,10 @@
 mod common;
 
-use bohtap::model::carry;
 use bohtap::model::impedance::Select;
 use bohtap::model::network::{Instance, Linearity};
 use bohtap::model::table::SwitchTable;
 use bohtap::model::units::{Farads, Ohms, Siemens, Volts};
+use common::carry;
 
 const VREF: f64 = 1.2;
 
@@ -31,7 +31,11 @@ fn closed_form(code: usize, r_on: f64, r_le: f64) -> f64 {
 }
 
 fn closed_form_from(code: usize, r_on: f64, r_le: f64, vrefl: f64) -> f64 {
-    common::tap_voltage((code / 16, code % 16), (750.0, 4000.0, r_on, r_le), (VREF, vrefl))
+    common::tap_voltage(
+        (code / 16, code % 16),
+        (750.0, 4000.0, r_on, r_le),
+        (VREF, vrefl),
+    )
 }
 
 #[test]
@@ -152,7 +156,8 @@ fn sl1_open_selects_divide_out_against_hand_calculation() {
     let lsb = VREF / 256.0;
     for code in [0, 3, 128, 244, 255] {
         let (k, j) = (code / 16, code % 16);
-        let tap = |t: usize| common::tap_voltage((k, t), (750.0, 4000.0, 200.0, 1000.0), (VREF, 0.0));
+        let tap =
+            |t: usize| common::tap_voltage((k, t), (750.0, 4000.0, 200.0, 1000.0), (VREF, 0.0));
         let others: f64 = (0..16).filter(|t| *t != j).map(tap).sum();
         let expected = (10.0 * tap(j) + others) / 25.0;
         let solved = dac.solve(code, true).unwrap().out;

@@ -215,10 +215,19 @@ fn impossible_settling_fails_with_the_row_named() {
         out.display()
     );
     let header = std::fs::read_to_string(&out).unwrap();
-    assert!(header.lines().next().unwrap().contains(&command), "{header}");
+    assert!(
+        header.lines().next().unwrap().contains(&command),
+        "{header}"
+    );
     let report = std::fs::read_to_string(out.with_extension("report")).unwrap();
-    assert!(report.lines().next().unwrap().contains(&command), "{report}");
-    assert!(report.contains("settle") && report.contains("FAILS"), "{report}");
+    assert!(
+        report.lines().next().unwrap().contains(&command),
+        "{report}"
+    );
+    assert!(
+        report.contains("settle") && report.contains("FAILS"),
+        "{report}"
+    );
 }
 
 fn outcome(area: f64, failing: Vec<Check>, context: &Context) -> Outcome {
@@ -321,7 +330,9 @@ fn vrefl_range_outside_the_kit_is_refused() {
 
 #[test]
 fn top_of_the_vrefl_range_is_always_solved() {
-    let close = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-12);
+    let close = |a: &[f64], b: &[f64]| {
+        a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-12)
+    };
     for (top, points) in [
         (0.06, vec![0.0, 0.025, 0.05, 0.06]),
         (0.035, vec![0.0, 0.025, 0.035]),
@@ -333,8 +344,14 @@ fn top_of_the_vrefl_range_is_always_solved() {
         assert!(close(&got, &points), "{top}: {got:?}");
     }
     // noise and settling at the ends and nearest the middle
-    assert_eq!(size::dynamic_points(&size::vrefl_points(0.06).unwrap()), [0, 1, 3]);
-    assert_eq!(size::dynamic_points(&size::vrefl_points(0.3).unwrap()), [0, 6, 12]);
+    assert_eq!(
+        size::dynamic_points(&size::vrefl_points(0.06).unwrap()),
+        [0, 1, 3]
+    );
+    assert_eq!(
+        size::dynamic_points(&size::vrefl_points(0.3).unwrap()),
+        [0, 6, 12]
+    );
     assert_eq!(size::dynamic_points(&[0.0]), [0]);
     assert!(size::vrefl_points(f64::NAN).is_err());
 }
@@ -353,10 +370,15 @@ fn every_bound_comes_from_its_own_row() {
 
     // INL + 4 sigma is held to the inl_mc row: 0.3 + 4 * 0.1 = 0.7 passes 0.8 and 0.75 fails
     let context = fixture("two_corners.toml");
-    let candidate = size::size_for(&context, 4000.0, "w2_l130").unwrap().candidate;
+    let candidate = size::size_for(&context, 4000.0, "w2_l130")
+        .unwrap()
+        .candidate;
     let mut f = size::static_figures(&candidate, &context, 0, 0.0).unwrap();
     let inl_mc = |f: &size::Figures, limits: &size::Limits| {
-        checks(f, limits).into_iter().find(|c| c.row == "inl_mc").unwrap()
+        checks(f, limits)
+            .into_iter()
+            .find(|c| c.row == "inl_mc")
+            .unwrap()
     };
     f.inl = 0.3;
     f.inl_sigma = 0.1;
@@ -368,7 +390,10 @@ fn every_bound_comes_from_its_own_row() {
 
     // monotonic is held to the row's min
     let monotonic = |f: &size::Figures| {
-        checks(f, &full).into_iter().find(|c| c.row == "monotonic").unwrap()
+        checks(f, &full)
+            .into_iter()
+            .find(|c| c.row == "monotonic")
+            .unwrap()
     };
     assert_eq!(monotonic(&f).sense, Sense::AtLeast);
     assert!(monotonic(&f).passes());
@@ -377,9 +402,15 @@ fn every_bound_comes_from_its_own_row() {
 
     for (name, says) in [
         ("no_inl_mc.toml", "no row inl_mc"),
-        ("inl_mc_no_max.toml", "row inl_mc of the specification has no max"),
+        (
+            "inl_mc_no_max.toml",
+            "row inl_mc of the specification has no max",
+        ),
         ("no_monotonic.toml", "no row monotonic"),
-        ("monotonic_no_min.toml", "row monotonic of the specification has no min"),
+        (
+            "monotonic_no_min.toml",
+            "row monotonic of the specification has no min",
+        ),
     ] {
         match limits_case(name) {
             Err(Error::Model(reason)) => assert!(reason.contains(says), "{name}: {reason}"),
@@ -400,7 +431,9 @@ fn unknown_switch_is_refused_not_priced() {
     assert!(context.stem_area("w8_l130").unwrap() > 0.0);
     let refused = context.stem_area("w3_l130").unwrap_err();
     assert!(refused.to_string().contains("w3_l130"), "{refused}");
-    let mut candidate = size::size_for(&context, 4000.0, "w2_l130").unwrap().candidate;
+    let mut candidate = size::size_for(&context, 4000.0, "w2_l130")
+        .unwrap()
+        .candidate;
     candidate.bottom[4] = "w3_l130".into();
     assert!(candidate.cell_area(&context).is_err());
     let narrowed = Context::load(
@@ -409,4 +442,60 @@ fn unknown_switch_is_refused_not_priced() {
         Some(&["w2_l130", "w3_l130"]),
     );
     assert!(narrowed.is_err());
+}
+
+#[test]
+fn sl1_first_design_against_the_second_simulation() {
+    // The second simulation of the first sized design (design review row SL1, decoded w16_l130
+    // select) read at ff_hot_lv: INL 1.04 LSB at code 244, the top segment bowed by +1.04 LSB at
+    // j = 3 and 4 and -0.42 LSB at j = 13, and a worst DNL of 0.32 LSB on the step 254 to 255.
+    // The model takes each open select switch as its off conductance at the mean of its two
+    // nodes, which reads the subthreshold current at 50 mV across about 8 % low: 0.960 LSB at 244.
+    let design = Design::read(&root().join("tests/cases/design/first_sizing.toml")).unwrap();
+    let mut stems: Vec<&str> = design
+        .bottom
+        .iter()
+        .chain(&design.top)
+        .chain(std::iter::once(&design.select))
+        .map(String::as_str)
+        .collect();
+    stems.sort_unstable();
+    stems.dedup();
+    let context = Context::load_range(
+        &root().join("tests/cases/limits/ff_hot_lv.toml"),
+        &root().join("tests/cases/ron_first"),
+        Some(&stems),
+        0.0,
+    )
+    .unwrap();
+    let candidate = Candidate {
+        rc_unit: design.rc_unit,
+        rf_unit: design.rf_unit,
+        rle_unit: design.rle_unit,
+        bottom: design.bottom.clone(),
+        top: design.top.clone(),
+        select: design.select.clone(),
+        style: design.select_style().unwrap(),
+    };
+    let dac = candidate.instance(&context, 0, 0.0);
+    let lin = bohtap::model::network::Linearity::of(&dac.transfer(true).unwrap()).unwrap();
+    let (code, inl) = lin.inl_max().unwrap();
+    assert!((243..=244).contains(&code), "INL {inl} at code {code}");
+    assert!((0.88..1.2).contains(&inl), "INL {inl} against 1.04");
+    assert!(
+        lin.inl[244] > 0.85 && lin.inl[243] > 0.85,
+        "{:?}",
+        &lin.inl[240..256]
+    );
+    assert!((-0.5..-0.34).contains(&lin.inl[253]), "{}", lin.inl[253]);
+    let (step, dnl) = lin.dnl_max().unwrap();
+    assert_eq!(step, 254);
+    assert!((0.26..0.38).contains(&dnl), "DNL {dnl} against 0.32");
+    // without leakage the bow is gone
+    let bare = bohtap::model::network::Linearity::of(&dac.transfer(false).unwrap()).unwrap();
+    assert!(
+        bare.inl[240..256].iter().all(|v| v.abs() < 0.2),
+        "{:?}",
+        &bare.inl[240..256]
+    );
 }

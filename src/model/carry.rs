@@ -1,24 +1,10 @@
+use super::BITS;
+use super::pick::largest;
 use super::units::{Ohms, Volts};
-use super::{BITS, COARSE_BITS};
 use crate::Error;
 
-/// Voltage step at a major carry, Eq. 10, with R_L the fine resistor.
-pub fn carry_step(
-    vref: Volts,
-    r_c: Ohms,
-    r_f: Ohms,
-    r_on: Ohms,
-    r_le: Ohms,
-    delta_r: f64,
-) -> Volts {
-    let coarse = (1u32 << COARSE_BITS) as f64;
-    let grown = r_c * (1.0 + delta_r);
-    vref / coarse * (grown * (1.0 + delta_r) / (r_f * coarse + grown))
-        + switch_step(vref, r_f, r_on, r_le)
-}
-
-/// The switch part of the carry step, shared by Eq. 10 and Eq. 12.
-fn switch_step(vref: Volts, r_f: Ohms, r_on: Ohms, r_le: Ohms) -> Volts {
+/// The switch part of the carry step, as in Eq. 10 and Eq. 12.
+pub fn switch_step(vref: Volts, r_f: Ohms, r_on: Ohms, r_le: Ohms) -> Volts {
     vref / (1u32 << BITS) as f64 * (2.0 * ((r_on + r_le) / r_f))
 }
 
@@ -36,14 +22,11 @@ pub fn carry_step_simplified(
         + switch_step(vref, r_f, r_on, r_le)
 }
 
-/// Major-carry DNL in LSB, Eq. 13, with R_C(1 + 2 dR) as in Eq. 12.
+/// Major-carry DNL in LSB, Eq. 13: the step of Eq. 12 over one LSB, less one.
 pub fn carry_dnl(r_c: Ohms, r_f: Ohms, r_on: Ohms, r_le: Ohms, delta_r: f64) -> f64 {
-    r_c * (1.0 + 2.0 * delta_r) / r_f + 2.0 * ((r_on + r_le) / r_f) - 1.0
-}
-
-/// End resistor that cancels one on-resistance, Eq. 14.
-pub fn end_resistor(r_c: Ohms, r_f: Ohms, r_on: Ohms) -> Ohms {
-    (r_f - r_c) / 2.0 - r_on
+    let vref = Volts(1.0);
+    carry_step_simplified(vref, r_c, r_f, r_on, r_le, delta_r) / (vref / (1u32 << BITS) as f64)
+        - 1.0
 }
 
 /// One major carry at one corner. At the carry into node k the fine string leaves the
@@ -74,15 +57,8 @@ impl Carry {
 
 /// Worst |DNL| over the carries at a given R_LE, with its index.
 pub fn worst(carries: &[Carry], r_le: Ohms) -> Result<(usize, f64), Error> {
-    carries
-        .iter()
-        .enumerate()
-        .map(|(i, c)| (i, c.dnl(r_le)))
-        .fold(None, |best: Option<(usize, f64)>, (i, d)| match best {
-            Some((_, b)) if b.abs() >= d.abs() => best,
-            _ => Some((i, d)),
-        })
-        .ok_or_else(|| Error::Model("no carry to fit".into()))
+    let dnls: Vec<f64> = carries.iter().map(|c| c.dnl(r_le)).collect();
+    largest(&dnls, "carry DNL")
 }
 
 /// R_LE that makes the worst |DNL| over all carries and corners least (minimax),
@@ -90,7 +66,7 @@ pub fn worst(carries: &[Carry], r_le: Ohms) -> Result<(usize, f64), Error> {
 /// the highest and the lowest carry are equal and opposite, found by bisection.
 pub fn fit_end_resistor(carries: &[Carry]) -> Result<(Ohms, usize, f64), Error> {
     if carries.is_empty() {
-        return Err(Error::Model("no carry to fit".into()));
+        return Err(Error::Model("carry DNL: nothing to choose from".into()));
     }
     let balance = |r: f64| {
         let dnls = carries.iter().map(|c| c.dnl(Ohms(r)));
@@ -115,14 +91,4 @@ pub fn fit_end_resistor(carries: &[Carry]) -> Result<(Ohms, usize, f64), Error> 
     let r_le = Ohms(0.5 * (low + high));
     let (index, dnl) = worst(carries, r_le)?;
     Ok((r_le, index, dnl))
-}
-
-/// Carries whose |DNL| at `r_le` exceeds `limit`, with their DNL.
-pub fn failing(carries: &[Carry], r_le: Ohms, limit: f64) -> Vec<(usize, f64)> {
-    carries
-        .iter()
-        .enumerate()
-        .map(|(i, c)| (i, c.dnl(r_le)))
-        .filter(|(_, d)| d.abs() > limit)
-        .collect()
 }

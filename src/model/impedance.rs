@@ -1,5 +1,5 @@
-use super::units::Ohms;
 use super::FINE_BITS;
+use super::units::Ohms;
 
 /// How the fine taps reach OUT.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

@@ -30,7 +30,9 @@ impl Matrix {
         y: f64,
     ) -> Result<(), Error> {
         if !(y >= 0.0 && y.is_finite()) {
-            return Err(Error::Model(format!("conductance {y} S is negative or not finite")));
+            return Err(Error::Model(format!(
+                "conductance {y} S is negative or not finite"
+            )));
         }
         match (a, b) {
             (Some(a), Some(b)) => {
@@ -160,13 +162,25 @@ mod tests {
     fn negative_or_nan_resistor_is_refused() {
         let mut m = Matrix::zeros(2);
         let mut rhs = vec![0.0; 2];
-        assert!(m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, 0.0).is_ok());
+        assert!(
+            m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, 0.0)
+                .is_ok()
+        );
         assert!((m.get(0, 0) - 1e3).abs() < 1e-9, "zero is 1 mohm");
-        assert!(m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, f64::INFINITY).is_ok());
+        assert!(
+            m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, f64::INFINITY)
+                .is_ok()
+        );
         for r in [-1.0, -1e-12, f64::NAN] {
-            assert!(m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, r).is_err(), "{r}");
+            assert!(
+                m.resistor(&mut rhs, Some(0), 0.0, Some(1), 0.0, r).is_err(),
+                "{r}"
+            );
         }
-        assert!(m.conductance(&mut rhs, Some(0), 0.0, None, 0.0, -1e-9).is_err());
+        assert!(
+            m.conductance(&mut rhs, Some(0), 0.0, None, 0.0, -1e-9)
+                .is_err()
+        );
     }
 
     #[test]

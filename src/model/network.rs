@@ -160,7 +160,14 @@ impl<'a> Instance<'a> {
                 self.r_c.value(),
             )?;
         }
-        g.resistor(rhs, Some(BOTTOM), 0.0, Some(FIRST_TAP), 0.0, self.r_le.value())?;
+        g.resistor(
+            rhs,
+            Some(BOTTOM),
+            0.0,
+            Some(FIRST_TAP),
+            0.0,
+            self.r_le.value(),
+        )?;
         for t in 0..TAPS - 1 {
             g.resistor(
                 rhs,

@@ -292,36 +292,6 @@ impl SwitchTable {
     pub fn goff_at(&self, v: Volts) -> Siemens {
         interpolate(&self.goff, v)
     }
-
-    /// Highest Ron over the signal range, with its voltage.
-    pub fn peak_ron(&self) -> (Volts, Ohms) {
-        self.ron.iter().copied().fold(
-            self.ron[0],
-            |best, row| if row.1 > best.1 { row } else { best },
-        )
-    }
-
-    /// Off leakage out of a node at `node` into a bus at `bus`, nearest table point.
-    pub fn leak_at(&self, node: Volts, bus: Volts) -> Amps {
-        let distance =
-            |r: &&(Volts, Volts, Amps)| (r.0 - node).abs().value() + (r.1 - bus).abs().value();
-        self.leak
-            .iter()
-            .min_by(|a, b| distance(a).total_cmp(&distance(b)))
-            .map(|r| r.2)
-            .unwrap_or_default()
-    }
-
-    /// Largest |leakage| of the table, with its node and bus voltages.
-    pub fn worst_leak(&self) -> (Volts, Volts, Amps) {
-        self.leak.iter().copied().fold(self.leak[0], |best, row| {
-            if row.2.abs() > best.2.abs() {
-                row
-            } else {
-                best
-            }
-        })
-    }
 }
 
 fn column<T>(rows: &[Row], unit: fn(f64) -> T) -> Vec<(Volts, T)> {

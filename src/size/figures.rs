@@ -1,12 +1,12 @@
 use super::{Candidate, Context, LOAD, Unit};
 use crate::Error;
 use crate::model::dynamic::{Part, SETTLE_STEPS};
-use crate::model::{impedance, mismatch};
 use crate::model::network::{Instance, Linearity};
 use crate::model::pick::{greatest, largest};
 use crate::model::resistor::Rppd;
 use crate::model::units::{Microns, Ohms, Volts};
 use crate::model::{CODES, SEGMENTS, TAPS};
+use crate::model::{impedance, mismatch};
 
 const BOLTZMANN: f64 = 1.380649e-23;
 pub const NOISE_FREQUENCY: f64 = 1e3;
@@ -29,7 +29,7 @@ pub struct Dynamic {
     pub rout_ohm: f64,
     pub rout_code: usize,
     pub rout_eq_ohm: f64, // Eq. 18 or 19 with the select's Ron at that code
-    pub settle_ns: f64, // infinite when a step is still outside the band at the horizon
+    pub settle_ns: f64,   // infinite when a step is still outside the band at the horizon
     pub settle_step: (usize, usize),
 }
 

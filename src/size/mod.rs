@@ -7,11 +7,12 @@ use std::path::{Path, PathBuf};
 
 pub use crate::design::{Design, Unit};
 pub use figures::{
-    Dynamic, Figures, Strings, dynamic_figures, noise_density, settle_band, settling, static_figures,
-    worst_noise, worst_rout,
+    Dynamic, Figures, Strings, dynamic_figures, noise_density, settle_band, settling,
+    static_figures, worst_noise, worst_rout,
 };
 pub use limits::{
-    Check, IREF_MARGIN, LINEARITY_MARGIN, Limits, NOISE_MARGIN, SETTLE_MARGIN, SIGMAS, Sense, checks,
+    Check, IREF_MARGIN, LINEARITY_MARGIN, Limits, NOISE_MARGIN, SETTLE_MARGIN, SIGMAS, Sense,
+    checks,
 };
 pub use search::{Outcome, better, search, size_for};
 
@@ -122,10 +123,9 @@ impl Context {
             let cell = pair::tg(Kit::IhpSg13g2, point.width, point.length, point.fingers)?;
             stems.push((point.stem(), area_um2(cell.drawing.bbox())));
         }
-        if let Some(unknown) = only.and_then(|o| {
-            o.iter()
-                .find(|s| !stems.iter().any(|(stem, _)| stem == *s))
-        }) {
+        if let Some(unknown) =
+            only.and_then(|o| o.iter().find(|s| !stems.iter().any(|(stem, _)| stem == *s)))
+        {
             return Err(Error::Model(format!(
                 "switch {unknown} is not in the sweep grid"
             )));

@@ -87,7 +87,11 @@ impl Outcome {
                     check.bound,
                     check.limit,
                     100.0 * check.margin(),
-                    if check.sense == Sense::AtLeast { "  (at least)" } else { "" },
+                    if check.sense == Sense::AtLeast {
+                        "  (at least)"
+                    } else {
+                        ""
+                    },
                     if check.passes() { "" } else { "  FAILS" }
                 )
                 .unwrap();

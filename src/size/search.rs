@@ -49,12 +49,7 @@ fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<(), Error> {
 }
 
 /// The next larger switch with a lower on-resistance at `v` at `corner`, least area first.
-fn upsize(
-    context: &Context,
-    corner: usize,
-    stem: &str,
-    v: Volts,
-) -> Result<Option<String>, Error> {
+fn upsize(context: &Context, corner: usize, stem: &str, v: Volts) -> Result<Option<String>, Error> {
     let now = context.table(corner, stem).ron_at(v);
     let area = context.stem_area(stem)?;
     Ok(context
@@ -154,14 +149,15 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
         let fails = failing_of(&figures, context);
         let mut linear: Vec<&Check> = fails
             .iter()
-            .filter(|c| c.row == "carry_dnl" || c.row == "dnl")
+            .filter(|c| ["carry_dnl", "dnl", "inl", "inl_mc"].contains(&c.row))
             .collect();
         if linear.is_empty() || upsizes == MAX_UPSIZES {
             break;
         }
-        linear.sort_by(|a, b| (b.value - b.bound).total_cmp(&(a.value - a.bound)));
+        linear.sort_by(|a, b| b.excess().total_cmp(&a.excess()));
 
-        // widen at the worst carry that still has a larger switch to take
+        // widen, at the worst miss that still has a larger switch to take, the closed switch of
+        // higher Ron: both switches of a carry's node, or the two of the worst INL code's segment
         let mut changed = false;
         for fail in linear {
             let f = figures
@@ -169,33 +165,41 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
                 .find(|f| f.corner == fail.corner && f.vrefl == fail.vrefl)
                 .expect("every check comes from a figure");
             let corner = f.corner_index;
-            let node = if fail.row == "carry_dnl" {
-                f.carry_node
-            } else {
-                (f.dnl_code + 1) / TAPS
-            };
-            if node == 0 || node >= SEGMENTS {
-                continue;
-            }
             let high = context.corners[corner].vref();
-            let v = Volts(f.vrefl + (high - f.vrefl) * node as f64 / SEGMENTS as f64);
-            let top = context.table(corner, &candidate.top[node - 1]).ron_at(v);
-            let bottom = context.table(corner, &candidate.bottom[node]).ron_at(v);
-            for (slot, ron) in [(0, top), (1, bottom)] {
-                if ron < top.max(bottom) * 0.8 {
+            let at =
+                |node: usize| Volts(f.vrefl + (high - f.vrefl) * node as f64 / SEGMENTS as f64);
+            // (bus, index in that bus's list, node)
+            let pair = match fail.row {
+                "carry_dnl" => [
+                    (Bus::Top, f.carry_node - 1, f.carry_node),
+                    (Bus::Bottom, f.carry_node, f.carry_node),
+                ],
+                "dnl" => {
+                    let node = (f.dnl_code + 1) / TAPS;
+                    if node == 0 || node >= SEGMENTS {
+                        continue;
+                    }
+                    [(Bus::Top, node - 1, node), (Bus::Bottom, node, node)]
+                }
+                _ => {
+                    let k = f.inl_code / TAPS;
+                    [(Bus::Bottom, k, k), (Bus::Top, k, k + 1)]
+                }
+            };
+            let ron = |candidate: &Candidate, (bus, index, node): (Bus, usize, usize)| {
+                context
+                    .table(corner, &candidate.bus(bus)[index])
+                    .ron_at(at(node))
+            };
+            let worst = ron(&candidate, pair[0]).max(ron(&candidate, pair[1]));
+            for switch in pair {
+                if ron(&candidate, switch) < worst * 0.8 {
                     continue;
                 }
-                let stem = if slot == 0 {
-                    &candidate.top[node - 1]
-                } else {
-                    &candidate.bottom[node]
-                };
-                if let Some(bigger) = upsize(context, corner, stem, v)? {
-                    if slot == 0 {
-                        candidate.top[node - 1] = bigger;
-                    } else {
-                        candidate.bottom[node] = bigger;
-                    }
+                let (bus, index, node) = switch;
+                if let Some(bigger) = upsize(context, corner, &candidate.bus(bus)[index], at(node))?
+                {
+                    candidate.bus_mut(bus)[index] = bigger;
                     changed = true;
                 }
             }
@@ -220,7 +224,11 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
     lengths.dedup();
     for style in [Select::Tree, Select::Decoded] {
         for length in &lengths {
-            for (stem, _) in context.stems.iter().filter(|(s, _)| length_of(s) == *length) {
+            for (stem, _) in context
+                .stems
+                .iter()
+                .filter(|(s, _)| length_of(s) == *length)
+            {
                 let mut trial = candidate.clone();
                 trial.style = style;
                 trial.select = stem.clone();
@@ -248,6 +256,28 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
         }
     }
     best.ok_or_else(|| Error::Model("no select size".into()))
+}
+
+#[derive(Clone, Copy)]
+enum Bus {
+    Bottom,
+    Top,
+}
+
+impl Candidate {
+    fn bus(&self, bus: Bus) -> &[String] {
+        match bus {
+            Bus::Bottom => &self.bottom,
+            Bus::Top => &self.top,
+        }
+    }
+
+    fn bus_mut(&mut self, bus: Bus) -> &mut Vec<String> {
+        match bus {
+            Bus::Bottom => &mut self.bottom,
+            Bus::Top => &mut self.top,
+        }
+    }
 }
 
 /// Channel length part of a grid stem, as "l130" of "w8_l130".

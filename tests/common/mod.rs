@@ -131,3 +131,73 @@ pub fn tap_voltage(
     let bottom = vrefl + k as f64 * r_c * current;
     bottom + shunted * current * (r_on + r_le + t as f64 * r_f) / string
 }
+
+/// The analysis's Eq. 10 and Eq. 14, which the sizer does not call.
+pub mod carry {
+    pub use bohtap::model::carry::*;
+
+    use bohtap::model::units::{Ohms, Volts};
+    use bohtap::model::{BITS, COARSE_BITS};
+
+    /// Voltage step at a major carry, Eq. 10, with R_L the fine resistor.
+    pub fn carry_step(
+        vref: Volts,
+        r_c: Ohms,
+        r_f: Ohms,
+        r_on: Ohms,
+        r_le: Ohms,
+        delta_r: f64,
+    ) -> Volts {
+        let coarse = (1u32 << COARSE_BITS) as f64;
+        let grown = r_c * (1.0 + delta_r);
+        vref / coarse * (grown * (1.0 + delta_r) / (r_f * coarse + grown))
+            + switch_step(vref, r_f, r_on, r_le)
+    }
+
+    /// End resistor that cancels one on-resistance, Eq. 14.
+    pub fn end_resistor(r_c: Ohms, r_f: Ohms, r_on: Ohms) -> Ohms {
+        (r_f - r_c) / 2.0 - r_on
+    }
+
+    /// The 2^N of Eq. 12, for checks in LSB.
+    pub fn lsb(vref: Volts) -> Volts {
+        vref / (1u32 << BITS) as f64
+    }
+}
+
+/// Table summaries that only the tests read.
+pub mod table {
+    use bohtap::model::table::SwitchTable;
+    use bohtap::model::units::{Amps, Ohms, Volts};
+
+    /// Highest Ron over the signal range, with its voltage; the first of equals.
+    pub fn peak_ron(table: &SwitchTable) -> (Volts, Ohms) {
+        table.ron.iter().copied().fold(
+            table.ron[0],
+            |best, row| if row.1 > best.1 { row } else { best },
+        )
+    }
+
+    /// Off leakage out of a node at `node` into a bus at `bus`, nearest table point.
+    pub fn leak_at(table: &SwitchTable, node: Volts, bus: Volts) -> Amps {
+        let distance =
+            |r: &&(Volts, Volts, Amps)| (r.0 - node).abs().value() + (r.1 - bus).abs().value();
+        table
+            .leak
+            .iter()
+            .min_by(|a, b| distance(a).total_cmp(&distance(b)))
+            .map(|r| r.2)
+            .expect("a table that was read has leakage rows")
+    }
+
+    /// Largest |leakage| of the table, with its node and bus voltages.
+    pub fn worst_leak(table: &SwitchTable) -> (Volts, Volts, Amps) {
+        table.leak.iter().copied().fold(table.leak[0], |best, row| {
+            if row.2.abs() > best.2.abs() {
+                row
+            } else {
+                best
+            }
+        })
+    }
+}
