@@ -68,6 +68,24 @@ const STRINGS: Strings = Strings {
     },
 };
 
+/// Output resistance of the strings by the closed form, every coarse switch at RON, decoded select.
+fn closed_form_rout(code: usize, select: f64) -> Ohms {
+    let path = Path {
+        r_on_bottom: Ohms(RON),
+        r_on_top: Ohms(RON),
+        r_on_select: Ohms(select),
+    };
+    impedance::rout(
+        code,
+        Ohms(R_C),
+        Ohms(R_F),
+        Ohms(R_LE),
+        &path,
+        Select::Decoded,
+    )
+    .unwrap()
+}
+
 /// Noise density at code 0 (tap t0 of segment 0, decoded select of 500 ohm) by hand, nV/rtHz at 1 kHz.
 fn noise_at_code_0_by_hand(kfn: f64, temp: f64) -> f64 {
     // OUT reaches t0 through 500 ohm. From t0, R_LE and the bottom switch go down to VREFL, and the
@@ -173,19 +191,7 @@ fn worst_rout_code_in_both_orders() {
     let dac = dac(vec![&coarse; 16], vec![&coarse; 16], &select);
     let (code, r) = size::worst_rout(&dac).unwrap();
     assert!([119, 120, 135, 136].contains(&code), "{code}");
-    let form = impedance::rout(
-        code,
-        Ohms(R_C),
-        Ohms(R_F),
-        Ohms(R_LE),
-        &Path {
-            r_on_bottom: Ohms(RON),
-            r_on_top: Ohms(RON),
-            r_on_select: Ohms(500.0),
-        },
-        Select::Decoded,
-    )
-    .unwrap();
+    let form = closed_form_rout(code, 500.0);
     assert!((r / form - 1.0).abs() < 0.02, "{r} against {form}");
 }
 
@@ -206,20 +212,7 @@ fn settling_of_one_rc_against_hand_calculation() {
     let tap = |code: usize| {
         common::tap_voltage((code / 16, code % 16), (R_C, R_F, RON, R_LE), (VREF, 0.0))
     };
-    let rout = impedance::rout(
-        136,
-        Ohms(R_C),
-        Ohms(R_F),
-        Ohms(R_LE),
-        &Path {
-            r_on_bottom: Ohms(RON),
-            r_on_top: Ohms(RON),
-            r_on_select: Ohms(1.0),
-        },
-        Select::Decoded,
-    )
-    .unwrap()
-    .value();
+    let rout = closed_form_rout(136, 1.0).value();
     let tau = rout * 2e-12;
     let start = (1.5 * tap(0) + 0.5 * tap(8)) / 2.0; // OUT at code 0, tap 8 at code 0
     let band = VREF / 512.0;

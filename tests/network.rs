@@ -177,7 +177,9 @@ fn sl1_open_selects_divide_out_against_hand_calculation() {
 
 #[test]
 fn sl1_tree_isolates_the_taps_better_than_the_decoded_row() {
-    // In the tree a far tap reaches OUT only through open switches in series, so its pull is weaker.
+    // In the tree a far tap reaches OUT only through open switches in series, so its pull is
+    // weaker. The pull is the largest change of INL that the leakage makes, 2.13 LSB in the
+    // decoded row and 0.88 LSB in the tree with these switches.
     let coarse = SwitchTable::constant("tt", Ohms(200.0), Volts(VREF), Farads(0.0));
     let select = leaky(1e4, 1e-6);
     let pull = |style: Select| {
@@ -186,12 +188,21 @@ fn sl1_tree_isolates_the_taps_better_than_the_decoded_row() {
             style,
             ..ideal(&coarse, 1000.0)
         };
-        let lin = Linearity::of(&dac.transfer(true).unwrap()).unwrap();
-        lin.inl_max().unwrap().1.abs()
+        let leaky = Linearity::of(&dac.transfer(true).unwrap()).unwrap();
+        let bare = Linearity::of(&dac.transfer(false).unwrap()).unwrap();
+        leaky
+            .inl
+            .iter()
+            .zip(&bare.inl)
+            .map(|(a, b)| (a - b).abs())
+            .fold(0.0, f64::max)
     };
     let (tree, decoded) = (pull(Select::Tree), pull(Select::Decoded));
-    assert!(tree < decoded, "tree {tree} LSB, decoded {decoded} LSB");
-    assert!(decoded > 0.1, "{decoded}");
+    assert!(decoded > 1.0, "decoded {decoded} LSB");
+    assert!(
+        tree > 0.3 && tree < 0.6 * decoded,
+        "tree {tree} LSB, decoded {decoded} LSB"
+    );
 }
 
 #[test]

@@ -156,8 +156,9 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
         }
         linear.sort_by(|a, b| b.excess().total_cmp(&a.excess()));
 
-        // widen, at the worst miss that still has a larger switch to take, the closed switch of
-        // higher Ron: both switches of a carry's node, or the two of the worst INL code's segment
+        // widen, at the worst miss that still has a larger switch to take, the closed switches of
+        // highest Ron: both switches of a carry's node, or for an INL miss the two of the worst
+        // code's segment and the two end switches, which anchor the endpoint fit
         let mut changed = false;
         for fail in linear {
             let f = figures
@@ -168,22 +169,23 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
             let high = context.corners[corner].vref();
             let at =
                 |node: usize| Volts(f.vrefl + (high - f.vrefl) * node as f64 / SEGMENTS as f64);
+            let carry = |node: usize| vec![(Bus::Top, node - 1, node), (Bus::Bottom, node, node)];
             // (bus, index in that bus's list, node)
-            let pair = match fail.row {
-                "carry_dnl" => [
-                    (Bus::Top, f.carry_node - 1, f.carry_node),
-                    (Bus::Bottom, f.carry_node, f.carry_node),
-                ],
-                "dnl" => {
-                    let node = (f.dnl_code + 1) / TAPS;
-                    if node == 0 || node >= SEGMENTS {
-                        continue;
-                    }
-                    [(Bus::Top, node - 1, node), (Bus::Bottom, node, node)]
-                }
+            let switches: Vec<(Bus, usize, usize)> = match fail.row {
+                "carry_dnl" => carry(f.carry_node),
+                "dnl" => match (f.dnl_code + 1) / TAPS {
+                    node if (1..SEGMENTS).contains(&node) => carry(node),
+                    _ => continue,
+                },
                 _ => {
                     let k = f.inl_code / TAPS;
-                    [(Bus::Bottom, k, k), (Bus::Top, k, k + 1)]
+                    let mut all = vec![(Bus::Bottom, k, k), (Bus::Top, k, k + 1)];
+                    for end in [(Bus::Bottom, 0, 0), (Bus::Top, SEGMENTS - 1, SEGMENTS)] {
+                        if !all.contains(&end) {
+                            all.push(end);
+                        }
+                    }
+                    all
                 }
             };
             let ron = |candidate: &Candidate, (bus, index, node): (Bus, usize, usize)| {
@@ -191,8 +193,11 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
                     .table(corner, &candidate.bus(bus)[index])
                     .ron_at(at(node))
             };
-            let worst = ron(&candidate, pair[0]).max(ron(&candidate, pair[1]));
-            for switch in pair {
+            let worst = switches
+                .iter()
+                .map(|&switch| ron(&candidate, switch))
+                .fold(Ohms(0.0), Ohms::max);
+            for switch in switches {
                 if ron(&candidate, switch) < worst * 0.8 {
                     continue;
                 }
@@ -258,7 +263,7 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
     best.ok_or_else(|| Error::Model("no select size".into()))
 }
 
-#[derive(Clone, Copy)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Bus {
     Bottom,
     Top,
