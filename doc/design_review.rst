@@ -1,9 +1,10 @@
 Design review
 =============
 
-This table carries the findings of the review of the plan (Design review of the dac8 plan) and the cases found after it, each with the test or run that covers it.
+This table carries the findings of the review of the plan (Design review of the dac8 plan), the findings after the first sizing and the cases found here, each with the test or run that covers it.
 A row stays open until that test or run exists in this repository and passes.
-The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model and the sizer are built; the DAC itself, its benches and the model-versus-ngspice proofs are not, so most rows are still open.
+The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model and the sizer are built.
+The DAC netlist, its benches and the model-versus-ngspice proofs are not, so most rows are still open, and every figure of the model stays a prediction until a bench measures it.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +21,19 @@ The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, 
      - high
      - Steps 0→136, 255→119, 0→120, 255→135, 0→8 and 255→247 are added to ``settle``, and the sizer rates settling at every code.
      - ``settle`` at every corner, and the agreement test on 0→136 against the RC model within 20 %.
-     - open: the settle bench and the distributed RC model are not built yet.
+     - open: the sizer rates settling with the distributed RC model at the bench's 12 steps and at 0 and 255 to the code of the highest Rout of each corner (``settling_of_one_rc_against_hand_calculation``, ``settle_steps_are_the_architecture_list``). The settle bench and the agreement test are not built yet.
    * - DR2
      - The Rout check used Eq. 17 to 19 at every code. A correct netlist gives 5 to 28 kΩ at codes 0, 64, 128, 200 and 255 against 29.4 kΩ from Eq. 18, so CI would fail a good design.
      - high
      - Rout(k, j) depends on the code in the model. Eq. 17 to 19 stand only as the maximum at codes 119, 120, 135 and 136, and the noise figure is the worst of codes 128, 119, 120, 135 and 136.
      - Agreement test on Rout at codes 0, 64, 128, 136, 200 and 255 and on noise at 128 and 136, within 10 %. A model patched to use Eq. 18 at code 128 must fail it.
-     - open: ``model::impedance`` has the code-dependent form (see RV1), but the noise bench and the agreement tests are not written yet.
+     - open: the model's Rout at every code is that of the nodal network, held within 10 % of the code-dependent closed form (see RV1), and the sizer's noise is the worst of the five codes (``worst_noise_code_in_both_orders``). The noise bench and the agreement tests are not written yet.
    * - DR3
      - On the design R_LE cancels Ron, so its carry DNL stays within ±0.04 LSB and a 0.05 LSB band accepts a model that counts Ron once instead of twice.
      - medium
      - The carry agreement also runs on copies with R_LE = 0, R_LE doubled and switch widths divided by 4, at 15 % of each copy's value.
      - Agreement test on the copies. A model patched to use 1·Ron must fail a copy.
-     - open: the carry bench, ``model::carry`` and the test copies are not built yet.
+     - open: ``model::carry`` holds Eq. 12 to 14 with the minimax fit of R_LE, and the sweep reaches the 0.5 and 1 um gates that the quarter-width copy needs (IR1). The carry bench, the test copies and the agreement test are not built yet.
    * - DR4
      - R_LE taken from the mean Ron (105 Ω, with Ron from 24 to 471 Ω) leaves 0.18 LSB at the node-8 carry at ``ss_cold`` with R_F = 4 kΩ.
      - low
@@ -44,7 +45,7 @@ The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, 
      - high
      - PMOS gate drivers and switch NWells are supplied from VREFH, the corner ``ff_hot_lv`` is added and the switch sweep records off conductance at small voltage.
      - ``static`` and ``carry`` at ``ff_hot_lv``.
-     - open: inv_ref is being drawn, and ``dec_slice``, the switch banks and both benches are not built yet.
+     - open: ``inv_ref`` is drawn and passes DRC, LVS and extraction, the switch sweep holds every PMOS gate and NWell at VREFH, ``ff_hot_lv`` is a corner of the specification and the sweep records the off conductance. ``dec_slice``, the switch banks and the static and carry benches are not built yet.
    * - DR6
      - With VREF present and VDD between 0 and 0.7 V the upper PMOS switches of both buses turn on and short VREFH to VREFL (0.16 mA at 0.7 V, 33 to 53 mA at 0 V through forward-biased NWells).
      - medium
@@ -56,13 +57,13 @@ The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, 
      - high
      - R_F is searched from 3 to 5 kΩ, settling comes from a distributed RC model with swept capacitances and switches are kept as small as DNL allows. The quarter-width fault entry stays and is listed as a miss if the design does not fail it.
      - Agreement test on settling, and ``settle`` at ``ss_hot`` and ``ss_cold_rc``.
-     - open: the capacitance sweep, the RC model and the settle bench are not built yet.
+     - open: the sweep records the closed and open switch capacitance, the sizer settles a distributed RC model with them, R_F is searched from 3 to 5 kΩ and every switch starts at the least gate. The settle bench, the agreement test and the quarter-width fault are not built yet.
    * - DR8
      - At codes 0 to 15 the bottom bus sits at VREFL, and 15 off switches leak out of the coarse nodes. The example sizing gave carry DNL +0.55 LSB and INL 0.63 LSB at ff, 125 °C, and L = 0.3 um leaked more than 0.13 um.
      - medium
      - Leakage is its own budget term, (W, L) is chosen per node and per bus with L from 0.13 um, and the bottom-bus switches of high nodes are the smallest.
      - Sizer unit test that rejects the example sizing within 0.1 LSB of 0.55 LSB, and ``carry`` at ``ff_hot_lv``.
-     - open: the sizer rejects the example (``dr8_review_example_is_rejected_by_leakage``, carry DNL 0.489 LSB at ``ff_hot_lv`` with a leakage term of +0.508 LSB), but the carry bench is not built yet.
+     - open: the sizer rejects the example (``dr8_review_example_is_rejected_by_leakage``, carry DNL 0.524 LSB at ``ff_hot_lv`` with a leakage term of +0.543 LSB), but the carry bench is not built yet.
    * - DR9
      - The rows with samples ran at ``tt`` only, so INL and monotonicity at hot corners were never checked in CI.
      - medium
@@ -98,4 +99,34 @@ The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, 
      - medium
      - The model solves the tap, node k and node k+1 with the coarse string returning to both references. The form is then symmetric about mid-scale and peaks at 18.55 kΩ at codes 120 and 135, 2.4 % under Eq. 17, which stays the bound.
      - ``rout_at_codes_0_128_136`` and ``rout_at_the_middle_is_eq17_less_the_string_split`` against hand calculations, and ``network_rout_near_the_code_dependent_form``, which holds the form within 10 % of the full network at codes 0, 64, 128, 136, 200 and 255 in both select styles.
-     - open: the model tests pass, but the agreement test against ngspice is not built yet.
+     - open: the model tests pass, but the agreement test against ngspice is not built yet. The closed form has no caller in the sizer, which takes Rout from the network, so it lives beside the tests as their hand calculation.
+   * - SL1
+     - The plan held that the output switches carry no DC current. At ``ff_hot_lv`` each open select PMOS near VREFH sits near Vgs = 0 and passes about 0.14 µA at 50 mV, against 1.1 to 1.6 µA in the fine string. A second simulation of the first sized design (decoded w16_l130 select) read INL 1.04 LSB at code 244 where the sizer predicted 0.196 LSB.
+     - high
+     - Every open select and tree switch enters the nodal solve and the stepped network as its off conductance at the mean of its two nodes, and the design is sized again. The select is searched at every channel length, because near VREFH the longer channel leaks less and has less dead-zone Ron.
+     - ``sl1_open_selects_divide_out_against_hand_calculation`` (the conductance divider at OUT), ``sl1_tree_isolates_the_taps_better_than_the_decoded_row`` and ``sl1_first_design_against_the_second_simulation``, in which the model gives the first design INL 0.960 LSB at code 244 and DNL 0.294 LSB on 254 to 255 against 1.04 and 0.32. Then ``static`` at ``ff_hot_lv``.
+     - open: the model carries the path, but ``static`` at ``ff_hot_lv`` is not built yet (IR3).
+   * - SL3
+     - The sizer's Eq. 12 and 13 carried R_C(1 + δR) as printed in the analysis, while Eq. 10 and 11 give R_C(1 + 2δR). At δR = 1 % Eq. 10 moved the step by 17.36 µV and the code's Eq. 12 by 8.79 µV.
+     - low
+     - Eq. 12 and 13 carry R_C(1 + 2δR), with the printed form noted at Eq. 12.
+     - ``eq10_and_eq12_move_alike_with_delta_r``: the moves agree within 2 % (17.359 and 17.578 µV by hand).
+     - closed
+   * - SL4
+     - The settling target held the leakage while the stepped network did not, so on a leaky design a step never settled within the band. With every switch w32_l300 at ``ff_hot_lv`` the step 0 to 128 ended 0.524 LSB off.
+     - medium
+     - The stepped network takes every stamp of the static solve at the final code, the open coarse switches' leakage as fixed currents and the open select switches as their off conductance.
+     - ``sl4_step_settles_to_the_static_solve``: three steps in both select styles end within 0.01 LSB of the static solve.
+     - closed
+   * - IR1
+     - The carry proof's copy with every switch width divided by 4 needs 0.5 and 1 um gates, for which the sweep had no table.
+     - high
+     - The sweep grid reaches NMOS widths of 0.5 and 1 um at every length and corner, and the sizer searches them.
+     - ``sweep_grid_is_drawable`` (32 gates), ``make ron`` writing 192 tables, then the carry agreement test on the quarter-width copy.
+     - open: the tables exist, but the carry agreement test is not built yet.
+   * - IR3
+     - Checking the new design at ``ff_hot_lv`` with the model alone would pass a second missing term as the first one passed.
+     - medium
+     - The model's figures stay predictions. The first measurement is ``static`` and ``carry`` at ``ff_hot_lv``, and no pending row is removed before them.
+     - ``static`` and ``carry`` at ``ff_hot_lv``.
+     - open: neither bench is built yet, and every ``dac8:spec`` row stays pending.

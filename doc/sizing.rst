@@ -2,7 +2,7 @@ Sizing of dac8
 ==============
 
 ``bohtap size`` chooses the string resistors, the coarse switch of every node on each bus, the fine-select switch and the select style from the switch sweep, and writes ``design/dac8.toml``.
-``make design`` runs the sweep and the sizer; CI runs it and fails when the result differs from the committed file.
+``make design`` runs the sweep and the sizer, which also writes ``design/dac8.report``. CI runs it and fails when either file differs from the committed one.
 
 Method
 ------
@@ -27,27 +27,31 @@ Each figure is predicted at each corner of the specification and held to the lim
    * - VREF current
      - 15 % under the limit
 
-- The static figures come from a nodal solve of the whole network at all 256 codes, with each closed switch at its Ron from the sweep at the node voltage and each open switch drawing its measured terminal currents. The solve is repeated without leakage, and the difference is reported as the leakage term.
-- R_LE is fitted by the minimax of Eq. 13 over all carries and corners ("Voltage-Scaling D/A Converters – Analysis and Practical Design Considerations", Section II.C) and drawn as a 0.5 um rppd unit.
+- The static figures come from a nodal solve of the whole network at all 256 codes. Each closed switch is its Ron from the sweep at the node voltage, each open coarse switch draws its measured terminal currents, and each open select switch (and each open tree switch) is its measured off conductance at the mean of its two nodes. The solve is repeated without leakage, and the difference is reported as the leakage term.
+- R_LE is fitted by the minimax of Eq. 13 over all carries and corners ("Voltage-Scaling D/A Converters – Analysis and Practical Design Considerations", Section II.C) and drawn as a 0.5 um rppd unit. Eq. 12 and 13 are used with R_C(1 + 2δR), the expansion of Eq. 10 given by Eq. 11; the printed equations carry R_C(1 + δR).
 - The mismatch sigma at mid-scale follows Eq. 7 and 9 (Section II.B) with the rppd local variation of the kit's mismatch library.
-- Output resistance and settling come from the same network with the swept switch capacitances and the 1 pF load, stepped by backward Euler at 0.25 ns for 1 µs. The steps are those of the settle bench and, at each corner, 0 and 255 to the code of the highest output resistance.
+- Output resistance and settling come from the same network with the swept switch capacitances and the 1 pF load, stepped by backward Euler at 0.25 ns for 1 µs. The stepped network holds every term of the static solve at the final code, leakage included, so each step settles to the static figure. A step has settled when OUT stays within 0.5 LSB of it. The steps are the 12 of the settle bench and, at each corner, 0 and 255 to the code of the highest output resistance.
 - Noise is 4kT·Rout of the network plus the rppd flicker noise of every string resistor carried to OUT, at codes 128, 119, 120, 135 and 136. The flicker formula was checked against ngspice (see Flicker noise of rppd).
-- The search runs R_F from 3 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate and the switch at the worst carry that can still be widened is widened, one step of the grid at a time, until the linearity bounds hold. Then the least select gate (L = 0.13 um) and style that settle are taken. Among the R_F that pass, the least summed cell area wins.
+- The search runs R_F from 3 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate. At the worst linearity miss, the closed switches of highest Ron are widened one step of the grid. For a carry these are the two switches of its node, and for an INL miss the two of the worst code's segment and the two end switches, which anchor the endpoint fit. This repeats until the linearity bounds hold.
+- The select is then tried in both styles at every channel length, from the least width up, until a width passes or misses a static bound. Within one length a wider select only leaks more. Near VREFH at ``ff_hot_lv`` the longer channel leaks less and has less dead-zone Ron (see Switch sweep), so every length is tried. Among the R_F that pass, the least summed cell area wins.
 - R_C is two ``rc_unit`` of 4 x 5.5 um and is not searched.
 - Every figure is solved over the VREFL range below as well as over the corners.
 
 The search is greedy, so a smaller design that needs two switches widened at once can be missed.
-The network has no wiring capacitance or resistance, no decoder delay and no charge injection; signoff's benches on the extracted netlist are the measure of those.
+The network has no wiring capacitance or resistance, no decoder delay and no charge injection, and it reads the off current of a select switch about 8 % low (see Select leakage).
+Signoff's benches on the netlist and on the extracted netlist are the measure of all of these.
 
 Result
 ------
 
-From ``make design`` on the full sweep of the earlier grid of 24 gates (144 runs), with VREFL from 0 V to 50 mV:
+From ``make design`` at commit 73ebd63 on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV.
+The run writes ``design/dac8.toml`` and beside it ``design/dac8.report``, the predicted figure of every row at every corner and VREFL point.
+Both are generated, committed, and compared by CI with a fresh run.
 
-- R_C = 747.9 Ω, R_F = 2999 Ω (0.5 x 5.63 um), R_LE = 635.1 Ω (0.5 x 0.975 um).
-- Coarse switches, bottom bus for nodes 0 to 15: w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l200 w16_l200 w32_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
-- Top bus for nodes 1 to 16: w2_l130 w2_l130 w4_l130 w4_l200 w8_l200 w16_l200 w32_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130.
-- Decoded fine select with w16_l130 gates. The summed cell area is 3304 um², without the decoders and wiring.
+- R_C = 747.9 Ω, R_F = 3499.2 Ω (0.5 x 6.615 um), R_LE = 800.2 Ω (0.5 x 1.3 um).
+- Coarse switches, bottom bus for nodes 0 to 15: w1_l130 w2_l130 w2_l130 w4_l130 w4_l130 w8_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
+- Top bus for nodes 1 to 16: w2_l130 w2_l130 w4_l130 w4_l130 w8_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130 w1_l130.
+- Decoded fine select with w2_l300 gates. The summed cell area is 2680 um², without the decoders and wiring.
 
 Predicted figures, the least margin of each row over VREFL:
 
@@ -65,102 +69,135 @@ Predicted figures, the least margin of each row over VREFL:
    * - dnl (LSB)
      - 0.3
      - 0.249
-     - 0.287
-     - 0.173
-     - 0.197
-     - 0.265
-     - 0.265
+     - 0.290
+     - 0.177
+     - 0.195
+     - 0.271
+     - 0.274
    * - carry_dnl (LSB)
      - 0.3
      - 0.249
-     - 0.287
-     - 0.173
-     - 0.197
-     - 0.265
-     - 0.265
+     - 0.290
+     - 0.177
+     - 0.195
+     - 0.271
+     - 0.274
    * - inl (LSB)
      - 0.8
-     - 0.155
-     - 0.174
-     - 0.103
-     - 0.148
-     - 0.156
-     - 0.196
+     - 0.163
+     - 0.216
+     - 0.127
+     - 0.177
+     - 0.162
+     - 0.480
    * - inl_mc (LSB, INL + 4 sigma)
      - 1
      - 0.571
-     - 0.59
-     - 0.52
-     - 0.564
-     - 0.573
-     - 0.612
+     - 0.624
+     - 0.535
+     - 0.585
+     - 0.571
+     - 0.889
    * - noise (nV/rtHz)
      - 28
-     - 17.8
-     - 18.2
-     - 19.3
-     - 21.1
-     - 15.5
-     - 20.8
+     - 19.5
+     - 19.6
+     - 20.7
+     - 24.1
+     - 16.5
+     - 22.9
    * - settle (ns)
      - 210
-     - 140
-     - 178
-     - 204
-     - 160
-     - 125
-     - 158
+     - 124
+     - 156
+     - 176
+     - 147
+     - 106
+     - 134
    * - iref (µA)
      - 127.5
      - 100
      - 112
      - 92.2
-     - 90.3
+     - 90.2
      - 112
-     - 91.2
+     - 91.0
 
-Settling binds, 203.75 ns at ``ss_cold_rc`` for the step 255 to 119 against the bound of 210 ns, and then the DNL at ``ss_cold``, 0.287 LSB at the carry into node 13 against 0.3 LSB.
-At ``ff_hot_lv`` leakage adds up to -0.228 LSB to the INL and +0.150 LSB to the DNL (at VREFL = 0 V); at the other corners it adds less than 0.05 LSB.
+The DNL binds, 0.290 LSB at ``ss_cold`` (VREFL 50 mV) against the bound of 0.3 LSB.
+Settling is slowest at ``ss_cold_rc``, 175.75 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.889 LSB against 1 LSB.
+At ``ff_hot_lv`` leakage adds -0.463 LSB to the INL and +0.177 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.03 LSB.
+The model is monotonic at every corner.
 
-These are model figures. None is signed off until the DAC is built and signoff's benches pass on its extracted netlist.
+These are model figures. None is signed off until the DAC is built and signoff's benches pass on its netlist and on its extracted netlist.
 
-The sweep now has 0.5 and 1 um gates as well (see Switch sweep), and on its 192 tables ``bohtap size`` finds no point that meets every margin.
-Every coarse switch starts at ``w0p5_l130``, now the smallest gate, and the end switches (bottom node 0 and top node 16) are never widened.
-The nearest miss keeps both at 0.5 um with a 0.5 um tree select. It misses noise and settling at every corner except ``ff_cold``, and at ``ss_cold``, ``ss_cold_rc`` and ``ff_hot_lv`` it does not settle within the 1 µs of the model.
-``bohtap size --stems`` with the 24 stems of the earlier grid gives back ``design/dac8.toml`` unchanged.
-Note that ``make design`` writes the nearest miss to ``design/dac8.toml`` before it reports the failure.
+Select leakage
+--------------
+
+The first sizing took the open select switches as open circuits.
+A second simulation of that design at ``ff_hot_lv`` (design review row SL1) read INL 1.04 LSB at code 244 where the sizer had predicted 0.196 LSB.
+The open select PMOS near VREFH sits near Vgs = 0, and its current runs from the upper taps through the output bus into the selected tap.
+With the open selects in the solve, the model gives that design INL 0.960 LSB at code 244, a bow of +0.96 LSB at j = 3 and 4 and -0.39 LSB at j = 13, and DNL 0.294 LSB on the step 254 to 255, against 1.04, +1.04, -0.42 and 0.32 from the second simulation.
+The conductance at the mean voltage reads the subthreshold current at 50 mV across about 8 % low.
+These figures come from the test ``sl1_first_design_against_the_second_simulation`` on the tables in ``tests/cases/ron_first/ff_hot_lv/``.
+
+Re-sized, the select falls from w16_l130 to w2_l300, and the INL at ``ff_hot_lv`` comes to 0.480 LSB.
+At 1.175 V and ``ff_hot_lv`` a 4 um gate at L = 0.3 um leaks 183 nS against 541 nS at L = 0.13 um (see Switch sweep), and the new select is an eighth as wide as the first.
+R_F = 3.5 kΩ is the least-area point that passes, and the end switches start from the 0.5 um gate that the grid now holds.
+The summed cell area fell from 3304 to 2680 um², and the sizer's settling at ``ss_cold_rc`` from 203.75 to 175.75 ns.
+The first measurement of this is the static and carry benches at ``ff_hot_lv``, so no pending row is removed on the model's word (design review row IR3).
 
 VREFL range
 -----------
 
 A tile may lift VREFL, which moves every coarse node and so the switch dead zone (see Lifted VREFL and the switch dead zone).
 The sizer therefore solves the static figures every 25 mV from VREFL = 0 V to the top of the range, and noise and settling at its ends and middle.
-``bohtap size --vrefl-max`` sets the top; the committed design is sized for 50 mV, the largest of the ranges tried that meets every margin.
+``bohtap size --vrefl-max`` sets the top, and the top itself is always solved.
+The table gives the design that ``bohtap size --vrefl-max`` finds for each top, from runs at commit 73ebd63 on the same 192 tables as ``make design``.
 
 .. list-table::
    :header-rows: 1
 
    * - highest VREFL
-     - result of the search
-   * - 0 V
-     - meets every margin (the design of the previous sizing)
-   * - 50 mV
-     - meets every margin; committed
+     - R_F, select
+     - cell area
+     - least margin
+     - INL + 4 sigma, ``ff_hot_lv``
+     - DNL at ``ff_hot_lv``, VREFL = 0 V
+   * - 50 mV (committed)
+     - 3499 Ω, w2_l300
+     - 2680 um²
+     - DNL 0.290 LSB, ``ss_cold``, 50 mV
+     - 0.889 LSB
+     - 0.274 LSB, of which leakage +0.177
    * - 0.1 V
-     - settling 212.0 ns at ``ss_cold_rc`` (VREFL 0.1 V) against the bound of 210 ns
+     - 2999 Ω, w2_l200
+     - 2802 um²
+     - DNL 0.297 LSB, ``ss_cold``, 0.1 V
+     - 0.956 LSB
+     - 0.272 LSB
    * - 0.2 V
-     - settling 212.75 ns at ``ss_cold_rc`` (VREFL 0.1 V)
+     - 2999 Ω, w2_l200
+     - 3171 um²
+     - DNL 0.297 LSB, ``ss_cold``, 0 V
+     - 0.823 LSB
+     - 0.292 LSB
    * - 0.3 V
-     - settling 215.5 ns at ``ss_cold_rc`` (VREFL 0.3 V), and carry DNL 0.309 LSB at ``ff_hot_lv`` (VREFL 0.3 V) against 0.3 LSB
+     - 4500 Ω, w2_l300
+     - 3097 um²
+     - DNL 0.299 LSB, ``ff_hot_lv``, 0 V
+     - 0.833 LSB
+     - 0.299 LSB, of which leakage +0.318
 
-Each miss is of the sizer's margin; the predicted figures stay under the limits of the specification (300 ns, 0.5 LSB).
-The wider dead-zone switches that a higher VREFL needs add capacitance on the coarse nodes, and the search already takes the least R_F of its range, so settling is what stops it.
-VREFL above 50 mV is not offered until a design meets the margins there, and the case stays on the pending list.
+Every range up to 0.3 V now meets the sizer's margins. The sizing before the mends of this release, on the earlier grid of 24 gates, found no design above 50 mV, because settling took 212 to 215.5 ns at ``ss_cold_rc`` against 210 ns.
+The search is greedy, so the area does not grow steadily with the range.
+The committed design stays at 50 mV.
+Every bench of the specification runs at VREFL = 0 V, and the wider ranges spend margin there, most of it at ``ff_hot_lv``, where leakage makes up most of the DNL and where the model left out a leakage path until this release.
+A wider range is taken once a bench measures the DAC at a lifted VREFL and the static benches at ``ff_hot_lv`` have measured the leakage, and the case stays on the pending list until then.
 
 Design-review example
 ---------------------
 
-The example sizing of the design review (32/64 um at L = 0.3 um on nodes 5 to 11, 8/16 um at L = 0.3 um elsewhere, R_F = 6 kΩ, R_LE from the mean Ron) is rejected only at ``ff_hot_lv``, by the carry into node 1: its DNL is 0.489 LSB against the sizer's 0.3 LSB, and the leakage term alone is +0.508 LSB.
-The INL there is 0.611 LSB with a leakage term of -0.631 LSB.
+The example sizing of the design review (32/64 um at L = 0.3 um on nodes 5 to 11, 8/16 um at L = 0.3 um elsewhere, R_F = 6 kΩ, R_LE from the mean Ron) is rejected only at ``ff_hot_lv``, by the carry into node 1: its DNL is 0.524 LSB against the sizer's 0.3 LSB, and the leakage term alone is +0.543 LSB.
+The INL there is -0.758 LSB with a leakage term of -0.770 LSB, which takes INL + 4 sigma to 1.14 LSB.
 The review's 0.55 LSB was found with the PMOS gates at VDD and at ff, 1.32 V, so it is not the same case; with the gate drivers on VREFH the leakage of the wide L = 0.3 um switches is still what rejects the example.
 The figures come from the test ``dr8_review_example_is_rejected_by_leakage`` on the sweep fixture in ``tests/cases/ron_dr8/``.

@@ -6,7 +6,7 @@ The transmission gate is characterised as bohtap netlists it, with its PMOS gate
 
 The grid is L = 0.13, 0.2, 0.3 and 0.5 um with NMOS widths 0.5, 1, 2, 4, 8, 16, 32 and 64 um, and the PMOS twice as wide.
 Gates up to 2 um are one finger and wider ones are split into 2 um fingers.
-The 0.5 and 1 um gates are there for the quarter-width copy of the carry agreement (Design review, DR3), in which 20 of the design's 32 coarse switches are 0.5 or 1 um wide.
+The 0.5 and 1 um gates are there for the quarter-width copy of the carry agreement (design review row IR1), in which every 2 and 4 um switch of the design becomes 0.5 or 1 um wide, and the sizer searches them like the others.
 A file stem names the NMOS width and the length in nm, so ``w8_l130`` is 8/16 um at L = 0.13 um and ``w0p5_l130`` is 0.5/1 um.
 
 The grid cells are not in the library and are not signed off.
@@ -80,6 +80,31 @@ The leakage falls less than the width, and the 0.5 um gate leaks 27 % as much as
 ``time make ron`` on 8 cores took 17.7 s, 42.2 s and 48.3 s in three runs from an empty ``build/ron/``.
 The machine was not idle, so the time is only a rough guide. The tables of the three runs are identical.
 At ``ss_cold`` and ``ss_cold_rc`` the Ron sweeps of ``w8_l500``, ``w32_l500`` and ``w64_l500`` each reach one point by source stepping after gmin stepping fails, which ngspice logs as a warning.
+
+For the fine select the length matters more than the width suggests.
+Near VREFH at ``ff_hot_lv`` the PMOS of an open select sits near Vgs = 0, and there the longer channel leaks less, while in the dead zone at ``ss_cold_rc`` it also has less Ron.
+The figures below come from the same ``make ron`` tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 4/8 um gate
+     - goff at 1.175 V, ``ff_hot_lv``
+     - peak Ron, ``ss_cold_rc``
+   * - ``w4_l130``
+     - 541 nS
+     - 31.8 kΩ at 0.550 V
+   * - ``w4_l200``
+     - 265 nS
+     - 8.26 kΩ at 0.575 V
+   * - ``w4_l300``
+     - 183 nS
+     - 5.00 kΩ at 0.600 V
+   * - ``w4_l500``
+     - 125 nS
+     - 4.61 kΩ at 0.625 V
+
+This is the opposite of the coarse switches' leakage with 1.2 V across, where L = 0.3 um leaks more than 0.13 um, so the sizer searches the select at every length.
 
 The Ron of ``w8_l130`` at ``ss_cold`` was also computed by a separate deck with its own device instances (``tb/vrefl_lift.sp``, see Lifted VREFL and the switch dead zone).
 Both give 10 549 Ω at 0.525 V and 15.88 kΩ at 0.55 V.

@@ -12,7 +12,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make test` | runs every test |
 
 Beside these, `make ron` characterises the transmission gate over a grid of sizes at every corner with ngspice (`build/ron/`), `make design` runs it and then `bohtap size`, which writes `design/dac8.toml`, and `make signoff` runs `signoff run signoff/dac8.toml` on what `make` built.
-`design/dac8.toml` is generated and committed; CI rebuilds it from a fresh sweep and fails when it differs.
+`design/dac8.toml` and `design/dac8.report`, the sizer's predicted figure of every row at every corner, are generated and committed; CI rebuilds both from a fresh sweep and fails when either differs.
 
 ## Cells
 
@@ -27,7 +27,7 @@ Beside these, `make ron` characterises the transmission gate over a grid of size
 The gate, the PMOS gate and the NWell of a transmission gate are separate ports, because the PMOS gate driver and the switch NWells are tied to VREFH.
 Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer map; no kit cell or PCell output is placed.
 
-VREFL, the bottom of the coarse string, may be lifted from 0 V to 50 mV; the sizer holds every margin over that range and no higher (doc/sizing.rst).
+VREFL, the bottom of the coarse string, may be lifted from 0 V to 50 mV, over which the sizer holds every margin. Designs for up to 0.3 V also meet the margins at more area, but no bench measures a lifted VREFL yet (doc/sizing.rst).
 
 ## Tools
 
