@@ -163,6 +163,12 @@ The table gives the design that ``bohtap size --vrefl-max`` finds for each top, 
      - least margin
      - INL + 4 sigma, ``ff_hot_lv``
      - DNL at ``ff_hot_lv``, VREFL = 0 V
+   * - 0 V
+     - 2999 Ω, w1_l500
+     - 2537 um²
+     - DNL 0.295 LSB, ``ss_cold``
+     - 0.907 LSB
+     - 0.277 LSB, of which leakage +0.181
    * - 50 mV (committed)
      - 3499 Ω, w2_l300
      - 2680 um²
@@ -190,7 +196,7 @@ The table gives the design that ``bohtap size --vrefl-max`` finds for each top, 
 
 Every range up to 0.3 V now meets the sizer's margins. The sizing before the mends of this release, on the earlier grid of 24 gates, found no design above 50 mV, because settling took 212 to 215.5 ns at ``ss_cold_rc`` against 210 ns.
 The search is greedy, so the area does not grow steadily with the range.
-The committed design stays at 50 mV.
+The committed design stays at 50 mV, which costs 143 um² over a design for VREFL = 0 V alone.
 Every bench of the specification runs at VREFL = 0 V, and the wider ranges spend margin there, most of it at ``ff_hot_lv``, where leakage makes up most of the DNL and where the model left out a leakage path until this release.
 A wider range is taken once a bench measures the DAC at a lifted VREFL and the static benches at ``ff_hot_lv`` have measured the leakage, and the case stays on the pending list until then.
 
