@@ -134,7 +134,7 @@ Select leakage
 --------------
 
 The first sizing took the open select switches as open circuits.
-A second simulation of that design at ``ff_hot_lv`` (design review row SL1) read INL 1.04 LSB at code 244 where the sizer had predicted 0.196 LSB.
+A second simulation of that design at ``ff_hot_lv`` (design review row SL1), made outside this repository with the kit's devices, read INL 1.04 LSB at code 244 where the sizer of commit 5c1ab0d had predicted 0.196 LSB.
 The open select PMOS near VREFH sits near Vgs = 0, and its current runs from the upper taps through the output bus into the selected tap.
 With the open selects in the solve, the model gives that design INL 0.960 LSB at code 244, a bow of +0.96 LSB at j = 3 and 4 and -0.39 LSB at j = 13, and DNL 0.294 LSB on the step 254 to 255, against 1.04, +1.04, -0.42 and 0.32 from the second simulation.
 The conductance at the mean voltage reads the subthreshold current at 50 mV across about 8 % low.
@@ -143,7 +143,7 @@ These figures come from the test ``sl1_first_design_against_the_second_simulatio
 Re-sized, the select falls from w16_l130 to w2_l300, and the INL at ``ff_hot_lv`` comes to 0.480 LSB.
 At 1.175 V and ``ff_hot_lv`` a 4 um gate at L = 0.3 um leaks 183 nS against 541 nS at L = 0.13 um (see Switch sweep), and the new select is an eighth as wide as the first.
 R_F = 3.5 kΩ is the least-area point that passes, and the end switches start from the 0.5 um gate that the grid now holds.
-The summed cell area fell from 3304 to 2680 um², and the sizer's settling at ``ss_cold_rc`` from 203.75 to 175.75 ns.
+The summed cell area fell from 3304 to 2680 um², and the sizer's settling at ``ss_cold_rc`` from 203.75 ns, as the sizing of commit 5c1ab0d gave it for the first design, to 175.75 ns.
 The first measurement of this is the static and carry benches at ``ff_hot_lv``, so no pending row is removed on the model's word (design review row IR3).
 
 VREFL range
@@ -152,7 +152,7 @@ VREFL range
 A tile may lift VREFL, which moves every coarse node and so the switch dead zone (see Lifted VREFL and the switch dead zone).
 The sizer therefore solves the static figures every 25 mV from VREFL = 0 V to the top of the range, and noise and settling at its ends and middle.
 ``bohtap size --vrefl-max`` sets the top, and the top itself is always solved.
-The table gives the design that ``bohtap size --vrefl-max`` finds for each top, from runs at commit 73ebd63 on the same 192 tables as ``make design``.
+The table gives the design that ``bohtap size --sweep build/ron --limits signoff/dac8.limits.toml --vrefl-max`` finds for each top, each run at commit 73ebd63 on the 192 tables of ``make design``, with ``--out`` to a scratch folder.
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,7 @@ A refusal gives the line of the offending row, or of the last row of a kind that
 Figures
 -------
 
-From the full ``make ron`` of 192 runs (32 gates at 6 corners):
+From the full ``make ron`` of 192 runs (32 gates at 6 corners) at commit c84c302. No later commit changes the sweep deck or the cells it netlists.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ At ``ss_cold`` and ``ss_cold_rc`` the Ron sweeps of ``w8_l500``, ``w32_l500`` an
 
 For the fine select the length matters more than the width suggests.
 Near VREFH at ``ff_hot_lv`` the PMOS of an open select sits near Vgs = 0, and there the longer channel leaks less, while in the dead zone at ``ss_cold_rc`` it also has less Ron.
-The figures below come from the same ``make ron`` tables.
+The figures below come from the same tables.
 
 .. list-table::
    :header-rows: 1
