@@ -21,7 +21,7 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - high
      - Steps 0→136, 255→119, 0→120, 255→135, 0→8 and 255→247 are added to ``settle``, and the sizer rates settling at every code.
      - ``settle`` at every corner, and the agreement test on 0→136 against the RC model within 20 %.
-     - open: the sizer rates settling with the distributed RC model at the bench's 12 steps and at 0 and 255 to the code of the highest Rout of each corner (``settling_of_one_rc_against_hand_calculation``, ``settle_steps_are_the_architecture_list``). The settle bench and the agreement test are not built yet.
+     - open: the sizer rates settling with the distributed RC model at the bench's 12 steps and at 0 and 255 to the code of the highest Rout of each corner (``settling_of_one_rc_against_hand_calculation``, ``settle_steps_are_the_specification_list``). The settle bench and the agreement test are not built yet.
    * - DR2
      - The Rout check used Eq. 17 to 19 at every code. A correct netlist gives 5 to 28 kΩ at codes 0, 64, 128, 200 and 255 against 29.4 kΩ from Eq. 18, so CI would fail a good design.
      - high
@@ -110,7 +110,7 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - The sizer's Eq. 12 and 13 carried R_C(1 + δR) as printed in the analysis, while Eq. 10 and 11 give R_C(1 + 2δR). At δR = 1 % Eq. 10 moved the step by 17.36 µV and the code's Eq. 12 by 8.79 µV.
      - low
      - Eq. 12 and 13 carry R_C(1 + 2δR), with the printed form noted at Eq. 12.
-     - ``eq10_and_eq12_move_alike_with_delta_r``: the moves agree within 2 % (17.359 and 17.578 µV by hand).
+     - ``eq10_and_eq12_move_alike_with_delta_r``: the moves agree within 2 % (17.359 and 17.578 µV, worked out from Eq. 10 and Eq. 12 in the test).
      - closed
    * - SL4
      - The settling target held the leakage while the stepped network did not, so on a leaky design a step never settled within the band. With every switch w32_l300 at ``ff_hot_lv`` the step 0 to 128 ended 0.524 LSB off.

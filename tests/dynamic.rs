@@ -1,4 +1,3 @@
-use bohtap::model::dynamic::SETTLE_STEPS;
 mod common;
 
 use bohtap::model::network::Instance;
@@ -109,10 +108,4 @@ fn unsettled_at_the_horizon_is_none() {
             .time,
         None
     );
-}
-
-#[test]
-fn bench_steps_are_the_specification_steps() {
-    assert_eq!(SETTLE_STEPS.len(), 12);
-    assert!(SETTLE_STEPS.contains(&(0, 136)) && SETTLE_STEPS.contains(&(255, 247)));
 }

@@ -86,8 +86,8 @@ fn closed_form_rout(code: usize, select: f64) -> Ohms {
     .unwrap()
 }
 
-/// Noise density at code 0 (tap t0 of segment 0, decoded select of 500 ohm) by hand, nV/rtHz at 1 kHz.
-fn noise_at_code_0_by_hand(kfn: f64, temp: f64) -> f64 {
+/// Noise density at code 0 (tap t0 of segment 0, decoded select of 500 ohm) in closed form, nV/rtHz at 1 kHz.
+fn noise_at_code_0_closed_form(kfn: f64, temp: f64) -> f64 {
     // OUT reaches t0 through 500 ohm. From t0, R_LE and the bottom switch go down to VREFL, and the
     // fine string, the top R_LE and switch go up to node 1, which sees R_C || 15 R_C to the references.
     let down = R_LE + RON;
@@ -128,7 +128,7 @@ fn noise_is_4ktr_plus_flicker_against_hand_calculation() {
     let dac = dac(vec![&coarse; 16], vec![&coarse; 16], &select);
     // thermal alone: Rout 2083.7 ohm at 27 C gives 5.88 nV/rtHz
     let thermal = size::noise_density(&dac, 0, 27.0, &plain_rppd(0.0), &STRINGS).unwrap();
-    let hand = noise_at_code_0_by_hand(0.0, 27.0);
+    let hand = noise_at_code_0_closed_form(0.0, 27.0);
     assert!(
         (thermal / hand - 1.0).abs() < 1e-6,
         "{thermal} against {hand}"
@@ -137,12 +137,12 @@ fn noise_is_4ktr_plus_flicker_against_hand_calculation() {
     // with flicker of the size of the thermal term: the two end resistors and the fine string carry it
     let kfn = 2e-8;
     let both = size::noise_density(&dac, 0, 27.0, &plain_rppd(kfn), &STRINGS).unwrap();
-    let hand = noise_at_code_0_by_hand(kfn, 27.0);
+    let hand = noise_at_code_0_closed_form(kfn, 27.0);
     assert!((both / hand - 1.0).abs() < 1e-6, "{both} against {hand}");
     assert!(both > 1.3 * thermal, "{both} {thermal}");
     // hot, the thermal term grows with T
     let hot = size::noise_density(&dac, 0, 125.0, &plain_rppd(0.0), &STRINGS).unwrap();
-    assert!((hot / noise_at_code_0_by_hand(0.0, 125.0) - 1.0).abs() < 1e-6);
+    assert!((hot / noise_at_code_0_closed_form(0.0, 125.0) - 1.0).abs() < 1e-6);
 }
 
 #[test]
@@ -243,22 +243,31 @@ fn settling_of_one_rc_against_hand_calculation() {
 }
 
 #[test]
-fn settle_steps_are_the_architecture_list() {
-    assert_eq!(
-        SETTLE_STEPS,
-        [
-            (0, 255),
-            (255, 0),
-            (0, 128),
-            (255, 127),
-            (127, 128),
-            (128, 127),
-            (0, 136),
-            (255, 119),
-            (0, 120),
-            (255, 135),
-            (0, 8),
-            (255, 247),
-        ]
-    );
+fn settle_steps_are_the_specification_list() {
+    // The settle row names its steps in words, as "0-255, 255-0, ...".
+    let limits = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/dac8.limits.toml");
+    let table: toml::Table = std::fs::read_to_string(limits).unwrap().parse().unwrap();
+    let settle = table["spec"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|row| row["name"].as_str() == Some("settle"))
+        .unwrap();
+    let about = settle["about"].as_str().unwrap();
+    let list = about
+        .split_once("worst of the steps ")
+        .unwrap()
+        .1
+        .split_once(", 1 pF")
+        .unwrap()
+        .0;
+    let steps: Vec<(usize, usize)> = list
+        .split(", ")
+        .map(|step| {
+            let (from, to) = step.split_once('-').unwrap();
+            (from.parse().unwrap(), to.parse().unwrap())
+        })
+        .collect();
+    assert_eq!(steps.len(), 12);
+    assert_eq!(SETTLE_STEPS.to_vec(), steps);
 }
