@@ -44,6 +44,29 @@ impl Design {
             reason,
         };
         let design: Design = toml::from_str(&text).map_err(|e| fail(e.to_string()))?;
+        for (name, ohms) in [
+            ("r_c_ohm", design.r_c_ohm),
+            ("r_f_ohm", design.r_f_ohm),
+            ("r_le_ohm", design.r_le_ohm),
+        ] {
+            if !(ohms > 0.0 && ohms.is_finite()) {
+                return Err(fail(format!(
+                    "{name} = {ohms} is not a positive resistance"
+                )));
+            }
+        }
+        for (name, unit) in [
+            ("rc_unit", design.rc_unit),
+            ("rf_unit", design.rf_unit),
+            ("rle_unit", design.rle_unit),
+        ] {
+            if unit.width_nm <= 0 || unit.length_nm <= 0 {
+                return Err(fail(format!(
+                    "{name} {} x {} nm is not a positive size",
+                    unit.width_nm, unit.length_nm
+                )));
+            }
+        }
         let stems: Vec<String> = sweep_grid().iter().map(GridPoint::stem).collect();
         if design.bottom.len() != SEGMENTS || design.top.len() != SEGMENTS {
             return Err(fail(format!(

@@ -5,8 +5,9 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use bohtap::cells::{self, Cell, pair};
+use bohtap::design::Design;
 use bohtap::tech::Kit;
-use bohtap::{Error, gds, size, spec, spice};
+use bohtap::{Error, gds, measure, netlist, size, spec, spice};
 
 #[derive(Parser)]
 #[command(
@@ -24,24 +25,36 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write one SPICE subcircuit file per cell
+    /// Write one SPICE file per cell: the drawn library and the dac8 hierarchy of a design
     Netlist {
         #[arg(long, default_value = "build/cells")]
         out: PathBuf,
+        #[arg(long, default_value = "design/dac8.toml")]
+        design: PathBuf,
         /// Write the transmission gates of the switch sweep instead of the library
         #[arg(long)]
         grid: bool,
     },
-    /// Write one GDS file per cell
+    /// Write one GDS file per drawn cell
     Layout {
         #[arg(long, default_value = "build/gds")]
         out: PathBuf,
+        #[arg(long, default_value = "design/dac8.toml")]
+        design: PathBuf,
         /// Draw the transmission gates of the switch sweep instead of the library
         #[arg(long)]
         grid: bool,
     },
-    /// List the cells of the library
-    Cells,
+    /// List the drawn cells of the library
+    Cells {
+        #[arg(long, default_value = "design/dac8.toml")]
+        design: PathBuf,
+    },
+    /// Print a bench's figures from what its deck wrote
+    Measure {
+        #[command(subcommand)]
+        bench: Bench,
+    },
     /// List the switch sweep grid: file stem and cell name
     Grid,
     /// Choose the string resistors, switches and select style from the switch sweep
@@ -66,6 +79,16 @@ enum Command {
     },
 }
 
+#[derive(Subcommand)]
+enum Bench {
+    /// INL, DNL and monotonicity of the 256 codes that the static deck wrote
+    Static { file: PathBuf },
+    /// Major-carry DNL from the codes that the carry deck wrote
+    Carry { file: PathBuf },
+    /// Settling time of every step that the settle deck wrote
+    Settle { dir: PathBuf },
+}
+
 fn create(dir: &Path) -> Result<(), Error> {
     fs::create_dir_all(dir).map_err(|source| Error::Io {
         path: dir.to_path_buf(),
@@ -82,27 +105,56 @@ fn grid_cells(kit: Kit) -> Result<Vec<Cell>, Error> {
 
 fn run(cli: Cli) -> Result<(), Error> {
     let kit = Kit::from_name(&cli.kit)?;
-    let library: Vec<Cell> = cells::library(kit)?;
     match cli.command {
-        Command::Netlist { out, grid } => {
+        Command::Netlist { out, design, grid } => {
+            // everything is made before the first file is written
+            let mut files: Vec<(String, String)> = Vec::new();
+            if grid {
+                for cell in &grid_cells(kit)? {
+                    files.push((cell.name.clone(), spice::netlist(&[cell])));
+                }
+            } else {
+                let design = Design::read(&design)?;
+                for cell in &cells::library(kit, &design)? {
+                    files.push((cell.name.clone(), spice::netlist(&[cell])));
+                }
+                let all = netlist::hierarchy(kit, &design)?;
+                for cell in &all {
+                    if !files.iter().any(|(name, _)| *name == cell.name) {
+                        files.push((cell.name.clone(), netlist::file_of(&all, &cell.name)?));
+                    }
+                }
+            }
             create(&out)?;
-            let chosen = if grid { grid_cells(kit)? } else { library };
-            for cell in &chosen {
-                let path = out.join(format!("{}.spice", cell.name));
-                fs::write(&path, spice::netlist(&[cell]))
-                    .map_err(|source| Error::Io { path, source })?;
+            for (name, text) in files {
+                let path = out.join(format!("{name}.spice"));
+                fs::write(&path, text).map_err(|source| Error::Io { path, source })?;
             }
         }
-        Command::Layout { out, grid } => {
+        Command::Layout { out, design, grid } => {
+            let chosen = if grid {
+                grid_cells(kit)?
+            } else {
+                cells::library(kit, &Design::read(&design)?)?
+            };
             create(&out)?;
-            let chosen = if grid { grid_cells(kit)? } else { library };
             for cell in &chosen {
                 gds::write(&[cell], &out.join(format!("{}.gds", cell.name)))?;
             }
         }
-        Command::Cells => {
-            for cell in &library {
+        Command::Cells { design } => {
+            for cell in &cells::library(kit, &Design::read(&design)?)? {
                 println!("{}", cell.name);
+            }
+        }
+        Command::Measure { bench } => {
+            let figures = match bench {
+                Bench::Static { file } => measure::static_figures(&file)?,
+                Bench::Carry { file } => measure::carry_figures(&file)?,
+                Bench::Settle { dir } => measure::settle_figures(&dir)?,
+            };
+            for (name, value) in figures {
+                println!("{name} = {value}");
             }
         }
         Command::Grid => {

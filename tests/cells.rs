@@ -1,12 +1,19 @@
 use std::path::PathBuf;
 
 use bohtap::cells::{self, Cell, mos, pair, resistor};
+use bohtap::design::Design;
 use bohtap::geom::{Drawing, Rect};
 use bohtap::tech::Kit;
 use bohtap::tech::layers::{ACTIV, GATPOLY, NWELL, POLYRES};
 use bohtap::{Error, gds, spice};
 
 const KIT: Kit = Kit::IhpSg13g2;
+
+/// The design of tests/cases/design/good.toml, whose string units the library draws.
+fn design() -> Design {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    Design::read(&root.join("tests/cases/design/good.toml")).unwrap()
+}
 
 fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cells");
@@ -83,8 +90,9 @@ fn channels(d: &Drawing) -> (Vec<Rect>, Vec<Rect>) {
 fn rppd_body_equals_netlist() {
     const TEST: &str = "rppd_body_equals_netlist";
     for cell in [
-        resistor::rc_unit(KIT).unwrap(),
-        resistor::rf_unit(KIT).unwrap(),
+        resistor::rc_unit(KIT, design().rc_unit).unwrap(),
+        resistor::rf_unit(KIT, design().rf_unit).unwrap(),
+        resistor::rle(KIT, design().rle_unit).unwrap(),
     ] {
         let d = drawn(&cell, TEST);
         let bodies: Vec<&Rect> = d.on(POLYRES).collect();
@@ -111,7 +119,7 @@ fn rppd_body_equals_netlist() {
 #[test]
 fn rc_unit_is_four_microns_wide() {
     const TEST: &str = "rc_unit_is_four_microns_wide";
-    let cell = resistor::rc_unit(KIT).unwrap();
+    let cell = resistor::rc_unit(KIT, design().rc_unit).unwrap();
     let body = *drawn(&cell, TEST).on(POLYRES).next().unwrap();
     assert_eq!(body.width(), 4000);
 }
@@ -219,7 +227,7 @@ fn unknown_kit_is_refused() {
 #[test]
 fn every_port_has_a_pin_label() {
     const TEST: &str = "every_port_has_a_pin_label";
-    for cell in cells::library(KIT).unwrap() {
+    for cell in cells::library(KIT, &design()).unwrap() {
         let d = drawn(&cell, TEST);
         let mut labels: Vec<&str> = d.labels.iter().map(|l| l.text.as_str()).collect();
         labels.sort();

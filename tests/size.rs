@@ -239,6 +239,8 @@ fn outcome(area: f64, failing: Vec<Check>, context: &Context) -> Outcome {
         figures: Vec::new(),
         failing,
         area,
+        r_le_fit: 0.0,
+        tried: Vec::new(),
     }
 }
 
@@ -287,6 +289,8 @@ fn design_files_are_read_or_refused() {
         ("unknown_stem.toml", "w3_l130"),
         ("bad_style.toml", "ladder"),
         ("unknown_key.toml", "extra"),
+        ("zero_rf.toml", "r_f_ohm = 0"),
+        ("negative_rle.toml", "r_le_ohm = -612.7"),
     ] {
         match Design::read(&cases.join(name)) {
             Err(Error::Input { reason, .. }) => assert!(reason.contains(says), "{name}: {reason}"),

@@ -3,6 +3,7 @@ pub mod pair;
 pub mod resistor;
 
 use crate::Error;
+use crate::design::Design;
 use crate::geom::Drawing;
 use crate::tech::Kit;
 
@@ -94,9 +95,12 @@ pub fn sweep_grid() -> Vec<GridPoint> {
     grid
 }
 
-/// Every cell of the library, in netlist order.
-pub fn library(kit: Kit) -> Result<Vec<Cell>, Error> {
-    let mut cells = vec![resistor::rc_unit(kit)?, resistor::rf_unit(kit)?];
+/// Every drawn cell of the library, in netlist order, with the string units of the design.
+pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
+    let mut cells = vec![
+        resistor::rc_unit(kit, design.rc_unit)?,
+        resistor::rf_unit(kit, design.rf_unit)?,
+    ];
     for (width, length, fingers) in TG_SIZES {
         cells.push(pair::tg(kit, width, length, fingers)?);
     }

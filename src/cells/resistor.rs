@@ -1,25 +1,28 @@
 use super::{Cell, Device};
 use crate::Error;
+use crate::design::Unit;
 use crate::geom::{Drawing, Rect, cut_row};
 use crate::tech::Kit;
 use crate::tech::layers::*;
 use crate::tech::rules::*;
 
-/// Coarse unit: two in series make one coarse segment of about 750 ohm.
-pub const RC_UNIT: (i32, i32) = (4000, 5500);
-/// Fine unit, about 4 kohm.
-pub const RF_UNIT: (i32, i32) = (500, 7400);
-
 const HEAD: i32 = RPPD_SAL_SPACE_CNT + CNT_SIZE + CNT_ENCLOSE;
 const TAP_WIDTH: i32 = CNT_SIZE + 2 * CNT_ENCLOSE;
 const TAP_LENGTH: i32 = 780; // pSD.k with its enclosure
 
-pub fn rc_unit(kit: Kit) -> Result<Cell, Error> {
-    rppd_unit(kit, "rc_unit", RC_UNIT.0, RC_UNIT.1)
+/// Coarse unit: two in series make one coarse segment.
+pub fn rc_unit(kit: Kit, unit: Unit) -> Result<Cell, Error> {
+    rppd_unit(kit, "rc_unit", unit.width_nm, unit.length_nm)
 }
 
-pub fn rf_unit(kit: Kit) -> Result<Cell, Error> {
-    rppd_unit(kit, "rf_unit", RF_UNIT.0, RF_UNIT.1)
+/// Fine unit, R_F.
+pub fn rf_unit(kit: Kit, unit: Unit) -> Result<Cell, Error> {
+    rppd_unit(kit, "rf_unit", unit.width_nm, unit.length_nm)
+}
+
+/// End resistor of the fine string, R_LE.
+pub fn rle(kit: Kit, unit: Unit) -> Result<Cell, Error> {
+    rppd_unit(kit, "rle", unit.width_nm, unit.length_nm)
 }
 
 /// One straight rppd of body `width` by `length` (nm), current along y, with a substrate tap beside it.

@@ -36,8 +36,14 @@ pub const VREFL_RANGE: (f64, f64) = (0.0, 0.05);
 pub const VREFL_STEP: f64 = 0.025;
 pub const LOAD: Farads = Farads(1e-12);
 pub const FINE_WIDTH: i32 = 500; // nm, fine and end units
-pub const FINE_CHOICES: [f64; 9] = [
-    3000.0, 3250.0, 3500.0, 3750.0, 4000.0, 4250.0, 4500.0, 4750.0, 5000.0,
+/// Two in series make one coarse segment of about 750 ohm.
+pub const COARSE_UNIT: Unit = Unit {
+    width_nm: 4000,
+    length_nm: 5500,
+};
+pub const FINE_CHOICES: [f64; 17] = [
+    1000.0, 1250.0, 1500.0, 1750.0, 2000.0, 2250.0, 2500.0, 2750.0, 3000.0, 3250.0, 3500.0, 3750.0,
+    4000.0, 4250.0, 4500.0, 4750.0, 5000.0,
 ];
 /// Upsizing steps of the coarse switches before the search gives up, by count.
 pub const MAX_UPSIZES: usize = 200;

@@ -119,6 +119,12 @@ impl Outcome {
             .flat_map(|f| checks(f, &context.limits))
             .filter(|c| c.row != "monotonic")
             .min_by(|a, b| a.margin().total_cmp(&b.margin()));
+        if !self.tried.is_empty() {
+            writeln!(out, "fine resistor search:").unwrap();
+            for line in &self.tried {
+                writeln!(out, "  {line}").unwrap();
+            }
+        }
         if let Some(b) = binding {
             writeln!(
                 out,

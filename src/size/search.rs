@@ -1,8 +1,9 @@
 use super::figures::{Figures, dynamic_figures, static_figures};
 use super::limits::{Check, checks};
-use super::{Candidate, Context, FINE_CHOICES, FINE_WIDTH, MAX_UPSIZES, Unit, dynamic_points};
+use super::{
+    COARSE_UNIT, Candidate, Context, FINE_CHOICES, FINE_WIDTH, MAX_UPSIZES, Unit, dynamic_points,
+};
 use crate::Error;
-use crate::cells::resistor as cell_resistor;
 use crate::model::carry::{self, Carry};
 use crate::model::impedance::Select;
 use crate::model::units::{Ohms, Volts};
@@ -15,10 +16,13 @@ pub struct Outcome {
     pub figures: Vec<Figures>,
     pub failing: Vec<Check>,
     pub area: f64,
+    pub r_le_fit: f64,      // ohm, before it is drawn as a unit
+    pub tried: Vec<String>, // one line for each fine resistor of the search
 }
 
-/// Fits R_LE by the minimax of Eq. 13 over all carries and corners, and draws it as a unit.
-fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<(), Error> {
+/// Fits R_LE by the minimax of Eq. 13 over all carries and corners, and draws it as a unit,
+/// no shorter than the shortest rppd. Returns the fitted value.
+fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<Ohms, Error> {
     let r_f_nominal = context.nominal_ohms(candidate.rf_unit);
     let mut carries = Vec::new();
     for (corner, c) in context.corners.iter().enumerate() {
@@ -45,7 +49,7 @@ fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<(), Error> {
         width_nm: FINE_WIDTH,
         length_nm: length,
     };
-    Ok(())
+    Ok(r_le)
 }
 
 /// The next larger switch with a lower on-resistance at `v` at `corner`, least area first.
@@ -123,10 +127,7 @@ fn failing_of(figures: &[Figures], context: &Context) -> Vec<Check> {
 /// Sizes the coarse switches for one fine resistor with the least select, then picks the least
 /// select path, in each style, that keeps the static figures and settles.
 pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, Error> {
-    let rc_unit = Unit {
-        width_nm: cell_resistor::RC_UNIT.0,
-        length_nm: cell_resistor::RC_UNIT.1,
-    };
+    let rc_unit = COARSE_UNIT;
     let rf_unit = Unit {
         width_nm: FINE_WIDTH,
         length_nm: context.nominal.length_for(FINE_WIDTH, Ohms(r_f)),
@@ -143,8 +144,9 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
 
     // COARSE SWITCHES
     let mut upsizes = 0;
+    let mut r_le_fit;
     loop {
-        fit_end(&mut candidate, context)?;
+        r_le_fit = fit_end(&mut candidate, context)?;
         let figures = static_all(&candidate, context)?;
         let fails = failing_of(&figures, context);
         let mut linear: Vec<&Check> = fails
@@ -249,6 +251,8 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
                     figures,
                     failing,
                     area,
+                    r_le_fit: r_le_fit.value(),
+                    tried: Vec::new(),
                 };
                 let passes = outcome.failing.is_empty();
                 if better(&outcome, best.as_ref()) {
@@ -261,6 +265,51 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
         }
     }
     best.ok_or_else(|| Error::Model("no select size".into()))
+}
+
+impl Outcome {
+    /// One line: the fine resistor, the fitted and drawn R_LE, the area and the worst miss.
+    pub fn summary(&self, context: &Context) -> String {
+        let c = &self.candidate;
+        let drawn = context.nominal_ohms(c.rle_unit).value();
+        let shortest = context
+            .nominal_ohms(Unit {
+                width_nm: FINE_WIDTH,
+                length_nm: crate::tech::rules::RPPD_SAL_LENGTH,
+            })
+            .value();
+        let mut line = format!(
+            "R_F {:.0} ohm: R_LE fit {:.0} ohm, drawn {:.0} ohm",
+            context.nominal_ohms(c.rf_unit).value(),
+            self.r_le_fit,
+            drawn
+        );
+        if self.r_le_fit < shortest {
+            line.push_str(&format!(" (under the shortest unit, {shortest:.0} ohm)"));
+        }
+        line.push_str(&format!(
+            ", {} {}, area {:.0} um2, ",
+            c.select,
+            format!("{:?}", c.style).to_lowercase(),
+            self.area
+        ));
+        match self
+            .failing
+            .iter()
+            .max_by(|a, b| a.excess().total_cmp(&b.excess()))
+        {
+            None => line.push_str("meets every margin"),
+            Some(worst) => line.push_str(&format!(
+                "{} misses, worst {} at {} ({:.4} against {:.4})",
+                self.failing.len(),
+                worst.row,
+                worst.corner,
+                worst.value,
+                worst.bound
+            )),
+        }
+        line
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -317,11 +366,15 @@ pub fn search(context: &Context) -> Result<Outcome, Error> {
         .0
         .clone();
     let mut best: Option<Outcome> = None;
+    let mut tried = Vec::new();
     for r_f in FINE_CHOICES {
         let outcome = size_for(context, r_f, &smallest)?;
+        tried.push(outcome.summary(context));
         if better(&outcome, best.as_ref()) {
             best = Some(outcome);
         }
     }
-    best.ok_or_else(|| Error::Model("no fine resistor to try".into()))
+    let mut best = best.ok_or_else(|| Error::Model("no fine resistor to try".into()))?;
+    best.tried = tried;
+    Ok(best)
 }

@@ -1,0 +1,284 @@
+use std::path::{Path, PathBuf};
+
+use crate::Error;
+use crate::model::{SEGMENTS, TAPS};
+
+pub const CODES: usize = SEGMENTS * TAPS;
+
+/// Figures as printed for signoff, name and value.
+pub type Figures = Vec<(String, f64)>;
+
+fn input(path: &Path, line: usize, reason: impl Into<String>) -> Error {
+    Error::Input {
+        path: path.to_path_buf(),
+        line,
+        reason: reason.into(),
+    }
+}
+
+/// Rows of numbers, skipping blank lines and lines that start with '*'. Every value must be finite.
+pub fn read_columns(path: &Path, columns: usize) -> Result<Vec<(usize, Vec<f64>)>, Error> {
+    let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
+        path: path.to_path_buf(),
+        source,
+    })?;
+    let mut rows = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let number = index + 1;
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != columns {
+            return Err(input(
+                path,
+                number,
+                format!("{} values where {columns} belong: {line}", words.len()),
+            ));
+        }
+        let mut values = Vec::with_capacity(columns);
+        for word in words {
+            let value: f64 = word
+                .parse()
+                .map_err(|_| input(path, number, format!("'{word}' is not a number")))?;
+            if !value.is_finite() {
+                return Err(input(
+                    path,
+                    number,
+                    format!("'{word}' is not a finite number"),
+                ));
+            }
+            values.push(value);
+        }
+        rows.push((number, values));
+    }
+    if rows.is_empty() {
+        return Err(input(path, 0, "no values"));
+    }
+    Ok(rows)
+}
+
+/// Output voltage by code, from lines "code volts"; each listed code exactly once.
+pub fn read_codes(path: &Path, wanted: &[usize]) -> Result<Vec<(usize, f64)>, Error> {
+    let mut found: Vec<(usize, f64)> = Vec::new();
+    for (line, values) in read_columns(path, 2)? {
+        let code = values[0];
+        if code < 0.0 || code.fract() != 0.0 || code >= CODES as f64 {
+            return Err(input(
+                path,
+                line,
+                format!("{code} is not a code of 0 to 255"),
+            ));
+        }
+        let code = code as usize;
+        if !wanted.contains(&code) {
+            return Err(input(
+                path,
+                line,
+                format!("code {code} does not belong here"),
+            ));
+        }
+        if found.iter().any(|(c, _)| *c == code) {
+            return Err(input(path, line, format!("code {code} appears twice")));
+        }
+        found.push((code, values[1]));
+    }
+    let missing: Vec<String> = wanted
+        .iter()
+        .filter(|c| !found.iter().any(|(f, _)| f == *c))
+        .map(|c| c.to_string())
+        .collect();
+    if !missing.is_empty() {
+        return Err(input(
+            path,
+            0,
+            format!("{} codes missing: {}", missing.len(), missing.join(" ")),
+        ));
+    }
+    found.sort_by_key(|(c, _)| *c);
+    Ok(found)
+}
+
+/// INL and DNL of a whole transfer curve, endpoint fit, in LSB.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Linearity {
+    pub lsb: f64,
+    pub inl: Vec<f64>, // by code
+    pub dnl: Vec<f64>, // dnl[i] is the step from code i to i + 1
+}
+
+pub fn linearity(volts: &[f64]) -> Result<Linearity, Error> {
+    if volts.len() < 2 {
+        return Err(Error::Model("a curve needs two codes".into()));
+    }
+    let last = volts.len() - 1;
+    let lsb = (volts[last] - volts[0]) / last as f64;
+    if !(lsb > 0.0) {
+        return Err(Error::Model(format!(
+            "the curve falls or is flat end to end (LSB {lsb} V)"
+        )));
+    }
+    let inl = volts
+        .iter()
+        .enumerate()
+        .map(|(code, v)| (v - volts[0]) / lsb - code as f64)
+        .collect();
+    let dnl = volts
+        .windows(2)
+        .map(|w| (w[1] - w[0]) / lsb - 1.0)
+        .collect();
+    Ok(Linearity { lsb, inl, dnl })
+}
+
+/// Index and value of the largest magnitude; the first of equals.
+fn worst(values: &[f64]) -> (usize, f64) {
+    let mut best = (0, values[0]);
+    for (i, v) in values.iter().enumerate() {
+        if v.abs() > best.1.abs() {
+            best = (i, *v);
+        }
+    }
+    best
+}
+
+pub fn static_figures(path: &Path) -> Result<Figures, Error> {
+    let all: Vec<usize> = (0..CODES).collect();
+    let volts: Vec<f64> = read_codes(path, &all)?
+        .into_iter()
+        .map(|(_, v)| v)
+        .collect();
+    let curve = linearity(&volts)?;
+    let (inl_code, inl) = worst(&curve.inl);
+    let (dnl_step, dnl) = worst(&curve.dnl);
+    let rising = volts.windows(2).all(|w| w[1] > w[0]);
+    Ok(vec![
+        ("inl_abs_max_lsb".into(), inl.abs()),
+        ("dnl_abs_max_lsb".into(), dnl.abs()),
+        ("monotonic".into(), if rising { 1.0 } else { 0.0 }),
+        ("inl_worst_code".into(), inl_code as f64),
+        ("dnl_worst_code".into(), (dnl_step + 1) as f64),
+        ("lsb_uv".into(), curve.lsb * 1e6),
+    ])
+}
+
+/// Codes of the carry bench: both ends, then 16k - 1 and 16k for k = 1 to 15.
+pub fn carry_codes() -> Vec<usize> {
+    let mut codes = vec![0, CODES - 1];
+    for k in 1..SEGMENTS {
+        codes.push(k * TAPS - 1);
+        codes.push(k * TAPS);
+    }
+    codes.sort();
+    codes
+}
+
+pub fn carry_figures(path: &Path) -> Result<Figures, Error> {
+    let found = read_codes(path, &carry_codes())?;
+    let at = |code: usize| found.iter().find(|(c, _)| *c == code).unwrap().1;
+    let lsb = (at(CODES - 1) - at(0)) / (CODES - 1) as f64;
+    if !(lsb > 0.0) {
+        return Err(input(
+            path,
+            0,
+            format!("codes 0 and 255 give an LSB of {lsb} V"),
+        ));
+    }
+    let dnl: Vec<f64> = (1..SEGMENTS)
+        .map(|k| (at(k * TAPS) - at(k * TAPS - 1)) / lsb - 1.0)
+        .collect();
+    let (node, largest) = worst(&dnl);
+    let least = dnl.iter().cloned().fold(f64::INFINITY, f64::min);
+    Ok(vec![
+        ("dnl_abs_max_lsb".into(), largest.abs()),
+        ("dnl_min_lsb".into(), least),
+        ("dnl_worst_node".into(), (node + 1) as f64),
+    ])
+}
+
+/// One settle step as the deck lists it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Step {
+    pub from: usize,
+    pub to: usize,
+    pub edge: f64, // s, the 50 % point of the input edge
+    pub final_volts: f64,
+    pub lsb: f64,
+}
+
+impl Step {
+    pub fn wave(&self, dir: &Path) -> PathBuf {
+        dir.join(format!("settle_{}_{}.dat", self.from, self.to))
+    }
+}
+
+/// Time from the edge to the last moment that OUT lies outside final ± band, interpolated
+/// between samples; zero when it never leaves the band after the edge.
+pub fn settling(wave: &[(f64, f64)], edge: f64, target: f64, band: f64) -> Result<f64, Error> {
+    let (&(t_end, v_end), _) = wave
+        .split_last()
+        .ok_or_else(|| Error::Model("an empty waveform".into()))?;
+    if wave.windows(2).any(|w| !(w[1].0 > w[0].0)) {
+        return Err(Error::Model(
+            "time does not rise from sample to sample".into(),
+        ));
+    }
+    if (v_end - target).abs() > band {
+        return Err(Error::Model(format!(
+            "OUT is {:.3} mV from its final value at the end of the run, {:.3} ns",
+            (v_end - target) * 1e3,
+            t_end * 1e9
+        )));
+    }
+    let Some(i) = wave.iter().rposition(|(_, v)| (v - target).abs() > band) else {
+        return Ok(0.0);
+    };
+    let (t0, v0) = wave[i];
+    let (t1, v1) = wave[i + 1];
+    let d0 = v0 - target;
+    let d1 = v1 - target;
+    let edge_of_band = if d0 > 0.0 { band } else { -band };
+    let crossing = t0 + (t1 - t0) * (d0 - edge_of_band) / (d0 - d1);
+    Ok((crossing - edge).max(0.0))
+}
+
+pub fn settle_figures(dir: &Path) -> Result<Figures, Error> {
+    let list = dir.join("settle.txt");
+    let mut steps = Vec::new();
+    for (line, v) in read_columns(&list, 5)? {
+        let code = |x: f64| {
+            if x >= 0.0 && x.fract() == 0.0 && x < CODES as f64 {
+                Ok(x as usize)
+            } else {
+                Err(input(&list, line, format!("{x} is not a code of 0 to 255")))
+            }
+        };
+        if !(v[4] > 0.0) {
+            return Err(input(&list, line, format!("LSB of {} V", v[4])));
+        }
+        steps.push(Step {
+            from: code(v[0])?,
+            to: code(v[1])?,
+            edge: v[2],
+            final_volts: v[3],
+            lsb: v[4],
+        });
+    }
+    let mut figures = Vec::new();
+    let mut worst: Option<f64> = None;
+    for step in &steps {
+        let path = step.wave(dir);
+        let wave: Vec<(f64, f64)> = read_columns(&path, 2)?
+            .into_iter()
+            .map(|(_, v)| (v[0], v[1]))
+            .collect();
+        let t = settling(&wave, step.edge, step.final_volts, 0.5 * step.lsb)
+            .map_err(|e| input(&path, 0, e.to_string()))?;
+        let ns = t * 1e9;
+        figures.push((format!("t_{}_{}_ns", step.from, step.to), ns));
+        worst = Some(worst.map_or(ns, |w: f64| w.max(ns)));
+    }
+    let worst = worst.ok_or_else(|| input(&list, 0, "no steps"))?;
+    figures.insert(0, ("t_settle_ns".into(), worst));
+    Ok(figures)
+}

@@ -1,0 +1,555 @@
+use std::fmt::Write;
+
+use crate::Error;
+use crate::cells::mos::micron_name;
+use crate::cells::{self, Cell, Device, MosKind, pair, resistor};
+use crate::design::{Design, Unit};
+use crate::model::impedance::Select;
+use crate::tech::Kit;
+
+/// One subcircuit of the dac8 hierarchy and the subcircuits it instantiates.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub body: Vec<String>,
+    pub uses: Vec<String>,
+}
+
+impl Subckt {
+    fn new(name: &str, ports: Vec<String>) -> Subckt {
+        Subckt {
+            name: name.to_string(),
+            ports,
+            body: Vec::new(),
+            uses: Vec::new(),
+        }
+    }
+
+    fn leaf(cell: &Cell) -> Subckt {
+        let text = crate::spice::subcircuit(cell);
+        let lines: Vec<&str> = text.lines().collect();
+        Subckt {
+            name: cell.name.clone(),
+            ports: cell.ports.clone(),
+            body: lines[1..lines.len() - 1]
+                .iter()
+                .map(|l| l.to_string())
+                .collect(),
+            uses: Vec::new(),
+        }
+    }
+
+    fn instance(&mut self, name: &str, cell: &str, nets: &[String]) {
+        self.body.push(format!("X{name} {} {cell}", nets.join(" ")));
+        if !self.uses.iter().any(|u| u == cell) {
+            self.uses.push(cell.to_string());
+        }
+    }
+
+    pub fn text(&self) -> String {
+        let mut out = String::new();
+        writeln!(out, ".subckt {} {}", self.name, self.ports.join(" ")).unwrap();
+        for line in &self.body {
+            writeln!(out, "{line}").unwrap();
+        }
+        writeln!(out, ".ends {}", self.name).unwrap();
+        out
+    }
+}
+
+fn nets(names: &[&str]) -> Vec<String> {
+    names.iter().map(|n| n.to_string()).collect()
+}
+
+fn numbered(stem: &str, count: usize) -> Vec<String> {
+    (0..count).map(|i| format!("{stem}{i}")).collect()
+}
+
+fn mos(name: &str, kind: MosKind, pins: [&str; 4], width: i32, length: i32) -> Device {
+    Device::Mos {
+        name: name.to_string(),
+        kind,
+        drain: pins[0].to_string(),
+        gate: pins[1].to_string(),
+        source: pins[2].to_string(),
+        bulk: pins[3].to_string(),
+        width,
+        length,
+        fingers: 1,
+    }
+}
+
+fn gate_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
+    Cell {
+        name: name.to_string(),
+        ports: nets(ports),
+        devices,
+        drawing: Default::default(),
+    }
+}
+
+// LOGIC GATES
+const LOGIC_LENGTH: i32 = 130;
+const LOGIC_N: i32 = 1000;
+const LOGIC_P: i32 = 2000;
+
+/// Inverter on VDD.
+pub fn inv() -> Cell {
+    use MosKind::*;
+    gate_cell(
+        "inv",
+        &["IN", "OUT", "VDD", "VSS"],
+        vec![
+            mos(
+                "MN0",
+                Nmos,
+                ["OUT", "IN", "VSS", "VSS"],
+                LOGIC_N,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MP0",
+                Pmos,
+                ["OUT", "IN", "VDD", "VDD"],
+                LOGIC_P,
+                LOGIC_LENGTH,
+            ),
+        ],
+    )
+}
+
+/// Two-input NAND on VDD; the series NMOS are twice as wide.
+pub fn nand2() -> Cell {
+    use MosKind::*;
+    gate_cell(
+        "nand2",
+        &["A", "B", "OUT", "VDD", "VSS"],
+        vec![
+            mos(
+                "MN0",
+                Nmos,
+                ["OUT", "A", "X", "VSS"],
+                2 * LOGIC_N,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MN1",
+                Nmos,
+                ["X", "B", "VSS", "VSS"],
+                2 * LOGIC_N,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MP0",
+                Pmos,
+                ["OUT", "A", "VDD", "VDD"],
+                LOGIC_P,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MP1",
+                Pmos,
+                ["OUT", "B", "VDD", "VDD"],
+                LOGIC_P,
+                LOGIC_LENGTH,
+            ),
+        ],
+    )
+}
+
+/// Two-input NOR on VDD; the series PMOS are twice as wide.
+pub fn nor2() -> Cell {
+    use MosKind::*;
+    gate_cell(
+        "nor2",
+        &["A", "B", "OUT", "VDD", "VSS"],
+        vec![
+            mos(
+                "MN0",
+                Nmos,
+                ["OUT", "A", "VSS", "VSS"],
+                LOGIC_N,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MN1",
+                Nmos,
+                ["OUT", "B", "VSS", "VSS"],
+                LOGIC_N,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MP0",
+                Pmos,
+                ["X", "A", "VDD", "VDD"],
+                2 * LOGIC_P,
+                LOGIC_LENGTH,
+            ),
+            mos(
+                "MP1",
+                Pmos,
+                ["OUT", "B", "X", "VDD"],
+                2 * LOGIC_P,
+                LOGIC_LENGTH,
+            ),
+        ],
+    )
+}
+
+/// Gate widths and fingers of a sweep stem such as w8_l130, as the sweep draws them.
+pub fn switch_size(stem: &str) -> Result<(i32, i32, usize), Error> {
+    cells::sweep_grid()
+        .into_iter()
+        .find(|p| p.stem() == stem)
+        .map(|p| (p.width, p.length, p.fingers))
+        .ok_or_else(|| Error::UnknownCell(format!("switch {stem} is not in the sweep grid")))
+}
+
+/// The transmission gate of a design's switch stem.
+pub fn switch_cell(kit: Kit, stem: &str) -> Result<Cell, Error> {
+    let (width, length, fingers) = switch_size(stem)?;
+    pair::tg(kit, width, length, fingers)
+}
+
+/// Cell name of a switch stem's transmission gate, as tg_w8_l130_f4.
+pub fn switch_name(stem: &str) -> Result<String, Error> {
+    let (width, length, fingers) = switch_size(stem)?;
+    Ok(format!(
+        "tg_w{}_l{}_f{}",
+        micron_name(width),
+        length,
+        fingers
+    ))
+}
+
+fn resistor_cell(kit: Kit, name: &str, unit: Unit) -> Result<Cell, Error> {
+    resistor::rppd_unit(kit, name, unit.width_nm, unit.length_nm)
+}
+
+/// One output of a 4-to-16 decoder: A to D are its address lines in the polarity that selects
+/// it, GN its NMOS gate drive on VDD and GP its PMOS gate drive on VREFH.
+fn dec_slice() -> Subckt {
+    let mut s = Subckt::new(
+        "dec_slice",
+        nets(&["A", "B", "C", "D", "GN", "GP", "VDD", "VREFH", "VSS"]),
+    );
+    s.instance("0", "nand2", &nets(&["A", "B", "X0", "VDD", "VSS"]));
+    s.instance("1", "nand2", &nets(&["C", "D", "X1", "VDD", "VSS"]));
+    s.instance("2", "nor2", &nets(&["X0", "X1", "S", "VDD", "VSS"]));
+    s.instance("3", "inv", &nets(&["S", "SB", "VDD", "VSS"]));
+    s.instance("4", "inv", &nets(&["SB", "GN", "VDD", "VSS"]));
+    s.instance("5", "inv_ref", &nets(&["GN", "GP", "VREFH", "VSS"]));
+    s
+}
+
+/// 4-to-16 decoder: output k is selected by D3..D0 = k.
+fn decoder() -> Subckt {
+    let mut ports = nets(&["D3", "D2", "D1", "D0"]);
+    ports.extend(numbered("GN", 16));
+    ports.extend(numbered("GP", 16));
+    ports.extend(nets(&["VDD", "VREFH", "VSS"]));
+    let mut s = Subckt::new("decoder", ports);
+    for bit in 0..4 {
+        s.instance(
+            &format!("B{bit}"),
+            "inv",
+            &[
+                format!("D{bit}"),
+                format!("C{bit}"),
+                "VDD".into(),
+                "VSS".into(),
+            ],
+        );
+        s.instance(
+            &format!("T{bit}"),
+            "inv",
+            &[
+                format!("C{bit}"),
+                format!("T{bit}"),
+                "VDD".into(),
+                "VSS".into(),
+            ],
+        );
+    }
+    for k in 0..16 {
+        let mut pins: Vec<String> = (0..4)
+            .rev()
+            .map(|bit| {
+                if k >> bit & 1 == 1 {
+                    format!("T{bit}")
+                } else {
+                    format!("C{bit}")
+                }
+            })
+            .collect();
+        pins.extend([
+            format!("GN{k}"),
+            format!("GP{k}"),
+            "VDD".into(),
+            "VREFH".into(),
+            "VSS".into(),
+        ]);
+        s.instance(&format!("S{k}"), "dec_slice", &pins);
+    }
+    s
+}
+
+/// Both gate drives of one select bit, true and complement, for the tree.
+fn bit_driver() -> Subckt {
+    let mut s = Subckt::new(
+        "bit_driver",
+        nets(&["D", "GNT", "GNC", "GPT", "GPC", "VDD", "VREFH", "VSS"]),
+    );
+    s.instance("0", "inv", &nets(&["D", "B", "VDD", "VSS"]));
+    s.instance("1", "inv", &nets(&["B", "T", "VDD", "VSS"]));
+    s.instance("2", "inv", &nets(&["B", "GNT", "VDD", "VSS"]));
+    s.instance("3", "inv", &nets(&["T", "GNC", "VDD", "VSS"]));
+    s.instance("4", "inv_ref", &nets(&["GNT", "GPT", "VREFH", "VSS"]));
+    s.instance("5", "inv_ref", &nets(&["GNC", "GPC", "VREFH", "VSS"]));
+    s
+}
+
+fn select_ports() -> Vec<String> {
+    let mut ports = numbered("T", 16);
+    ports.extend(nets(&[
+        "OUT", "D3", "D2", "D1", "D0", "VDD", "VREFH", "VSS",
+    ]));
+    ports
+}
+
+/// Decoded fine select: one switch from each tap to OUT.
+fn fine_select_decoded(select: &str) -> Subckt {
+    let mut s = Subckt::new("fine_select", select_ports());
+    let mut pins = nets(&["D3", "D2", "D1", "D0"]);
+    pins.extend(numbered("GN", 16));
+    pins.extend(numbered("GP", 16));
+    pins.extend(nets(&["VDD", "VREFH", "VSS"]));
+    s.instance("DEC", "decoder", &pins);
+    for j in 0..16 {
+        s.instance(
+            &format!("SW{j}"),
+            select,
+            &[
+                format!("T{j}"),
+                "OUT".into(),
+                format!("GN{j}"),
+                format!("GP{j}"),
+                "VREFH".into(),
+                "VSS".into(),
+            ],
+        );
+    }
+    s
+}
+
+/// Four-level tree: level b joins pairs of the level below under bit b.
+fn fine_select_tree(select: &str) -> Subckt {
+    let mut s = Subckt::new("fine_select", select_ports());
+    for bit in 0..4 {
+        s.instance(
+            &format!("BIT{bit}"),
+            "bit_driver",
+            &[
+                format!("D{bit}"),
+                format!("GNT{bit}"),
+                format!("GNC{bit}"),
+                format!("GPT{bit}"),
+                format!("GPC{bit}"),
+                "VDD".into(),
+                "VREFH".into(),
+                "VSS".into(),
+            ],
+        );
+    }
+    let mut below = numbered("T", 16);
+    for bit in 0..4 {
+        let above: Vec<String> = if bit == 3 {
+            vec!["OUT".into()]
+        } else {
+            numbered(&format!("L{}_", bit + 1), below.len() / 2)
+        };
+        for (i, node) in below.iter().enumerate() {
+            let (gn, gp) = if i % 2 == 1 {
+                (format!("GNT{bit}"), format!("GPT{bit}"))
+            } else {
+                (format!("GNC{bit}"), format!("GPC{bit}"))
+            };
+            s.instance(
+                &format!("SW{bit}_{i}"),
+                select,
+                &[
+                    node.clone(),
+                    above[i / 2].clone(),
+                    gn,
+                    gp,
+                    "VREFH".into(),
+                    "VSS".into(),
+                ],
+            );
+        }
+        below = above;
+    }
+    s
+}
+
+fn coarse_string() -> Subckt {
+    let mut ports = numbered("N", 17);
+    ports.push("VSS".into());
+    let mut s = Subckt::new("coarse_string", ports);
+    for k in 0..16 {
+        for (half, (a, b)) in [
+            (format!("N{k}"), format!("M{k}")),
+            (format!("M{k}"), format!("N{}", k + 1)),
+        ]
+        .into_iter()
+        .enumerate()
+        {
+            s.instance(&format!("R{k}_{half}"), "rc_unit", &[a, b, "VSS".into()]);
+        }
+    }
+    s
+}
+
+/// R_LE from the bottom bus to T0, 15 R_F up to T15, R_LE to the top bus.
+fn fine_string() -> Subckt {
+    let mut ports = nets(&["BB", "TB"]);
+    ports.extend(numbered("T", 16));
+    ports.push("VSS".into());
+    let mut s = Subckt::new("fine_string", ports);
+    s.instance("LE0", "rle", &nets(&["BB", "T0", "VSS"]));
+    for j in 0..15 {
+        s.instance(
+            &format!("F{j}"),
+            "rf_unit",
+            &[format!("T{j}"), format!("T{}", j + 1), "VSS".into()],
+        );
+    }
+    s.instance("LE1", "rle", &nets(&["T15", "TB", "VSS"]));
+    s
+}
+
+/// Bottom-bus switch of node k and top-bus switch of node k+1 share decoder output k.
+fn coarse_switches(design: &Design) -> Result<Subckt, Error> {
+    let mut ports = numbered("N", 17);
+    ports.extend(nets(&["BB", "TB"]));
+    ports.extend(numbered("GN", 16));
+    ports.extend(numbered("GP", 16));
+    ports.extend(nets(&["VREFH", "VSS"]));
+    let mut s = Subckt::new("coarse_switches", ports);
+    for k in 0..16 {
+        for (label, stem, node, bus) in [
+            ("B", &design.bottom[k], k, "BB"),
+            ("T", &design.top[k], k + 1, "TB"),
+        ] {
+            s.instance(
+                &format!("{label}{node}"),
+                &switch_name(stem)?,
+                &[
+                    format!("N{node}"),
+                    bus.into(),
+                    format!("GN{k}"),
+                    format!("GP{k}"),
+                    "VREFH".into(),
+                    "VSS".into(),
+                ],
+            );
+        }
+    }
+    Ok(s)
+}
+
+pub const DAC8_PORTS: [&str; 13] = [
+    "VREFH", "VREFL", "D7", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "OUT", "VDD", "VSS",
+];
+
+fn dac8() -> Subckt {
+    let mut s = Subckt::new("dac8", nets(&DAC8_PORTS));
+    let mut string = vec!["VREFL".to_string()];
+    string.extend((1..16).map(|k| format!("N{k}")));
+    string.extend(nets(&["VREFH", "VSS"]));
+    s.instance("STRING", "coarse_string", &string);
+
+    let mut decoder = nets(&["D7", "D6", "D5", "D4"]);
+    decoder.extend(numbered("GN", 16));
+    decoder.extend(numbered("GP", 16));
+    decoder.extend(nets(&["VDD", "VREFH", "VSS"]));
+    s.instance("DECODER", "decoder", &decoder);
+
+    let mut switches = string[..17].to_vec();
+    switches.extend(nets(&["BB", "TB"]));
+    switches.extend(numbered("GN", 16));
+    switches.extend(numbered("GP", 16));
+    switches.extend(nets(&["VREFH", "VSS"]));
+    s.instance("SWITCHES", "coarse_switches", &switches);
+
+    let mut fine = nets(&["BB", "TB"]);
+    fine.extend(numbered("T", 16));
+    fine.push("VSS".into());
+    s.instance("FINE", "fine_string", &fine);
+
+    let mut select = numbered("T", 16);
+    select.extend(nets(&[
+        "OUT", "D3", "D2", "D1", "D0", "VDD", "VREFH", "VSS",
+    ]));
+    s.instance("SELECT", "fine_select", &select);
+    s
+}
+
+/// Every subcircuit of dac8 for a design, leaves first.
+pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
+    let mut all = vec![
+        Subckt::leaf(&resistor_cell(kit, "rc_unit", design.rc_unit)?),
+        Subckt::leaf(&resistor_cell(kit, "rf_unit", design.rf_unit)?),
+        Subckt::leaf(&resistor_cell(kit, "rle", design.rle_unit)?),
+    ];
+    let mut stems: Vec<&String> = design.bottom.iter().chain(&design.top).collect();
+    stems.push(&design.select);
+    stems.sort_by_key(|stem| switch_size(stem).unwrap_or_default());
+    stems.dedup();
+    for stem in stems {
+        all.push(Subckt::leaf(&switch_cell(kit, stem)?));
+    }
+    for cell in [inv(), nand2(), nor2(), pair::inv_ref(kit)?] {
+        all.push(Subckt::leaf(&cell));
+    }
+    all.push(dec_slice());
+    all.push(decoder());
+    let select = switch_name(&design.select)?;
+    match design.select_style()? {
+        Select::Decoded => all.push(fine_select_decoded(&select)),
+        Select::Tree => {
+            all.push(bit_driver());
+            all.push(fine_select_tree(&select));
+        }
+    }
+    all.push(coarse_string());
+    all.push(fine_string());
+    all.push(coarse_switches(design)?);
+    all.push(dac8());
+    Ok(all)
+}
+
+/// The file of one cell: the cell and every subcircuit below it, leaves first.
+pub fn file_of(all: &[Subckt], name: &str) -> Result<String, Error> {
+    let mut needed = vec![name.to_string()];
+    let mut i = 0;
+    while i < needed.len() {
+        let cell = all
+            .iter()
+            .find(|s| s.name == needed[i])
+            .ok_or_else(|| Error::UnknownCell(needed[i].clone()))?;
+        for used in &cell.uses {
+            if !needed.contains(used) {
+                needed.push(used.clone());
+            }
+        }
+        i += 1;
+    }
+    let mut out = format!("* {name}, generated by bohtap netlist from the design file\n");
+    for cell in all.iter().filter(|s| needed.contains(&s.name)) {
+        out.push('\n');
+        out.push_str(&cell.text());
+    }
+    Ok(out)
+}
