@@ -9,11 +9,11 @@ all: netlist gds
 $(BOHTAP): $(SOURCES)
 	$(CARGO) build --release --locked
 
-netlist: $(BOHTAP)
-	$(BOHTAP) netlist --out build/cells
+netlist: $(BOHTAP) design/dac8.toml
+	$(BOHTAP) netlist --design design/dac8.toml --out build/cells
 
-gds: $(BOHTAP)
-	$(BOHTAP) layout --out build/gds
+gds: $(BOHTAP) design/dac8.toml
+	$(BOHTAP) layout --design design/dac8.toml --out build/gds
 
 test: all
 	$(CARGO) test --release --locked

@@ -3,8 +3,8 @@ Design review
 
 This table carries the findings of the review of the plan (Design review of the dac8 plan), the findings after the first sizing and the cases found here, each with the test or run that covers it.
 A row stays open until that test or run exists in this repository and passes.
-The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model and the sizer are built.
-The DAC netlist, its benches and the model-versus-ngspice proofs are not, so most rows are still open, and every figure of the model stays a prediction until a bench measures it.
+The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model, the sizer, the dac8 netlist and its five benches are built.
+The layout of dac8 and the model-versus-ngspice proofs are not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - high
      - Steps 0→136, 255→119, 0→120, 255→135, 0→8 and 255→247 are added to ``settle``, and the sizer rates settling at every code.
      - ``settle`` at every corner, and the agreement test on 0→136 against the RC model within 20 %.
-     - open: the sizer rates settling with the distributed RC model at the bench's 12 steps and at 0 and 255 to the code of the highest Rout of each corner (``settling_of_one_rc_against_hand_calculation``, ``settle_steps_are_the_specification_list``). The settle bench and the agreement test are not built yet.
+     - open: ``settle`` runs the 12 steps at every corner in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8). The slowest is 255→119 at ``ss_cold_rc``, 176.4 ns against the sizer's 175.75 ns for 255→120 there. The agreement test on 0→136 against the RC model is not built yet.
    * - DR2
      - The Rout check used Eq. 17 to 19 at every code. A correct netlist gives 5 to 28 kΩ at codes 0, 64, 128, 200 and 255 against 29.4 kΩ from Eq. 18, so CI would fail a good design.
      - high
@@ -45,19 +45,19 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - high
      - PMOS gate drivers and switch NWells are supplied from VREFH, the corner ``ff_hot_lv`` is added and the switch sweep records off conductance at small voltage.
      - ``static`` and ``carry`` at ``ff_hot_lv``.
-     - open: ``inv_ref`` is drawn and passes DRC, LVS and extraction, the switch sweep holds every PMOS gate and NWell at VREFH, ``ff_hot_lv`` is a corner of the specification and the sweep records the off conductance. ``dec_slice``, the switch banks and the static and carry benches are not built yet.
+     - closed on the schematic: ``static`` and ``carry`` at ``ff_hot_lv`` in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8) give INL 0.461 LSB, DNL 0.275 LSB and a monotonic output, with every PMOS gate driven from VREFH by ``dec_slice``. The layout is not drawn yet.
    * - DR6
      - With VREF present and VDD between 0 and 0.7 V the upper PMOS switches of both buses turn on and short VREFH to VREFL (0.16 mA at 0.7 V, 33 to 53 mA at 0 V through forward-biased NWells).
      - medium
      - The VREFH gate drivers hold every PMOS off while VDD is absent. ``iref`` ramps VDD from 0 V with VREF present and VREF with VDD at 0 V.
      - ``iref`` at every corner.
-     - open: the iref bench and ``dec_slice`` are not built yet.
+     - closed on the schematic: ``iref`` ramps VDD from 0 V with VREF present at codes 0, 128 and 255 and ramps VREF with VDD at 0 V, at every corner. The first driver (PMOS 2/0.13 um) let 54 µA per driver cross from VREFH to VSS while VDD passed mid-rail, and the bench drew 151.5 µA at ``tt``, 179.5 µA at ``ff_cold`` and 199.6 µA at ``ff_hot_lv``. With the weak 0.3/0.5 um pull-up the worst is 145.8 µA at ``ss_cold`` (see The PMOS gate driver in Benches of dac8).
    * - DR7
      - Switch capacitance on the coarse nodes, buses and tree is charged through the fine string. At R_F = 6 kΩ no tree size brought 0→136 at ``ss_hot`` below 279 ns, and with a 16/32 um tree the quarter-width fault settled faster than the design.
      - high
      - R_F is searched from 3 to 5 kΩ, settling comes from a distributed RC model with swept capacitances and switches are kept as small as DNL allows. The quarter-width fault entry stays and is listed as a miss if the design does not fail it.
      - Agreement test on settling, and ``settle`` at ``ss_hot`` and ``ss_cold_rc``.
-     - open: the sweep records the closed and open switch capacitance, the sizer settles a distributed RC model with them, R_F is searched from 3 to 5 kΩ and every switch starts at the least gate. The settle bench, the agreement test and the quarter-width fault are not built yet.
+     - open: the search now runs R_F from 1 to 5 kΩ. ``settle`` passes at every corner (176.4 ns at ``ss_cold_rc``), and the quarter-width fault is caught by ``spec:settle`` at ``ss_cold_rc`` (344.3 ns). The agreement test on settling is not built yet.
    * - DR8
      - At codes 0 to 15 the bottom bus sits at VREFL, and 15 off switches leak out of the coarse nodes. The example sizing gave carry DNL +0.55 LSB and INL 0.63 LSB at ff, 125 °C, and L = 0.3 um leaked more than 0.13 um.
      - medium
@@ -69,25 +69,25 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - medium
      - ``inl`` and ``monotonic`` hold at every corner, and ``inl_mc`` and ``monotonic_mc`` run 30 samples at ``tt`` and ``ff_hot_lv``.
      - Sign-off ``spec`` check.
-     - open: the rows are in the locked specification, but the static bench and the sign-off run do not exist yet.
+     - closed on the schematic: ``inl`` and ``monotonic`` hold at all six corners and ``inl_mc`` and ``monotonic_mc`` in all 30 samples at ``tt`` and at ``ff_hot_lv`` in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8) (worst sample INL 0.535 LSB at ``ff_hot_lv``).
    * - DR10
      - ss, −40 °C and 1.08 V with high resistors and capacitors has 1.4 to 1.5 times the Rout·C of ``ss_cold``, and no corner covered it.
      - medium
      - Corner ``ss_cold_rc`` is added.
      - ``settle`` at ``ss_cold_rc``.
-     - open: the corner is in the locked specification, but the settle bench is not built yet.
+     - closed on the schematic: ``settle`` at ``ss_cold_rc`` is the slowest corner, 176.4 ns, in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8).
    * - DR11
      - If the sizer picks the decoded fine select, a fault that swaps the tree's select lines has nothing to act on and the faults check fails.
      - low
      - D0 and D1 are swapped where the fine select receives them, which exists in both styles.
      - Fault entry ``tree_swap`` fails ``spec:monotonic`` in both styles.
-     - open: the fine select, the fault patches and the static bench are not built yet.
+     - closed on the schematic: the ``tree_swap`` entry is caught by ``spec:monotonic`` on the decoded design in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8). On the tree copy ``tests/cases/design/tree.toml`` a direct ngspice run of ``static`` at ``tt`` gave monotonic 1 (INL 0.162 LSB) without the patch and 0 (DNL 2.02 LSB) with it. That run is outside signoff, because the sized design is decoded.
    * - DR12
      - The plan gave −0.6 LSB for the shorted-R_LE fault. Eq. 13 gives (2·Ron + R_C)/R_F − 1, about −0.75 to −0.85 LSB.
      - low
      - The figure is corrected in the plan.
      - Fault entry ``rle_short``.
-     - open: the end resistors, the fault patch and the carry bench are not built yet.
+     - closed on the schematic: the ``rle_short`` entry is caught by ``spec:carry_dnl``, −0.741 LSB at ``ff_cold`` and −0.705 LSB at ``tt`` (direct run), beside (2·Ron + R_C)/R_F − 1 ≈ −0.67 LSB with Ron ≈ 200 Ω.
    * - VR1
      - VREFL is a port so that a tile can lift it, but every bench and the sizing hold it at 0 V. Lifting it moves the switch dead zone onto nodes that were sized small. With VREFL = 0.3 V at ss, 1.08 V, −40 °C an 8/16 um switch at L = 0.13 um has 10.5 kΩ at node 4 (0.525 V) and 10.1 kΩ at node 5 (0.581 V), and the carry DNL there is about +3.5 to +5.1 LSB against 0.5 LSB.
      - high
@@ -105,7 +105,13 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - high
      - Every open select and tree switch enters the nodal solve and the stepped network as its off conductance at the mean of its two nodes, and the design is sized again. The select is searched at every channel length, because near VREFH the longer channel leaks less and has less dead-zone Ron.
      - ``sl1_open_selects_divide_out_against_hand_calculation`` (the conductance divider at OUT), ``sl1_tree_isolates_the_taps_better_than_the_decoded_row`` and ``sl1_first_design_against_the_second_simulation``, in which the model gives the first design INL 0.960 LSB at code 244 and DNL 0.294 LSB on 254 to 255 against 1.04 and 0.32. Then ``static`` at ``ff_hot_lv``.
-     - open: the model carries the path, but ``static`` at ``ff_hot_lv`` is not built yet (IR3).
+     - closed on the schematic: ``static`` at ``ff_hot_lv`` gives INL 0.461 LSB against the sizer's 0.480 LSB, in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8).
+   * - SL2
+     - At the default tolerance ngspice moved the DNL of the static sweep by up to 0.015 LSB and moved the worst carry at ``ss_cold`` from node 13 to node 8.
+     - low
+     - The static and carry decks run at reltol = 1e-7.
+     - ``static`` and ``carry``.
+     - closed: both decks set reltol = 1e-7, and ``static`` at ``tt`` gave the same INL (0.16256 LSB at code 127) and DNL (0.24882 LSB at code 128) as the earlier loop of single operating points.
    * - SL3
      - The sizer's Eq. 12 and 13 carried R_C(1 + δR) as printed in the analysis, while Eq. 10 and 11 give R_C(1 + 2δR). At δR = 1 % Eq. 10 moved the step by 17.36 µV and the code's Eq. 12 by 8.79 µV.
      - low
@@ -129,4 +135,10 @@ The DAC netlist, its benches and the model-versus-ngspice proofs are not, so mos
      - medium
      - The model's figures stay predictions. The first measurement is ``static`` and ``carry`` at ``ff_hot_lv``, and no pending row is removed before them.
      - ``static`` and ``carry`` at ``ff_hot_lv``.
-     - open: neither bench is built yet, and every ``dac8:spec`` row stays pending.
+     - closed on the schematic: ``static`` and ``carry`` at ``ff_hot_lv`` ran before any pending row was narrowed, and the model's 0.480 LSB INL and 0.274 LSB DNL there measure 0.461 and 0.275 LSB.
+   * - IR5
+     - The sign-off budget was estimated for five corners and Monte Carlo at ``tt`` only. Six corners, 60 samples, the VREFL rows and the fault copies roughly double the static and settle runs.
+     - medium
+     - One run of each bench is timed and the runs are counted before the faults and VREFL rows are added. VREFL rows are held at the corners that bound them if the total passes 40 minutes.
+     - Signoff's time in each closing note.
+     - open: counted and timed for this issue (see Run count and time in Benches of dac8). The VREFL rows are not added yet.

@@ -32,19 +32,20 @@ Each figure is predicted at each corner of the specification and held to the lim
 - The mismatch sigma at mid-scale follows Eq. 7 and 9 (Section II.B) with the rppd local variation of the kit's mismatch library.
 - Output resistance and settling come from the same network with the swept switch capacitances and the 1 pF load, stepped by backward Euler at 0.25 ns for 1 µs. The stepped network holds every term of the static solve at the final code, leakage included, so each step settles to the static figure. A step has settled when OUT stays within 0.5 LSB of it. The steps are the 12 of the settle bench and, at each corner, 0 and 255 to the code of the highest output resistance.
 - Noise is 4kT·Rout of the network plus the rppd flicker noise of every string resistor carried to OUT, at codes 128, 119, 120, 135 and 136. The flicker formula was checked against ngspice (see Flicker noise of rppd).
-- The search runs R_F from 3 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate. At the worst linearity miss, the closed switches of highest Ron are widened one step of the grid. For a carry these are the two switches of its node, and for an INL miss the two of the worst code's segment and the two end switches, which anchor the endpoint fit. This repeats until the linearity bounds hold.
+- The search runs R_F from 1 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate. At the worst linearity miss, the closed switches of highest Ron are widened one step of the grid. For a carry these are the two switches of its node, and for an INL miss the two of the worst code's segment and the two end switches, which anchor the endpoint fit. This repeats until the linearity bounds hold.
 - The select is then tried in both styles at every channel length, from the least width up, until a width passes or misses a static bound. Within one length a wider select only leaks more. Near VREFH at ``ff_hot_lv`` the longer channel leaks less and has less dead-zone Ron (see Switch sweep), so every length is tried. Among the R_F that pass, the least summed cell area wins.
 - R_C is two ``rc_unit`` of 4 x 5.5 um and is not searched.
 - Every figure is solved over the VREFL range below as well as over the corners.
 
 The search is greedy, so a smaller design that needs two switches widened at once can be missed.
 The network has no wiring capacitance or resistance, no decoder delay and no charge injection, and it reads the off current of a select switch about 8 % low (see Select leakage).
+Its VREF current is that of the strings alone. During the VDD ramp of the ``iref`` bench the PMOS gate drivers and the charging of the load add up to about 34 µA more, which the sizer does not carry (see The VREF current in Benches of dac8).
 Signoff's benches on the netlist and on the extracted netlist are the measure of all of these.
 
 Result
 ------
 
-From ``make design`` at commit 73ebd63 on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV.
+From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV. The run at commit 73ebd63 chose this design, and the rerun with R_F searched from 1 kΩ chose it again.
 The run writes ``design/dac8.toml`` and beside it ``design/dac8.report``, the predicted figure of every row at every corner and VREFL point.
 Both are generated, committed, and compared by CI with a fresh run.
 
@@ -129,6 +130,19 @@ At ``ff_hot_lv`` leakage adds -0.463 LSB to the INL and +0.177 LSB to the DNL at
 The model is monotonic at every corner.
 
 These are model figures. None is signed off until the DAC is built and signoff's benches pass on its netlist and on its extracted netlist.
+
+Where the R_F search stops
+--------------------------
+
+The search ran from 3 to 5 kΩ, and a design with R_F = 3.0 kΩ had come out at its lower end (``tests/cases/design/good.toml``), so the search now starts at 1 kΩ.
+The section "fine resistor search" of ``design/dac8.report`` lists every step. In short:
+
+- From 2.25 kΩ up, the fitted R_LE can be drawn, and every R_F except 2.75, 4.0, 4.5, 4.75 and 5.0 kΩ meets every margin. 3.5 kΩ wins on area, 2680 um² against 2682 um² at 3.75 kΩ and 2739 um² at 2.5 kΩ.
+- Below 2.25 kΩ the fitted R_LE (399 Ω at 2.25 kΩ) falls under the shortest rppd unit that can be drawn at 0.5 um width, 394 Ω. At 1.75 and 2.0 kΩ the design still meets every margin with the longer R_LE, at 4717 and 3896 um².
+- At 1.5 kΩ and below the end resistor can no longer cancel Ron, and the carry DNL misses at ``ff_hot_lv``: 0.519 LSB at 1.5 kΩ and 1.109 LSB at 1.0 kΩ against the bound of 0.3 LSB.
+
+So R_LE stops the search near 2.25 kΩ, and a smaller R_F only costs area below it.
+The VREF current does not stop it, because the coarse string alone sets it (about 112 µA at ``ff_cold``), and the fine string in parallel with one segment changes it by under 1 %.
 
 Select leakage
 --------------

@@ -151,7 +151,9 @@ fn run(cli: Cli) -> Result<(), Error> {
             let figures = match bench {
                 Bench::Static { file } => measure::static_figures(&file)?,
                 Bench::Carry { file } => measure::carry_figures(&file)?,
-                Bench::Settle { dir } => measure::settle_figures(&dir)?,
+                Bench::Settle { dir } => {
+                    measure::settle_figures(&dir, &bohtap::model::dynamic::SETTLE_STEPS)?
+                }
             };
             for (name, value) in figures {
                 println!("{name} = {value}");

@@ -242,7 +242,10 @@ pub fn settling(wave: &[(f64, f64)], edge: f64, target: f64, band: f64) -> Resul
     Ok((crossing - edge).max(0.0))
 }
 
-pub fn settle_figures(dir: &Path) -> Result<Figures, Error> {
+/// Settling of each step that the deck listed in `dir/settle.txt`, and the worst of them as
+/// `t_settle_ns`. The list must hold each of `expected` once and nothing else, so that a deck
+/// stopped part-way fails rather than reporting the worst of the steps it reached.
+pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures, Error> {
     let list = dir.join("settle.txt");
     let mut steps = Vec::new();
     for (line, v) in read_columns(&list, 5)? {
@@ -263,6 +266,29 @@ pub fn settle_figures(dir: &Path) -> Result<Figures, Error> {
             final_volts: v[3],
             lsb: v[4],
         });
+    }
+    for (from, to) in expected {
+        let listed = steps
+            .iter()
+            .filter(|s| (s.from, s.to) == (*from, *to))
+            .count();
+        if listed != 1 {
+            return Err(input(
+                &list,
+                0,
+                format!("the step {from} to {to} is listed {listed} times, not once"),
+            ));
+        }
+    }
+    if let Some(extra) = steps.iter().find(|s| !expected.contains(&(s.from, s.to))) {
+        return Err(input(
+            &list,
+            0,
+            format!(
+                "the step {} to {} is not one of the bench's steps",
+                extra.from, extra.to
+            ),
+        ));
     }
     let mut figures = Vec::new();
     let mut worst: Option<f64> = None;

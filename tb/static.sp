@@ -1,5 +1,9 @@
 * dac8 static transfer, all 256 codes
-.options reltol=1e-7
+* The codes are visited in Gray order by one DC sweep, so each step flips one input bit. The flipping bit
+* passes through seven points around the logic threshold: ngspice finds no Newton solution for the
+* PSP103 gates across a whole 0-to-VDD step and would fall back to gmin stepping at every code, which
+* costs about three times as long. OUT is read at the last point of each code, where every input sits
+* at VSS or VDD.
 
 XDUT VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 OUT VDD VSS dac8
 XLOAD OUT VSS cap_cmim w=25.8u l=25.8u
@@ -8,43 +12,48 @@ VREFH VREFH 0 {vref}
 VREFL VREFL 0 0
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VD7 D7 0 dc 0
-VD6 D6 0 dc 0
-VD5 D5 0 dc 0
-VD4 D4 0 dc 0
-VD3 D3 0 dc 0
-VD2 D2 0 dc 0
-VD1 D1 0 dc 0
-VD0 D0 0 dc 0
+
+* CODE SOURCES
+* Seven sweep points a code, so the sweep ends at 7 * 256 - 1 and code i is read at point 7 * i + 6.
+.param points = 7
+.func bit(i, k) {floor(i / 2**k) - 2 * floor(i / 2**(k + 1))}
+.func gray(i, k) {abs(bit(i, k) - bit(i, k + 1))}
+.func ramp(f) {pwl(f, 0,0.44, 1,0.50, 2,0.55, 3,0.60, 4,0.66, 5,0.78, 6,1)}
+.func position(s) {floor(s / points + 1e-6)}
+.func before(s) {max(position(s) - 1, 0)}
+.func level(s, k) {gray(before(s), k) + (gray(position(s), k) - gray(before(s), k)) * ramp(s - points * position(s))}
+VSWEEP SWEEP 0 0
+BD0 D0 0 V = {vdd} * level(v(sweep), 0)
+BD1 D1 0 V = {vdd} * level(v(sweep), 1)
+BD2 D2 0 V = {vdd} * level(v(sweep), 2)
+BD3 D3 0 V = {vdd} * level(v(sweep), 3)
+BD4 D4 0 V = {vdd} * level(v(sweep), 4)
+BD5 D5 0 V = {vdd} * level(v(sweep), 5)
+BD6 D6 0 V = {vdd} * level(v(sweep), 6)
+BD7 D7 0 V = {vdd} * level(v(sweep), 7)
+
+.options reltol=1e-7
 
 .control
 set numdgt = 12
-let code = 0
-let level = 0
-op
-let level = v(vdd)
+dc vsweep 0 1791 1
+let vout = v(out)
+
+* OUT AT EACH CODE
 echo "* code, OUT in V" > static.dat
-while code < 256
-  let b0 = level * (floor(code / 1) - 2 * floor(code / 2))
-  let b1 = level * (floor(code / 2) - 2 * floor(code / 4))
-  let b2 = level * (floor(code / 4) - 2 * floor(code / 8))
-  let b3 = level * (floor(code / 8) - 2 * floor(code / 16))
-  let b4 = level * (floor(code / 16) - 2 * floor(code / 32))
-  let b5 = level * (floor(code / 32) - 2 * floor(code / 64))
-  let b6 = level * (floor(code / 64) - 2 * floor(code / 128))
-  let b7 = level * (floor(code / 128) - 2 * floor(code / 256))
-  alter vd0 dc = $&b0
-  alter vd1 dc = $&b1
-  alter vd2 dc = $&b2
-  alter vd3 dc = $&b3
-  alter vd4 dc = $&b4
-  alter vd5 dc = $&b5
-  alter vd6 dc = $&b6
-  alter vd7 dc = $&b7
-  op
-  let vout = v(out)
-  echo "$&code $&vout" >> static.dat
-  let code = code + 1
+let i = 0
+while i < 256
+  let g = 0
+  let k = 0
+  while k < 8
+    let b = floor(i / 2^k) - 2 * floor(i / 2^(k + 1))
+    let c = floor(i / 2^(k + 1)) - 2 * floor(i / 2^(k + 2))
+    let g = g + abs(b - c) * 2^k
+    let k = k + 1
+  end
+  let value = vout[7 * i + 6]
+  echo "$&g $&value" >> static.dat
+  let i = i + 1
 end
 .endc
 .end

@@ -326,11 +326,19 @@ pub fn tg(_kit: Kit, width: i32, length: i32, fingers: usize) -> Result<Cell, Er
 }
 
 /// PMOS gate driver: an inverter whose supply and NWell are VREFH.
+///
+/// While VDD ramps from 0 V with VREF present, the input of a selected driver follows VDD
+/// and passes through the middle of VREFH, so both devices conduct. At W = 2 um, L = 0.13 um
+/// the PMOS let 54 uA per driver through at `ff_hot_lv`, and the iref bench drew 180 uA at
+/// `ff_cold` and 200 uA at `ff_hot_lv` against the 150 uA limit. The PMOS is therefore a
+/// weak 0.3 um / 0.5 um pull-up: about 8 uA per driver at the fast corners, and about 40 ns
+/// to pull 400 fF of switch gates up at `ss_hot`, which left the settle steps unchanged
+/// (doc/benches.rst, section "The PMOS gate driver").
 pub fn inv_ref(_kit: Kit) -> Result<Cell, Error> {
     let name = "inv_ref".to_string();
-    let (length, fingers) = (130, 1);
+    let (length, fingers) = (500, 1);
     let n_finger = finger_width(&name, 1000, length, fingers)?;
-    let p_finger = finger_width(&name, 2000, length, fingers)?;
+    let p_finger = finger_width(&name, 300, length, fingers)?;
     let (drawing, devices) = draw(&Pair {
         cell: &name,
         length,

@@ -1,7 +1,7 @@
 use super::{Cell, Device};
 use crate::Error;
 use crate::design::Unit;
-use crate::geom::{Drawing, Rect, cut_row};
+use crate::geom::{Drawing, Rect, cut_row, snap_down};
 use crate::tech::Kit;
 use crate::tech::layers::*;
 use crate::tech::rules::*;
@@ -69,7 +69,8 @@ pub fn rppd_unit(_kit: Kit, name: &str, width: i32, length: i32) -> Result<Cell,
 
     // SUBSTRATE TAP
     let x0 = block.x1 + EXTB_SPACE_PSD + PSD_ENCLOSE_PACTIV_PWELL;
-    let (_, cy) = body.centre();
+    // A body of an odd number of grid steps has its centre between two grid lines
+    let cy = snap_down(length / 2);
     let tap = Rect::new(x0, cy - TAP_LENGTH / 2, x0 + TAP_WIDTH, cy + TAP_LENGTH / 2);
     d.rect(ACTIV, tap);
     d.rect(PSD, tap.grow(PSD_ENCLOSE_PACTIV_PWELL));

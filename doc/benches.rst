@@ -1,0 +1,200 @@
+Benches of dac8
+===============
+
+The dac8 netlist is written by ``bohtap netlist`` from ``design/dac8.toml`` and measured by the five decks in ``tb/``, which signoff runs at the six corners of the specification.
+Until the layout exists signoff holds every row to the schematic, so the figures below are schematic figures.
+They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) of 2026-12-25 on the tree committed with this note, which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same tree.
+
+Decks
+-----
+
+- ``static`` visits all 256 codes in one DC sweep in Gray order at reltol = 1e-7 and writes OUT to ``static.dat``. The flipping bit passes through seven points near the logic threshold, because ngspice finds no Newton solution of the PSP103 gates across a whole step and would fall back to gmin stepping at every code. ``bohtap measure static`` fits the end points and prints INL, DNL and monotonicity.
+- ``carry`` runs the same way over codes 0, 255 and each 16k−1 and 16k, and ``bohtap measure carry`` prints the worst of the 15 major-carry steps.
+- ``noise`` runs ``.noise`` at codes 128, 119, 120, 135 and 136 and prints the worst density at 1 kHz.
+- ``settle`` drives the 12 steps of the specification with 1 ns edges from VDD-level sources. The final value of each step and the LSB come from operating points at reltol = 1e-7 at the same corner, and ``bohtap measure settle`` takes the last time OUT leaves ±0.5 LSB of it, from the 50 % point of the edge. The measure refuses a list that lacks one of the 12 steps.
+- ``iref`` reads the current from VREFH at codes 0, 127, 128, 255 and every carry, ramps VDD from 0 V to the corner's supply in 10 µs with VREF present at codes 0, 128 and 255, and ramps VREF in 10 µs with VDD at 0 V. It prints the largest current of all of them.
+
+Every deck drives OUT into a 1 pF ``cap_cmim``, and every code reaches the switches through the decoders.
+
+Figures against the predictions
+-------------------------------
+
+Each cell gives the bench figure and, in parentheses, the sizer's prediction at VREFL = 0 V where the report gives one for it.
+The sizer's settling figure is that of its slowest step, which need not be one of the bench's 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_cold_rc``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot_lv``
+   * - dnl, LSB (0.5)
+     - 0.249 (0.249)
+     - 0.204 (0.290 at 50 mV)
+     - 0.104 (0.177 at 50 mV)
+     - 0.194 (0.195 at 50 mV)
+     - 0.271 (0.271)
+     - 0.275 (0.274)
+   * - carry_dnl, LSB (0.5)
+     - 0.249, node 8
+     - 0.204, node 13
+     - 0.104, node 13
+     - 0.194, node 8
+     - 0.271, node 8
+     - 0.275, node 8
+   * - inl, LSB (1)
+     - 0.163 (0.163)
+     - 0.216 (0.216)
+     - 0.126 (0.127)
+     - 0.178 (0.177)
+     - 0.162 (0.162)
+     - 0.461 (0.480)
+   * - monotonic (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - noise, nV/√Hz (40)
+     - 19.9 (19.5)
+     - 21.7 (19.6 at 50 mV)
+     - 22.6 (20.7 at 50 mV)
+     - 25.4 (24.1)
+     - 16.6 (16.5)
+     - 23.6 (22.9)
+   * - settle, ns (300)
+     - 119.1 (123.5 at 25 mV)
+     - 129.9 (155.8 at 50 mV)
+     - 176.4 (175.8 at 50 mV)
+     - 156.8 (146.8)
+     - 93.5 (106.0 at 50 mV)
+     - 143.5 (134.0)
+   * - iref, µA (150)
+     - 120.6 (100.4)
+     - 145.8 (111.6)
+     - 122.4 (92.2)
+     - 100.0 (90.2)
+     - 137.0 (111.6)
+     - 108.6 (91.0)
+
+The sizer's DNL at the slow corners is its worst over VREFL up to 50 mV, while the benches run at VREFL = 0 V, so the two are not the same point there.
+At VREFL = 0 V the measured carry DNL sits on the node the sizer names (node 8 at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot_lv``, node 13 at both cold slow corners).
+Leakage at ``ff_hot_lv`` moves the worst INL to code 13, as predicted, and the bench reads 0.461 LSB where the model gives 0.480 LSB.
+
+With mismatch, the worst INL of the 30 samples is 0.323 LSB at ``tt`` and 0.535 LSB at ``ff_hot_lv`` (sample 23), and every sample is monotonic.
+The sizer's bound of INL plus 4 sigma is 0.571 and 0.889 LSB there, so 30 samples stay inside it as they should.
+
+The VREF current
+----------------
+
+At every code the current is that of the coarse string with the fine string across one segment, and it agrees with the model (100.4 µA at ``tt``, 111.6 µA at ``ff_cold`` and ``ss_cold``).
+The ramps add two terms that the sizer does not carry, so its figure is a floor and not a prediction of the row:
+
+- While VDD passes mid-rail, the input of a selected PMOS gate driver sits between VSS and VREFH and both of its devices conduct. With one coarse and one fine slice selected this is about 16 µA at ``ff_cold``.
+- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage (0.855 V at ``ss_cold``). At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to 1.197 V through the string. At ``ss_cold`` this adds about 34 µA for some tens of nanoseconds, and it sets the row's worst figure, 145.8 µA.
+
+The worst figure leaves 4.2 µA to the limit. The load term depends on where OUT floats before VDD arrives, which the operating point at VDD = 0 V decides from leakage alone (signoff notes that this point converged only through ngspice's transient fallback).
+The ramp at code 0 draws no load current from VREFH, because OUT falls there.
+
+The PMOS gate driver
+--------------------
+
+The first ``inv_ref`` had a 2/0.13 um PMOS. The ``iref`` bench then drew 151.5 µA at ``tt``, 179.5 µA at ``ff_cold`` and 199.6 µA at ``ff_hot_lv`` during the VDD ramp, all through the drivers of the two selected slices.
+The driver was simulated alone in direct ngspice runs: a DC sweep of its input from 0 V to the corner's VDD for the current through it, and a falling input into 400 fF, the gates of the largest pair of coarse switches, for the pull-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS / PMOS, um
+     - current through the driver at ``ff_hot_lv``, µA
+     - at ``ff_cold``, µA
+     - pull-up to 1.08 V at ``ss_hot``, ns
+   * - 1/0.13 and 2/0.13
+     - 54.2
+     - 30.4
+     - 1.7 (200 fF)
+   * - 1/0.5 and 0.5/0.5
+     - 11.3
+     - 10.8
+     - 24.9
+   * - 1/0.5 and 0.3/0.5
+     - 8.2
+     - 7.8
+     - 39.4
+   * - 2/1 and 0.3/1
+     - 5.4
+     - 5.6
+     - 75.5
+
+The driver is now 1/0.5 um and 0.3/0.5 um, one channel length for both devices as the pair cell draws them.
+Its slower pull-up only delays the turn-off of the old switch. In direct runs of the settle deck with the steps 0→136, 255→119, 127→128 and 0→255 at ``ss_hot`` and ``ss_cold_rc``, no step became slower by more than 0.2 ns, and 127→128 at ``ss_hot`` became 9 ns faster (20.6 ns against 30.0 ns). The pull-down, which turns a switch on, takes 1 to 5 ns.
+
+Checks by hand
+--------------
+
+- Codes 0 and 255 give an LSB of 4688.6 µV at ``tt``. The string current of 100.4 µA through 16·R_C = 11 966 Ω, less the fine string across one segment, gives 1.2 V / 11 956 Ω = 100.4 µA, and the bench reads 100.38 µA at a code.
+- The noise at code 136 at ``tt`` is 19.86 nV/√Hz. The thermal noise of the model's Rout there, about 20 kΩ, is √(4kT·R) = 18.2 nV/√Hz, and the rest is the flicker of the rppd units at 1 kHz.
+- Settling at ``ss_cold_rc`` is 176.4 ns against the distributed RC model's 175.8 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
+
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of the project, followed by ``make netlist``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - row
+     - caught with
+   * - ``rle_short``, both end resistors a 1 mΩ short
+     - ``carry_dnl``
+     - 0.741 LSB at ``ff_cold``, outside the limit at 5 of 6 corners (0.4975 LSB at ``ss_cold``)
+   * - ``tree_swap``, D0 and D1 exchanged at the fine select
+     - ``monotonic``
+     - 0 at all 6 corners
+   * - ``switch_quarter_dnl``, every switch width divided by 4
+     - ``dnl``
+     - 1.81 LSB at ``ss_cold``, outside at all 6 corners
+   * - ``switch_quarter_settle``, the same patch
+     - ``settle``
+     - 344.3 ns at ``ss_cold_rc``, outside at that corner only (99 to 344 ns)
+
+The quarter-width switches load the nodes less, and they miss the settling limit only at ``ss_cold_rc``.
+Eq. 13 gives about −0.67 LSB for the shorted end resistors, taking Ron as 200 Ω, against −0.705 LSB at ``tt`` (a direct run).
+On the tree copy ``tests/cases/design/tree.toml`` a direct run of ``static`` at ``tt`` is monotonic without ``tree_swap`` and not with it (DNL 2.02 LSB), so the patch acts in both select styles. That run is not part of signoff.
+
+Run count and time
+------------------
+
+One ``signoff run`` makes 90 bench runs and 24 fault runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time of one run at ``ss_cold_rc``, one thread
+   * - ``static``
+     - 6 corners and 60 samples, and 12 for two faults
+     - 124 s (1m47 at ``tt``)
+   * - ``carry``
+     - 6, and 6 for a fault
+     - about 22 s
+   * - ``noise``
+     - 6
+     - about 8 s
+   * - ``settle``
+     - 6, and 6 for a fault
+     - 98 s
+   * - ``iref``
+     - 6
+     - 51 s at ``ff_cold``
+
+That is about 175 CPU-minutes. On this machine's 8 cores the run above took 25.4 minutes (1186 s of benches and 337 s of faults), and an earlier full run of the same netlist 26.4 minutes.
+On 2 cores it would take about 90 minutes, past the 40 minutes that signoff is allowed, so the runs must be cut down before such a machine can hold the budget.

@@ -1,0 +1,395 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use bohtap::Error;
+use bohtap::measure::{self, Figures};
+use bohtap::model::dynamic::SETTLE_STEPS;
+
+const MILLIVOLT: f64 = 1e-3;
+const MICROVOLT: f64 = 1e-6;
+const CLOSE: f64 = 1e-9; // LSB, for figures that are exact up to rounding
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/measure")
+        .join(name)
+}
+
+fn scratch(test: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("measure")
+        .join(test);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn write_codes(path: &Path, codes: &[(usize, f64)]) {
+    let mut text = String::from("* code, OUT in V\n");
+    for (code, volts) in codes {
+        writeln!(text, "{code} {volts}").unwrap();
+    }
+    std::fs::write(path, text).unwrap();
+}
+
+fn write_curve(path: &Path, volts: &[f64]) {
+    let codes: Vec<(usize, f64)> = volts.iter().copied().enumerate().collect();
+    write_codes(path, &codes);
+}
+
+/// Curve from 0 V of the given steps, step i from code i to i + 1.
+fn curve_of(steps: &[f64]) -> Vec<f64> {
+    let mut volts = vec![0.0];
+    for step in steps {
+        volts.push(volts.last().unwrap() + step);
+    }
+    volts
+}
+
+fn ramp() -> Vec<f64> {
+    (0..measure::CODES).map(|c| c as f64 * MILLIVOLT).collect()
+}
+
+fn figure(figures: &Figures, name: &str) -> f64 {
+    figures
+        .iter()
+        .find(|(n, _)| n == name)
+        .unwrap_or_else(|| panic!("no {name} in {figures:?}"))
+        .1
+}
+
+fn bohtap_measure(bench: &str, path: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .args(["measure", bench])
+        .arg(path)
+        .output()
+        .unwrap()
+}
+
+// MONOTONICITY
+
+#[test]
+fn monotonic_at_its_limit() {
+    let dir = scratch("monotonic_at_its_limit");
+
+    // a step of +1 uV still rises, while a flat or falling step does not
+    for (name, middle, rising) in [
+        ("up", MICROVOLT, 1.0),
+        ("flat", 0.0, 0.0),
+        ("down", -MICROVOLT, 0.0),
+    ] {
+        let mut steps = vec![MILLIVOLT; measure::CODES - 1];
+        steps[127] = middle;
+        let path = dir.join(format!("{name}.dat"));
+        write_curve(&path, &curve_of(&steps));
+        let figures = measure::static_figures(&path).unwrap();
+        assert_eq!(figure(&figures, "monotonic"), rising, "{name}");
+        assert_eq!(figure(&figures, "dnl_worst_code"), 128.0, "{name}");
+    }
+
+    let run = bohtap_measure("static", &dir.join("down.dat"));
+    let said = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success());
+    assert!(said.lines().any(|l| l == "monotonic = 0"), "{said}");
+}
+
+// WORST CODE
+
+#[test]
+fn worst_dnl_at_either_end() {
+    let dir = scratch("worst_dnl_at_either_end");
+
+    // first step, last step and reported code, which is the upper end of the step
+    for (first, last, code) in [(1.3, 0.8, 1.0), (0.8, 1.3, 255.0)] {
+        let mut steps = vec![MILLIVOLT; measure::CODES - 1];
+        steps[0] = first * MILLIVOLT;
+        steps[254] = last * MILLIVOLT;
+        let path = dir.join(format!("first_{first}.dat"));
+        write_curve(&path, &curve_of(&steps));
+
+        let lsb = 255.1 * MILLIVOLT / 255.0;
+        let expected = 1.3 * MILLIVOLT / lsb - 1.0;
+        let figures = measure::static_figures(&path).unwrap();
+        assert_eq!(figure(&figures, "dnl_worst_code"), code);
+        assert!((figure(&figures, "dnl_abs_max_lsb") - expected).abs() < CLOSE);
+        assert!((figure(&figures, "lsb_uv") - lsb * 1e6).abs() < 1e-6);
+    }
+}
+
+#[test]
+fn worst_inl_early_and_late() {
+    let dir = scratch("worst_inl_early_and_late");
+
+    // the endpoint fit holds codes 0 and 255 at zero, so 1 and 254 are the outermost
+    for (early, late, code) in [(0.4, -0.3, 1), (-0.3, 0.4, 254)] {
+        let mut volts = ramp();
+        volts[1] += early * MILLIVOLT;
+        volts[254] += late * MILLIVOLT;
+        let path = dir.join(format!("early_{early}.dat"));
+        write_curve(&path, &volts);
+
+        let figures = measure::static_figures(&path).unwrap();
+        assert_eq!(figure(&figures, "inl_worst_code"), code as f64);
+        assert!((figure(&figures, "inl_abs_max_lsb") - 0.4).abs() < CLOSE);
+
+        let curve = measure::linearity(&volts).unwrap();
+        assert!((curve.inl[1] - early).abs() < CLOSE);
+        assert!((curve.inl[254] - late).abs() < CLOSE);
+    }
+}
+
+// HAND CALCULATION
+
+#[test]
+fn short_curve_by_hand() {
+    // LSB = (1.40 - 0.20) / 4 = 0.30 V
+    // INL = (v - 0.20) / 0.30 - code = 0, 0.24/0.3 - 1, 0.66/0.3 - 2, 0.87/0.3 - 3, 0
+    // DNL = step / 0.30 - 1 for steps 0.24, 0.42, 0.21, 0.33
+    let volts = [0.20, 0.44, 0.86, 1.07, 1.40];
+    let lsb = 0.30;
+    let inl = [0.0, -0.2, 0.2, -0.1, 0.0];
+    let dnl = [-0.2, 0.4, -0.3, 0.1];
+
+    let curve = measure::linearity(&volts).unwrap();
+    assert!((curve.lsb - lsb).abs() < 1e-12);
+    assert_eq!(curve.inl.len(), inl.len());
+    assert_eq!(curve.dnl.len(), dnl.len());
+    for (code, (got, want)) in curve.inl.iter().zip(inl).enumerate() {
+        assert!((got - want).abs() < CLOSE, "INL at {code}: {got}");
+    }
+    for (step, (got, want)) in curve.dnl.iter().zip(dnl).enumerate() {
+        assert!((got - want).abs() < CLOSE, "DNL at {step}: {got}");
+    }
+}
+
+#[test]
+fn flat_and_falling_curves_are_refused() {
+    for volts in [&[0.5][..], &[0.5, 0.5], &[0.5, 0.7, 0.4]] {
+        assert!(
+            matches!(measure::linearity(volts), Err(Error::Model(_))),
+            "{volts:?}"
+        );
+    }
+}
+
+// CARRY
+
+#[test]
+fn carry_codes_are_the_segment_edges() {
+    let expected = [
+        0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127, 128, 143, 144, 159, 160,
+        175, 176, 191, 192, 207, 208, 223, 224, 239, 240, 255,
+    ];
+    assert_eq!(measure::carry_codes(), expected);
+}
+
+#[test]
+fn worst_carry_at_either_end() {
+    let dir = scratch("worst_carry_at_either_end");
+
+    // DNL of carry 1 (15 to 16) and carry 15 (239 to 240) against an LSB of exactly 1 mV
+    for (first, last, node, least) in [(0.3, -0.2, 1.0, -0.2), (0.2, -0.3, 15.0, -0.3)] {
+        let codes: Vec<(usize, f64)> = measure::carry_codes()
+            .into_iter()
+            .map(|code| {
+                let shift = match code {
+                    16 => first,
+                    240 => last,
+                    _ => 0.0,
+                };
+                (code, (code as f64 + shift) * MILLIVOLT)
+            })
+            .collect();
+        let path = dir.join(format!("first_{first}.dat"));
+        write_codes(&path, &codes);
+
+        let figures = measure::carry_figures(&path).unwrap();
+        assert_eq!(figure(&figures, "dnl_worst_node"), node);
+        assert!((figure(&figures, "dnl_abs_max_lsb") - 0.3).abs() < CLOSE);
+        assert!((figure(&figures, "dnl_min_lsb") - least).abs() < CLOSE);
+    }
+}
+
+// SETTLING
+
+/// OUT of a single pole from `from` to `to` with the edge at `edge`, sampled every 10 ps.
+fn exponential(from: f64, to: f64, edge: f64, tau: f64, end: f64) -> String {
+    let mut text = String::from("* t, OUT in V\n");
+    let samples = (end / 10e-12).round() as usize;
+    for i in 0..=samples {
+        let t = i as f64 * 10e-12;
+        let v = if t < edge {
+            from
+        } else {
+            to + (from - to) * (-(t - edge) / tau).exp()
+        };
+        writeln!(text, "{t} {v}").unwrap();
+    }
+    text
+}
+
+#[test]
+fn settling_of_a_single_pole() {
+    let dir = scratch("settling_of_a_single_pole");
+    let lsb = 1.2 / 256.0;
+    let edge = 5e-9;
+    let end = 80e-9;
+
+    // (from, to, tau)
+    let steps = [(64, 192, 2e-9), (192, 64, 3e-9)];
+    let mut list = String::from("* from to edge_s final_v lsb_v\n");
+    for (from, to, tau) in steps {
+        let (start, target) = (from as f64 * lsb, to as f64 * lsb);
+        writeln!(list, "{from} {to} {edge} {target} {lsb}").unwrap();
+        std::fs::write(
+            dir.join(format!("settle_{from}_{to}.dat")),
+            exponential(start, target, edge, tau, end),
+        )
+        .unwrap();
+    }
+    std::fs::write(dir.join("settle.txt"), list).unwrap();
+
+    let figures = measure::settle_figures(&dir, &[(64, 192), (192, 64)]).unwrap();
+    let mut slowest: f64 = 0.0;
+    for (from, to, tau) in steps {
+        let swing = (to as f64 - from as f64).abs() * lsb;
+        let expected = tau * (swing / (0.5 * lsb)).ln() * 1e9;
+        let got = figure(&figures, &format!("t_{from}_{to}_ns"));
+        assert!(
+            (got / expected - 1.0).abs() < 0.01,
+            "{from} to {to}: {got} ns against {expected} ns"
+        );
+        slowest = slowest.max(got);
+    }
+    assert_eq!(figure(&figures, "t_settle_ns"), slowest);
+}
+
+/// Writes a settle list of `steps`, each a 4 ns single pole, into a fresh folder.
+fn settle_list(test: &str, steps: &[(usize, usize)]) -> PathBuf {
+    let dir = scratch(test);
+    let lsb = 1.2 / 256.0;
+    let mut list = String::from("* from to edge_s final_v lsb_v\n");
+    for &(from, to) in steps {
+        let (start, target) = (from as f64 * lsb, to as f64 * lsb);
+        writeln!(list, "{from} {to} 5e-9 {target} {lsb}").unwrap();
+        std::fs::write(
+            dir.join(format!("settle_{from}_{to}.dat")),
+            exponential(start, target, 5e-9, 4e-9, 100e-9),
+        )
+        .unwrap();
+    }
+    std::fs::write(dir.join("settle.txt"), list).unwrap();
+    dir
+}
+
+#[test]
+fn settle_list_must_hold_each_step_once() {
+    let all = settle_list("settle_list_all", &SETTLE_STEPS);
+    let figures = measure::settle_figures(&all, &SETTLE_STEPS).unwrap();
+    assert_eq!(figures.len(), 1 + SETTLE_STEPS.len());
+
+    let mut short = SETTLE_STEPS.to_vec();
+    short.pop();
+    let dir = settle_list("settle_list_short", &short);
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        message.contains("255 to 247 is listed 0 times"),
+        "{message}"
+    );
+
+    let mut twice = SETTLE_STEPS.to_vec();
+    twice.push((0, 255));
+    let dir = settle_list("settle_list_twice", &twice);
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
+        .unwrap_err()
+        .to_string();
+    assert!(message.contains("0 to 255 is listed 2 times"), "{message}");
+
+    let mut extra = SETTLE_STEPS.to_vec();
+    extra.push((1, 2));
+    let dir = settle_list("settle_list_extra", &extra);
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
+        .unwrap_err()
+        .to_string();
+    assert!(message.contains("1 to 2 is not one of"), "{message}");
+}
+
+#[test]
+fn settling_refuses_bad_waves() {
+    let band = 0.5e-3;
+    assert_eq!(
+        measure::settling(&[(0.0, 1.0), (1e-9, 1.0002)], 0.0, 1.0, band).unwrap(),
+        0.0
+    );
+    assert!(matches!(
+        measure::settling(&[], 0.0, 1.0, band),
+        Err(Error::Model(_))
+    ));
+    assert!(matches!(
+        measure::settling(&[(0.0, 0.0), (1e-9, 0.9)], 0.0, 1.0, band),
+        Err(Error::Model(_))
+    ));
+    assert!(matches!(
+        measure::settling(&[(0.0, 0.0), (0.0, 1.0)], 0.0, 1.0, band),
+        Err(Error::Model(_))
+    ));
+}
+
+// FAILURES
+
+#[test]
+fn bad_static_files_are_refused() {
+    assert!(matches!(
+        measure::static_figures(&case("missing.txt")),
+        Err(Error::Io { .. })
+    ));
+    assert!(matches!(
+        measure::settle_figures(&case("missing"), &SETTLE_STEPS),
+        Err(Error::Io { .. })
+    ));
+
+    // file, line and reason, where line 0 stands for the whole file
+    for (name, line, says) in [
+        ("empty.txt", 0, "no values"),
+        ("nan.txt", 102, "'nan' is not a finite number"),
+        ("codes_255.txt", 0, "1 codes missing: 200"),
+        ("word.txt", 19, "'vout' is not a number"),
+    ] {
+        match measure::static_figures(&case(name)) {
+            Err(Error::Input {
+                line: at, reason, ..
+            }) => {
+                assert_eq!(at, line, "{name}: {reason}");
+                assert!(reason.contains(says), "{name}: {reason}");
+            }
+            other => panic!("{name}: {other:?}"),
+        }
+    }
+
+    for name in ["empty.txt", "nan.txt", "word.txt"] {
+        assert!(
+            matches!(
+                measure::read_columns(&case(name), 2),
+                Err(Error::Input { .. })
+            ),
+            "{name}"
+        );
+    }
+}
+
+#[test]
+fn binary_refuses_bad_static_files() {
+    for (name, says) in [
+        ("missing.txt", "missing.txt"),
+        ("codes_255.txt", "missing: 200"),
+    ] {
+        let run = bohtap_measure("static", &case(name));
+        let out = String::from_utf8_lossy(&run.stdout);
+        let said = String::from_utf8_lossy(&run.stderr);
+        assert!(!run.status.success(), "{name}");
+        assert!(said.contains(says), "{name}: {said}");
+        assert!(!out.contains('='), "{name}: {out}");
+    }
+}

@@ -1,0 +1,131 @@
+//! `bohtap netlist` on the design cases: a bad design writes nothing, and the netlist of a good
+//! one holds only kit devices and our own subcircuits, with the sizes of the design file.
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn design(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/design")
+        .join(name)
+}
+
+fn scratch(test: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("netlist")
+        .join(test);
+    let _ = std::fs::remove_dir_all(&dir);
+    dir
+}
+
+fn bohtap_netlist(design: &Path, out: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .arg("netlist")
+        .arg("--design")
+        .arg(design)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn bad_designs_write_nothing() {
+    // (file, a word of the message)
+    let cases = [
+        ("missing.toml", "missing.toml"),
+        ("garbled.toml", "garbled.toml"),
+        ("unknown_stem.toml", "w3_l130"),
+        ("bad_style.toml", "style"),
+        ("zero_rf.toml", "r_f_ohm"),
+        ("negative_rle.toml", "r_le_ohm"),
+    ];
+    for (file, word) in cases {
+        let out = scratch(&format!("bad_{}", file.trim_end_matches(".toml")));
+        let run = bohtap_netlist(&design(file), &out);
+        let message = String::from_utf8_lossy(&run.stderr);
+        assert!(!run.status.success(), "{file} was accepted");
+        assert!(message.contains(word), "{file}: {message}");
+        assert!(!out.exists(), "{file}: {} was made", out.display());
+    }
+}
+
+/// The dac8 netlist of tests/cases/design/good.toml, as the binary writes it.
+fn good_dac8() -> String {
+    let out = scratch("good");
+    let run = bohtap_netlist(&design("good.toml"), &out);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    std::fs::read_to_string(out.join("dac8.spice")).unwrap()
+}
+
+#[test]
+fn dac8_holds_only_kit_devices_and_our_subcircuits() {
+    let text = good_dac8();
+    let ours: Vec<&str> = text
+        .lines()
+        .filter_map(|l| l.strip_prefix(".subckt "))
+        .map(|l| l.split_whitespace().next().unwrap())
+        .collect();
+    let kit = ["sg13_lv_nmos", "sg13_lv_pmos", "rppd"];
+    let mut instances = 0;
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') || line.starts_with('.') {
+            continue;
+        }
+        assert!(line.starts_with('X'), "not a subcircuit instance: {line}");
+        let words: Vec<&str> = line.split_whitespace().collect();
+        assert!(
+            !words
+                .iter()
+                .any(|w| w.to_ascii_lowercase().starts_with("m=")),
+            "m= on an instance: {line}"
+        );
+        let cell = words.iter().rev().find(|w| !w.contains('=')).unwrap();
+        assert!(
+            kit.contains(cell) || ours.contains(cell),
+            "{cell} is neither a kit device nor our subcircuit: {line}"
+        );
+        instances += 1;
+    }
+    assert!(instances > 100, "only {instances} instances");
+    assert!(text.contains(".subckt dac8 VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 OUT VDD VSS\n"));
+}
+
+#[test]
+fn dac8_takes_its_sizes_from_the_design() {
+    let text = good_dac8();
+    // good.toml: rf_unit 0.5 x 5.565 um, rle 0.5 x 0.92 um, select w16_l130, node 8 w32_l200
+    assert!(text.contains("rppd w=500e-9 l=5565e-9"), "rf_unit length");
+    assert!(text.contains("rppd w=500e-9 l=920e-9"), "rle length");
+    assert!(text.contains(".subckt tg_w16_l130_f8 "), "select switch");
+    assert!(
+        text.contains("XB8 N8 BB GN8 GP8 VREFH VSS tg_w32_l200_f16"),
+        "bottom switch of node 8"
+    );
+    assert!(text.contains("XSW15 T15 OUT GN15 GP15 VREFH VSS tg_w16_l130_f8"));
+}
+
+#[test]
+fn tree_style_writes_the_four_level_tree() {
+    let out = scratch("tree");
+    let run = bohtap_netlist(&design("tree.toml"), &out);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    let text = std::fs::read_to_string(out.join("fine_select.spice")).unwrap();
+    let switches = text.lines().filter(|l| l.starts_with("XSW")).count();
+    let drivers = text.lines().filter(|l| l.starts_with("XBIT")).count();
+    assert_eq!((switches, drivers), (16 + 8 + 4 + 2, 4));
+    assert!(text.contains("XSW3_1 L3_1 OUT GNT3 GPT3 VREFH VSS tg_w2_l300_f1"));
+    assert!(
+        !text.contains(" decoder\n"),
+        "the tree has no 4-to-16 decoder"
+    );
+}

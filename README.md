@@ -8,26 +8,57 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 
 | command | what it does |
 |---|---|
-| `make` | builds bohtap and writes every cell's netlist (`build/cells/`) and GDS (`build/gds/`) |
+| `make` | builds bohtap and writes every cell's netlist (`build/cells/`) and the drawn cells' GDS (`build/gds/`) from `design/dac8.toml` |
 | `make test` | runs every test |
+| `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which writes `design/dac8.toml` and `design/dac8.report` |
+| `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
+| `bohtap measure static FILE` | prints INL, DNL and monotonicity from the OUT voltages that the static deck wrote |
+| `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote |
+| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote |
 
-Beside these, `make ron` characterises the transmission gate over a grid of sizes at every corner with ngspice (`build/ron/`), `make design` runs it and then `bohtap size`, which writes `design/dac8.toml`, and `make signoff` runs `signoff run signoff/dac8.toml` on what `make` built.
 `design/dac8.toml` and `design/dac8.report`, the sizer's predicted figure of every row at every corner, are generated and committed; CI rebuilds both from a fresh sweep and fails when either differs.
+`design/dac8.toml` is never edited by hand. A figure that misses is mended through the sizer.
 
 ## Cells
+
+`bohtap netlist` writes one subcircuit file per cell into `build/cells/`, every size taken from `design/dac8.toml`.
 
 | cell | contents | ports |
 |---|---|---|
 | `rc_unit` | one coarse rppd unit, 4 × 5.5 um, about 375 Ω; two in series make a coarse segment | A, B, VSS |
-| `rf_unit` | one fine rppd unit, 0.5 × 7.4 um, about 4 kΩ | A, B, VSS |
-| `tg_w4_l130_f2` | transmission gate, NMOS 4 um and PMOS 8 um at L = 0.13 um, two fingers each | A, B, GN, GP, NW, VSS |
-| `tg_w16_l300_f4` | transmission gate, NMOS 16 um and PMOS 32 um at L = 0.3 um, four fingers each | A, B, GN, GP, NW, VSS |
-| `inv_ref` | PMOS gate driver, an inverter supplied from VREFH | IN, OUT, VREFH, VSS |
+| `rf_unit` | one fine rppd unit at the sized length (0.5 × 6.615 um, about 3.5 kΩ) | A, B, VSS |
+| `rle` | end resistor of the fine string at the sized length (0.5 × 1.3 um, about 800 Ω) | A, B, VSS |
+| `tg_wW_lL_fF` | transmission gate, NMOS W um and PMOS 2W um at L nm in F fingers each, one for every switch size the design uses | A, B, GN, GP, NW, VSS |
+| `inv`, `nand2`, `nor2` | logic on VDD at L = 0.13 um | |
+| `inv_ref` | PMOS gate driver on VREFH, NMOS 1/0.5 um and a weak PMOS pull-up of 0.3/0.5 um | IN, OUT, VREFH, VSS |
+| `dec_slice` | one output of a 4-to-16 decoder, with its NMOS-gate drive GN on VDD and its PMOS-gate drive GP on VREFH | A, B, C, D, GN, GP, VDD, VREFH, VSS |
+| `decoder` | 4-to-16 decoder of 16 `dec_slice` | D3 to D0, GN0 to GN15, GP0 to GP15, VDD, VREFH, VSS |
+| `fine_select` | the decoded row (16 switches from the taps to OUT) or the 4-level tree, as the design chooses | T0 to T15, OUT, D3 to D0, VDD, VREFH, VSS |
+| `coarse_string` | 32 `rc_unit` | N0 to N16, VSS |
+| `fine_string` | `rle`, 15 `rf_unit`, `rle` | BB, TB, T0 to T15, VSS |
+| `coarse_switches` | the bottom-bus switch of nodes 0 to 15 and the top-bus switch of nodes 1 to 16, each as sized | N0 to N16, BB, TB, GN0 to GN15, GP0 to GP15, VREFH, VSS |
+| `dac8` | the DAC | VREFH, VREFL, D7 to D0, OUT, VDD, VSS |
 
 The gate, the PMOS gate and the NWell of a transmission gate are separate ports, because the PMOS gate driver and the switch NWells are tied to VREFH.
 Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer map; no kit cell or PCell output is placed.
+`rc_unit`, `rf_unit`, `inv_ref` and two transmission gates (`tg_w4_l130_f2`, `tg_w16_l300_f4`) are drawn so far and are in signoff's library. The other cells have a netlist only, and `dac8` is held to its schematic until its layout exists.
 
 VREFL, the bottom of the coarse string, may be lifted from 0 V to 50 mV, over which the sizer holds every margin. Designs for up to 0.3 V also meet the margins at more area, but no bench measures a lifted VREFL yet (doc/sizing.rst).
+
+## Testbenches
+
+The decks in `tb/` are plain ngspice decks that signoff runs at every corner of the specification. The code comes from sources at VDD levels through the decoders, and OUT drives a 1 pF `cap_cmim`.
+
+| bench | what it does | prints |
+|---|---|---|
+| `static` | all 256 codes as one DC sweep in Gray order at reltol = 1e-7, OUT written to `static.dat` | `inl_abs_max_lsb`, `dnl_abs_max_lsb`, `monotonic` (by `bohtap measure static`) |
+| `carry` | codes 0, 255 and every 16k−1 and 16k, at reltol = 1e-7 | `dnl_abs_max_lsb`, `dnl_min_lsb` (by `bohtap measure carry`) |
+| `noise` | `.noise` at codes 128, 119, 120, 135 and 136 | `vn_1k_nv`, the worst at 1 kHz |
+| `settle` | the 12 steps of the specification with 1 ns edges, the final value from an operating point at the same corner | `t_settle_ns` (by `bohtap measure settle`) |
+| `iref` | the codes 0, 127, 128, 255 and every carry, VDD ramped from 0 V in 10 µs with VREF present at codes 0, 128 and 255, and VREF ramped in 10 µs with VDD at 0 V | `iref_max_ua` |
+
+INL and DNL use an endpoint fit. Settling runs from the 50 % point of the input edge to the last time OUT leaves ±0.5 LSB of the final value.
+The figures of each corner beside the sizer's predictions are in `doc/benches.rst`.
 
 ## Tools
 
@@ -44,4 +75,5 @@ No package named in the specification had to be replaced.
 - `doc/vrefl_lift.rst`, the switch dead zone with a lifted VREFL
 - `doc/switch_sweep.rst`, the transmission-gate characterisation
 - `doc/rppd_noise.rst`, the flicker noise of the kit's rppd
-- `doc/sizing.rst`, how the sizer chooses and what it predicts
+- `doc/sizing.rst`, how the sizer chooses and what it predicts, and where the search for R_F stops
+- `doc/benches.rst`, the benches' figures on the dac8 schematic at every corner beside the predictions
