@@ -59,19 +59,24 @@ pub fn read_columns(path: &Path, columns: usize) -> Result<Vec<(usize, Vec<f64>)
     Ok(rows)
 }
 
+/// A code of 0 to 255 read as a number from `path` at `line`.
+fn code_of(path: &Path, line: usize, value: f64) -> Result<usize, Error> {
+    if value >= 0.0 && value.fract() == 0.0 && value < CODES as f64 {
+        Ok(value as usize)
+    } else {
+        Err(input(
+            path,
+            line,
+            format!("{value} is not a code of 0 to 255"),
+        ))
+    }
+}
+
 /// Output voltage by code, from lines "code volts"; each listed code exactly once.
 pub fn read_codes(path: &Path, wanted: &[usize]) -> Result<Vec<(usize, f64)>, Error> {
     let mut found: Vec<(usize, f64)> = Vec::new();
     for (line, values) in read_columns(path, 2)? {
-        let code = values[0];
-        if code < 0.0 || code.fract() != 0.0 || code >= CODES as f64 {
-            return Err(input(
-                path,
-                line,
-                format!("{code} is not a code of 0 to 255"),
-            ));
-        }
-        let code = code as usize;
+        let code = code_of(path, line, values[0])?;
         if !wanted.contains(&code) {
             return Err(input(
                 path,
@@ -249,19 +254,12 @@ pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures
     let list = dir.join("settle.txt");
     let mut steps = Vec::new();
     for (line, v) in read_columns(&list, 5)? {
-        let code = |x: f64| {
-            if x >= 0.0 && x.fract() == 0.0 && x < CODES as f64 {
-                Ok(x as usize)
-            } else {
-                Err(input(&list, line, format!("{x} is not a code of 0 to 255")))
-            }
-        };
         if !(v[4] > 0.0) {
             return Err(input(&list, line, format!("LSB of {} V", v[4])));
         }
         steps.push(Step {
-            from: code(v[0])?,
-            to: code(v[1])?,
+            from: code_of(&list, line, v[0])?,
+            to: code_of(&list, line, v[1])?,
             edge: v[2],
             final_volts: v[3],
             lsb: v[4],

@@ -1,7 +1,6 @@
 use std::fmt::Write;
 
 use crate::Error;
-use crate::cells::mos::micron_name;
 use crate::cells::{self, Cell, Device, MosKind, pair, resistor};
 use crate::design::{Design, Unit};
 use crate::model::impedance::Select;
@@ -215,12 +214,7 @@ pub fn switch_cell(kit: Kit, stem: &str) -> Result<Cell, Error> {
 /// Cell name of a switch stem's transmission gate, as tg_w8_l130_f4.
 pub fn switch_name(stem: &str) -> Result<String, Error> {
     let (width, length, fingers) = switch_size(stem)?;
-    Ok(format!(
-        "tg_w{}_l{}_f{}",
-        micron_name(width),
-        length,
-        fingers
-    ))
+    Ok(pair::tg_name(width, length, fingers))
 }
 
 fn resistor_cell(kit: Kit, name: &str, unit: Unit) -> Result<Cell, Error> {

@@ -295,9 +295,14 @@ fn contact_row(d: &mut Drawing, tap: Rect) {
     }
 }
 
+/// Cell name of a transmission gate, as tg_w8_l130_f4.
+pub fn tg_name(width: i32, length: i32, fingers: usize) -> String {
+    format!("tg_w{}_l{}_f{}", micron_name(width), length, fingers)
+}
+
 /// Transmission gate of NMOS width `width` and PMOS width twice that, in `fingers` fingers each.
 pub fn tg(_kit: Kit, width: i32, length: i32, fingers: usize) -> Result<Cell, Error> {
-    let name = format!("tg_w{}_l{}_f{}", micron_name(width), length, fingers);
+    let name = tg_name(width, length, fingers);
     let n_finger = finger_width(&name, width, length, fingers)?;
     let p_finger = finger_width(&name, 2 * width, length, fingers)?;
     let columns = (0..=fingers)
