@@ -2,9 +2,10 @@
 
 XDUT VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 OUT VDD VSS dac8
 XLOAD OUT VSS cap_cmim w=25.8u l=25.8u
+.param vrefl = 0
 
 VREFH VREFH 0 dc {vref} ac 1
-VREFL VREFL 0 0
+VREFL VREFL 0 {vrefl}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VD7 D7 0 dc 0
