@@ -1,5 +1,8 @@
 CARGO ?= cargo
+PYTHON ?= python3
 BOHTAP := target/release/bohtap
+VENV := build/venv
+PYTHON_PACKAGES := numpy==2.4.6 pytest==9.2.0
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 .PHONY: all netlist gds test design signoff clean
@@ -15,8 +18,16 @@ netlist: $(BOHTAP) design/dac8.toml
 gds: $(BOHTAP) design/dac8.toml
 	$(BOHTAP) layout --design design/dac8.toml --out build/gds
 
-test: all
+# The agreement suite reads the switch sweep, so the sweep is made before it.
+test: all ron $(VENV)/installed
 	$(CARGO) test --release --locked
+	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests/agreement
+
+$(VENV)/installed: Makefile
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir $(PYTHON_PACKAGES)
+	echo $(PYTHON_PACKAGES) > $@
 
 design: ron
 	$(BOHTAP) size --sweep build/ron --limits signoff/dac8.limits.toml --out design/dac8.toml
