@@ -89,6 +89,70 @@ Leakage at ``ff_hot_lv`` moves the worst INL to code 13, as predicted, and the b
 With mismatch, the worst INL of the 30 samples is 0.323 LSB at ``tt`` and 0.535 LSB at ``ff_hot_lv`` (sample 23), and every sample is monotonic.
 The sizer's bound of INL plus 4 sigma is 0.571 and 0.889 LSB there, so 30 samples stay inside it as they should.
 
+VREFL at 50 mV
+--------------
+
+The sizer holds its margins for VREFL from 0 V to 50 mV, so ``static``, ``carry``, ``noise`` and ``settle`` run a second time at every corner with VREFL = 50 mV, as the rows ``dnl_vrefl``, ``inl_vrefl``, ``monotonic_vrefl``, ``carry_dnl_vrefl``, ``noise_vrefl`` and ``settle_vrefl`` of ``signoff/dac8.toml``.
+They carry the specification's limits. The decks take VREFL as the parameter ``vrefl``, 0 V unless a row sets it.
+The figures below come from ``signoff sim signoff/dac8.toml BENCH --schematic --samples 0 --at vrefl=0.05`` for each of the four benches on 2026-12-25, on the netlist of this note. Each cell gives the figure at 50 mV and, in parentheses, the sizer's prediction at 50 mV from ``design/dac8.report``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_cold_rc``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot_lv``
+   * - dnl_vrefl, LSB (0.5)
+     - 0.244
+     - 0.292 (0.290)
+     - 0.178 (0.177)
+     - 0.196 (0.195)
+     - 0.269
+     - 0.274
+   * - carry_dnl_vrefl, LSB (0.5)
+     - 0.244, node 8
+     - 0.292, node 7
+     - 0.178, node 7
+     - 0.196, node 8
+     - 0.269, node 8
+     - 0.274, node 8
+   * - inl_vrefl, LSB (1)
+     - 0.153
+     - 0.202
+     - 0.117
+     - 0.171
+     - 0.157
+     - 0.255
+   * - monotonic_vrefl (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - noise_vrefl, nV/√Hz (40)
+     - 19.8
+     - 21.5 (19.6)
+     - 22.4 (20.7)
+     - 25.4
+     - 16.5
+     - 23.6
+   * - settle_vrefl, ns (300)
+     - 119.7
+     - 130.5 (155.8)
+     - 176.9 (175.8)
+     - 157.4
+     - 93.7 (106.0)
+     - 143.7
+
+At the cold slow corners the worst carry moves from node 13 to node 7 when VREFL rises, as the sizer predicts, and the figure there (0.292 LSB) is the largest DNL of any bench.
+At ``ff_hot_lv`` the worst INL falls from 0.461 LSB at code 13 to 0.255 LSB at code 191. Code 13 is set by the leakage of the open bottom-bus switches into VREFL, and the sizer also gives its largest INL there at 0 V, but the leakage term at 50 mV was not split out in these runs.
+Where no prediction is given, the sizer's worst point at that corner lies at another VREFL.
+
 The VREF current
 ----------------
 
