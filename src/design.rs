@@ -7,6 +7,10 @@ use crate::cells::{GridPoint, sweep_grid};
 use crate::model::SEGMENTS;
 use crate::model::impedance::Select;
 
+/// Each end of the fine string of a design without R_LE is tied to its bus by a metal link of
+/// this resistance, in the netlist and in the model alike.
+pub const END_LINK_OHMS: f64 = 1e-3;
+
 #[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq, Eq)]
 #[serde(deny_unknown_fields)]
 pub struct Unit {
@@ -24,7 +28,8 @@ pub struct Design {
     pub r_le_ohm: f64,
     pub rc_unit: Unit,
     pub rf_unit: Unit,
-    pub rle_unit: Unit,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rle_unit: Option<Unit>, // none when r_le_ohm is 0
     pub bottom: Vec<String>,
     pub top: Vec<String>,
     pub select: String,
@@ -44,22 +49,28 @@ impl Design {
             reason,
         };
         let design: Design = toml::from_str(&text).map_err(|e| fail(e.to_string()))?;
-        for (name, ohms) in [
-            ("r_c_ohm", design.r_c_ohm),
-            ("r_f_ohm", design.r_f_ohm),
-            ("r_le_ohm", design.r_le_ohm),
-        ] {
+        let mut resistors = vec![("r_c_ohm", design.r_c_ohm), ("r_f_ohm", design.r_f_ohm)];
+        let mut units = vec![("rc_unit", design.rc_unit), ("rf_unit", design.rf_unit)];
+        match (design.rle_unit, design.r_le_ohm) {
+            (Some(unit), _) => {
+                resistors.push(("r_le_ohm", design.r_le_ohm));
+                units.push(("rle_unit", unit));
+            }
+            (None, 0.0) => {}
+            (None, ohms) => {
+                return Err(fail(format!(
+                    "r_le_ohm = {ohms} has no [rle_unit] table; only r_le_ohm = 0 goes without one"
+                )));
+            }
+        }
+        for (name, ohms) in resistors {
             if !(ohms > 0.0 && ohms.is_finite()) {
                 return Err(fail(format!(
                     "{name} = {ohms} is not a positive resistance"
                 )));
             }
         }
-        for (name, unit) in [
-            ("rc_unit", design.rc_unit),
-            ("rf_unit", design.rf_unit),
-            ("rle_unit", design.rle_unit),
-        ] {
+        for (name, unit) in units {
             if unit.width_nm <= 0 || unit.length_nm <= 0 {
                 return Err(fail(format!(
                     "{name} {} x {} nm is not a positive size",

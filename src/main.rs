@@ -77,6 +77,17 @@ enum Command {
         #[arg(default_value = "signoff/dac8.limits.toml")]
         limits: PathBuf,
     },
+    /// Print the model's figures for a design at one corner, VREFL at 0 V
+    Predict {
+        #[arg(long)]
+        design: PathBuf,
+        #[arg(long, default_value = "build/ron")]
+        sweep: PathBuf,
+        #[arg(long, default_value = "signoff/dac8.limits.toml")]
+        limits: PathBuf,
+        #[arg(long)]
+        corner: String,
+    },
 }
 
 #[derive(Subcommand)]
@@ -84,9 +95,21 @@ enum Bench {
     /// INL, DNL and monotonicity of the 256 codes that the static deck wrote
     Static { file: PathBuf },
     /// Major-carry DNL from the codes that the carry deck wrote
-    Carry { file: PathBuf },
+    Carry {
+        file: PathBuf,
+        /// Also print the DNL of each carry
+        #[arg(long)]
+        each: bool,
+    },
     /// Settling time of every step that the settle deck wrote
-    Settle { dir: PathBuf },
+    Settle {
+        dir: PathBuf,
+        /// Also print each step as t_settle_ns_FROM_TO
+        #[arg(long)]
+        each: bool,
+    },
+    /// Mean and sample sigma of the INL at code 128, one file of "code volts" lines a mismatch sample
+    Midscale { files: Vec<PathBuf> },
 }
 
 fn create(dir: &Path) -> Result<(), Error> {
@@ -150,10 +173,11 @@ fn run(cli: Cli) -> Result<(), Error> {
         Command::Measure { bench } => {
             let figures = match bench {
                 Bench::Static { file } => measure::static_figures(&file)?,
-                Bench::Carry { file } => measure::carry_figures(&file)?,
-                Bench::Settle { dir } => {
-                    measure::settle_figures(&dir, &bohtap::model::dynamic::SETTLE_STEPS)?
+                Bench::Carry { file, each } => measure::carry_figures(&file, each)?,
+                Bench::Settle { dir, each } => {
+                    measure::settle_figures(&dir, &bohtap::model::dynamic::SETTLE_STEPS, each)?
                 }
+                Bench::Midscale { files } => measure::midscale_figures(&files)?,
             };
             for (name, value) in figures {
                 println!("{name} = {value}");
@@ -225,6 +249,18 @@ fn run(cli: Cli) -> Result<(), Error> {
                     "no point meets every margin; the best fails {}",
                     rows.join("; ")
                 )));
+            }
+        }
+        Command::Predict {
+            design,
+            sweep,
+            limits,
+            corner,
+        } => {
+            let design = Design::read(&design)?;
+            let context = size::Context::for_design(&limits, &sweep, &design)?;
+            for (name, value) in size::predictions(&design, &context, &corner)? {
+                println!("{name} = {value}");
             }
         }
         Command::Corners { limits } => {

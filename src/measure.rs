@@ -178,7 +178,8 @@ pub fn carry_codes() -> Vec<usize> {
     codes
 }
 
-pub fn carry_figures(path: &Path) -> Result<Figures, Error> {
+/// Major-carry DNL against the endpoint LSB; with `each`, also the DNL of every carry by node.
+pub fn carry_figures(path: &Path, each: bool) -> Result<Figures, Error> {
     let found = read_codes(path, &carry_codes())?;
     let at = |code: usize| found.iter().find(|(c, _)| *c == code).unwrap().1;
     let lsb = (at(CODES - 1) - at(0)) / (CODES - 1) as f64;
@@ -194,11 +195,17 @@ pub fn carry_figures(path: &Path) -> Result<Figures, Error> {
         .collect();
     let (node, largest) = worst(&dnl);
     let least = dnl.iter().cloned().fold(f64::INFINITY, f64::min);
-    Ok(vec![
+    let mut figures = vec![
         ("dnl_abs_max_lsb".into(), largest.abs()),
         ("dnl_min_lsb".into(), least),
         ("dnl_worst_node".into(), (node + 1) as f64),
-    ])
+    ];
+    if each {
+        for (i, value) in dnl.iter().enumerate() {
+            figures.push((format!("dnl_lsb_node_{}", i + 1), *value));
+        }
+    }
+    Ok(figures)
 }
 
 /// One settle step as the deck lists it.
@@ -249,8 +256,13 @@ pub fn settling(wave: &[(f64, f64)], edge: f64, target: f64, band: f64) -> Resul
 
 /// Settling of each step that the deck listed in `dir/settle.txt`, and the worst of them as
 /// `t_settle_ns`. The list must hold each of `expected` once and nothing else, so that a deck
-/// stopped part-way fails rather than reporting the worst of the steps it reached.
-pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures, Error> {
+/// stopped part-way fails rather than reporting the worst of the steps it reached. With `each`,
+/// every step is given again as `t_settle_ns_FROM_TO` after the others.
+pub fn settle_figures(
+    dir: &Path,
+    expected: &[(usize, usize)],
+    each: bool,
+) -> Result<Figures, Error> {
     let list = dir.join("settle.txt");
     let mut steps = Vec::new();
     for (line, v) in read_columns(&list, 5)? {
@@ -303,6 +315,71 @@ pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures
         worst = Some(worst.map_or(ns, |w: f64| w.max(ns)));
     }
     let worst = worst.ok_or_else(|| input(&list, 0, "no steps"))?;
+    if each {
+        let named: Figures = steps
+            .iter()
+            .zip(&figures)
+            .map(|(step, (_, ns))| (format!("t_settle_ns_{}_{}", step.from, step.to), *ns))
+            .collect();
+        figures.extend(named);
+    }
     figures.insert(0, ("t_settle_ns".into(), worst));
     Ok(figures)
+}
+
+/// Codes that the endpoint fit of the mid-scale INL needs.
+pub const MIDSCALE_CODES: [usize; 3] = [0, 128, CODES - 1];
+
+/// INL at code 128 of one mismatch sample, endpoint fit of codes 0 and 255, in LSB. The file
+/// holds "code volts" lines of any codes, each code once, among them 0, 128 and 255.
+pub fn midscale_inl(path: &Path) -> Result<f64, Error> {
+    let mut found: Vec<(usize, f64)> = Vec::new();
+    for (line, values) in read_columns(path, 2)? {
+        let code = code_of(path, line, values[0])?;
+        if found.iter().any(|(c, _)| *c == code) {
+            return Err(input(path, line, format!("code {code} appears twice")));
+        }
+        found.push((code, values[1]));
+    }
+    let mut at = [0.0; 3];
+    for (slot, code) in MIDSCALE_CODES.iter().enumerate() {
+        at[slot] = found
+            .iter()
+            .find(|(c, _)| c == code)
+            .ok_or_else(|| input(path, 0, format!("code {code} is missing")))?
+            .1;
+    }
+    let [low, middle, high] = at;
+    let lsb = (high - low) / (CODES - 1) as f64;
+    if !(lsb.is_finite() && lsb > 0.0) {
+        return Err(input(
+            path,
+            0,
+            format!("codes 0 and 255 give an LSB of {lsb} V"),
+        ));
+    }
+    Ok((middle - low) / lsb - 128.0)
+}
+
+/// Mean and sample sigma (n - 1) of the mid-scale INL over the files, one file a sample, and
+/// the number of samples.
+pub fn midscale_figures(files: &[PathBuf]) -> Result<Figures, Error> {
+    if files.len() < 2 {
+        return Err(Error::Model(format!(
+            "a sigma needs two samples or more, {} given",
+            files.len()
+        )));
+    }
+    let inl = files
+        .iter()
+        .map(|f| midscale_inl(f))
+        .collect::<Result<Vec<f64>, Error>>()?;
+    let n = inl.len() as f64;
+    let mean = inl.iter().sum::<f64>() / n;
+    let variance = inl.iter().map(|v| (v - mean) * (v - mean)).sum::<f64>() / (n - 1.0);
+    Ok(vec![
+        ("inl_128_lsb_mean".into(), mean),
+        ("inl_128_lsb_sigma".into(), variance.sqrt()),
+        ("samples".into(), n),
+    ])
 }

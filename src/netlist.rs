@@ -2,7 +2,7 @@ use std::fmt::Write;
 
 use crate::Error;
 use crate::cells::{self, Cell, Device, MosKind, pair, resistor};
-use crate::design::{Design, Unit};
+use crate::design::{Design, END_LINK_OHMS, Unit};
 use crate::model::impedance::Select;
 use crate::tech::Kit;
 
@@ -423,6 +423,21 @@ fn fine_string() -> Subckt {
     s
 }
 
+/// The fine string of a design without R_LE: each end instance becomes a plain metal link.
+fn fine_string_linked() -> Result<Subckt, Error> {
+    let mut s = fine_string();
+    for (end, nodes) in [("LE0", "BB T0"), ("LE1", "T15 TB")] {
+        let line = s
+            .body
+            .iter_mut()
+            .find(|l| l.starts_with(&format!("X{end} ")))
+            .ok_or_else(|| Error::UnknownCell(format!("fine_string has no end instance {end}")))?;
+        *line = format!("R{end} {nodes} {END_LINK_OHMS}");
+    }
+    s.uses.retain(|u| u != "rle");
+    Ok(s)
+}
+
 /// Bottom-bus switch of node k and top-bus switch of node k+1 share decoder output k.
 fn coarse_switches(design: &Design) -> Result<Subckt, Error> {
     let mut ports = numbered("N", 17);
@@ -495,8 +510,10 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
     let mut all = vec![
         Subckt::leaf(&resistor_cell(kit, "rc_unit", design.rc_unit)?),
         Subckt::leaf(&resistor_cell(kit, "rf_unit", design.rf_unit)?),
-        Subckt::leaf(&resistor_cell(kit, "rle", design.rle_unit)?),
     ];
+    if let Some(unit) = design.rle_unit {
+        all.push(Subckt::leaf(&resistor_cell(kit, "rle", unit)?));
+    }
     let mut stems: Vec<&String> = design.bottom.iter().chain(&design.top).collect();
     stems.push(&design.select);
     stems.sort_by_key(|stem| switch_size(stem).unwrap_or_default());
@@ -518,7 +535,10 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
         }
     }
     all.push(coarse_string());
-    all.push(fine_string());
+    all.push(match design.rle_unit {
+        Some(_) => fine_string(),
+        None => fine_string_linked()?,
+    });
     all.push(coarse_switches(design)?);
     all.push(dac8());
     Ok(all)

@@ -92,7 +92,7 @@ fn rppd_body_equals_netlist() {
     for cell in [
         resistor::rc_unit(KIT, design().rc_unit).unwrap(),
         resistor::rf_unit(KIT, design().rf_unit).unwrap(),
-        resistor::rle(KIT, design().rle_unit).unwrap(),
+        resistor::rle(KIT, design().rle_unit.unwrap()).unwrap(),
     ] {
         let d = drawn(&cell, TEST);
         let bodies: Vec<&Rect> = d.on(POLYRES).collect();

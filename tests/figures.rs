@@ -6,7 +6,7 @@ use bohtap::model::network::Instance;
 use bohtap::model::resistor::Rppd;
 use bohtap::model::table::SwitchTable;
 use bohtap::model::units::{Farads, Ohms, Volts};
-use bohtap::size::{self, Strings, Unit};
+use bohtap::size::{self, NOISE_FREQUENCY, Strings, Unit};
 use common::impedance::{self, Path};
 
 const VREF: f64 = 1.2;
@@ -62,10 +62,12 @@ const STRINGS: Strings = Strings {
         width_nm: 500,
         length_nm: 7400,
     },
-    end: Unit {
-        width_nm: 500,
-        length_nm: 3000,
-    },
+    end: Some(END),
+};
+
+const END: Unit = Unit {
+    width_nm: 500,
+    length_nm: 3000,
 };
 
 /// Output resistance of the strings by the closed form, every coarse switch at RON, decoded select.
@@ -112,8 +114,8 @@ fn noise_at_code_0_closed_form(kfn: f64, temp: f64) -> f64 {
         kfn * (current / w).powi(2) * (w / l) / 1e3
     };
     // each term: (voltage across the element per ampere into OUT / units)^2 * units * S_I of a unit
-    let flicker = (i_down * R_LE).powi(2) * flicker_current(STRINGS.end, fine)
-        + (i_up * R_LE).powi(2) * flicker_current(STRINGS.end, fine)
+    let flicker = (i_down * R_LE).powi(2) * flicker_current(END, fine)
+        + (i_up * R_LE).powi(2) * flicker_current(END, fine)
         + 15.0 * (i_up * R_F).powi(2) * flicker_current(STRINGS.fine, fine)
         + v_node_1.powi(2) / 2.0 * flicker_current(STRINGS.coarse, segment_0)
         + 15.0 * (v_node_1 / 15.0).powi(2) / 2.0 * flicker_current(STRINGS.coarse, total);
@@ -127,7 +129,8 @@ fn noise_is_4ktr_plus_flicker_against_hand_calculation() {
     let select = switch(500.0);
     let dac = dac(vec![&coarse; 16], vec![&coarse; 16], &select);
     // thermal alone: Rout 2083.7 ohm at 27 C gives 5.88 nV/rtHz
-    let thermal = size::noise_density(&dac, 0, 27.0, &plain_rppd(0.0), &STRINGS).unwrap();
+    let thermal =
+        size::noise_density(&dac, 0, 27.0, &plain_rppd(0.0), &STRINGS, NOISE_FREQUENCY).unwrap();
     let hand = noise_at_code_0_closed_form(0.0, 27.0);
     assert!(
         (thermal / hand - 1.0).abs() < 1e-6,
@@ -136,12 +139,14 @@ fn noise_is_4ktr_plus_flicker_against_hand_calculation() {
     assert!((5.87..5.89).contains(&thermal), "{thermal}");
     // with flicker of the size of the thermal term: the two end resistors and the fine string carry it
     let kfn = 2e-8;
-    let both = size::noise_density(&dac, 0, 27.0, &plain_rppd(kfn), &STRINGS).unwrap();
+    let both =
+        size::noise_density(&dac, 0, 27.0, &plain_rppd(kfn), &STRINGS, NOISE_FREQUENCY).unwrap();
     let hand = noise_at_code_0_closed_form(kfn, 27.0);
     assert!((both / hand - 1.0).abs() < 1e-6, "{both} against {hand}");
     assert!(both > 1.3 * thermal, "{both} {thermal}");
     // hot, the thermal term grows with T
-    let hot = size::noise_density(&dac, 0, 125.0, &plain_rppd(0.0), &STRINGS).unwrap();
+    let hot =
+        size::noise_density(&dac, 0, 125.0, &plain_rppd(0.0), &STRINGS, NOISE_FREQUENCY).unwrap();
     assert!((hot / noise_at_code_0_closed_form(0.0, 125.0) - 1.0).abs() < 1e-6);
 }
 
@@ -151,7 +156,8 @@ fn worst_noise_code_in_both_orders() {
     let select = switch(500.0);
     let dac = dac(vec![&coarse; 16], vec![&coarse; 16], &select);
     let rppd = plain_rppd(0.0); // with flicker the coarse string's 100 uA swamps both codes
-    let at = |code| size::noise_density(&dac, code, 27.0, &rppd, &STRINGS).unwrap();
+    let at =
+        |code| size::noise_density(&dac, code, 27.0, &rppd, &STRINGS, NOISE_FREQUENCY).unwrap();
     let (quiet, loud) = (at(128), at(136));
     assert!(loud > 1.5 * quiet, "{loud} {quiet}");
     for codes in [[128, 136], [136, 128]] {

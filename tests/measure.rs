@@ -203,7 +203,7 @@ fn worst_carry_at_either_end() {
         let path = dir.join(format!("first_{first}.dat"));
         write_codes(&path, &codes);
 
-        let figures = measure::carry_figures(&path).unwrap();
+        let figures = measure::carry_figures(&path, false).unwrap();
         assert_eq!(figure(&figures, "dnl_worst_node"), node);
         assert!((figure(&figures, "dnl_abs_max_lsb") - 0.3).abs() < CLOSE);
         assert!((figure(&figures, "dnl_min_lsb") - least).abs() < CLOSE);
@@ -249,7 +249,7 @@ fn settling_of_a_single_pole() {
     }
     std::fs::write(dir.join("settle.txt"), list).unwrap();
 
-    let figures = measure::settle_figures(&dir, &[(64, 192), (192, 64)]).unwrap();
+    let figures = measure::settle_figures(&dir, &[(64, 192), (192, 64)], false).unwrap();
     let mut slowest: f64 = 0.0;
     for (from, to, tau) in steps {
         let swing = (to as f64 - from as f64).abs() * lsb;
@@ -285,13 +285,13 @@ fn settle_list(test: &str, steps: &[(usize, usize)]) -> PathBuf {
 #[test]
 fn settle_list_must_hold_each_step_once() {
     let all = settle_list("settle_list_all", &SETTLE_STEPS);
-    let figures = measure::settle_figures(&all, &SETTLE_STEPS).unwrap();
+    let figures = measure::settle_figures(&all, &SETTLE_STEPS, false).unwrap();
     assert_eq!(figures.len(), 1 + SETTLE_STEPS.len());
 
     let mut short = SETTLE_STEPS.to_vec();
     short.pop();
     let dir = settle_list("settle_list_short", &short);
-    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS, false)
         .unwrap_err()
         .to_string();
     assert!(
@@ -302,7 +302,7 @@ fn settle_list_must_hold_each_step_once() {
     let mut twice = SETTLE_STEPS.to_vec();
     twice.push((0, 255));
     let dir = settle_list("settle_list_twice", &twice);
-    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS, false)
         .unwrap_err()
         .to_string();
     assert!(message.contains("0 to 255 is listed 2 times"), "{message}");
@@ -310,7 +310,7 @@ fn settle_list_must_hold_each_step_once() {
     let mut extra = SETTLE_STEPS.to_vec();
     extra.push((1, 2));
     let dir = settle_list("settle_list_extra", &extra);
-    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS, false)
         .unwrap_err()
         .to_string();
     assert!(message.contains("1 to 2 is not one of"), "{message}");
@@ -346,7 +346,7 @@ fn bad_static_files_are_refused() {
         Err(Error::Io { .. })
     ));
     assert!(matches!(
-        measure::settle_figures(&case("missing"), &SETTLE_STEPS),
+        measure::settle_figures(&case("missing"), &SETTLE_STEPS, false),
         Err(Error::Io { .. })
     ));
 
@@ -392,4 +392,285 @@ fn binary_refuses_bad_static_files() {
         assert!(said.contains(says), "{name}: {said}");
         assert!(!out.contains('='), "{name}: {out}");
     }
+}
+
+// CARRY, EACH NODE
+
+/// Carry bench output on a 1 mV ramp with `shift` mV added at code 16k for each (k, shift).
+fn carry_file(path: &Path, shifts: &[(usize, f64)]) {
+    let codes: Vec<(usize, f64)> = measure::carry_codes()
+        .into_iter()
+        .map(|code| {
+            let shift = shifts
+                .iter()
+                .find(|(k, _)| code == 16 * k)
+                .map_or(0.0, |(_, s)| *s);
+            (code, (code as f64 + shift) * MILLIVOLT)
+        })
+        .collect();
+    write_codes(path, &codes);
+}
+
+#[test]
+fn each_carry_by_node_in_both_orders() {
+    let dir = scratch("each_carry_by_node_in_both_orders");
+    for (low, high) in [(0.25, -0.4), (-0.4, 0.25)] {
+        let path = dir.join(format!("low_{low}.dat"));
+        carry_file(&path, &[(3, low), (12, high)]);
+        let figures = measure::carry_figures(&path, true).unwrap();
+        for k in 1..16 {
+            let expected = match k {
+                3 => low,
+                12 => high,
+                _ => 0.0,
+            };
+            let got = figure(&figures, &format!("dnl_lsb_node_{k}"));
+            assert!((got - expected).abs() < CLOSE, "node {k}: {got}");
+        }
+        let worst = if low.abs() > high.abs() { 3.0 } else { 12.0 };
+        assert_eq!(figure(&figures, "dnl_worst_node"), worst);
+        assert!((figure(&figures, "dnl_min_lsb") + 0.4).abs() < CLOSE);
+    }
+}
+
+#[test]
+fn carry_prints_each_node_only_when_asked() {
+    let dir = scratch("carry_prints_each_node_only_when_asked");
+    let path = dir.join("carry.dat");
+    carry_file(&path, &[(8, 0.1)]);
+
+    let plain = measure::carry_figures(&path, false).unwrap();
+    let names: Vec<&str> = plain.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(names, ["dnl_abs_max_lsb", "dnl_min_lsb", "dnl_worst_node"]);
+    let each = measure::carry_figures(&path, true).unwrap();
+    assert_eq!(each.len(), 3 + 15);
+    assert_eq!(each[..3], plain[..]);
+    assert_eq!(each[3].0, "dnl_lsb_node_1");
+    assert_eq!(each[17].0, "dnl_lsb_node_15");
+
+    let run = |args: &[&str]| {
+        let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+            .args(["measure", "carry"])
+            .arg(&path)
+            .args(args)
+            .output()
+            .unwrap();
+        assert!(run.status.success());
+        String::from_utf8_lossy(&run.stdout).to_string()
+    };
+    let said = run(&[]);
+    assert_eq!(said.lines().count(), 3, "{said}");
+    assert!(!said.contains("node_"), "{said}");
+    let said = run(&["--each"]);
+    assert_eq!(said.lines().count(), 18, "{said}");
+    let node_8: f64 = said
+        .lines()
+        .find_map(|l| l.strip_prefix("dnl_lsb_node_8 = "))
+        .unwrap_or_else(|| panic!("{said}"))
+        .parse()
+        .unwrap();
+    assert!((node_8 - 0.1).abs() < CLOSE, "{said}");
+}
+
+// SETTLING, EACH STEP
+
+#[test]
+fn settle_prints_each_step_only_when_asked() {
+    let dir = settle_list("settle_each", &SETTLE_STEPS);
+    let plain = measure::settle_figures(&dir, &SETTLE_STEPS, false).unwrap();
+    let each = measure::settle_figures(&dir, &SETTLE_STEPS, true).unwrap();
+    assert_eq!(plain.len(), 1 + SETTLE_STEPS.len());
+    assert_eq!(each.len(), 1 + 2 * SETTLE_STEPS.len());
+    assert_eq!(each[..plain.len()], plain[..]);
+    for (from, to) in SETTLE_STEPS {
+        let named = figure(&each, &format!("t_settle_ns_{from}_{to}"));
+        assert_eq!(named, figure(&plain, &format!("t_{from}_{to}_ns")));
+        assert!(named > 0.0, "{from} to {to}");
+    }
+
+    let lines = |args: &[&str]| {
+        let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+            .args(["measure", "settle"])
+            .arg(&dir)
+            .args(args)
+            .output()
+            .unwrap();
+        assert!(run.status.success());
+        String::from_utf8_lossy(&run.stdout).lines().count()
+    };
+    assert_eq!(lines(&[]), 13);
+    assert_eq!(lines(&["--each"]), 25);
+}
+
+#[test]
+fn settle_each_names_unequal_steps_in_both_orders() {
+    // a slow and a fast step, listed in both orders
+    for (test, steps) in [
+        ("settle_each_slow_first", [(0, 136, 6e-9), (255, 119, 2e-9)]),
+        ("settle_each_fast_first", [(255, 119, 2e-9), (0, 136, 6e-9)]),
+    ] {
+        let dir = scratch(test);
+        let lsb = 1.2 / 256.0;
+        let mut list = String::from("* from to edge_s final_v lsb_v\n");
+        for (from, to, tau) in steps {
+            let (start, target) = (from as f64 * lsb, to as f64 * lsb);
+            writeln!(list, "{from} {to} 5e-9 {target} {lsb}").unwrap();
+            std::fs::write(
+                dir.join(format!("settle_{from}_{to}.dat")),
+                exponential(start, target, 5e-9, tau, 150e-9),
+            )
+            .unwrap();
+        }
+        std::fs::write(dir.join("settle.txt"), list).unwrap();
+        let figures = measure::settle_figures(&dir, &[(0, 136), (255, 119)], true).unwrap();
+        let (slow, fast) = (
+            figure(&figures, "t_settle_ns_0_136"),
+            figure(&figures, "t_settle_ns_255_119"),
+        );
+        assert!(slow > 2.5 * fast, "{test}: {slow} {fast}");
+        assert_eq!(figure(&figures, "t_settle_ns"), slow, "{test}");
+    }
+}
+
+// MID-SCALE INL
+
+/// One mismatch sample on an LSB of 4 mV from 0.1 V, INL `inl` at code 128, and the codes in
+/// `codes` (each as "code volts").
+fn sample(path: &Path, inl: f64, codes: &[usize]) {
+    let lsb = 4.0 * MILLIVOLT;
+    let volts: Vec<(usize, f64)> = codes
+        .iter()
+        .map(|&code| {
+            let error = if code == 128 { inl } else { 0.0 };
+            (code, 0.1 + (code as f64 + error) * lsb)
+        })
+        .collect();
+    write_codes(path, &volts);
+}
+
+fn samples(test: &str, inl: &[f64]) -> Vec<PathBuf> {
+    let dir = scratch(test);
+    inl.iter()
+        .enumerate()
+        .map(|(i, value)| {
+            let path = dir.join(format!("sample_{i}.dat"));
+            sample(&path, *value, &[0, 64, 128, 200, 255]);
+            path
+        })
+        .collect()
+}
+
+#[test]
+fn midscale_mean_and_sigma_by_hand() {
+    // INL 0.1, -0.3 and 0.5: mean 0.1, deviations 0, -0.4 and 0.4, sigma sqrt(0.32 / 2) = 0.4
+    let files = samples("midscale_by_hand", &[0.1, -0.3, 0.5]);
+    let figures = measure::midscale_figures(&files).unwrap();
+    let names: Vec<&str> = figures.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(names, ["inl_128_lsb_mean", "inl_128_lsb_sigma", "samples"]);
+    assert!((figure(&figures, "inl_128_lsb_mean") - 0.1).abs() < CLOSE);
+    assert!((figure(&figures, "inl_128_lsb_sigma") - 0.4).abs() < CLOSE);
+    assert_eq!(figure(&figures, "samples"), 3.0);
+    assert!((measure::midscale_inl(&files[1]).unwrap() + 0.3).abs() < CLOSE);
+
+    let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .args(["measure", "midscale"])
+        .args(&files)
+        .output()
+        .unwrap();
+    let said = String::from_utf8_lossy(&run.stdout);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    assert_eq!(said.lines().count(), 3, "{said}");
+    assert!(said.lines().any(|l| l == "samples = 3"), "{said}");
+}
+
+#[test]
+fn midscale_needs_two_samples() {
+    let files = samples("midscale_two_samples", &[0.2, -0.2]);
+    let two = measure::midscale_figures(&files).unwrap();
+    assert!((figure(&two, "inl_128_lsb_sigma") - 0.2 * 2f64.sqrt()).abs() < CLOSE);
+    for few in [&files[..1], &[]] {
+        let message = measure::midscale_figures(few).unwrap_err().to_string();
+        assert!(message.contains("two samples"), "{message}");
+    }
+    for args in [vec![files[0].clone()], vec![]] {
+        let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+            .args(["measure", "midscale"])
+            .args(&args)
+            .output()
+            .unwrap();
+        assert!(!run.status.success(), "{args:?}");
+        assert!(!String::from_utf8_lossy(&run.stdout).contains('='));
+    }
+}
+
+#[test]
+fn midscale_needs_codes_0_128_and_255_once() {
+    let dir = scratch("midscale_codes");
+    let exact = dir.join("exact.dat");
+    sample(&exact, 0.05, &[0, 128, 255]);
+    assert!((measure::midscale_inl(&exact).unwrap() - 0.05).abs() < CLOSE);
+
+    for left_out in [0, 128, 255] {
+        let path = dir.join(format!("no_{left_out}.dat"));
+        let codes: Vec<usize> = [0, 127, 128, 255]
+            .into_iter()
+            .filter(|c| *c != left_out)
+            .collect();
+        sample(&path, 0.05, &codes);
+        let message = measure::midscale_inl(&path).unwrap_err().to_string();
+        assert!(
+            message.contains(&format!("code {left_out} is missing")),
+            "{message}"
+        );
+    }
+
+    let twice = dir.join("twice.dat");
+    sample(&twice, 0.05, &[0, 128, 200, 128, 255]);
+    let message = measure::midscale_inl(&twice).unwrap_err().to_string();
+    assert!(message.contains("code 128 appears twice"), "{message}");
+
+    let beyond = dir.join("beyond.dat");
+    sample(&beyond, 0.05, &[0, 128, 255, 256]);
+    let message = measure::midscale_inl(&beyond).unwrap_err().to_string();
+    assert!(message.contains("not a code"), "{message}");
+}
+
+#[test]
+fn midscale_span_must_rise() {
+    let dir = scratch("midscale_span");
+    // OUT255 - OUT0 of +1 uV passes, 0 and -1 uV fail
+    for (name, span, passes) in [
+        ("up", MICROVOLT, true),
+        ("flat", 0.0, false),
+        ("down", -MICROVOLT, false),
+    ] {
+        let path = dir.join(format!("{name}.dat"));
+        write_codes(
+            &path,
+            &[(0, 0.5), (128, 0.5 + span / 2.0), (255, 0.5 + span)],
+        );
+        let got = measure::midscale_inl(&path);
+        assert_eq!(got.is_ok(), passes, "{name}: {got:?}");
+    }
+}
+
+#[test]
+fn midscale_refuses_garbled_and_missing_samples() {
+    let files = samples("midscale_garbled", &[0.1, -0.1]);
+    for bad in ["nan.txt", "word.txt", "empty.txt", "missing.txt"] {
+        let mut all = files.clone();
+        all.push(case(bad));
+        assert!(measure::midscale_figures(&all).is_err(), "{bad}");
+        all.reverse();
+        assert!(measure::midscale_figures(&all).is_err(), "{bad} first");
+    }
+    let dir = scratch("midscale_garbled");
+    let short = dir.join("short.dat");
+    std::fs::write(&short, "0 0.1\n128\n255 1.12\n").unwrap();
+    let message = measure::midscale_inl(&short).unwrap_err().to_string();
+    assert!(message.contains("1 values where 2 belong"), "{message}");
 }

@@ -39,6 +39,8 @@ fn bad_designs_write_nothing() {
         ("bad_style.toml", "style"),
         ("zero_rf.toml", "r_f_ohm"),
         ("negative_rle.toml", "r_le_ohm"),
+        ("zero_rle_with_unit.toml", "r_le_ohm = 0 is not a positive"),
+        ("no_rle_unit.toml", "r_le_ohm = 612.7 has no [rle_unit]"),
     ];
     for (file, word) in cases {
         let out = scratch(&format!("bad_{}", file.trim_end_matches(".toml")));
@@ -128,4 +130,108 @@ fn tree_style_writes_the_four_level_tree() {
         !text.contains(" decoder\n"),
         "the tree has no 4-to-16 decoder"
     );
+}
+
+/// Every file that `bohtap netlist` writes for a design, by cell name.
+fn netlist_of(file: &str) -> Vec<(String, String)> {
+    let out = scratch(file.trim_end_matches(".toml"));
+    let run = bohtap_netlist(&design(file), &out);
+    assert!(
+        run.status.success(),
+        "{file}: {}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    let mut files: Vec<(String, String)> = std::fs::read_dir(&out)
+        .unwrap()
+        .map(|entry| {
+            let path = entry.unwrap().path();
+            let name = path.file_stem().unwrap().to_string_lossy().to_string();
+            (name, std::fs::read_to_string(&path).unwrap())
+        })
+        .collect();
+    files.sort();
+    files
+}
+
+#[test]
+fn rle_zero_ties_the_fine_string_to_the_buses_by_links() {
+    let files = netlist_of("rle_zero.toml");
+    assert!(
+        !files.iter().any(|(name, _)| name == "rle"),
+        "an rle cell was written"
+    );
+    for (name, text) in &files {
+        assert!(!text.contains(".subckt rle "), "{name} holds rle");
+        assert!(!text.contains(" rle\n"), "{name} places rle");
+    }
+    let dac8 = &files.iter().find(|(name, _)| name == "dac8").unwrap().1;
+    let links: Vec<&str> = dac8
+        .lines()
+        .filter(|l| l.starts_with('R') && !l.starts_with("RLE"))
+        .collect();
+    assert!(links.is_empty(), "{links:?}");
+    let ends: Vec<&str> = dac8.lines().filter(|l| l.starts_with("RLE")).collect();
+    assert_eq!(ends, ["RLE0 BB T0 0.001", "RLE1 T15 TB 0.001"]);
+    let fine = dac8
+        .split(".subckt fine_string ")
+        .nth(1)
+        .and_then(|rest| rest.split(".ends fine_string").next())
+        .unwrap();
+    assert_eq!(fine.lines().filter(|l| l.starts_with("XF")).count(), 15);
+    assert!(!fine.contains("XLE"), "{fine}");
+}
+
+#[test]
+fn copies_keep_their_own_sizes() {
+    // rle_double.toml: rle 0.5 x 2.875 um; quarter.toml: select w0p5_l300, node 8 w8_l200
+    let dac8 = |file: &str| {
+        netlist_of(file)
+            .into_iter()
+            .find(|(name, _)| name == "dac8")
+            .unwrap()
+            .1
+    };
+    let double = dac8("rle_double.toml");
+    assert!(double.contains(".subckt rle "), "rle cell");
+    assert!(double.contains("rppd w=500e-9 l=2875e-9"), "rle length");
+    let ends: Vec<&str> = double.lines().filter(|l| l.starts_with("XLE")).collect();
+    assert_eq!(ends, ["XLE0 BB T0 VSS rle", "XLE1 T15 TB VSS rle"]);
+    let quarter = dac8("quarter.toml");
+    assert!(quarter.contains("XB8 N8 BB GN8 GP8 VREFH VSS tg_w8_l200_f4"));
+    assert!(quarter.contains("XSW15 T15 OUT GN15 GP15 VREFH VSS tg_w0p5_l300_f1"));
+    assert!(quarter.contains("XB0 N0 BB GN0 GP0 VREFH VSS tg_w0p5_l130_f1"));
+}
+
+#[test]
+fn rle_zero_library_and_layout_draw_no_end_resistor() {
+    let design = design("rle_zero.toml");
+    let cells = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .args(["cells", "--design"])
+        .arg(&design)
+        .output()
+        .unwrap();
+    let listed = String::from_utf8_lossy(&cells.stdout);
+    assert!(
+        cells.status.success(),
+        "{}",
+        String::from_utf8_lossy(&cells.stderr)
+    );
+    assert!(listed.lines().any(|l| l == "rf_unit"), "{listed}");
+    assert!(!listed.lines().any(|l| l == "rle"), "{listed}");
+
+    let out = scratch("rle_zero_layout");
+    let layout = Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .args(["layout", "--design"])
+        .arg(&design)
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert!(
+        layout.status.success(),
+        "{}",
+        String::from_utf8_lossy(&layout.stderr)
+    );
+    assert!(out.join("rf_unit.gds").exists());
+    assert!(!out.join("rle.gds").exists());
 }

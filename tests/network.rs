@@ -232,7 +232,7 @@ fn sl4_step_settles_to_the_static_solve() {
                 length_nm: 5500,
             },
             rf_unit: unit(500, 4000.0),
-            rle_unit: unit(500, 1300.0),
+            rle_unit: Some(unit(500, 1300.0)),
             bottom: vec!["w32_l300".into(); 16],
             top: vec!["w32_l300".into(); 16],
             select: "w32_l300".into(),

@@ -44,7 +44,7 @@ fn review_example(context: &Context) -> Candidate {
             length_nm: 5500,
         },
         rf_unit,
-        rle_unit: rf_unit,
+        rle_unit: Some(rf_unit),
         bottom: (0..SEGMENTS).map(stem).collect(),
         top: (1..=SEGMENTS).map(stem).collect(),
         select: "w8_l300".into(),
@@ -70,10 +70,10 @@ fn review_example(context: &Context) -> Candidate {
     let mean = rons.iter().sum::<f64>() / rons.len() as f64;
     let r_c = 2.0 * rppd.resistance(4000, 5500, 27.0).value();
     let r_le = (6000.0 - r_c) / 2.0 - mean;
-    candidate.rle_unit = Unit {
+    candidate.rle_unit = Some(Unit {
         width_nm: 500,
         length_nm: rppd.length_for(500, Ohms(r_le)),
-    };
+    });
     candidate
 }
 
@@ -283,6 +283,8 @@ fn design_files_are_read_or_refused() {
     let cases = root().join("tests/cases/design");
     let good = Design::read(&cases.join("good.toml")).unwrap();
     assert_eq!(good.bottom.len(), 16);
+    let links = Design::read(&cases.join("rle_zero.toml")).unwrap();
+    assert_eq!((links.r_le_ohm, links.rle_unit), (0.0, None));
     for (name, says) in [
         ("garbled.toml", ""),
         ("short_bottom.toml", "15 bottom"),
@@ -291,6 +293,8 @@ fn design_files_are_read_or_refused() {
         ("unknown_key.toml", "extra"),
         ("zero_rf.toml", "r_f_ohm = 0"),
         ("negative_rle.toml", "r_le_ohm = -612.7"),
+        ("zero_rle_with_unit.toml", "r_le_ohm = 0 is not a positive"),
+        ("no_rle_unit.toml", "r_le_ohm = 612.7 has no [rle_unit]"),
     ] {
         match Design::read(&cases.join(name)) {
             Err(Error::Input { reason, .. }) => assert!(reason.contains(says), "{name}: {reason}"),

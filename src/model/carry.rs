@@ -1,6 +1,7 @@
-use super::BITS;
+use super::network::Instance;
 use super::pick::largest;
 use super::units::{Ohms, Volts};
+use super::{BITS, SEGMENTS};
 use crate::Error;
 
 /// The switch part of the carry step, as in Eq. 10 and Eq. 12.
@@ -53,6 +54,26 @@ impl Carry {
             0.0,
         )
     }
+}
+
+/// The carry into coarse node `node` (1 to 15) of `dac`, with Ron of the top-bus switch of that
+/// node and of its bottom-bus switch at the node's ideal voltage. R_C and R_F are divided by the
+/// spread `dac.r_f / r_f_reference`, which `Carry::dnl` applies again to them and to R_LE, so one
+/// R_LE fitted at the reference serves every corner.
+pub fn at_node(dac: &Instance, node: usize, r_f_reference: Ohms) -> Result<Carry, Error> {
+    if !(1..SEGMENTS).contains(&node) || dac.top.len() != SEGMENTS || dac.bottom.len() != SEGMENTS {
+        return Err(Error::Model(format!("no major carry into node {node}")));
+    }
+    let low = dac.vrefl;
+    let v = low + (dac.vref - low) * node as f64 / SEGMENTS as f64;
+    let scale = dac.r_f / r_f_reference;
+    Ok(Carry {
+        r_c: dac.r_c / scale,
+        r_f: r_f_reference,
+        r_on_top: dac.top[node - 1].ron_at(v),
+        r_on_bottom: dac.bottom[node].ron_at(v),
+        scale,
+    })
 }
 
 /// Worst |DNL| over the carries at a given R_LE, with its index.

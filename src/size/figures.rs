@@ -1,12 +1,13 @@
 use super::{Candidate, Context, LOAD, Unit};
 use crate::Error;
 use crate::model::dynamic::{Part, SETTLE_STEPS};
+use crate::model::impedance;
+use crate::model::mismatch::{self, Variation};
 use crate::model::network::{Instance, Linearity};
 use crate::model::pick::{greatest, largest};
 use crate::model::resistor::Rppd;
 use crate::model::units::{Microns, Ohms, Volts};
 use crate::model::{CODES, SEGMENTS, TAPS};
-use crate::model::{impedance, mismatch};
 
 const BOLTZMANN: f64 = 1.380649e-23;
 pub const NOISE_FREQUENCY: f64 = 1e3;
@@ -18,7 +19,7 @@ pub const NOISE_CODES: [usize; 5] = [128, 119, 120, 135, 136];
 pub struct Strings {
     pub coarse: Unit, // two in series a segment
     pub fine: Unit,
-    pub end: Unit,
+    pub end: Option<Unit>, // none for metal links
 }
 
 /// Noise and settling at one corner and VREFL point.
@@ -77,16 +78,6 @@ pub fn static_figures(
     let leakage_dnl: Vec<f64> = lin.dnl.iter().zip(&bare.dnl).map(|(a, b)| a - b).collect();
     let (inl_code, inl) = lin.inl_max()?;
     let (dnl_code, dnl) = lin.dnl_max()?;
-    let sigma = |u: Unit| {
-        context.variation.unit_sigma(
-            Microns(u.width_nm as f64 / 1000.0),
-            Microns(u.length_nm as f64 / 1000.0),
-        )
-    };
-    let (coarse, fine) = mismatch::midscale_inl_sigma(
-        mismatch::series_sigma(sigma(candidate.rc_unit), 2),
-        sigma(candidate.rf_unit),
-    );
     Ok(Figures {
         corner: context.corners[corner].name.clone(),
         corner_index: corner,
@@ -100,30 +91,76 @@ pub fn static_figures(
         leakage_inl: largest(&leakage_inl, "leakage part of INL")?.1,
         leakage_dnl: largest(&leakage_dnl, "leakage part of DNL")?.1,
         monotonic: lin.monotonic(),
-        inl_sigma: coarse + fine,
+        inl_sigma: inl_sigma(candidate, &context.variation),
         iref_ua: iref * 1e6,
         dynamic: None,
     })
 }
 
-/// Output noise density at `code` and NOISE_FREQUENCY, nV/rtHz: 4kT Rout of the network and the
-/// rppd flicker noise of every string resistor carried to OUT.
+/// Mid-scale INL sigma in LSB with the kit's rppd mismatch, coarse and fine terms added.
+pub fn inl_sigma(candidate: &Candidate, variation: &Variation) -> f64 {
+    let sigma = |u: Unit| {
+        variation.unit_sigma(
+            Microns(u.width_nm as f64 / 1000.0),
+            Microns(u.length_nm as f64 / 1000.0),
+        )
+    };
+    let (coarse, fine) = mismatch::midscale_inl_sigma(
+        mismatch::series_sigma(sigma(candidate.rc_unit), 2),
+        sigma(candidate.rf_unit),
+    );
+    coarse + fine
+}
+
+/// Output resistance at `code`, from the network solved at that code.
+pub fn rout_at(dac: &Instance, code: usize) -> Result<Ohms, Error> {
+    let dc = dac.solve(code, true)?;
+    dac.rout(code, &dc)
+}
+
+/// Eq. 18 or 19 with the select's Ron at the tap voltage of `code`.
+pub fn rout_eq(dac: &Instance, code: usize) -> Result<Ohms, Error> {
+    let tap = dac.solve(code, true)?.out;
+    Ok(impedance::rout_max(
+        dac.r_c,
+        dac.r_f,
+        dac.select.ron_at(Volts(tap)),
+        dac.style,
+    ))
+}
+
+/// Thermal noise of `rout` at `temp` (C), V2/Hz.
+fn thermal_power(rout: Ohms, temp: f64) -> f64 {
+    let kelvin = temp + 273.15;
+    4.0 * BOLTZMANN * kelvin * rout.value()
+}
+
+/// Thermal noise density of `rout` at `temp` (C), nV/rtHz.
+pub fn thermal_density(rout: Ohms, temp: f64) -> f64 {
+    thermal_power(rout, temp).sqrt() * 1e9
+}
+
+/// Output noise density at `code` and `frequency`, nV/rtHz: 4kT Rout of the network and the
+/// rppd flicker noise of every string resistor carried to OUT. Metal links add no flicker.
 pub fn noise_density(
     dac: &Instance,
     code: usize,
     temp: f64,
     rppd: &Rppd,
     strings: &Strings,
+    frequency: f64,
 ) -> Result<f64, Error> {
-    let kelvin = temp + 273.15;
     let dc = dac.solve(code, true)?;
-    let r = dac.rout(code, &dc)?.value();
+    let r = dac.rout(code, &dc)?;
     let mut flicker = 0.0;
     for (part, current, transfer) in dac.string_transfers(code, &dc)? {
         let (unit, count) = match part {
             Part::Coarse => (strings.coarse, 2.0),
             Part::Fine => (strings.fine, 1.0),
-            Part::End => (strings.end, 1.0),
+            Part::End => match strings.end {
+                Some(unit) => (unit, 1.0),
+                None => continue,
+            },
         };
         // each unit's body carries its own source; its share of the element's transfer is body / element
         let body = rppd.body(unit.width_nm, unit.length_nm, temp)
@@ -132,9 +169,9 @@ pub fn noise_density(
         flicker += count
             * per_unit
             * per_unit
-            * rppd.flicker_current(unit.width_nm, unit.length_nm, current, NOISE_FREQUENCY);
+            * rppd.flicker_current(unit.width_nm, unit.length_nm, current, frequency);
     }
-    Ok((4.0 * BOLTZMANN * kelvin * r + flicker).sqrt() * 1e9)
+    Ok((thermal_power(r, temp) + flicker).sqrt() * 1e9)
 }
 
 /// The noisiest of `codes`, with its density.
@@ -147,7 +184,10 @@ pub fn worst_noise(
 ) -> Result<(usize, f64), Error> {
     let densities = codes
         .iter()
-        .map(|&code| Ok((code, noise_density(dac, code, temp, rppd, strings)?)))
+        .map(|&code| {
+            let density = noise_density(dac, code, temp, rppd, strings, NOISE_FREQUENCY)?;
+            Ok((code, density))
+        })
         .collect::<Result<Vec<_>, Error>>()?;
     greatest(densities, "noise")
 }
@@ -155,10 +195,7 @@ pub fn worst_noise(
 /// The code of the highest output resistance, with that resistance.
 pub fn worst_rout(dac: &Instance) -> Result<(usize, Ohms), Error> {
     let routs = (0..CODES)
-        .map(|code| {
-            let dc = dac.solve(code, true)?;
-            Ok((code, dac.rout(code, &dc)?.value()))
-        })
+        .map(|code| Ok((code, rout_at(dac, code)?.value())))
         .collect::<Result<Vec<_>, Error>>()?;
     let (code, r) = greatest(routs, "output resistance")?;
     Ok((code, Ohms(r)))
@@ -196,8 +233,7 @@ pub fn dynamic_figures(
     let rppd = &context.rppd[corner];
     let (noise_code, noise_nv) = worst_noise(&dac, &NOISE_CODES, temp, rppd, &candidate.strings())?;
     let (rout_code, rout) = worst_rout(&dac)?;
-    let tap = dac.solve(rout_code, true)?.out;
-    let rout_eq = impedance::rout_max(dac.r_c, dac.r_f, dac.select.ron_at(Volts(tap)), dac.style);
+    let eq = rout_eq(&dac, rout_code)?;
     let mut steps: Vec<(usize, usize)> = SETTLE_STEPS.to_vec();
     steps.push((0, rout_code));
     steps.push((CODES - 1, rout_code));
@@ -207,7 +243,7 @@ pub fn dynamic_figures(
         noise_code,
         rout_ohm: rout.value(),
         rout_code,
-        rout_eq_ohm: rout_eq.value(),
+        rout_eq_ohm: eq.value(),
         settle_ns: settle * 1e9,
         settle_step,
     });

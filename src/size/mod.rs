@@ -1,19 +1,21 @@
 mod figures;
 mod limits;
+mod predict;
 mod report;
 mod search;
 
 use std::path::{Path, PathBuf};
 
-pub use crate::design::{Design, Unit};
+pub use crate::design::{Design, END_LINK_OHMS, Unit};
 pub use figures::{
-    Dynamic, Figures, Strings, dynamic_figures, noise_density, settle_band, settling,
-    static_figures, worst_noise, worst_rout,
+    Dynamic, Figures, NOISE_FREQUENCY, Strings, dynamic_figures, inl_sigma, noise_density, rout_at,
+    rout_eq, settle_band, settling, static_figures, thermal_density, worst_noise, worst_rout,
 };
 pub use limits::{
     Check, IREF_MARGIN, LINEARITY_MARGIN, Limits, NOISE_MARGIN, SETTLE_MARGIN, SIGMAS, Sense,
     checks,
 };
+pub use predict::predictions;
 pub use search::{Outcome, better, search, size_for};
 
 use crate::Error;
@@ -183,7 +185,7 @@ fn area_um2(bbox: Option<Rect>) -> f64 {
 pub struct Candidate {
     pub rc_unit: Unit,
     pub rf_unit: Unit,
-    pub rle_unit: Unit,
+    pub rle_unit: Option<Unit>, // none for metal links of END_LINK_OHMS
     pub bottom: Vec<String>,
     pub top: Vec<String>,
     pub select: String,
@@ -198,7 +200,7 @@ impl Candidate {
         Instance {
             r_c: unit(self.rc_unit) * 2.0,
             r_f: unit(self.rf_unit),
-            r_le: unit(self.rle_unit),
+            r_le: self.rle_unit.map_or(Ohms(END_LINK_OHMS), unit),
             vref: Volts(c.vref()),
             vrefl: Volts(vrefl),
             bottom: self
@@ -210,6 +212,19 @@ impl Candidate {
             select: context.table(corner, &self.select),
             style: self.style,
         }
+    }
+
+    /// The point of a design file, with its switches by stem.
+    pub fn from_design(design: &Design) -> Result<Candidate, Error> {
+        Ok(Candidate {
+            rc_unit: design.rc_unit,
+            rf_unit: design.rf_unit,
+            rle_unit: design.rle_unit,
+            bottom: design.bottom.clone(),
+            top: design.top.clone(),
+            select: design.select.clone(),
+            style: design.select_style()?,
+        })
     }
 
     pub fn strings(&self) -> Strings {
@@ -228,7 +243,10 @@ impl Candidate {
         };
         let rc = unit("rc", self.rc_unit)?;
         let rf = unit("rf", self.rf_unit)?;
-        let rle = unit("rle", self.rle_unit)?;
+        let rle = match self.rle_unit {
+            Some(u) => unit("rle", u)?,
+            None => 0.0,
+        };
         let mut switches = 0.0;
         for stem in self.bottom.iter().chain(&self.top) {
             switches += context.stem_area(stem)?;

@@ -16,7 +16,7 @@ impl Outcome {
             sweep: sweep.display().to_string(),
             r_c_ohm: round(2.0 * nominal(c.rc_unit)),
             r_f_ohm: round(nominal(c.rf_unit)),
-            r_le_ohm: round(nominal(c.rle_unit)),
+            r_le_ohm: c.rle_unit.map_or(0.0, |u| round(nominal(u))),
             rc_unit: c.rc_unit,
             rf_unit: c.rf_unit,
             rle_unit: c.rle_unit,
@@ -36,16 +36,22 @@ impl Outcome {
         let mut out = String::new();
         let c = &self.candidate;
         let ohms = |u: Unit| context.nominal_ohms(u).value();
+        let end = match c.rle_unit {
+            Some(u) => format!(
+                "R_LE {:.1} ohm ({} x {} um)",
+                ohms(u),
+                micron_name(u.width_nm),
+                micron_name(u.length_nm)
+            ),
+            None => "no R_LE (metal links)".to_string(),
+        };
         writeln!(
             out,
-            "R_C {:.1} ohm, R_F {:.1} ohm ({} x {} um), R_LE {:.1} ohm ({} x {} um), select {} {:?}, cell area {:.0} um2",
+            "R_C {:.1} ohm, R_F {:.1} ohm ({} x {} um), {end}, select {} {:?}, cell area {:.0} um2",
             2.0 * ohms(c.rc_unit),
             ohms(c.rf_unit),
             micron_name(c.rf_unit.width_nm),
             micron_name(c.rf_unit.length_nm),
-            ohms(c.rle_unit),
-            micron_name(c.rle_unit.width_nm),
-            micron_name(c.rle_unit.length_nm),
             c.select,
             c.style,
             self.area

@@ -4,7 +4,7 @@ use super::{
     COARSE_UNIT, Candidate, Context, FINE_CHOICES, FINE_WIDTH, MAX_UPSIZES, Unit, dynamic_points,
 };
 use crate::Error;
-use crate::model::carry::{self, Carry};
+use crate::model::carry;
 use crate::model::impedance::Select;
 use crate::model::units::{Ohms, Volts};
 use crate::model::{SEGMENTS, TAPS};
@@ -25,18 +25,11 @@ pub struct Outcome {
 fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<Ohms, Error> {
     let r_f_nominal = context.nominal_ohms(candidate.rf_unit);
     let mut carries = Vec::new();
-    for (corner, c) in context.corners.iter().enumerate() {
+    for corner in 0..context.corners.len() {
         for &vrefl in &context.vrefl {
             let dac = candidate.instance(context, corner, vrefl);
             for k in 1..SEGMENTS {
-                let v = Volts(vrefl + (c.vref() - vrefl) * k as f64 / SEGMENTS as f64);
-                carries.push(Carry {
-                    r_c: dac.r_c / (dac.r_f / r_f_nominal),
-                    r_f: r_f_nominal,
-                    r_on_top: dac.top[k - 1].ron_at(v),
-                    r_on_bottom: dac.bottom[k].ron_at(v),
-                    scale: dac.r_f / r_f_nominal,
-                });
+                carries.push(carry::at_node(&dac, k, r_f_nominal)?);
             }
         }
     }
@@ -45,10 +38,10 @@ fn fit_end(candidate: &mut Candidate, context: &Context) -> Result<Ohms, Error> 
         .nominal
         .length_for(FINE_WIDTH, r_le)
         .max(crate::tech::rules::RPPD_SAL_LENGTH);
-    candidate.rle_unit = Unit {
+    candidate.rle_unit = Some(Unit {
         width_nm: FINE_WIDTH,
         length_nm: length,
-    };
+    });
     Ok(r_le)
 }
 
@@ -135,7 +128,7 @@ pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, 
     let mut candidate = Candidate {
         rc_unit,
         rf_unit,
-        rle_unit: rf_unit,
+        rle_unit: Some(rf_unit),
         bottom: vec![smallest.to_string(); SEGMENTS],
         top: vec![smallest.to_string(); SEGMENTS],
         select: smallest.to_string(),
@@ -271,7 +264,7 @@ impl Outcome {
     /// One line: the fine resistor, the fitted and drawn R_LE, the area and the worst miss.
     pub fn summary(&self, context: &Context) -> String {
         let c = &self.candidate;
-        let drawn = context.nominal_ohms(c.rle_unit).value();
+        let drawn = c.rle_unit.map_or(0.0, |u| context.nominal_ohms(u).value());
         let shortest = context
             .nominal_ohms(Unit {
                 width_nm: FINE_WIDTH,

@@ -13,8 +13,10 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which writes `design/dac8.toml` and `design/dac8.report` |
 | `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
 | `bohtap measure static FILE` | prints INL, DNL and monotonicity from the OUT voltages that the static deck wrote |
-| `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote |
-| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote |
+| `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote, and with `--each` the DNL of every carry (`dnl_lsb_node_K`) |
+| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote, and with `--each` each step again as `t_settle_ns_FROM_TO` |
+| `bohtap measure midscale FILE...` | prints the mean and sample sigma of the INL at code 128 over mismatch samples, one file of `code volts` lines a sample, endpoint fit of codes 0 and 255 |
+| `bohtap predict --design FILE --corner NAME` | prints the model's figures for a design at one corner with VREFL at 0 V (Rout, Eq. 18 at code 136, the 15 carries by Eq. 13, the mid-scale INL sigma, noise at 100 kHz and 1 kHz, settling of 0 to 136), from `build/ron` and the specification unless `--sweep` and `--limits` say otherwise |
 
 `design/dac8.toml` and `design/dac8.report`, the sizer's predicted figure of every row at every corner, are generated and committed; CI rebuilds both from a fresh sweep and fails when either differs.
 `design/dac8.toml` is never edited by hand. A figure that misses is mended through the sizer.
@@ -35,7 +37,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `decoder` | 4-to-16 decoder of 16 `dec_slice` | D3 to D0, GN0 to GN15, GP0 to GP15, VDD, VREFH, VSS |
 | `fine_select` | the decoded row (16 switches from the taps to OUT) or the 4-level tree, as the design chooses | T0 to T15, OUT, D3 to D0, VDD, VREFH, VSS |
 | `coarse_string` | 32 `rc_unit` | N0 to N16, VSS |
-| `fine_string` | `rle`, 15 `rf_unit`, `rle` | BB, TB, T0 to T15, VSS |
+| `fine_string` | `rle`, 15 `rf_unit`, `rle`; in a design with `r_le_ohm = 0` (a test copy only) each `rle` is a 1 mOhm metal link | BB, TB, T0 to T15, VSS |
 | `coarse_switches` | the bottom-bus switch of nodes 0 to 15 and the top-bus switch of nodes 1 to 16, each as sized | N0 to N16, BB, TB, GN0 to GN15, GP0 to GP15, VREFH, VSS |
 | `dac8` | the DAC | VREFH, VREFL, D7 to D0, OUT, VDD, VSS |
 

@@ -2,7 +2,7 @@
 
 These files were written for the tests in `tests/measure.rs` and do not come from a simulation.
 Every file but `empty.txt` is laid out like the `static.dat` that `tb/static.sp` writes, with the comment line first and then one "code volts" line per code on an ideal ramp of 1.2 V / 256 per code.
-Each file carries one fault, which `bohtap measure static` must refuse with a message.
+Each file carries one fault, which `bohtap measure static` must refuse with a message. `nan.txt`, `word.txt` and `empty.txt` also stand for a garbled mismatch sample of `bohtap measure midscale`.
 
 | File | Fault |
 |------|-------|
