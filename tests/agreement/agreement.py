@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "agreement"
 LIMITS = ROOT / "signoff" / "dac8.limits.toml"
@@ -25,11 +27,13 @@ CARRIES = range(1, 16)
 SEEDS = range(1, 61)
 SETTLE_CORNERS = ("tt", "ss_hot")
 
-# A run that hangs is ended and fails. The slowest deck, tb/settle.sp, takes about 100 s alone.
+# A run that hangs is ended and fails, and no figure depends on this time. The slowest deck,
+# tb/settle.sp, takes about 100 s alone.
 RUN_TIMEOUT = 1800
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-NGSPICE_FAULT = re.compile(r"^\s*(error|fatal)\b|\baborted\b|\bsimulation\(s\) aborted\b|doAnalyses:", re.IGNORECASE)
+# ngspice exits 0 after an error inside .control, so its log is searched as well.
+NGSPICE_FAULT = re.compile(r"^\s*(error|fatal)\b|\baborted\b|doAnalyses:", re.IGNORECASE)
 
 
 class Failure(Exception):
@@ -120,7 +124,7 @@ class Comparison:
 
 def finite(name, *values):
     for value in values:
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise Failure(f"{name}: {value!r} is not a finite number")
 
 
@@ -152,7 +156,7 @@ def largest_magnitude(values, name):
     if not values:
         raise Failure(f"{name}: nothing to take the largest of")
     finite(name, *values)
-    return max(abs(v) for v in values)
+    return float(np.max(np.abs(values)))
 
 
 # CORNERS AND DECKS
@@ -243,9 +247,11 @@ def patched_copy(patch, dest, target):
     if dest.exists():
         shutil.rmtree(dest)
     dest.mkdir(parents=True)
-    shutil.copytree(ROOT / "src", dest / "src")
+    # Every copy links to the same target/release/bohtap. The files get fresh times, so that cargo
+    # always rebuilds the copy in hand and never leaves the binary of another copy there.
+    shutil.copytree(ROOT / "src", dest / "src", copy_function=shutil.copy)
     for name in ("Cargo.toml", "Cargo.lock"):
-        shutil.copy2(ROOT / name, dest / name)
+        shutil.copy(ROOT / name, dest / name)
     command(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-i", patch], cwd=dest)
     env = os.environ | {"CARGO_TARGET_DIR": str(target)}
     command(["cargo", "build", "--release", "--locked"], cwd=dest, env=env, log=dest / "cargo.log")
@@ -284,11 +290,11 @@ def carry(model, measured, k, design):
     value = figure(model, name, "predict")
     found = figure(measured, f"dnl_lsb_node_{k}", "measure carry")
     if design == "dac8":
-        return absolute(name, value, found, CARRY_DESIGN_LSB, " LSB")
+        return absolute(f"{name} on {design}", value, found, CARRY_DESIGN_LSB, " LSB")
     largest = largest_magnitude(
         (figure(measured, f"dnl_lsb_node_{j}", "measure carry") for j in CARRIES), "carry DNL"
     )
-    return absolute(name, value, found, CARRY_COPY_SHARE * largest, " LSB")
+    return absolute(f"{name} on {design}", value, found, CARRY_COPY_SHARE * largest, " LSB")
 
 
 def inl_sigma(model, measured):
@@ -308,9 +314,9 @@ def noise(model, ngspice, code, band):
     return relative(name, figure(model, name, "predict"), figure(ngspice, name, "tb/noise_points.sp"), NOISE_TOLERANCE)
 
 
-def settle(model, measured):
+def settle(model, measured, corner):
     return relative(
-        "settle_ns_0_136",
+        f"settle_ns_0_136 at {corner}",
         figure(model, "settle_ns_0_136", "predict"),
         figure(measured, "t_settle_ns_0_136", "measure settle"),
         SETTLE_TOLERANCE,

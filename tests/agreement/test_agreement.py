@@ -45,4 +45,4 @@ def test_noise(suite, code, band):
 # SETTLING
 @pytest.mark.parametrize("corner", SETTLE_CORNERS)
 def test_settle(suite, corner):
-    check(suite, a.settle(model(suite, corner=corner), suite.ngspice(f"settle_{corner}")))
+    check(suite, a.settle(model(suite, corner=corner), suite.ngspice(f"settle_{corner}"), corner))

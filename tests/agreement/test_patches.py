@@ -33,7 +33,7 @@ def noise_1k(suite, binary):
 
 def settle(suite, binary):
     return [
-        a.settle(suite.predict(binary, "dac8", corner), suite.ngspice(f"settle_{corner}"))
+        a.settle(suite.predict(binary, "dac8", corner), suite.ngspice(f"settle_{corner}"), corner)
         for corner in SETTLE_CORNERS
     ]
 
