@@ -9,7 +9,6 @@ import agreement as a
 from agreement import DESIGNS, PATCHES, SEEDS, SETTLE_CORNERS
 
 
-
 def workers():
     text = os.environ.get("AGREEMENT_WORKERS")
     if text is None:
@@ -24,6 +23,13 @@ class Suite:
     """Every ngspice run and patched build of the session, started at once and read as futures."""
 
     def __init__(self):
+        # CORNERS AND NETLIST
+        self.corners = a.corners()
+        for name in ("tt", *SETTLE_CORNERS):
+            if name not in self.corners:
+                raise a.Failure(f"no corner {name} in {a.LIMITS}")
+        self.design = a.netlist(DESIGNS["dac8"], a.BUILD / "netlists" / "dac8")
+
         self.pool = ThreadPoolExecutor(workers(), thread_name_prefix="ngspice")
         self.builder = ThreadPoolExecutor(1, thread_name_prefix="cargo")
         self.runs = {}
@@ -32,13 +38,6 @@ class Suite:
         self.measured = {}
         self.lock = threading.Lock()
         self.comparisons = []
-
-        # NETLISTS AND CORNERS
-        self.corners = a.corners()
-        for name in ("tt", *SETTLE_CORNERS):
-            if name not in self.corners:
-                raise a.Failure(f"no corner {name} in {a.LIMITS}")
-        self.design = a.netlist(DESIGNS["dac8"], a.BUILD / "netlists" / "dac8")
 
         # RUNS
         # The longest runs go first, so that the short ones fill the other workers around them.

@@ -69,6 +69,26 @@ def test_ratio(case):
     assert c.passed == case["passes"], c.line()
 
 
+def figure_comparison(case):
+    m, n = case["model"], case["ngspice"]
+    match case["name"]:
+        case "rout":
+            return a.rout({"rout_ohm_128": m}, {"rout_ohm_128": n}, 128)
+        case "noise":
+            return a.noise({"noise_nv_136_1k": m}, {"noise_nv_136_1k": n}, 136, "1k")
+        case "settle":
+            return a.settle({"settle_ns_0_136": m}, {"t_settle_ns_0_136": n}, "tt")
+        case "inl_sigma":
+            return a.inl_sigma({"inl_sigma_lsb": m}, {"inl_128_lsb_sigma": n, "samples": 60})
+    raise AssertionError(f"no figure {case['name']}")
+
+
+@pytest.mark.parametrize("case", COMPARISONS["figure"])
+def test_each_figure_has_its_own_bound(case):
+    c = figure_comparison(case)
+    assert c.passed == case["passes"], c.line()
+
+
 @pytest.mark.parametrize("compare", [a.relative, a.absolute])
 @pytest.mark.parametrize("model, ngspice", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0)])
 def test_a_figure_that_is_not_finite_fails(compare, model, ngspice):

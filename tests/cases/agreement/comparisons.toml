@@ -75,3 +75,59 @@ ngspice = 0.1
 low = 0.7
 high = 1.4
 passes = true
+
+# The figures' own bounds: Rout and noise 10 %, settling 20 %, INL sigma 0.7 to 1.4
+
+[[figure]]
+name = "rout"
+model = 5500.0
+ngspice = 5000.0
+passes = true
+
+[[figure]]
+name = "rout"
+model = 5500.6
+ngspice = 5000.0
+passes = false
+
+[[figure]]
+name = "noise"
+model = 17.98
+ngspice = 20.0
+passes = false
+
+[[figure]]
+name = "noise"
+model = 18.02
+ngspice = 20.0
+passes = true
+
+[[figure]]
+name = "settle"
+model = 143.98
+ngspice = 120.0
+passes = true
+
+[[figure]]
+name = "settle"
+model = 144.02
+ngspice = 120.0
+passes = false
+
+[[figure]]
+name = "settle"
+model = 95.98
+ngspice = 120.0
+passes = false
+
+[[figure]]
+name = "inl_sigma"
+model = 0.1401
+ngspice = 0.1
+passes = false
+
+[[figure]]
+name = "inl_sigma"
+model = 0.0701
+ngspice = 0.1
+passes = true
