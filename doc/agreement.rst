@@ -1,0 +1,234 @@
+Agreement of the model with ngspice
+===================================
+
+The pytest suite in ``tests/agreement/`` holds the figures of ``bohtap predict`` to ngspice on the dac8 schematic netlist.
+Python only runs the decks and compares. Every figure it compares is printed either by ``bohtap predict`` and ``bohtap measure`` or by an ngspice deck.
+Every run is at ``tt``, except that the settling step is also run at ``ss_hot``.
+``make test`` runs the suite after ``cargo test``, once the sweep in ``build/ron`` and the netlist are made.
+
+Runs
+----
+
+One session fixture starts every run at once on a pool with a worker for each core, at most 8. ``AGREEMENT_WORKERS`` can set fewer.
+Each run has its own folder under ``build/agreement/runs/``. It holds the kit's ``.spiceinit`` with ``set num_threads=1`` appended, and the deck with its title line first, followed by the header of ``tb/header.sh`` and an ``.include`` of the netlist that ``bohtap netlist`` wrote for that design.
+The run fails when ngspice exits non-zero, when its log holds an error line, or when a figure is missing or is not a finite number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - runs
+     - figures
+   * - ``tb/rout.sp``
+     - 1
+     - ``rout_ohm_C``, \|V(OUT)\| for 1 A AC into OUT at 1 Hz, codes 0, 64, 128, 136, 200, 255
+   * - ``tb/noise_points.sp``
+     - 1
+     - ``noise_nv_C_1k`` and ``noise_nv_C_100k`` from ``.noise``, codes 128 and 136
+   * - ``tb/carry.sp``
+     - 4, on ``design/dac8.toml`` and the copies ``rle_zero``, ``rle_double`` and ``quarter``
+     - ``dnl_lsb_node_K`` by ``bohtap measure carry --each``
+   * - ``tb/midscale.sp``
+     - 60, seeds 1 to 60 with the kit's mismatch sections
+     - operating points at codes 0, 128 and 255 at reltol = 1e-7, then ``inl_128_lsb_sigma`` of all 60 by ``bohtap measure midscale``
+   * - ``tb/settle.sp``
+     - 2, ``tt`` and ``ss_hot``
+     - ``t_settle_ns_0_136`` by ``bohtap measure settle --each``
+
+The Rout deck reads the resistance at 1 Hz, where the 1 pF load is about 160 GΩ.
+
+Bounds
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - ngspice
+     - bound
+   * - Rout at codes 0, 64, 128, 136, 200, 255
+     - ``rout_ohm_C``
+     - ``rout_ohm_C``
+     - 10 % of ngspice
+   * - Eq. 19 at code 136
+     - ``rout_eq_ohm_136``
+     - ``rout_ohm_136``
+     - 10 % of ngspice
+   * - major-carry DNL on the design, each of 15 carries
+     - ``carry_dnl_lsb_K``
+     - ``dnl_lsb_node_K``
+     - 0.05 LSB
+   * - major-carry DNL on each copy, each of 15 carries
+     - ``carry_dnl_lsb_K``
+     - ``dnl_lsb_node_K``
+     - 15 % of that copy's largest measured \|DNL\|
+   * - INL sigma at code 128
+     - ``inl_sigma_lsb``
+     - ``inl_128_lsb_sigma``
+     - model / ngspice from 0.7 to 1.4
+   * - noise at 128 and 136, 100 kHz and 1 kHz
+     - ``noise_nv_C_F``
+     - ``noise_nv_C_F``
+     - 10 % of ngspice
+   * - settling 0 to 136 at ``tt`` and ``ss_hot``
+     - ``settle_ns_0_136``
+     - ``t_settle_ns_0_136``
+     - 20 % of ngspice
+
+Results
+-------
+
+The figures below come from ``AGREEMENT_WORKERS=4 make test`` on 2026-12-25, with 136 tests passed and none marked as a known miss.
+The suite took 274 s there, with 4 workers on a machine that other jobs kept at a load of about 12.
+The settle runs took about 280 s each under that load, against about 105 s alone.
+The suite writes every comparison of a run to ``build/agreement/comparisons.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - ngspice
+     - difference
+     - bound
+   * - Rout, code 0
+     - 2007.3 Ω
+     - 2008.0 Ω
+     - −0.03 %
+     - 10 %
+   * - Rout, code 64
+     - 4193.4 Ω
+     - 4196.8 Ω
+     - −0.08 %
+     - 10 %
+   * - Rout, code 128
+     - 5842.9 Ω
+     - 5844.4 Ω
+     - −0.03 %
+     - 10 %
+   * - Rout, code 136
+     - 18 514 Ω
+     - 18 517 Ω
+     - −0.02 %
+     - 10 %
+   * - Rout, code 200
+     - 17 371 Ω
+     - 17 370 Ω
+     - +0.003 %
+     - 10 %
+   * - Rout, code 255
+     - 2875.0 Ω
+     - 2876.4 Ω
+     - −0.05 %
+     - 10 %
+   * - Eq. 19 at code 136
+     - 19 144 Ω
+     - 18 517 Ω
+     - +3.4 %
+     - 10 %
+   * - carry on the design, worst (node 8)
+     - −0.2600 LSB
+     - −0.2488 LSB
+     - −0.011 LSB
+     - 0.05 LSB
+   * - carry on ``rle_zero``, worst (node 11)
+     - −0.4688 LSB
+     - −0.4522 LSB
+     - −0.017 LSB
+     - 0.106 LSB
+   * - carry on ``rle_double``, worst (node 13)
+     - 0.5424 LSB
+     - 0.4997 LSB
+     - +0.043 LSB
+     - 0.075 LSB
+   * - carry on ``quarter``, worst (node 13)
+     - 1.2639 LSB
+     - 1.1273 LSB
+     - +0.137 LSB
+     - 0.169 LSB
+   * - INL sigma at code 128
+     - 0.1021 LSB
+     - 0.0817 LSB
+     - ratio 1.25
+     - 0.7 to 1.4
+   * - noise at 128, 100 kHz
+     - 9.84 nV/√Hz
+     - 10.30 nV/√Hz
+     - −4.5 %
+     - 10 %
+   * - noise at 128, 1 kHz
+     - 13.04 nV/√Hz
+     - 13.37 nV/√Hz
+     - −2.5 %
+     - 10 %
+   * - noise at 136, 100 kHz
+     - 17.52 nV/√Hz
+     - 17.92 nV/√Hz
+     - −2.3 %
+     - 10 %
+   * - noise at 136, 1 kHz
+     - 19.50 nV/√Hz
+     - 19.86 nV/√Hz
+     - −1.8 %
+     - 10 %
+   * - settling 0 to 136, ``tt``
+     - 119.8 ns
+     - 118.0 ns
+     - +1.4 %
+     - 20 %
+   * - settling 0 to 136, ``ss_hot``
+     - 146.8 ns
+     - 156.0 ns
+     - −5.9 %
+     - 20 %
+
+The carry rows give the carry with the largest difference of each design. The 60 mismatch samples have a mean INL of −0.088 LSB at code 128.
+
+Some rows leave less room than the others:
+
+- On ``quarter`` the model reads about 10 % above ngspice at the carries of high Ron, and node 13 uses 81 % of its bound.
+- The model's INL sigma is 1.25 times the spread of the 60 samples. The spread of 60 samples has a relative standard error of about 9 %, and the difference is more than twice that. This has not been looked into.
+- At 100 kHz ngspice reads 4.5 % above √(4kT·Rout) at code 128. The flicker term, which the model leaves out at 100 kHz, explains about 0.4 % of it, and the rest has not been looked into.
+
+Patches
+-------
+
+Each file in ``tests/agreement/patches/`` is a deliberate test bug in bohtap's model, made with ``diff -ruN`` from an edited copy of ``src/``.
+The suite copies ``src/``, ``Cargo.toml`` and ``Cargo.lock`` to ``build/agreement/patched/NAME``, applies the patch with ``patch -p1 --fuzz=0``, and builds the copy with ``cargo build --release --locked`` in the shared ``build/agreement/target``.
+A patch test passes only when the copy's prediction fails a comparison that the unpatched model passes against the same ngspice figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - change
+     - comparisons it failed in the run above
+   * - ``ron_once``
+     - Eq. 13 with (Ron + 2 R_LE) / R_F
+     - 10 carries on ``rle_zero``, 8 on ``rle_double``, 14 on ``quarter``
+   * - ``eq18_at_128``
+     - Eq. 18 in place of the network at code 128
+     - Rout at 128 (24 832 Ω, +325 %)
+   * - ``inl_sigma_no_sqrt16``
+     - Eq. 9 and the two halves left out of the INL sigma
+     - INL sigma (ratio 5.0)
+   * - ``thermal_doubled``
+     - 8kT·Rout in place of 4kT·Rout
+     - 100 kHz noise at 128 (+35 %) and 136 (+38 %)
+   * - ``flicker_doubled``
+     - twice the kit's kfn
+     - 1 kHz noise at 128 (+17 %); 136 at 1 kHz (+7.2 %) and both 100 kHz figures still agree, as the test requires of the 100 kHz ones
+   * - ``settle_tau_doubled``
+     - every capacitance of the stepped network doubled
+     - settling at ``tt`` (+103 %) and ``ss_hot`` (+88 %)
+
+The doubled flicker term passes at code 136, where the flicker is a smaller share of the noise than at code 128.
+On the design itself R_LE cancels the switch term, so ``ron_once`` can only be caught on the copies.
+
+Not covered
+-----------
+
+- Only ``tt`` is run, and ``ss_hot`` for settling. No comparison is made at a lifted VREFL or on a tree-select design.
+- The settling comparison covers the step 0 to 136 only, although ``tb/settle.sp`` runs all 12 steps.
+- Noise is compared at codes 128 and 136 only.
