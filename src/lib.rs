@@ -1,6 +1,7 @@
 //! bohtap sizes and generates two-stage resistor-string DACs on IHP SG13G2.
 
 pub mod cells;
+pub mod crossings;
 pub mod design;
 pub mod error;
 pub mod gds;

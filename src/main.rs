@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use bohtap::cells::{self, Cell, pair};
 use bohtap::design::Design;
 use bohtap::tech::Kit;
-use bohtap::{Error, gds, measure, netlist, size, spec, spice};
+use bohtap::{Error, crossings, gds, measure, netlist, size, spec, spice};
 
 #[derive(Parser)]
 #[command(
@@ -76,6 +76,17 @@ enum Command {
     Corners {
         #[arg(default_value = "signoff/dac8.limits.toml")]
         limits: PathBuf,
+    },
+    /// Write the table of the corner crossings from their run folders
+    Crossings {
+        #[arg(long, default_value = "build/crossings")]
+        runs: PathBuf,
+        #[arg(long, default_value = "tb/crossings.txt")]
+        list: PathBuf,
+        #[arg(long, default_value = "signoff/dac8.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "doc/crossings.rst")]
+        out: PathBuf,
     },
 }
 
@@ -240,6 +251,19 @@ fn run(cli: Cli) -> Result<(), Error> {
                     c.vref()
                 );
             }
+        }
+        Command::Crossings {
+            runs,
+            list,
+            limits,
+            out,
+        } => {
+            let table = crossings::write(&runs, &list, &limits, &out)?;
+            println!(
+                "{}: {} crossings, every row met",
+                out.display(),
+                table.lines.len()
+            );
         }
     }
     Ok(())
