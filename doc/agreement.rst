@@ -33,7 +33,7 @@ The run fails when ngspice exits non-zero, when its log holds an error line, or 
      - operating points at codes 0, 128 and 255 at reltol = 1e-7, then ``inl_128_lsb_sigma`` of all 60 by ``bohtap measure midscale``
    * - ``tb/settle.sp``
      - 2, ``tt`` and ``ss_hot``
-     - ``t_settle_ns_0_136`` by ``bohtap measure settle --each``
+     - ``t_0_136_ns`` by ``bohtap measure settle``
 
 The Rout deck reads the resistance at 1 Hz, where the 1 pF load is about 160 GΩ.
 
@@ -73,7 +73,7 @@ Bounds
      - 10 % of ngspice
    * - settling 0 to 136 at ``tt`` and ``ss_hot``
      - ``settle_ns_0_136``
-     - ``t_settle_ns_0_136``
+     - ``t_0_136_ns``
      - 20 % of ngspice
 
 Results

@@ -113,12 +113,7 @@ enum Bench {
         each: bool,
     },
     /// Settling time of every step that the settle deck wrote
-    Settle {
-        dir: PathBuf,
-        /// Also print each step as t_settle_ns_FROM_TO
-        #[arg(long)]
-        each: bool,
-    },
+    Settle { dir: PathBuf },
     /// Mean and sample sigma of the INL at code 128, one file of "code volts" lines a mismatch sample
     Midscale { files: Vec<PathBuf> },
 }
@@ -185,8 +180,8 @@ fn run(cli: Cli) -> Result<(), Error> {
             let figures = match bench {
                 Bench::Static { file } => measure::static_figures(&file)?,
                 Bench::Carry { file, each } => measure::carry_figures(&file, each)?,
-                Bench::Settle { dir, each } => {
-                    measure::settle_figures(&dir, &bohtap::model::dynamic::SETTLE_STEPS, each)?
+                Bench::Settle { dir } => {
+                    measure::settle_figures(&dir, &bohtap::model::dynamic::SETTLE_STEPS)?
                 }
                 Bench::Midscale { files } => measure::midscale_figures(&files)?,
             };

@@ -256,13 +256,8 @@ pub fn settling(wave: &[(f64, f64)], edge: f64, target: f64, band: f64) -> Resul
 
 /// Settling of each step that the deck listed in `dir/settle.txt`, and the worst of them as
 /// `t_settle_ns`. The list must hold each of `expected` once and nothing else, so that a deck
-/// stopped part-way fails rather than reporting the worst of the steps it reached. With `each`,
-/// every step is given again as `t_settle_ns_FROM_TO` after the others.
-pub fn settle_figures(
-    dir: &Path,
-    expected: &[(usize, usize)],
-    each: bool,
-) -> Result<Figures, Error> {
+/// stopped part-way fails rather than reporting the worst of the steps it reached.
+pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures, Error> {
     let list = dir.join("settle.txt");
     let mut steps = Vec::new();
     for (line, v) in read_columns(&list, 5)? {
@@ -315,14 +310,6 @@ pub fn settle_figures(
         worst = Some(worst.map_or(ns, |w: f64| w.max(ns)));
     }
     let worst = worst.ok_or_else(|| input(&list, 0, "no steps"))?;
-    if each {
-        let named: Figures = steps
-            .iter()
-            .zip(&figures)
-            .map(|(step, (_, ns))| (format!("t_settle_ns_{}_{}", step.from, step.to), *ns))
-            .collect();
-        figures.extend(named);
-    }
     figures.insert(0, ("t_settle_ns".into(), worst));
     Ok(figures)
 }

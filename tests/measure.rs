@@ -249,7 +249,7 @@ fn settling_of_a_single_pole() {
     }
     std::fs::write(dir.join("settle.txt"), list).unwrap();
 
-    let figures = measure::settle_figures(&dir, &[(64, 192), (192, 64)], false).unwrap();
+    let figures = measure::settle_figures(&dir, &[(64, 192), (192, 64)]).unwrap();
     let mut slowest: f64 = 0.0;
     for (from, to, tau) in steps {
         let swing = (to as f64 - from as f64).abs() * lsb;
@@ -285,13 +285,13 @@ fn settle_list(test: &str, steps: &[(usize, usize)]) -> PathBuf {
 #[test]
 fn settle_list_must_hold_each_step_once() {
     let all = settle_list("settle_list_all", &SETTLE_STEPS);
-    let figures = measure::settle_figures(&all, &SETTLE_STEPS, false).unwrap();
+    let figures = measure::settle_figures(&all, &SETTLE_STEPS).unwrap();
     assert_eq!(figures.len(), 1 + SETTLE_STEPS.len());
 
     let mut short = SETTLE_STEPS.to_vec();
     short.pop();
     let dir = settle_list("settle_list_short", &short);
-    let message = measure::settle_figures(&dir, &SETTLE_STEPS, false)
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
         .unwrap_err()
         .to_string();
     assert!(
@@ -302,7 +302,7 @@ fn settle_list_must_hold_each_step_once() {
     let mut twice = SETTLE_STEPS.to_vec();
     twice.push((0, 255));
     let dir = settle_list("settle_list_twice", &twice);
-    let message = measure::settle_figures(&dir, &SETTLE_STEPS, false)
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
         .unwrap_err()
         .to_string();
     assert!(message.contains("0 to 255 is listed 2 times"), "{message}");
@@ -310,7 +310,7 @@ fn settle_list_must_hold_each_step_once() {
     let mut extra = SETTLE_STEPS.to_vec();
     extra.push((1, 2));
     let dir = settle_list("settle_list_extra", &extra);
-    let message = measure::settle_figures(&dir, &SETTLE_STEPS, false)
+    let message = measure::settle_figures(&dir, &SETTLE_STEPS)
         .unwrap_err()
         .to_string();
     assert!(message.contains("1 to 2 is not one of"), "{message}");
@@ -346,7 +346,7 @@ fn bad_static_files_are_refused() {
         Err(Error::Io { .. })
     ));
     assert!(matches!(
-        measure::settle_figures(&case("missing"), &SETTLE_STEPS, false),
+        measure::settle_figures(&case("missing"), &SETTLE_STEPS),
         Err(Error::Io { .. })
     ));
 
@@ -472,42 +472,14 @@ fn carry_prints_each_node_only_when_asked() {
     assert!((node_8 - 0.1).abs() < CLOSE, "{said}");
 }
 
-// SETTLING, EACH STEP
+// SETTLING, BY STEP
 
 #[test]
-fn settle_prints_each_step_only_when_asked() {
-    let dir = settle_list("settle_each", &SETTLE_STEPS);
-    let plain = measure::settle_figures(&dir, &SETTLE_STEPS, false).unwrap();
-    let each = measure::settle_figures(&dir, &SETTLE_STEPS, true).unwrap();
-    assert_eq!(plain.len(), 1 + SETTLE_STEPS.len());
-    assert_eq!(each.len(), 1 + 2 * SETTLE_STEPS.len());
-    assert_eq!(each[..plain.len()], plain[..]);
-    for (from, to) in SETTLE_STEPS {
-        let named = figure(&each, &format!("t_settle_ns_{from}_{to}"));
-        assert_eq!(named, figure(&plain, &format!("t_{from}_{to}_ns")));
-        assert!(named > 0.0, "{from} to {to}");
-    }
-
-    let lines = |args: &[&str]| {
-        let run = Command::new(env!("CARGO_BIN_EXE_bohtap"))
-            .args(["measure", "settle"])
-            .arg(&dir)
-            .args(args)
-            .output()
-            .unwrap();
-        assert!(run.status.success());
-        String::from_utf8_lossy(&run.stdout).lines().count()
-    };
-    assert_eq!(lines(&[]), 13);
-    assert_eq!(lines(&["--each"]), 25);
-}
-
-#[test]
-fn settle_each_names_unequal_steps_in_both_orders() {
+fn settle_names_unequal_steps_in_both_orders() {
     // a slow and a fast step, listed in both orders
     for (test, steps) in [
-        ("settle_each_slow_first", [(0, 136, 6e-9), (255, 119, 2e-9)]),
-        ("settle_each_fast_first", [(255, 119, 2e-9), (0, 136, 6e-9)]),
+        ("settle_slow_first", [(0, 136, 6e-9), (255, 119, 2e-9)]),
+        ("settle_fast_first", [(255, 119, 2e-9), (0, 136, 6e-9)]),
     ] {
         let dir = scratch(test);
         let lsb = 1.2 / 256.0;
@@ -522,10 +494,10 @@ fn settle_each_names_unequal_steps_in_both_orders() {
             .unwrap();
         }
         std::fs::write(dir.join("settle.txt"), list).unwrap();
-        let figures = measure::settle_figures(&dir, &[(0, 136), (255, 119)], true).unwrap();
+        let figures = measure::settle_figures(&dir, &[(0, 136), (255, 119)]).unwrap();
         let (slow, fast) = (
-            figure(&figures, "t_settle_ns_0_136"),
-            figure(&figures, "t_settle_ns_255_119"),
+            figure(&figures, "t_0_136_ns"),
+            figure(&figures, "t_255_119_ns"),
         );
         assert!(slow > 2.5 * fast, "{test}: {slow} {fast}");
         assert_eq!(figure(&figures, "t_settle_ns"), slow, "{test}");

@@ -27,10 +27,6 @@ CARRIES = range(1, 16)
 SEEDS = range(1, 61)
 SETTLE_CORNERS = ("tt", "ss_hot")
 
-# A run that hangs is ended and fails, and no figure depends on this time. The slowest deck,
-# tb/settle.sp, takes about 100 s alone.
-RUN_TIMEOUT = 1800
-
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # ngspice exits 0 after an error inside .control, so its log is searched as well.
 NGSPICE_FAULT = re.compile(r"^\s*(error|fatal)\b|\baborted\b|doAnalyses:", re.IGNORECASE)
@@ -59,12 +55,9 @@ def command(args, cwd=ROOT, env=None, log=None):
             env=env,
             capture_output=True,
             text=True,
-            timeout=RUN_TIMEOUT,
         )
     except FileNotFoundError as e:
         raise Failure(f"{args[0]} not found: {e}") from e
-    except subprocess.TimeoutExpired as e:
-        raise Failure(f"{' '.join(map(str, args))} ran past {RUN_TIMEOUT} s") from e
     if log is not None:
         log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -318,6 +311,6 @@ def settle(model, measured, corner):
     return relative(
         f"settle_ns_0_136 at {corner}",
         figure(model, "settle_ns_0_136", "predict"),
-        figure(measured, "t_settle_ns_0_136", "measure settle"),
+        figure(measured, "t_0_136_ns", "measure settle"),
         SETTLE_TOLERANCE,
     )

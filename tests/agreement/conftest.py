@@ -64,7 +64,7 @@ class Suite:
     def settle(self, corner):
         folder = self.folder(f"settle_{corner}")
         a.simulate(folder, a.ROOT / "tb" / "settle.sp", self.corners[corner], self.design)
-        return self.measure(["settle", folder, "--each"], f"settle at {corner}")
+        return self.measure(["settle", folder], f"settle at {corner}")
 
     def carry(self, design):
         folder = self.folder(f"carry_{design}")

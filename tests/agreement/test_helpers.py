@@ -77,7 +77,7 @@ def figure_comparison(case):
         case "noise":
             return a.noise({"noise_nv_136_1k": m}, {"noise_nv_136_1k": n}, 136, "1k")
         case "settle":
-            return a.settle({"settle_ns_0_136": m}, {"t_settle_ns_0_136": n}, "tt")
+            return a.settle({"settle_ns_0_136": m}, {"t_0_136_ns": n}, "tt")
         case "inl_sigma":
             return a.inl_sigma({"inl_sigma_lsb": m}, {"inl_128_lsb_sigma": n, "samples": 60})
     raise AssertionError(f"no figure {case['name']}")

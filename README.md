@@ -14,7 +14,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
 | `bohtap measure static FILE` | prints INL, DNL and monotonicity from the OUT voltages that the static deck wrote |
 | `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote, and with `--each` the DNL of every carry (`dnl_lsb_node_K`) |
-| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote, and with `--each` each step again as `t_settle_ns_FROM_TO` |
+| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote |
 | `bohtap measure midscale FILE...` | prints the mean and sample sigma of the INL at code 128 over mismatch samples, one file of `code volts` lines a sample, endpoint fit of codes 0 and 255 |
 | `bohtap predict --design FILE --corner NAME` | prints the model's figures for a design at one corner with VREFL at 0 V (Rout, Eq. 18 at code 136, the 15 carries by Eq. 13, the mid-scale INL sigma, noise at 100 kHz and 1 kHz, settling of 0 to 136), from `build/ron` and the specification unless `--sweep` and `--limits` say otherwise |
 
