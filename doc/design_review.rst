@@ -3,8 +3,8 @@ Design review
 
 This table carries the findings of the review of the plan (Design review of the dac8 plan), the findings after the first sizing and the cases found here, each with the test or run that covers it.
 A row stays open until that test or run exists in this repository and passes.
-The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model, the sizer, the dac8 netlist and its five benches are built.
-The layout of dac8 and the model-versus-ngspice proofs are not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
+The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model, the sizer, the dac8 netlist, its five benches and the agreement suite of the model against ngspice (Agreement of the model with ngspice) are built.
+The layout of dac8 is not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -21,19 +21,19 @@ The layout of dac8 and the model-versus-ngspice proofs are not. A row that a ben
      - high
      - Steps 0→136, 255→119, 0→120, 255→135, 0→8 and 255→247 are added to ``settle``, and the sizer rates settling at every code.
      - ``settle`` at every corner, and the agreement test on 0→136 against the RC model within 20 %.
-     - open: ``settle`` runs the 12 steps at every corner in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8). The slowest is 255→119 at ``ss_cold_rc``, 176.4 ns against the sizer's 175.75 ns for 255→120 there. The agreement test on 0→136 against the RC model is not built yet.
+     - closed on the schematic: ``settle`` runs the 12 steps at every corner in ``signoff run signoff/dac8.toml`` on the dac8 schematic (see Benches of dac8), the slowest being 255→119 at ``ss_cold_rc`` (176.4 ns). The agreement suite holds 0→136 to the RC model within 20 % at ``tt`` (119.8 ns against 118.0 ns) and ``ss_hot`` (146.8 ns against 156.0 ns), and the patch that doubles every capacitance of the stepped network fails both (Agreement of the model with ngspice, ``make test`` of 2026-12-25).
    * - DR2
      - The Rout check used Eq. 17 to 19 at every code. A correct netlist gives 5 to 28 kΩ at codes 0, 64, 128, 200 and 255 against 29.4 kΩ from Eq. 18, so CI would fail a good design.
      - high
      - Rout(k, j) depends on the code in the model. Eq. 17 to 19 stand only as the maximum at codes 119, 120, 135 and 136, and the noise figure is the worst of codes 128, 119, 120, 135 and 136.
      - Agreement test on Rout at codes 0, 64, 128, 136, 200 and 255 and on noise at 128 and 136, within 10 %. A model patched to use Eq. 18 at code 128 must fail it.
-     - open: the model's Rout at every code is that of the nodal network, held within 10 % of the code-dependent closed form (see RV1), and the sizer's noise is the worst of the five codes (``worst_noise_code_in_both_orders``). The noise bench and the agreement tests are not written yet.
+     - closed on the schematic: the agreement suite holds the model's Rout to ngspice's AC current into OUT within 0.1 % at codes 0, 64, 128, 136, 200 and 255 (5842.9 Ω against 5844.4 Ω at code 128) and the noise at codes 128 and 136 within 4.5 % at 100 kHz and 2.5 % at 1 kHz. The patch that puts Eq. 18 at code 128 reads 24 832 Ω there and fails (Agreement of the model with ngspice, ``make test`` of 2026-12-25).
    * - DR3
      - On the design R_LE cancels Ron, so its carry DNL stays within ±0.04 LSB and a 0.05 LSB band accepts a model that counts Ron once instead of twice.
      - medium
      - The carry agreement also runs on copies with R_LE = 0, R_LE doubled and switch widths divided by 4, at 15 % of each copy's value.
      - Agreement test on the copies. A model patched to use 1·Ron must fail a copy.
-     - open: ``model::carry`` holds Eq. 12 to 14 with the minimax fit of R_LE, and the sweep reaches the 0.5 and 1 um gates that the quarter-width copy needs (IR1). The carry bench, the test copies and the agreement test are not built yet.
+     - closed on the schematic: the carry agreement runs on ``design/dac8.toml`` (all 15 carries within 0.011 LSB, bound 0.05 LSB) and on the copies ``rle_zero``, ``rle_double`` and ``quarter`` in ``tests/cases/design/`` that bohtap writes netlists for, each within 15 % of its own largest carry. The patch that counts Ron once fails 10 carries on ``rle_zero``, 8 on ``rle_double`` and 14 on ``quarter`` (Agreement of the model with ngspice, ``make test`` of 2026-12-25). Eq. 13 gives −0.37 to −0.72 LSB for ``rle_zero`` and +0.20 to +0.54 LSB for ``rle_double`` on this design, where the plan expected about ±0.75 LSB. Doubling this design's 800 Ω R_LE adds 2 · 800 / 3499 ≈ 0.46 LSB to each carry.
    * - DR4
      - R_LE taken from the mean Ron (105 Ω, with Ron from 24 to 471 Ω) leaves 0.18 LSB at the node-8 carry at ``ss_cold`` with R_F = 4 kΩ.
      - low
@@ -57,13 +57,13 @@ The layout of dac8 and the model-versus-ngspice proofs are not. A row that a ben
      - high
      - R_F is searched from 3 to 5 kΩ, settling comes from a distributed RC model with swept capacitances and switches are kept as small as DNL allows. The quarter-width fault entry stays and is listed as a miss if the design does not fail it.
      - Agreement test on settling, and ``settle`` at ``ss_hot`` and ``ss_cold_rc``.
-     - open: the search now runs R_F from 1 to 5 kΩ. ``settle`` passes at every corner (176.4 ns at ``ss_cold_rc``), and the quarter-width fault is caught by ``spec:settle`` at ``ss_cold_rc`` (344.3 ns). The agreement test on settling is not built yet.
+     - closed on the schematic: R_F is searched from 1 to 5 kΩ, ``settle`` passes at every corner (176.4 ns at ``ss_cold_rc``), the quarter-width fault is caught by ``spec:settle`` at ``ss_cold_rc`` (344.3 ns), and the settling agreement holds 0→136 within 1.4 % at ``tt`` and 5.9 % at ``ss_hot`` (see DR1).
    * - DR8
      - At codes 0 to 15 the bottom bus sits at VREFL, and 15 off switches leak out of the coarse nodes. The example sizing gave carry DNL +0.55 LSB and INL 0.63 LSB at ff, 125 °C, and L = 0.3 um leaked more than 0.13 um.
      - medium
      - Leakage is its own budget term, (W, L) is chosen per node and per bus with L from 0.13 um, and the bottom-bus switches of high nodes are the smallest.
      - Sizer unit test that rejects the example sizing within 0.1 LSB of 0.55 LSB, and ``carry`` at ``ff_hot_lv``.
-     - open: the sizer rejects the example (``dr8_review_example_is_rejected_by_leakage``, carry DNL 0.524 LSB at ``ff_hot_lv`` with a leakage term of +0.543 LSB), but the carry bench is not built yet.
+     - closed on the schematic: the sizer rejects the example (``dr8_review_example_is_rejected_by_leakage``, carry DNL 0.524 LSB at ``ff_hot_lv`` with a leakage term of +0.543 LSB), and ``carry`` at ``ff_hot_lv`` gives 0.275 LSB at node 8 on the sized design in ``signoff run signoff/dac8.toml`` (see Benches of dac8).
    * - DR9
      - The rows with samples ran at ``tt`` only, so INL and monotonicity at hot corners were never checked in CI.
      - medium
@@ -93,13 +93,13 @@ The layout of dac8 and the model-versus-ngspice proofs are not. A row that a ben
      - high
      - None in the plan yet. The allowed VREFL range must be stated, every switch must be sized for every voltage it sees over that range, and ``static``, ``carry``, ``settle`` and ``noise`` must also run at the highest allowed VREFL. Figures and the proposed range are in the note Lifted VREFL and the switch dead zone.
      - ``tb/vrefl_lift.sp`` shows the case. It is covered once the sizer works over the stated range and the four benches pass at its top.
-     - open: the range is stated as 0 V to 50 mV and the sizer holds every margin over it (0.3 V misses the settling margin by 5.5 ns), but no bench runs at 50 mV yet.
+     - closed on the schematic: the range is stated as 0 V to 50 mV, the sizer holds every margin over it, and the rows ``dnl_vrefl``, ``inl_vrefl``, ``monotonic_vrefl``, ``carry_dnl_vrefl``, ``noise_vrefl`` and ``settle_vrefl`` of ``signoff/dac8.toml`` run the four benches at 50 mV at every corner with the specification's limits. They pass on the schematic, the worst DNL being 0.292 LSB at ``ss_cold`` against the sizer's 0.290 LSB (see VREFL at 50 mV in Benches of dac8).
    * - RV1
      - The plan's code-dependent Rout(k, j) takes the tap's path to node k+1 through R_C into node k. Near the ends of the coarse string that path returns to a reference instead, so the form reads 4990 Ω at code 255 where the network has 3584 Ω (with R_C = 750 Ω, R_F = 4 kΩ, R_LE = 1.3 kΩ, Ron = 325 Ω and a 500 Ω tree), 39 % high, and a 10 % agreement test would fail a correct model.
      - medium
      - The model solves the tap, node k and node k+1 with the coarse string returning to both references. The form is then symmetric about mid-scale and peaks at 18.55 kΩ at codes 120 and 135, 2.4 % under Eq. 17, which stays the bound.
      - ``rout_at_codes_0_128_136`` and ``rout_at_the_middle_is_eq17_less_the_string_split`` against hand calculations, and ``network_rout_near_the_code_dependent_form``, which holds the form within 10 % of the full network at codes 0, 64, 128, 136, 200 and 255 in both select styles.
-     - open: the model tests pass, but the agreement test against ngspice is not built yet. The closed form has no caller in the sizer, which takes Rout from the network, so it lives beside the tests as their hand calculation.
+     - closed on the schematic: the model tests pass, and the agreement suite holds the network's Rout within 0.1 % of ngspice at the six codes, and Eq. 19 at code 136 within 3.4 % (Agreement of the model with ngspice). The closed form has no caller in the sizer, which takes Rout from the network, so it lives beside the tests as their hand calculation.
    * - SL1
      - The plan held that the output switches carry no DC current. At ``ff_hot_lv`` each open select PMOS near VREFH sits near Vgs = 0 and passes about 0.14 µA at 50 mV, against 1.1 to 1.6 µA in the fine string. A second simulation of the first sized design (decoded w16_l130 select) read INL 1.04 LSB at code 244 where the sizer predicted 0.196 LSB.
      - high
@@ -129,16 +129,22 @@ The layout of dac8 and the model-versus-ngspice proofs are not. A row that a ben
      - high
      - The sweep grid reaches NMOS widths of 0.5 and 1 um at every length and corner, and the sizer searches them.
      - ``sweep_grid_is_drawable`` (32 gates), ``make ron`` writing 192 tables, then the carry agreement test on the quarter-width copy.
-     - open: the tables exist, but the carry agreement test is not built yet.
+     - closed on the schematic: the ``quarter`` copy takes every width down to its quarter on the grid (the two 1 um switches at nodes 0 and 16, which enter no carry, stop at 0.5 um, the smallest gate with a contact per finger). Its 15 carries agree with ngspice within 15 % of its largest, 1.127 LSB measured, and the patch that counts Ron once fails 14 of them (Agreement of the model with ngspice, ``make test`` of 2026-12-25).
    * - IR3
      - Checking the new design at ``ff_hot_lv`` with the model alone would pass a second missing term as the first one passed.
      - medium
      - The model's figures stay predictions. The first measurement is ``static`` and ``carry`` at ``ff_hot_lv``, and no pending row is removed before them.
      - ``static`` and ``carry`` at ``ff_hot_lv``.
      - closed on the schematic: ``static`` and ``carry`` at ``ff_hot_lv`` ran before any pending row was narrowed, and the model's 0.480 LSB INL and 0.274 LSB DNL there measure 0.461 and 0.275 LSB.
+   * - IR4
+     - Noise compared at 100 kHz only cannot see a doubled rppd flicker term, because at 100 µA the coarse string's flicker at 1 kHz is about as large as its thermal noise and 1 % of it at 100 kHz.
+     - medium
+     - Noise is also compared at 1 kHz, with a patch that doubles the flicker coefficient and must fail there.
+     - The noise agreement at 1 kHz and the ``flicker_doubled`` patch.
+     - closed on the schematic: the model agrees with ``.noise`` within 2.5 % at 1 kHz and 4.5 % at 100 kHz at codes 128 and 136. With the kit's flicker coefficient doubled the copy reads 17 % high at code 128 and 1 kHz and fails, while both 100 kHz figures still agree (Agreement of the model with ngspice, ``make test`` of 2026-12-25). At code 136 the doubled term reads only 7.2 % high, inside the 10 % bound, because flicker is a smaller share of the noise there.
    * - IR5
      - The sign-off budget was estimated for five corners and Monte Carlo at ``tt`` only. Six corners, 60 samples, the VREFL rows and the fault copies roughly double the static and settle runs.
      - medium
      - One run of each bench is timed and the runs are counted before the faults and VREFL rows are added. VREFL rows are held at the corners that bound them if the total passes 40 minutes.
      - Signoff's time in each closing note.
-     - open: counted and timed for this issue (see Run count and time in Benches of dac8). The VREFL rows are not added yet.
+     - closed on the schematic: the VREFL rows were counted before they were added. They add 24 runs (6 each of ``static``, ``carry``, ``noise`` and ``settle``), about 23 CPU-minutes, to the 90 bench runs and 24 fault runs of about 175 CPU-minutes, which stays under 40 minutes on 8 cores, so the VREFL rows hold at every corner. The time of the sign-off run is in the closing note of each issue and in Run count and time of Benches of dac8.
