@@ -28,3 +28,4 @@ clean:
 	rm -rf build target
 
 include tb/ron.mk
+include tb/mc.mk

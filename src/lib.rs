@@ -5,6 +5,7 @@ pub mod design;
 pub mod error;
 pub mod gds;
 pub mod geom;
+pub mod mc;
 pub mod measure;
 pub mod model;
 pub mod netlist;

@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use bohtap::cells::{self, Cell, pair};
 use bohtap::design::Design;
 use bohtap::tech::Kit;
-use bohtap::{Error, gds, measure, netlist, size, spec, spice};
+use bohtap::{Error, gds, mc, measure, netlist, size, spec, spice};
 
 #[derive(Parser)]
 #[command(
@@ -77,6 +77,24 @@ enum Command {
         #[arg(default_value = "signoff/dac8.limits.toml")]
         limits: PathBuf,
     },
+    /// Summarise the samples of make mc and make mc-units into a document
+    Mc {
+        #[arg(long, default_value = "build/mc")]
+        runs: PathBuf,
+        #[arg(long, default_value = "build/mc_units")]
+        units: PathBuf,
+        #[arg(long, default_value = "design/dac8.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/dac8.limits.toml")]
+        limits: PathBuf,
+        /// Samples asked at every corner
+        #[arg(long, default_value_t = 500)]
+        samples: u32,
+        #[arg(long, default_value = "doc/monte_carlo.rst")]
+        out: PathBuf,
+    },
+    /// Compare the two units of coarse segment 8 in a mismatch run and a run without mismatch
+    McUnits { nominal: PathBuf, sample: PathBuf },
 }
 
 #[derive(Subcommand)]
@@ -239,6 +257,36 @@ fn run(cli: Cli) -> Result<(), Error> {
                     c.cap,
                     c.vref()
                 );
+            }
+        }
+        Command::Mc {
+            runs,
+            units,
+            design,
+            limits,
+            samples,
+            out,
+        } => {
+            print!(
+                "{}",
+                mc::summarise(&mc::Options {
+                    runs,
+                    units,
+                    design,
+                    limits,
+                    samples,
+                    out,
+                })?
+            );
+        }
+        Command::McUnits { nominal, sample } => {
+            let check = mc::units_check(&nominal, &sample)?;
+            for line in check.lines() {
+                println!("{line}");
+            }
+            let misses = check.misses();
+            if !misses.is_empty() {
+                return Err(Error::Model(misses.join("; ")));
             }
         }
     }

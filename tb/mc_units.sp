@@ -1,0 +1,63 @@
+* dac8 static sweep with the nodes of coarse segment 8
+* XR8_0 spans N8 to M8 and XR8_1 spans M8 to N9 in XSTRING. The sweep is that of tb/static.sp.
+
+XDUT VREFH VREFL D7 D6 D5 D4 D3 D2 D1 D0 OUT VDD VSS dac8
+XLOAD OUT VSS cap_cmim w=25.8u l=25.8u
+.param vrefl = 0
+
+VREFH VREFH 0 {vref}
+VREFL VREFL 0 {vrefl}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* CODE SOURCES
+* Seven sweep points a code, so the sweep ends at 7 * 256 - 1 and code i is read at point 7 * i + 6.
+.param points = 7
+.func bit(i, k) {floor(i / 2**k) - 2 * floor(i / 2**(k + 1))}
+.func gray(i, k) {abs(bit(i, k) - bit(i, k + 1))}
+.func ramp(f) {pwl(f, 0,0.44, 1,0.50, 2,0.55, 3,0.60, 4,0.66, 5,0.78, 6,1)}
+.func position(s) {floor(s / points + 1e-6)}
+.func before(s) {max(position(s) - 1, 0)}
+.func level(s, k) {gray(before(s), k) + (gray(position(s), k) - gray(before(s), k)) * ramp(s - points * position(s))}
+VSWEEP SWEEP 0 0
+BD0 D0 0 V = {vdd} * level(v(sweep), 0)
+BD1 D1 0 V = {vdd} * level(v(sweep), 1)
+BD2 D2 0 V = {vdd} * level(v(sweep), 2)
+BD3 D3 0 V = {vdd} * level(v(sweep), 3)
+BD4 D4 0 V = {vdd} * level(v(sweep), 4)
+BD5 D5 0 V = {vdd} * level(v(sweep), 5)
+BD6 D6 0 V = {vdd} * level(v(sweep), 6)
+BD7 D7 0 V = {vdd} * level(v(sweep), 7)
+
+.options reltol=1e-7
+
+.control
+set numdgt = 12
+dc vsweep 0 1791 1
+let vout = v(out)
+* The drops are written rather than the nodes, because echo keeps six digits and the drops need them.
+let lower = v(xdut.xstring.m8) - v(xdut.n8)
+let upper = v(xdut.n9) - v(xdut.xstring.m8)
+
+* OUT AND THE SEGMENT AT EACH CODE
+echo "* code, OUT in V" > static.dat
+echo "* code, drop across XR8_0 and across XR8_1 in V" > units.dat
+let i = 0
+while i < 256
+  let g = 0
+  let k = 0
+  while k < 8
+    let b = floor(i / 2^k) - 2 * floor(i / 2^(k + 1))
+    let c = floor(i / 2^(k + 1)) - 2 * floor(i / 2^(k + 2))
+    let g = g + abs(b - c) * 2^k
+    let k = k + 1
+  end
+  let value = vout[7 * i + 6]
+  echo "$&g $&value" >> static.dat
+  let drop0 = lower[7 * i + 6]
+  let drop1 = upper[7 * i + 6]
+  echo "$&g $&drop0 $&drop1" >> units.dat
+  let i = i + 1
+end
+.endc
+.end
