@@ -32,14 +32,15 @@ $(MC_NETLIST): netlist
 	@mkdir -p $(@D)
 	@cmp -s build/cells/dac8.spice $@ || cp build/cells/dac8.spice $@
 
-build/mc/%/static.figures: tb/static.sp tb/mc.sh tb/header.sh $(MC_NETLIST) | $(BOHTAP)
+# The checks in tb/mc.sh change no figures, so a change to it reruns no sample.
+build/mc/%/static.figures: tb/static.sp tb/header.sh $(MC_NETLIST) | tb/mc.sh $(BOHTAP)
 	BOHTAP=$(BOHTAP) MC_LIMITS=$(MC_LIMITS) sh tb/mc.sh $(subst /, ,$*)
 
 # INSTANCE CHECK
 mc-units: $(MC_UNITS) | $(BOHTAP)
 	$(BOHTAP) mc-units $(MC_UNITS)
 
-build/mc_units/tt/%/units.dat: tb/mc_units.sp tb/mc.sh tb/header.sh $(MC_NETLIST) | $(BOHTAP)
+build/mc_units/tt/%/units.dat: tb/mc_units.sp tb/header.sh $(MC_NETLIST) | tb/mc.sh $(BOHTAP)
 	BOHTAP=$(BOHTAP) MC_LIMITS=$(MC_LIMITS) MC_DECK=$(CURDIR)/tb/mc_units.sp MC_RUNS=$(CURDIR)/build/mc_units sh tb/mc.sh tt $*
 	@[ -f $@ ] || { echo "mc-units: the deck wrote no $@" >&2; exit 1; }
 

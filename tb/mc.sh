@@ -62,7 +62,7 @@ header=$(sh "$root/tb/header.sh" "$2" "$5" "$6" "$4" "$3" "$7" $mismatch) || fai
     echo "set num_threads=1"
 } > "$run/.spiceinit"
 {
-    echo "* $(head -n 1 "$deck" | sed 's/^\* *//') at $corner, $title"
+    echo "* $(head -n 1 "$deck" | sed 's/^\* *//'); $corner, $title"
     printf '%s\n' "$header"
     echo ".include $netlist"
     cat "$deck"
@@ -72,7 +72,9 @@ header=$(sh "$root/tb/header.sh" "$2" "$5" "$6" "$4" "$3" "$7" $mismatch) || fai
 if ! (cd "$run" && PDK=ihp-sg13g2 PDK_ROOT=$pdk_root OMP_NUM_THREADS=1 ngspice -b "$name" > ngspice.log 2>&1); then
     fail "ngspice failed, see $run/ngspice.log"
 fi
-if grep -q -i -E 'error|abort|fail' "$run/ngspice.log"; then
+# A failed gmin step is followed by source stepping, which some samples need (ss_hot seed 2),
+# so only a failure of the last fallback or of a sweep point fails the run.
+if grep -q -i -E 'error|abort|source stepping failed|solution failed|iteration limit' "$run/ngspice.log"; then
     fail "ngspice reported an error, see $run/ngspice.log"
 fi
 [ -f "$run/static.dat" ] || fail "ngspice wrote no static.dat, see $run/ngspice.log"
