@@ -522,3 +522,186 @@ fn instance_check_that_misses_fails_the_summary_and_the_command() {
     write_units(&units.join("tt/1/units.dat"), |_| 1.004);
     refused(mc::summarise(&options), "static.figures: No such file");
 }
+
+// SAMPLE SCRIPT
+
+/// Runs tb/mc.sh with tests/cases/mc/bin/ngspice in place of ngspice.
+fn script(dir: &Path, corner: &str, seed: &str, env: &[(&str, PathBuf)]) -> std::process::Output {
+    let path = format!(
+        "{}:{}",
+        case("bin").display(),
+        std::env::var("PATH").unwrap_or_default()
+    );
+    let mut command = Command::new("sh");
+    command
+        .arg(root().join("tb/mc.sh"))
+        .args([corner, seed])
+        .env("PATH", path)
+        .env("BOHTAP", env!("CARGO_BIN_EXE_bohtap"))
+        .env("MC_RUNS", dir.join("runs"))
+        .env("MC_NETLIST", dir.join("dac8.spice"))
+        .env_remove("FAKE_LOG")
+        .env_remove("FAKE_DATA")
+        .env_remove("FAKE_STATUS");
+    for (name, value) in env {
+        command.env(name, value);
+    }
+    command.output().unwrap()
+}
+
+fn script_folder(test: &str) -> PathBuf {
+    let dir = scratch(test);
+    std::fs::write(dir.join("dac8.spice"), "* dac8 netlist\n").unwrap();
+    let mut data = String::from("* code, OUT in V\n");
+    for (code, v) in curve(0.1, 0.2).iter().enumerate() {
+        writeln!(data, "{code} {v}").unwrap();
+    }
+    std::fs::write(dir.join("good.dat"), data).unwrap();
+    std::fs::write(dir.join("short.dat"), "* code, OUT in V\n0 0.0\n1 0.001\n").unwrap();
+    dir
+}
+
+#[test]
+fn script_writes_a_sample_folder() {
+    let dir = script_folder("script_writes_a_sample_folder");
+    let good = [
+        ("FAKE_LOG", case("log_clean.txt")),
+        ("FAKE_DATA", dir.join("good.dat")),
+    ];
+    let run = script(&dir, "tt", "3", &good);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    let folder = dir.join("runs/tt/3");
+    assert!(!folder.join(mc::RUNNING).exists());
+    let sample = mc::read_sample(&folder, 3).unwrap();
+    assert!((sample.midscale_inl - 0.1).abs() < CLOSE);
+
+    let deck = std::fs::read_to_string(folder.join(mc::DECK)).unwrap();
+    let lines: Vec<&str> = deck.lines().collect();
+    assert_eq!(
+        lines[0],
+        "* dac8 static transfer, all 256 codes; tt, mismatch seed 3"
+    );
+    assert!(
+        lines[1].ends_with("cornerMOSlv.lib mos_tt_mismatch"),
+        "{deck}"
+    );
+    assert!(
+        lines[2].ends_with("cornerRES.lib res_typ_mismatch"),
+        "{deck}"
+    );
+    assert!(
+        lines[3].ends_with("cornerCAP.lib cap_typ_mismatch"),
+        "{deck}"
+    );
+    assert_eq!(lines[4], ".option seed=3");
+    let include = format!(".include {}", dir.join("dac8.spice").display());
+    assert!(lines.contains(&include.as_str()), "{deck}");
+    let bench = std::fs::read_to_string(root().join("tb/static.sp")).unwrap();
+    assert!(deck.ends_with(&bench));
+
+    let run = script(&dir, "ff_hot_lv", "none", &good);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    let deck = std::fs::read_to_string(dir.join("runs/ff_hot_lv/none").join(mc::DECK)).unwrap();
+    assert!(
+        deck.starts_with("* dac8 static transfer, all 256 codes; ff_hot_lv, without mismatch\n")
+    );
+    assert!(deck.contains("cornerMOSlv.lib mos_ff\n"), "{deck}");
+    assert!(deck.contains("cornerRES.lib res_wcs\n"), "{deck}");
+    assert!(!deck.contains(".option seed"), "{deck}");
+}
+
+#[test]
+fn script_passes_a_run_that_needs_source_stepping() {
+    let dir = script_folder("script_passes_a_run_that_needs_source_stepping");
+    let run = script(
+        &dir,
+        "ss_hot",
+        "2",
+        &[
+            ("FAKE_LOG", case("log_source_stepping.txt")),
+            ("FAKE_DATA", dir.join("good.dat")),
+        ],
+    );
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+    assert!(dir.join("runs/ss_hot/2").join(mc::FIGURES).exists());
+}
+
+#[test]
+fn script_fails_and_leaves_no_figures() {
+    let dir = script_folder("script_fails_and_leaves_no_figures");
+    let good = dir.join("good.dat");
+    let clean = case("log_clean.txt");
+    // corner, seed, what the stand-in does, and the message
+    for (corner, seed, env, fragment) in [
+        (
+            "tt",
+            "1",
+            vec![
+                ("FAKE_LOG", case("log_no_solution.txt")),
+                ("FAKE_DATA", good.clone()),
+            ],
+            "ngspice reported an error",
+        ),
+        (
+            "tt",
+            "2",
+            vec![("FAKE_LOG", clean.clone())],
+            "wrote no static.dat",
+        ),
+        (
+            "tt",
+            "3",
+            vec![
+                ("FAKE_DATA", good.clone()),
+                ("FAKE_STATUS", PathBuf::from("1")),
+            ],
+            "ngspice failed",
+        ),
+        (
+            "tt",
+            "4",
+            vec![("FAKE_DATA", dir.join("short.dat"))],
+            "bohtap measure static failed",
+        ),
+        (
+            "nokit",
+            "1",
+            vec![("FAKE_DATA", good.clone())],
+            "no corner nokit",
+        ),
+    ] {
+        let run = script(&dir, corner, seed, &env);
+        let said = String::from_utf8_lossy(&run.stderr);
+        assert_eq!(run.status.code(), Some(1), "{corner} {seed}: {said}");
+        assert!(said.contains(fragment), "{corner} {seed}: {said}");
+        let folder = dir.join("runs").join(corner).join(seed);
+        assert!(!folder.join(mc::FIGURES).exists(), "{corner} {seed}");
+        assert!(!folder.join(mc::RUNNING).exists(), "{corner} {seed}");
+    }
+    refused(
+        mc::read_corner(&dir.join("runs/tt"), "tt", 500),
+        "a deck and no figures",
+    );
+
+    for seed in ["0", "01", "x", ""] {
+        let run = script(&dir, "tt", seed, &[("FAKE_DATA", good.clone())]);
+        assert_eq!(run.status.code(), Some(2), "seed '{seed}'");
+    }
+
+    std::fs::remove_file(dir.join("dac8.spice")).unwrap();
+    let run = script(&dir, "tt", "5", &[("FAKE_DATA", good)]);
+    assert_eq!(run.status.code(), Some(1));
+    assert!(String::from_utf8_lossy(&run.stderr).contains("no netlist"));
+}

@@ -22,3 +22,12 @@ Each file carries one fault, which `bohtap mc` and `bohtap mc-units` must refuse
 | `units_nodes.dat` | the node voltages N8, M8 and N9 of an earlier layout, four columns where three belong |
 
 The sample folders, curves and ratios that the tests need to pass are built by the tests themselves under the target directory.
+
+`bin/ngspice` stands in for ngspice when the tests run `tb/mc.sh`. It refuses a run folder whose `.spiceinit` lacks `set num_threads=1` or a call without `PDK=ihp-sg13g2`, prints the log named by `FAKE_LOG`, copies the file named by `FAKE_DATA` to `static.dat` and exits with `FAKE_STATUS`.
+The three `log_*` files are what it prints, laid out after the messages of ngspice 45.
+
+| File | Run |
+|------|-----|
+| `log_clean.txt` | a run without convergence notes |
+| `log_source_stepping.txt` | both gmin stepping methods fail and source stepping completes, as at `ss_hot` seed 2; the run must pass |
+| `log_no_solution.txt` | source stepping fails as well and the DC solution fails; the run must fail |
