@@ -340,6 +340,47 @@ pub fn spread(values: &[f64]) -> Option<f64> {
     Some((square / (n - 1.0)).sqrt())
 }
 
+/// Pearson correlation of two equal-length lists, none for fewer than three pairs or a flat list.
+pub fn correlation(a: &[f64], b: &[f64]) -> Option<f64> {
+    if a.len() != b.len() || a.len() < 3 {
+        return None;
+    }
+    let n = a.len() as f64;
+    let (mean_a, mean_b) = (a.iter().sum::<f64>() / n, b.iter().sum::<f64>() / n);
+    let mut cross = 0.0;
+    let (mut square_a, mut square_b) = (0.0, 0.0);
+    for (x, y) in a.iter().zip(b) {
+        cross += (x - mean_a) * (y - mean_b);
+        square_a += (x - mean_a) * (x - mean_a);
+        square_b += (y - mean_b) * (y - mean_b);
+    }
+    (square_a > 0.0 && square_b > 0.0).then(|| cross / (square_a * square_b).sqrt())
+}
+
+/// Least correlation of the mid-scale INL of each corner with the first corner's, over the seeds
+/// that both have, and the fewest seeds in common. None when a corner shares fewer than three.
+pub fn least_correlation(runs: &[CornerRuns]) -> Option<(f64, usize)> {
+    let (first, rest) = runs.split_first()?;
+    let mut least: Option<(f64, usize)> = None;
+    for other in rest {
+        let pairs: Vec<(f64, f64)> = first
+            .samples
+            .iter()
+            .filter_map(|a| {
+                other
+                    .samples
+                    .iter()
+                    .find(|b| b.seed == a.seed)
+                    .map(|b| (a.midscale_inl, b.midscale_inl))
+            })
+            .collect();
+        let (a, b): (Vec<f64>, Vec<f64>) = pairs.iter().copied().unzip();
+        let r = correlation(&a, &b)?;
+        least = Some(least.map_or((r, pairs.len()), |(l, n)| (l.min(r), n.min(pairs.len()))));
+    }
+    least
+}
+
 pub fn statistics(runs: &CornerRuns, limits: &Limits) -> Result<Statistics, Error> {
     let worst = |pick: fn(&Sample) -> f64, what: &str| -> Result<Option<(u32, f64)>, Error> {
         if runs.samples.is_empty() {
@@ -588,6 +629,7 @@ pub fn read_units_run(units: &Path, ratio_sigma: f64) -> Result<UnitsRun, Error>
 pub fn document(
     options: &Options,
     all: &[Statistics],
+    correlated: Option<(f64, usize)>,
     times: (SystemTime, SystemTime),
     model: f64,
     limits: &Limits,
@@ -664,6 +706,14 @@ pub fn document(
             let lead = if i == 0 { "   * - " } else { "     - " };
             let _ = writeln!(w, "{lead}{cell}");
         }
+    }
+    if let Some((least, seeds)) = correlated {
+        let _ = writeln!(w);
+        let _ = writeln!(
+            w,
+            "A seed draws the same mismatch at every corner, so the sigmas are not independent estimates. The INL at code 128 of each corner correlates with that of ``{}`` by at least {least:.3} over the seeds that both have ({seeds} or more).",
+            all[0].corner
+        );
     }
     let _ = writeln!(w);
     let _ = writeln!(w, "Failing samples");
@@ -775,7 +825,15 @@ pub fn summarise(options: &Options) -> Result<String, Error> {
             Some(span.map_or((t, t), |(a, b)| (a.min(t), b.max(t))))
         })
         .expect("read_runs refuses a tree without samples");
-    let text = document(options, &all, times, model, &limits, &units);
+    let text = document(
+        options,
+        &all,
+        least_correlation(&runs),
+        times,
+        model,
+        &limits,
+        &units,
+    );
     if let Some(parent) = options.out.parent() {
         std::fs::create_dir_all(parent).map_err(io(parent))?;
     }

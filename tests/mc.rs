@@ -234,6 +234,47 @@ fn spread_by_hand() {
 }
 
 #[test]
+fn correlation_by_hand() {
+    assert!((mc::correlation(&[1.0, 2.0, 3.0], &[2.0, 4.0, 6.5]).unwrap() - 0.997949).abs() < 1e-6);
+    assert!((mc::correlation(&[1.0, 2.0, 3.0], &[3.0, 2.0, 1.0]).unwrap() + 1.0).abs() < CLOSE);
+    assert_eq!(mc::correlation(&[1.0, 2.0], &[1.0, 2.0]), None);
+    assert_eq!(mc::correlation(&[1.0, 1.0, 1.0], &[1.0, 2.0, 3.0]), None);
+}
+
+#[test]
+fn least_correlation_in_both_orders() {
+    let corner = |name: &str, values: &[f64]| CornerRuns {
+        corner: name.into(),
+        samples: values
+            .iter()
+            .enumerate()
+            .map(|(i, v)| Sample {
+                midscale_inl: *v,
+                ..sample(i as u32 + 1, 0.1, 0.1, true)
+            })
+            .collect(),
+        running: Vec::new(),
+    };
+    let first = corner("tt", &[0.1, -0.1, 0.2, 0.0]);
+    let close = corner("ss_cold", &[0.3, 0.1, 0.4, 0.2]);
+    let loose = corner("ff_hot_lv", &[0.1, 0.1, 0.2, -0.1]);
+    let loose_r = mc::correlation(&[0.1, -0.1, 0.2, 0.0], &[0.1, 0.1, 0.2, -0.1]).unwrap();
+    for rest in [
+        vec![close.clone(), loose.clone()],
+        vec![loose.clone(), close.clone()],
+    ] {
+        let mut runs = vec![first.clone()];
+        runs.extend(rest);
+        let (least, seeds) = mc::least_correlation(&runs).unwrap();
+        assert!((least - loose_r).abs() < CLOSE);
+        assert_eq!(seeds, 4);
+    }
+    // a corner with two seeds in common gives no figure
+    let short = corner("ss_hot", &[0.1, 0.2]);
+    assert_eq!(mc::least_correlation(&[first, close, short]), None);
+}
+
+#[test]
 fn model_sigma_by_hand() {
     let design = Design::read(&root().join("design/dac8.toml")).unwrap();
     let variation = Variation {
@@ -309,6 +350,10 @@ fn summary_of_two_corners() {
     assert!(text.contains(&format!("     - {sigma:.4}\n")), "{text}");
     assert!(text.contains("     - 1.200 (seed 2)\n"), "{text}");
     assert!(text.contains("INL 0.250 LSB and DNL 0.250 LSB"), "{text}");
+    assert!(
+        text.contains("with that of ``ss_cold`` by at least 1.000"),
+        "{text}"
+    );
 }
 
 #[test]
