@@ -40,3 +40,4 @@ clean:
 
 include tb/ron.mk
 include tb/crossings.mk
+include tb/mc.mk
