@@ -20,7 +20,9 @@ mc: $(BOHTAP)
 		echo "mc: no corners" >&2; \
 		exit 1; \
 	fi; \
-	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) mc-files MC_CORNERS="$$corners"
+	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) mc-files MC_CORNERS="$$corners" && \
+	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) mc-units && \
+	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) mc-summary
 
 # Seed-major order, so that a partial run has the same number of samples at every corner.
 mc-files: $(MC_FILES)

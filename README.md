@@ -13,7 +13,9 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which writes `design/dac8.toml` and `design/dac8.report` |
 | `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
 | `make crossings` | runs `static` and `settle` at the 18 corner crossings of `tb/crossings.txt` into `build/crossings/`, then `bohtap crossings`, which writes `doc/crossings.rst` |
-| `make mc` | runs `static` for 500 fixed seeds with the kit's mismatch at every corner into `build/mc/`, then `bohtap mc`, which writes `doc/monte_carlo.rst`; outside CI |
+| `make mc` | runs `static` for 500 fixed seeds with the kit's mismatch at every corner into `build/mc/CORNER/SEED` (resumable, seed 1 at every corner first), then `make mc-units` and `make mc-summary`; outside CI |
+| `make mc-units` | runs the static sweep at `tt` with seed 1 and without mismatch, and `bohtap mc-units` compares the two units of coarse segment 8 |
+| `make mc-summary` | `bohtap mc`, which writes `doc/monte_carlo.rst` from the samples that have run so far |
 | `bohtap measure static FILE` | prints INL, DNL and monotonicity from the OUT voltages that the static deck wrote |
 | `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote, and with `--each` the DNL of every carry (`dnl_lsb_node_K`) |
 | `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote |
