@@ -3,11 +3,12 @@ use std::path::{Path, PathBuf};
 use std::time::SystemTime;
 
 use crate::Error;
-use crate::design::{Design, Unit};
+use crate::design::Design;
 use crate::measure::{self, CODES};
 use crate::model::mismatch::{self, Variation};
 use crate::model::pick::greatest;
 use crate::model::units::Microns;
+use crate::size::{self, Candidate};
 use crate::spec::{self, Row};
 
 pub const DECK: &str = "static.sp";
@@ -407,18 +408,8 @@ pub fn statistics(runs: &CornerRuns, limits: &Limits) -> Result<Statistics, Erro
 }
 
 /// Mid-scale INL sigma in LSB of Eq. 7 and 9, summed over both strings as the sizer does.
-pub fn model_sigma(design: &Design, variation: &Variation) -> f64 {
-    let sigma = |u: Unit| {
-        variation.unit_sigma(
-            Microns(u.width_nm as f64 / 1000.0),
-            Microns(u.length_nm as f64 / 1000.0),
-        )
-    };
-    let (coarse, fine) = mismatch::midscale_inl_sigma(
-        mismatch::series_sigma(sigma(design.rc_unit), 2),
-        sigma(design.rf_unit),
-    );
-    coarse + fine
+pub fn model_sigma(design: &Design, variation: &Variation) -> Result<f64, Error> {
+    Ok(size::inl_sigma(&Candidate::from_design(design)?, variation))
 }
 
 // INSTANCE CHECK
@@ -806,7 +797,7 @@ pub fn summarise(options: &Options) -> Result<String, Error> {
     let design = Design::read(&options.design)?;
     let models = crate::model::kit::models();
     let variation = mismatch::read_variation(&models.join("resistors_mod_mismatch.lib"))?;
-    let model = model_sigma(&design, &variation);
+    let model = model_sigma(&design, &variation)?;
     let runs = read_runs(&options.runs, &corners, options.samples)?;
     let unit = design.rc_unit;
     let ratio_sigma = variation.unit_sigma(

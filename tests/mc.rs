@@ -300,7 +300,7 @@ fn model_sigma_by_hand() {
     // two units a segment, eight segments a half string, half the difference of two halves
     let coarse = unit(4.0, 5.5) / 2f64.sqrt() / 8f64.sqrt() / 2f64.sqrt() * 256.0 / 2.0;
     let fine = unit(0.5, 6.615) / 8f64.sqrt() / 2f64.sqrt() * 256.0 / 32.0;
-    let model = mc::model_sigma(&sized, &variation);
+    let model = mc::model_sigma(&sized, &variation).unwrap();
     assert!((model - (coarse + fine)).abs() < 1e-12, "{model}");
     assert!((model - 0.102).abs() < 0.001, "{model}");
 }

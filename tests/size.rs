@@ -460,31 +460,13 @@ fn sl1_first_design_against_the_second_simulation() {
     // The model takes each open select switch as its off conductance at the mean of its two
     // nodes, which reads the subthreshold current at 50 mV across about 8 % low: 0.960 LSB at 244.
     let design = Design::read(&root().join("tests/cases/design/first_sizing.toml")).unwrap();
-    let mut stems: Vec<&str> = design
-        .bottom
-        .iter()
-        .chain(&design.top)
-        .chain(std::iter::once(&design.select))
-        .map(String::as_str)
-        .collect();
-    stems.sort_unstable();
-    stems.dedup();
-    let context = Context::load_range(
+    let context = Context::for_design(
         &root().join("tests/cases/limits/ff_hot_lv.toml"),
         &root().join("tests/cases/ron_first"),
-        Some(&stems),
-        0.0,
+        &design,
     )
     .unwrap();
-    let candidate = Candidate {
-        rc_unit: design.rc_unit,
-        rf_unit: design.rf_unit,
-        rle_unit: design.rle_unit,
-        bottom: design.bottom.clone(),
-        top: design.top.clone(),
-        select: design.select.clone(),
-        style: design.select_style().unwrap(),
-    };
+    let candidate = Candidate::from_design(&design).unwrap();
     let dac = candidate.instance(&context, 0, 0.0);
     let lin = bohtap::model::network::Linearity::of(&dac.transfer(true).unwrap()).unwrap();
     let (code, inl) = lin.inl_max().unwrap();
