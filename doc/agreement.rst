@@ -188,7 +188,7 @@ The carry rows give the carry with the largest difference of each design. The 60
 Some rows leave less room than the others:
 
 - On ``quarter`` the model reads about 10 % above ngspice at the carries of high Ron, and node 13 uses 81 % of its bound.
-- The model's INL sigma is 1.25 times the spread of the 60 samples, more than twice the relative standard error of 60 samples (about 9 %). The model follows Eq. 7, which adds the coarse term (0.0790 LSB) and the fine term (0.0231 LSB) as worst cases. The two are independent, and their root sum of squares, 0.0823 LSB, is within 1 % of the spread. The two terms were worked out by hand from the kit's rppd figures, and their sum is the 0.1021 LSB that ``bohtap predict`` prints. The sizer keeps the sum, which is the larger.
+- The model's INL sigma is 1.25 times the spread of the 60 samples, more than twice the relative standard error of 60 samples (about 9 %). The model follows Eq. 7, which adds the coarse term (0.0790 LSB) and the fine term (0.0231 LSB) as worst cases. The two are independent, and their root sum of squares, 0.0823 LSB, is within 1 % of the spread. The two terms follow from the kit's rppd figures through Eq. 8 and 9, and their sum is the 0.1021 LSB that ``bohtap predict`` prints. The sizer keeps the sum, which is the larger.
 - At 100 kHz ngspice reads 4.5 % above √(4kT·Rout) at code 128. The flicker term, which the model leaves out at 100 kHz, explains about 0.4 % of it, and the rest has not been looked into.
 
 Patches

@@ -236,7 +236,7 @@ On the tree copy ``tests/cases/design/tree.toml`` a direct run of ``static`` at 
 Run count and time
 ------------------
 
-One ``signoff run`` makes 90 bench runs and 24 fault runs:
+One ``signoff run`` makes 114 bench runs and 24 fault runs:
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +245,23 @@ One ``signoff run`` makes 90 bench runs and 24 fault runs:
      - runs
      - time of one run at ``ss_cold_rc``, one thread
    * - ``static``
-     - 6 corners and 60 samples, and 12 for two faults
+     - 6 corners, 6 at VREFL = 50 mV and 60 samples, and 12 for two faults
      - 124 s (1m47 at ``tt``)
    * - ``carry``
-     - 6, and 6 for a fault
+     - 6 and 6 at 50 mV, and 6 for a fault
      - about 22 s
    * - ``noise``
-     - 6
+     - 6 and 6 at 50 mV
      - about 8 s
    * - ``settle``
-     - 6, and 6 for a fault
+     - 6 and 6 at 50 mV, and 6 for a fault
      - 98 s
    * - ``iref``
      - 6
      - 51 s at ``ff_cold``
 
-That is about 175 CPU-minutes. On this machine's 8 cores the run above took 25.4 minutes (1186 s of benches and 337 s of faults), and an earlier full run of the same netlist 26.4 minutes.
-On 2 cores it would take about 90 minutes, past the 40 minutes that signoff is allowed, so the runs must be cut down before such a machine can hold the budget.
+The single-run times are those measured before the faults and the VREFL rows were added. The runs at 50 mV add about 23 CPU-minutes to the 175 CPU-minutes of the others, about 200 CPU-minutes in all, or about 25 minutes on this machine's 8 cores when the runs share the cores evenly.
+Because that stays under the 40 minutes that signoff is allowed, the VREFL rows hold at every corner rather than only at the corners that bound them.
+Before the VREFL rows the run took 25.4 minutes (1186 s of benches and 337 s of faults).
+The first clean-clone CI run with them (``.ci/run`` on 2026-12-25) took 2648 s of benches and 323 s of faults, 56 minutes for the whole of CI, but a Monte Carlo run of ``make mc`` shared the cores with it in another scheduling group for most of that time and took about half of them, so that time is not the budget's figure. The time of a run without that load is given in the closing note of the issue.
+On 2 cores the whole would take about 100 minutes, past the 40 minutes, so the runs must be cut down before such a machine can hold the budget.

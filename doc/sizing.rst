@@ -211,8 +211,9 @@ The table gives the design that ``bohtap size --sweep build/ron --limits signoff
 Every range up to 0.3 V now meets the sizer's margins. The sizing before the mends of this release, on the earlier grid of 24 gates, found no design above 50 mV, because settling took 212 to 215.5 ns at ``ss_cold_rc`` against 210 ns.
 The search is greedy, so the area does not grow steadily with the range.
 The committed design stays at 50 mV, which costs 143 um² over a design for VREFL = 0 V alone.
-Every bench of the specification runs at VREFL = 0 V, and the wider ranges spend margin there, most of it at ``ff_hot_lv``, where leakage makes up most of the DNL and where the model left out a leakage path until this release.
-A wider range is taken once a bench measures the DAC at a lifted VREFL and the static benches at ``ff_hot_lv`` have measured the leakage, and the case stays on the pending list until then.
+The wider ranges spend margin at VREFL = 0 V, most of it at ``ff_hot_lv``, where leakage makes up most of the DNL.
+The benches of the specification run at VREFL = 0 V and again, as rows of our own, at the top of the committed range, 50 mV, where every row holds on the schematic (VREFL at 50 mV in Benches of dac8).
+A wider range would take the same rows at its own top, and none has been run above 50 mV.
 
 Design-review example
 ---------------------
