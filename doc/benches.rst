@@ -263,5 +263,6 @@ One ``signoff run`` makes 114 bench runs and 24 fault runs:
 The single-run times are those measured before the faults and the VREFL rows were added. The runs at 50 mV add about 23 CPU-minutes to the 175 CPU-minutes of the others, about 200 CPU-minutes in all, or about 25 minutes on this machine's 8 cores when the runs share the cores evenly.
 Because that stays under the 40 minutes that signoff is allowed, the VREFL rows hold at every corner rather than only at the corners that bound them.
 Before the VREFL rows the run took 25.4 minutes (1186 s of benches and 337 s of faults).
-The first clean-clone CI run with them (``.ci/run`` on 2026-12-25) took 2648 s of benches and 323 s of faults, 56 minutes for the whole of CI, but a Monte Carlo run of ``make mc`` shared the cores with it in another scheduling group for most of that time and took about half of them, so that time is not the budget's figure. The time of a run without that load is given in the closing note of the issue.
+A clean-clone CI run with them (``.ci/run`` at 077bcae on 2026-12-25) took 1395 s of benches and 354 s of faults, about 30 minutes of signoff and 36.7 minutes for the whole of CI, with a Monte Carlo run of ``make mc`` beside it at nice 19.
+An earlier run took 2648 s of benches, because that Monte Carlo run had been started in another scheduling group, where nice does not act against CI, and it took about half of the cores.
 On 2 cores the whole would take about 100 minutes, past the 40 minutes, so the runs must be cut down before such a machine can hold the budget.
