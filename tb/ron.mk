@@ -29,5 +29,5 @@ ron: $(BOHTAP)
 ron-files: $(RON_FILES)
 	@[ -n "$(RON_FILES)" ] || { echo "ron-files: RON_CORNERS and RON_STEMS must both be given" >&2; exit 1; }
 
-build/ron/%.csv: tb/tg_sweep.sp tb/tg_sweep.sh $(BOHTAP) $(RON_LIMITS)
+build/ron/%.csv: tb/tg_sweep.sp tb/tg_sweep.sh tb/header.sh $(BOHTAP) $(RON_LIMITS)
 	BOHTAP=$(BOHTAP) RON_LIMITS=$(RON_LIMITS) sh tb/tg_sweep.sh $(subst /, ,$*)

@@ -63,13 +63,8 @@ mkdir -p "$run" "$(dirname "$csv")"
 cp "$kit/.spiceinit" "$run/.spiceinit"
 cp "$root/tb/tg_sweep.sp" "$run/tg_sweep.sp"
 
-cat > "$run/header.spice" << EOF
-.lib $kit/models/cornerMOSlv.lib mos_$process
-.lib $kit/models/cornerRES.lib res_$res
-.lib $kit/models/cornerCAP.lib cap_$cap
-.temp $temp
-.param vdd=$vdd vref=$vref
-EOF
+PDK_ROOT=$pdk_root sh "$root/tb/header.sh" "$process" "$res" "$cap" "$temp" "$vdd" "$vref" > "$run/header.spice" \
+    || fail "tb/header.sh refused the corner"
 
 {
     cat "$run/cells/$cell.spice"
