@@ -514,12 +514,8 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
     if let Some(unit) = design.rle_unit {
         all.push(Subckt::leaf(&resistor_cell(kit, "rle", unit)?));
     }
-    let mut stems: Vec<&String> = design.bottom.iter().chain(&design.top).collect();
-    stems.push(&design.select);
-    stems.sort_by_key(|stem| switch_size(stem).unwrap_or_default());
-    stems.dedup();
-    for stem in stems {
-        all.push(Subckt::leaf(&switch_cell(kit, stem)?));
+    for stem in cells::design_switches(design)? {
+        all.push(Subckt::leaf(&switch_cell(kit, &stem)?));
     }
     for cell in [inv(), nand2(), nor2(), pair::inv_ref(kit)?] {
         all.push(Subckt::leaf(&cell));

@@ -5,7 +5,7 @@ use bohtap::design::Design;
 use bohtap::geom::{Drawing, Rect};
 use bohtap::tech::Kit;
 use bohtap::tech::layers::{ACTIV, GATPOLY, NWELL, POLYRES};
-use bohtap::{Error, gds, spice};
+use bohtap::{Error, gds, netlist, spice};
 
 const KIT: Kit = Kit::IhpSg13g2;
 
@@ -127,10 +127,14 @@ fn rc_unit_is_four_microns_wide() {
 #[test]
 fn tg_fingers_equal_netlist() {
     const TEST: &str = "tg_fingers_equal_netlist";
+    let used = cells::design_switches(&design())
+        .unwrap()
+        .into_iter()
+        .map(|stem| netlist::switch_size(&stem).unwrap());
     let grid = cells::sweep_grid()
         .into_iter()
         .map(|p| (p.width, p.length, p.fingers));
-    for (width, length, fingers) in cells::TG_SIZES.into_iter().chain(grid) {
+    for (width, length, fingers) in used.chain(grid) {
         let cell = pair::tg(KIT, width, length, fingers).unwrap();
         let (n, p) = channels(&drawn(&cell, TEST));
         let lines = netlisted(&cell);

@@ -55,9 +55,6 @@ pub struct Cell {
     pub drawing: Drawing,
 }
 
-/// Transmission gate sizes that the library builds.
-pub const TG_SIZES: [(i32, i32, usize); 2] = [(4000, 130, 2), (16000, 300, 4)];
-
 /// Channel lengths of the switch sweep, nm.
 pub const SWEEP_LENGTHS: [i32; 4] = [130, 200, 300, 500];
 /// NMOS widths of the switch sweep, nm; the PMOS is twice as wide.
@@ -95,14 +92,30 @@ pub fn sweep_grid() -> Vec<GridPoint> {
     grid
 }
 
-/// Every drawn cell of the library, in netlist order, with the string units of the design.
+/// Every switch stem that a design uses, smallest first, each once.
+pub fn design_switches(design: &Design) -> Result<Vec<String>, Error> {
+    let mut stems: Vec<&String> = design.bottom.iter().chain(&design.top).collect();
+    stems.push(&design.select);
+    let mut sized = Vec::new();
+    for stem in stems {
+        sized.push((crate::netlist::switch_size(stem)?, stem.clone()));
+    }
+    sized.sort();
+    sized.dedup();
+    Ok(sized.into_iter().map(|(_, stem)| stem).collect())
+}
+
+/// Every drawn cell of the library, in netlist order, at the sizes of the design.
 pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
     let mut cells = vec![
         resistor::rc_unit(kit, design.rc_unit)?,
         resistor::rf_unit(kit, design.rf_unit)?,
     ];
-    for (width, length, fingers) in TG_SIZES {
-        cells.push(pair::tg(kit, width, length, fingers)?);
+    if let Some(unit) = design.rle_unit {
+        cells.push(resistor::rle(kit, unit)?);
+    }
+    for stem in design_switches(design)? {
+        cells.push(crate::netlist::switch_cell(kit, &stem)?);
     }
     cells.push(pair::inv_ref(kit)?);
     Ok(cells)
