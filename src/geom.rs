@@ -112,6 +112,36 @@ impl Drawing {
         });
     }
 
+    /// Pin shape and label on a piece of metal drawn elsewhere.
+    pub fn label(&mut self, metal: Layer, rect: Rect, name: &str) {
+        let pin = layers::pin_of(metal).expect("pins are drawn on Metal1 or Metal2");
+        self.rect(pin, rect);
+        let (x, y) = rect.centre();
+        self.labels.push(Label {
+            layer: pin,
+            text: name.to_string(),
+            x,
+            y,
+        });
+    }
+
+    /// A wire through axis-aligned vertices, each piece reaching half the width past its vertices
+    /// so that corners close. Returns the length along the vertices.
+    pub fn path(&mut self, layer: Layer, width: i32, points: &[(i32, i32)]) -> i64 {
+        let half = width / 2;
+        let mut length = 0;
+        for pair in points.windows(2) {
+            let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
+            assert!(x0 == x1 || y0 == y1, "a path piece is not axis-aligned");
+            if (x0, y0) == (x1, y1) {
+                continue;
+            }
+            self.rect(layer, Rect::new(x0, y0, x1, y1).grow(half));
+            length += ((x1 - x0).abs() + (y1 - y0).abs()) as i64;
+        }
+        length
+    }
+
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes
             .iter()

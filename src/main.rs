@@ -162,10 +162,15 @@ fn run(cli: Cli) -> Result<(), Error> {
                 }
             } else {
                 let design = Design::read(&design)?;
-                for cell in &cells::library(kit, &design)? {
-                    files.push((cell.name.clone(), spice::netlist(&[cell])));
-                }
                 let all = netlist::hierarchy(kit, &design)?;
+                for cell in &cells::library(kit, &design)? {
+                    let text = if cell.instances.is_empty() {
+                        spice::netlist(&[cell])
+                    } else {
+                        netlist::file_of(&all, &cell.name)?
+                    };
+                    files.push((cell.name.clone(), text));
+                }
                 for cell in &all {
                     if !files.iter().any(|(name, _)| *name == cell.name) {
                         files.push((cell.name.clone(), netlist::file_of(&all, &cell.name)?));

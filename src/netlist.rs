@@ -1,8 +1,8 @@
 use std::fmt::Write;
 
 use crate::Error;
-use crate::cells::{self, Cell, Device, MosKind, pair, resistor};
-use crate::design::{Design, END_LINK_OHMS, Unit};
+use crate::cells::{self, Cell, Device, MosKind, pair, resistor, strings};
+use crate::design::{Design, Unit};
 use crate::model::impedance::Select;
 use crate::tech::Kit;
 
@@ -28,7 +28,7 @@ impl Subckt {
     fn leaf(cell: &Cell) -> Subckt {
         let text = crate::spice::subcircuit(cell);
         let lines: Vec<&str> = text.lines().collect();
-        Subckt {
+        let mut s = Subckt {
             name: cell.name.clone(),
             ports: cell.ports.clone(),
             body: lines[1..lines.len() - 1]
@@ -36,7 +36,13 @@ impl Subckt {
                 .map(|l| l.to_string())
                 .collect(),
             uses: Vec::new(),
+        };
+        for instance in &cell.instances {
+            if !s.uses.contains(&instance.cell) {
+                s.uses.push(instance.cell.clone());
+            }
         }
+        s
     }
 
     fn instance(&mut self, name: &str, cell: &str, nets: &[String]) {
@@ -84,6 +90,7 @@ fn gate_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
         name: name.to_string(),
         ports: nets(ports),
         devices,
+        instances: Vec::new(),
         drawing: Default::default(),
     }
 }
@@ -387,57 +394,6 @@ fn fine_select_tree(select: &str) -> Subckt {
     s
 }
 
-fn coarse_string() -> Subckt {
-    let mut ports = numbered("N", 17);
-    ports.push("VSS".into());
-    let mut s = Subckt::new("coarse_string", ports);
-    for k in 0..16 {
-        for (half, (a, b)) in [
-            (format!("N{k}"), format!("M{k}")),
-            (format!("M{k}"), format!("N{}", k + 1)),
-        ]
-        .into_iter()
-        .enumerate()
-        {
-            s.instance(&format!("R{k}_{half}"), "rc_unit", &[a, b, "VSS".into()]);
-        }
-    }
-    s
-}
-
-/// R_LE from the bottom bus to T0, 15 R_F up to T15, R_LE to the top bus.
-fn fine_string() -> Subckt {
-    let mut ports = nets(&["BB", "TB"]);
-    ports.extend(numbered("T", 16));
-    ports.push("VSS".into());
-    let mut s = Subckt::new("fine_string", ports);
-    s.instance("LE0", "rle", &nets(&["BB", "T0", "VSS"]));
-    for j in 0..15 {
-        s.instance(
-            &format!("F{j}"),
-            "rf_unit",
-            &[format!("T{j}"), format!("T{}", j + 1), "VSS".into()],
-        );
-    }
-    s.instance("LE1", "rle", &nets(&["T15", "TB", "VSS"]));
-    s
-}
-
-/// The fine string of a design without R_LE: each end instance becomes a plain metal link.
-fn fine_string_linked() -> Result<Subckt, Error> {
-    let mut s = fine_string();
-    for (end, nodes) in [("LE0", "BB T0"), ("LE1", "T15 TB")] {
-        let line = s
-            .body
-            .iter_mut()
-            .find(|l| l.starts_with(&format!("X{end} ")))
-            .ok_or_else(|| Error::UnknownCell(format!("fine_string has no end instance {end}")))?;
-        *line = format!("R{end} {nodes} {END_LINK_OHMS}");
-    }
-    s.uses.retain(|u| u != "rle");
-    Ok(s)
-}
-
 /// Bottom-bus switch of node k and top-bus switch of node k+1 share decoder output k.
 fn coarse_switches(design: &Design) -> Result<Subckt, Error> {
     let mut ports = numbered("N", 17);
@@ -530,11 +486,8 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
             all.push(fine_select_tree(&select));
         }
     }
-    all.push(coarse_string());
-    all.push(match design.rle_unit {
-        Some(_) => fine_string(),
-        None => fine_string_linked()?,
-    });
+    all.push(Subckt::leaf(&strings::coarse_string(kit, design)?));
+    all.push(Subckt::leaf(&strings::fine_string(kit, design)?));
     all.push(coarse_switches(design)?);
     all.push(dac8());
     Ok(all)

@@ -1,6 +1,7 @@
 use std::fmt::Write;
 
 use crate::cells::{Cell, Device};
+use crate::design::END_LINK_OHMS;
 
 /// nm as a SPICE length in metres.
 fn metres(nm: i32) -> String {
@@ -48,7 +49,20 @@ pub fn subcircuit(cell: &Cell) -> String {
                 )
                 .unwrap();
             }
+            Device::Link { name, a, b } => {
+                writeln!(out, "R{name} {a} {b} {END_LINK_OHMS}").unwrap();
+            }
         }
+    }
+    for instance in &cell.instances {
+        writeln!(
+            out,
+            "X{} {} {}",
+            instance.name,
+            instance.nets.join(" "),
+            instance.cell
+        )
+        .unwrap();
     }
     writeln!(out, ".ends {}", cell.name).unwrap();
     out

@@ -1,6 +1,7 @@
 pub mod mos;
 pub mod pair;
 pub mod resistor;
+pub mod strings;
 
 use crate::Error;
 use crate::design::Design;
@@ -44,14 +45,25 @@ pub enum Device {
         width: i32,
         length: i32,
     },
+    /// A metal link that stands where a test copy leaves a resistor out.
+    Link { name: String, a: String, b: String },
 }
 
-/// A cell: its ports, its devices and its layout, made by one generator.
+/// One instance of another cell of the library.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
+/// A cell: its ports, its devices, the cells it places and its layout, made by one generator.
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    pub instances: Vec<Instance>,
     pub drawing: Drawing,
 }
 
@@ -118,5 +130,7 @@ pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
         cells.push(crate::netlist::switch_cell(kit, &stem)?);
     }
     cells.push(pair::inv_ref(kit)?);
+    cells.push(strings::coarse_string(kit, design)?);
+    cells.push(strings::fine_string(kit, design)?);
     Ok(cells)
 }

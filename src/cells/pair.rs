@@ -326,6 +326,7 @@ pub fn tg(_kit: Kit, width: i32, length: i32, fingers: usize) -> Result<Cell, Er
             .map(String::from)
             .to_vec(),
         devices,
+        instances: Vec::new(),
         drawing,
     })
 }
@@ -360,6 +361,7 @@ pub fn inv_ref(_kit: Kit) -> Result<Cell, Error> {
         name,
         ports: ["IN", "OUT", "VREFH", "VSS"].map(String::from).to_vec(),
         devices,
+        instances: Vec::new(),
         drawing,
     })
 }

@@ -25,6 +25,53 @@ pub fn rle(kit: Kit, unit: Unit) -> Result<Cell, Error> {
     rppd_unit(kit, "rle", unit.width_nm, unit.length_nm)
 }
 
+/// Where an rppd body and its heads lie.
+#[derive(Clone, Copy, Debug)]
+pub struct Rppd {
+    pub body: Rect,
+    /// Metal1 over the contacts of the lower and the upper head, not yet drawn.
+    pub pads: [Rect; 2],
+    /// Extent of EXTBlock, the outermost of its marker layers.
+    pub block: Rect,
+    /// Extent of its pSD.
+    pub implant: Rect,
+}
+
+/// Poly, markers and head contacts of an rppd body whose lower left corner is at (x0, y0),
+/// current along y. The head metal is left to the caller.
+pub fn rppd_body(d: &mut Drawing, x0: i32, y0: i32, width: i32, length: i32) -> Rppd {
+    let body = Rect::new(x0, y0, x0 + width, y0 + length);
+    let poly = Rect::new(x0, y0 - HEAD, x0 + width, y0 + length + HEAD);
+    d.rect(GATPOLY, poly);
+    d.rect(POLYRES, body);
+    d.rect(SALBLOCK, body.grow_xy(SAL_EXTEND_POLY, 0));
+    let implant = poly.grow(PSD_ENCLOSE_PRES);
+    d.rect(PSD, implant);
+    let block = poly
+        .grow(RPPD_EXTB_ENCLOSE)
+        .union(&body.grow_xy(SAL_EXTEND_POLY, 0));
+    d.rect(EXTBLOCK, block);
+
+    // HEADS
+    let cuts = cut_row(x0 + CNT_ENCLOSE, x0 + width - CNT_ENCLOSE, CNT_SIZE, CNT_SPACE);
+    let mut pads = [body; 2];
+    for (pad, y) in pads.iter_mut().zip([
+        y0 - RPPD_SAL_SPACE_CNT - CNT_SIZE,
+        y0 + length + RPPD_SAL_SPACE_CNT,
+    ]) {
+        for x in &cuts {
+            d.rect(CONT, Rect::new(*x, y, x + CNT_SIZE, y + CNT_SIZE));
+        }
+        *pad = Rect::new(x0, y - CNT_ENCLOSE, x0 + width, y + CNT_SIZE + CNT_ENCLOSE);
+    }
+    Rppd {
+        body,
+        pads,
+        block,
+        implant,
+    }
+}
+
 /// One straight rppd of body `width` by `length` (nm), current along y, with a substrate tap beside it.
 pub fn rppd_unit(_kit: Kit, name: &str, width: i32, length: i32) -> Result<Cell, Error> {
     let refuse = |reason: String| Error::Size {
@@ -43,29 +90,11 @@ pub fn rppd_unit(_kit: Kit, name: &str, width: i32, length: i32) -> Result<Cell,
     }
 
     let mut d = Drawing::default();
-    let body = Rect::new(0, 0, width, length);
-    let poly = Rect::new(0, -HEAD, width, length + HEAD);
-    d.rect(GATPOLY, poly);
-    d.rect(POLYRES, body);
-    d.rect(SALBLOCK, body.grow_xy(SAL_EXTEND_POLY, 0));
-    d.rect(PSD, poly.grow(PSD_ENCLOSE_PRES));
-    let block = poly
-        .grow(RPPD_EXTB_ENCLOSE)
-        .union(&body.grow_xy(SAL_EXTEND_POLY, 0));
-    d.rect(EXTBLOCK, block);
-
-    // HEADS
-    let cuts = cut_row(CNT_ENCLOSE, width - CNT_ENCLOSE, CNT_SIZE, CNT_SPACE);
-    for (port, y0) in [
-        ("A", -RPPD_SAL_SPACE_CNT - CNT_SIZE),
-        ("B", length + RPPD_SAL_SPACE_CNT),
-    ] {
-        for x in &cuts {
-            d.rect(CONT, Rect::new(*x, y0, x + CNT_SIZE, y0 + CNT_SIZE));
-        }
-        let pad = Rect::new(0, y0 - CNT_ENCLOSE, width, y0 + CNT_SIZE + CNT_ENCLOSE);
+    let rppd = rppd_body(&mut d, 0, 0, width, length);
+    for (port, pad) in ["A", "B"].into_iter().zip(rppd.pads) {
         d.pin(METAL1, pad, port);
     }
+    let block = rppd.block;
 
     // SUBSTRATE TAP
     let x0 = block.x1 + EXTB_SPACE_PSD + PSD_ENCLOSE_PACTIV_PWELL;
@@ -106,6 +135,7 @@ pub fn rppd_unit(_kit: Kit, name: &str, width: i32, length: i32) -> Result<Cell,
             width,
             length,
         }],
+        instances: Vec::new(),
         drawing: d,
     })
 }

@@ -28,6 +28,7 @@ pub const PSD_AREA_NM2: i64 = 250_000; // pSD.k, 5.10
 pub const EXTB_SPACE_PSD: i32 = 310; // EXTB.c, 5.12
 
 // SALBLOCK
+pub const SAL_SPACE: i32 = 420; // Sal.b, 5.13
 pub const SAL_EXTEND_POLY: i32 = 200; // Sal.c, 5.13
 
 // CONT
@@ -45,6 +46,7 @@ pub const M1_AREA_NM2: i64 = 90_000; // M1.d, 5.16
 
 // VIA1 AND METAL2
 pub const V1_SIZE: i32 = 190; // V1.a, 5.19
+pub const V1_SPACE: i32 = 220; // V1.b, 5.19
 pub const V1_ENCLOSE_M1: i32 = 10; // V1.c, 5.19
 pub const V1_ENDCAP_M1: i32 = 50; // V1.c1, 5.19
 pub const M2_WIDTH: i32 = 200; // Mn.a, 5.17
