@@ -19,7 +19,10 @@ pub const METAL2: Layer = layer(10, 0);
 pub const METAL2_PIN: Layer = layer(10, 2);
 pub const PSD: Layer = layer(14, 0);
 pub const VIA1: Layer = layer(19, 0);
+pub const VIA2: Layer = layer(29, 0);
 pub const SALBLOCK: Layer = layer(28, 0);
+pub const METAL3: Layer = layer(30, 0);
+pub const METAL3_PIN: Layer = layer(30, 2);
 pub const NWELL: Layer = layer(31, 0);
 pub const EXTBLOCK: Layer = layer(111, 0);
 pub const POLYRES: Layer = layer(128, 0); // rppd body marker
@@ -29,6 +32,7 @@ pub fn pin_of(layer: Layer) -> Option<Layer> {
     match layer {
         METAL1 => Some(METAL1_PIN),
         METAL2 => Some(METAL2_PIN),
+        METAL3 => Some(METAL3_PIN),
         _ => None,
     }
 }
