@@ -162,8 +162,10 @@ fn run(cli: Cli) -> Result<(), Error> {
                 }
             } else {
                 let design = Design::read(&design)?;
-                for cell in &cells::library(kit, &design)? {
-                    files.push((cell.name.clone(), spice::netlist(&[cell])));
+                let library = cells::library(kit, &design)?;
+                for cell in &library {
+                    let parts = cells::with_parts(&library, cell)?;
+                    files.push((cell.name.clone(), spice::netlist(&parts)));
                 }
                 let all = netlist::hierarchy(kit, &design)?;
                 for cell in &all {

@@ -25,9 +25,18 @@ impl Subckt {
         }
     }
 
-    fn leaf(cell: &Cell) -> Subckt {
+    /// The subcircuit that a cell writes, with the cells it instantiates.
+    fn of_cell(cell: &Cell) -> Subckt {
         let text = crate::spice::subcircuit(cell);
         let lines: Vec<&str> = text.lines().collect();
+        let mut uses: Vec<String> = Vec::new();
+        for device in &cell.devices {
+            if let Device::Instance { cell, .. } = device
+                && !uses.contains(cell)
+            {
+                uses.push(cell.clone());
+            }
+        }
         Subckt {
             name: cell.name.clone(),
             ports: cell.ports.clone(),
@@ -35,7 +44,7 @@ impl Subckt {
                 .iter()
                 .map(|l| l.to_string())
                 .collect(),
-            uses: Vec::new(),
+            uses,
         }
     }
 
@@ -508,21 +517,21 @@ fn dac8() -> Subckt {
 /// Every subcircuit of dac8 for a design, leaves first.
 pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
     let mut all = vec![
-        Subckt::leaf(&resistor_cell(kit, "rc_unit", design.rc_unit)?),
-        Subckt::leaf(&resistor_cell(kit, "rf_unit", design.rf_unit)?),
+        Subckt::of_cell(&resistor_cell(kit, "rc_unit", design.rc_unit)?),
+        Subckt::of_cell(&resistor_cell(kit, "rf_unit", design.rf_unit)?),
     ];
     if let Some(unit) = design.rle_unit {
-        all.push(Subckt::leaf(&resistor_cell(kit, "rle", unit)?));
+        all.push(Subckt::of_cell(&resistor_cell(kit, "rle", unit)?));
     }
     let mut stems: Vec<&String> = design.bottom.iter().chain(&design.top).collect();
     stems.push(&design.select);
     stems.sort_by_key(|stem| switch_size(stem).unwrap_or_default());
     stems.dedup();
     for stem in stems {
-        all.push(Subckt::leaf(&switch_cell(kit, stem)?));
+        all.push(Subckt::of_cell(&switch_cell(kit, stem)?));
     }
     for cell in [inv(), nand2(), nor2(), pair::inv_ref(kit)?] {
-        all.push(Subckt::leaf(&cell));
+        all.push(Subckt::of_cell(&cell));
     }
     all.push(dec_slice());
     all.push(decoder());

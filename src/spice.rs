@@ -48,6 +48,9 @@ pub fn subcircuit(cell: &Cell) -> String {
                 )
                 .unwrap();
             }
+            Device::Instance { name, cell, nets } => {
+                writeln!(out, "X{name} {} {cell}", nets.join(" ")).unwrap();
+            }
         }
     }
     writeln!(out, ".ends {}", cell.name).unwrap();

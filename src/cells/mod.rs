@@ -22,7 +22,7 @@ impl MosKind {
     }
 }
 
-/// One netlisted device. Widths and lengths are in nm.
+/// One netlisted device or subcircuit instance. Widths and lengths are in nm.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Device {
     Mos {
@@ -43,6 +43,11 @@ pub enum Device {
         bulk: String,
         width: i32,
         length: i32,
+    },
+    Instance {
+        name: String,
+        cell: String,
+        nets: Vec<String>,
     },
 }
 
@@ -106,4 +111,24 @@ pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
     }
     cells.push(pair::inv_ref(kit)?);
     Ok(cells)
+}
+
+/// A cell of the library and every cell that it instantiates, leaves first.
+pub fn with_parts<'a>(library: &'a [Cell], cell: &'a Cell) -> Result<Vec<&'a Cell>, Error> {
+    let mut parts = Vec::new();
+    for device in &cell.devices {
+        if let Device::Instance { cell: name, .. } = device {
+            let part = library
+                .iter()
+                .find(|c| c.name == *name)
+                .ok_or_else(|| Error::UnknownCell(name.clone()))?;
+            for below in with_parts(library, part)? {
+                if !parts.iter().any(|p: &&Cell| p.name == below.name) {
+                    parts.push(below);
+                }
+            }
+        }
+    }
+    parts.push(cell);
+    Ok(parts)
 }
