@@ -1,7 +1,7 @@
 use std::fmt::Write;
 
 use crate::Error;
-use crate::cells::{self, Cell, Device, MosKind, pair, resistor};
+use crate::cells::{self, Cell, Device, logic, pair, resistor};
 use crate::design::{Design, END_LINK_OHMS, Unit};
 use crate::model::impedance::Select;
 use crate::tech::Kit;
@@ -74,137 +74,6 @@ fn numbered(stem: &str, count: usize) -> Vec<String> {
     (0..count).map(|i| format!("{stem}{i}")).collect()
 }
 
-fn mos(name: &str, kind: MosKind, pins: [&str; 4], width: i32, length: i32) -> Device {
-    Device::Mos {
-        name: name.to_string(),
-        kind,
-        drain: pins[0].to_string(),
-        gate: pins[1].to_string(),
-        source: pins[2].to_string(),
-        bulk: pins[3].to_string(),
-        width,
-        length,
-        fingers: 1,
-    }
-}
-
-fn gate_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
-    Cell {
-        name: name.to_string(),
-        ports: nets(ports),
-        devices,
-        drawing: Default::default(),
-    }
-}
-
-// LOGIC GATES
-const LOGIC_LENGTH: i32 = 130;
-const LOGIC_N: i32 = 1000;
-const LOGIC_P: i32 = 2000;
-
-/// Inverter on VDD.
-pub fn inv() -> Cell {
-    use MosKind::*;
-    gate_cell(
-        "inv",
-        &["IN", "OUT", "VDD", "VSS"],
-        vec![
-            mos(
-                "MN0",
-                Nmos,
-                ["OUT", "IN", "VSS", "VSS"],
-                LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP0",
-                Pmos,
-                ["OUT", "IN", "VDD", "VDD"],
-                LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-        ],
-    )
-}
-
-/// Two-input NAND on VDD; the series NMOS are twice as wide.
-pub fn nand2() -> Cell {
-    use MosKind::*;
-    gate_cell(
-        "nand2",
-        &["A", "B", "OUT", "VDD", "VSS"],
-        vec![
-            mos(
-                "MN0",
-                Nmos,
-                ["OUT", "A", "X", "VSS"],
-                2 * LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MN1",
-                Nmos,
-                ["X", "B", "VSS", "VSS"],
-                2 * LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP0",
-                Pmos,
-                ["OUT", "A", "VDD", "VDD"],
-                LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP1",
-                Pmos,
-                ["OUT", "B", "VDD", "VDD"],
-                LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-        ],
-    )
-}
-
-/// Two-input NOR on VDD; the series PMOS are twice as wide.
-pub fn nor2() -> Cell {
-    use MosKind::*;
-    gate_cell(
-        "nor2",
-        &["A", "B", "OUT", "VDD", "VSS"],
-        vec![
-            mos(
-                "MN0",
-                Nmos,
-                ["OUT", "A", "VSS", "VSS"],
-                LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MN1",
-                Nmos,
-                ["OUT", "B", "VSS", "VSS"],
-                LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP0",
-                Pmos,
-                ["X", "A", "VDD", "VDD"],
-                2 * LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP1",
-                Pmos,
-                ["OUT", "B", "X", "VDD"],
-                2 * LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-        ],
-    )
-}
-
 /// Gate widths and fingers of a sweep stem such as w8_l130, as the sweep draws them.
 pub fn switch_size(stem: &str) -> Result<(i32, i32, usize), Error> {
     cells::sweep_grid()
@@ -228,22 +97,6 @@ pub fn switch_name(stem: &str) -> Result<String, Error> {
 
 fn resistor_cell(kit: Kit, name: &str, unit: Unit) -> Result<Cell, Error> {
     resistor::rppd_unit(kit, name, unit.width_nm, unit.length_nm)
-}
-
-/// One output of a 4-to-16 decoder: A to D are its address lines in the polarity that selects
-/// it, GN its NMOS gate drive on VDD and GP its PMOS gate drive on VREFH.
-fn dec_slice() -> Subckt {
-    let mut s = Subckt::new(
-        "dec_slice",
-        nets(&["A", "B", "C", "D", "GN", "GP", "VDD", "VREFH", "VSS"]),
-    );
-    s.instance("0", "nand2", &nets(&["A", "B", "X0", "VDD", "VSS"]));
-    s.instance("1", "nand2", &nets(&["C", "D", "X1", "VDD", "VSS"]));
-    s.instance("2", "nor2", &nets(&["X0", "X1", "S", "VDD", "VSS"]));
-    s.instance("3", "inv", &nets(&["S", "SB", "VDD", "VSS"]));
-    s.instance("4", "inv", &nets(&["SB", "GN", "VDD", "VSS"]));
-    s.instance("5", "inv_ref", &nets(&["GN", "GP", "VREFH", "VSS"]));
-    s
 }
 
 /// 4-to-16 decoder: output k is selected by D3..D0 = k.
@@ -530,10 +383,15 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
     for stem in stems {
         all.push(Subckt::of_cell(&switch_cell(kit, stem)?));
     }
-    for cell in [inv(), nand2(), nor2(), pair::inv_ref(kit)?] {
+    for cell in [
+        logic::inv(kit)?,
+        logic::nand2(kit)?,
+        logic::nor2(kit)?,
+        pair::inv_ref(kit)?,
+        logic::dec_slice(kit)?,
+    ] {
         all.push(Subckt::of_cell(&cell));
     }
-    all.push(dec_slice());
     all.push(decoder());
     let select = switch_name(&design.select)?;
     match design.select_style()? {

@@ -1,10 +1,12 @@
 use std::path::PathBuf;
 
-use bohtap::cells::{self, Cell, mos, pair, resistor};
+use bohtap::cells::logic::{self, Diffusion, Row};
+use bohtap::cells::{self, Cell, Device, MosKind, mos, pair, resistor};
 use bohtap::design::Design;
 use bohtap::geom::{Drawing, Rect};
 use bohtap::tech::Kit;
 use bohtap::tech::layers::{ACTIV, GATPOLY, NWELL, POLYRES};
+use bohtap::tech::rules::NW_SPACE_OTHER_NET;
 use bohtap::{Error, gds, spice};
 
 const KIT: Kit = Kit::IhpSg13g2;
@@ -180,6 +182,186 @@ fn inv_ref_has_one_device_each() {
     assert_eq!(cell.ports, ["IN", "OUT", "VREFH", "VSS"]);
 }
 
+/// (model, w, l) of every netlisted transistor, sorted, with one finger each.
+fn transistors(cell: &Cell) -> Vec<(String, i32, i32)> {
+    let mut found: Vec<(String, i32, i32)> = netlisted(cell)
+        .iter()
+        .map(|(model, params)| {
+            assert_eq!(param(params, "ng"), 1.0, "{} {model}", cell.name);
+            (
+                model.clone(),
+                param(params, "w") as i32,
+                param(params, "l") as i32,
+            )
+        })
+        .collect();
+    found.sort();
+    found
+}
+
+/// (model, w, l) of every drawn channel, sorted.
+fn drawn_transistors(d: &Drawing) -> Vec<(String, i32, i32)> {
+    let (n, p) = channels(d);
+    let mut found: Vec<(String, i32, i32)> = n
+        .iter()
+        .map(|c| ("sg13_lv_nmos".to_string(), c.height(), c.width()))
+        .chain(
+            p.iter()
+                .map(|c| ("sg13_lv_pmos".to_string(), c.height(), c.width())),
+        )
+        .collect();
+    found.sort();
+    found
+}
+
+#[test]
+fn gate_channels_equal_netlist() {
+    const TEST: &str = "gate_channels_equal_netlist";
+    for (cell, count) in [
+        (logic::inv(KIT).unwrap(), 2),
+        (logic::nand2(KIT).unwrap(), 4),
+        (logic::nor2(KIT).unwrap(), 4),
+    ] {
+        let listed = transistors(&cell);
+        assert_eq!(listed.len(), count, "{}", cell.name);
+        assert_eq!(
+            drawn_transistors(&drawn(&cell, TEST)),
+            listed,
+            "{}",
+            cell.name
+        );
+    }
+}
+
+#[test]
+fn gates_keep_their_sizes() {
+    let nmos = |w| ("sg13_lv_nmos".to_string(), w, 130);
+    let pmos = |w| ("sg13_lv_pmos".to_string(), w, 130);
+    assert_eq!(
+        transistors(&logic::inv(KIT).unwrap()),
+        [nmos(1000), pmos(2000)]
+    );
+    assert_eq!(
+        transistors(&logic::nand2(KIT).unwrap()),
+        [nmos(2000), nmos(2000), pmos(2000), pmos(2000)]
+    );
+    assert_eq!(
+        transistors(&logic::nor2(KIT).unwrap()),
+        [nmos(1000), nmos(1000), pmos(4000), pmos(4000)]
+    );
+}
+
+#[test]
+fn series_devices_meet_at_x() {
+    let nets = |cell: &Cell| -> Vec<(MosKind, String, String, String)> {
+        cell.devices
+            .iter()
+            .map(|device| match device {
+                Device::Mos {
+                    kind,
+                    drain,
+                    gate,
+                    source,
+                    ..
+                } => (*kind, drain.clone(), gate.clone(), source.clone()),
+                other => panic!("{other:?} in {}", cell.name),
+            })
+            .collect()
+    };
+    let device = |kind, d: &str, g: &str, s: &str| (kind, d.into(), g.into(), s.into());
+    use MosKind::*;
+    assert_eq!(
+        nets(&logic::nand2(KIT).unwrap()),
+        [
+            device(Nmos, "OUT", "A", "X"),
+            device(Nmos, "X", "B", "VSS"),
+            device(Pmos, "OUT", "A", "VDD"),
+            device(Pmos, "OUT", "B", "VDD"),
+        ]
+    );
+    assert_eq!(
+        nets(&logic::nor2(KIT).unwrap()),
+        [
+            device(Nmos, "OUT", "A", "VSS"),
+            device(Nmos, "OUT", "B", "VSS"),
+            device(Pmos, "X", "A", "VDD"),
+            device(Pmos, "OUT", "B", "X"),
+        ]
+    );
+}
+
+/// The transistors of a cell with its instances expanded from the library.
+fn flat_transistors(library: &[Cell], cell: &Cell) -> Vec<(String, i32, i32)> {
+    let mut found = Vec::new();
+    for device in &cell.devices {
+        if let Device::Instance { cell: name, .. } = device {
+            let part = library.iter().find(|c| c.name == *name).unwrap();
+            found.extend(flat_transistors(library, part));
+        }
+    }
+    if cell.devices.iter().any(|d| matches!(d, Device::Mos { .. })) {
+        found.extend(transistors(cell));
+    }
+    found.sort();
+    found
+}
+
+#[test]
+fn dec_slice_channels_equal_its_parts() {
+    const TEST: &str = "dec_slice_channels_equal_its_parts";
+    let library = cells::library(KIT, &design()).unwrap();
+    let slice = library.iter().find(|c| c.name == "dec_slice").unwrap();
+    let listed = flat_transistors(&library, slice);
+    assert_eq!(listed.len(), 18);
+    assert_eq!(drawn_transistors(&drawn(slice, TEST)), listed);
+}
+
+#[test]
+fn dec_slice_reads_back() {
+    const TEST: &str = "dec_slice_reads_back";
+    let cell = logic::dec_slice(KIT).unwrap();
+    assert_eq!(drawn(&cell, TEST), cell.drawing);
+}
+
+#[test]
+fn dec_slice_keeps_its_wells_apart() {
+    let d = logic::dec_slice(KIT).unwrap().drawing;
+    let mut wells: Vec<&Rect> = d.on(NWELL).collect();
+    wells.sort_by_key(|w| w.x0);
+    let driver = wells.last().unwrap();
+    let gates = wells[..wells.len() - 1].iter().map(|w| w.x1).max().unwrap();
+    assert_eq!(driver.x0 - gates, NW_SPACE_OTHER_NET);
+}
+
+#[test]
+fn dec_slice_netlist_holds_its_parts() {
+    let library = cells::library(KIT, &design()).unwrap();
+    let slice = library.iter().find(|c| c.name == "dec_slice").unwrap();
+    let names: Vec<&str> = cells::with_parts(&library, slice)
+        .unwrap()
+        .iter()
+        .map(|c| c.name.as_str())
+        .collect();
+    assert_eq!(names, ["nand2", "nor2", "inv", "inv_ref", "dec_slice"]);
+    let text = spice::netlist(&cells::with_parts(&library, slice).unwrap());
+    assert!(text.contains("\nX2 X0 X1 S VDD VSS nor2\n"), "{text}");
+    assert!(text.contains("\nX5 GN GP VREFH VSS inv_ref\n"), "{text}");
+}
+
+#[test]
+fn dec_slice_without_a_part_is_refused() {
+    let library: Vec<Cell> = cells::library(KIT, &design())
+        .unwrap()
+        .into_iter()
+        .filter(|c| c.name != "nor2")
+        .collect();
+    let slice = library.iter().find(|c| c.name == "dec_slice").unwrap();
+    match cells::with_parts(&library, slice) {
+        Err(Error::UnknownCell(name)) => assert_eq!(name, "nor2"),
+        other => panic!("{:?}", other.map(|p| p.len())),
+    }
+}
+
 fn refused(result: Result<Cell, Error>) -> String {
     match result {
         Err(Error::Size { reason, .. }) => reason,
@@ -205,6 +387,48 @@ fn finger_and_length_limits() {
     assert!(refused(pair::tg(KIT, mos::MIN_FINGER - 5, 130, 1)).contains("under"));
     assert!(refused(pair::tg(KIT, 4000, 125, 1)).contains("length"));
     assert!(refused(pair::tg(KIT, 4000, 132, 1)).contains("grid"));
+}
+
+/// A gate row of the gates A and B, as many as the columns allow.
+fn row(nmos: &[Diffusion], pmos: &[Diffusion], n_width: i32, p_width: i32) -> Result<Cell, Error> {
+    let gates = ["A", "B"];
+    let used = &gates[..(nmos.len() - 1).min(gates.len())];
+    let (drawing, devices) = logic::draw(&Row {
+        cell: "row",
+        ports: &["A", "B", "OUT", "VDD", "VSS"],
+        gates: used,
+        nmos,
+        pmos,
+        n_width,
+        p_width,
+    })?;
+    Ok(Cell {
+        name: "row".into(),
+        ports: ["A", "B", "OUT", "VDD", "VSS"].map(String::from).to_vec(),
+        devices,
+        drawing,
+    })
+}
+
+#[test]
+fn gate_row_limits() {
+    use Diffusion::*;
+    assert!(row(&[Rail, Out], &[Rail, Out], 2000, 4000).is_ok());
+    assert!(row(&[Rail, Out], &[Rail, Out], 300, 300).is_ok());
+    assert!(refused(row(&[Rail, Out], &[Rail, Out], 2005, 4000)).contains("over"));
+    assert!(refused(row(&[Rail, Out], &[Rail, Out], 2000, 4005)).contains("over"));
+    assert!(refused(row(&[Rail, Out], &[Rail, Out], 1002, 2000)).contains("grid"));
+    assert!(refused(row(&[Rail, Out], &[Rail, Out], 295, 2000)).contains("under"));
+}
+
+#[test]
+fn gate_row_without_one_output_is_refused() {
+    use Diffusion::*;
+    assert!(refused(row(&[Rail, Rail], &[Rail, Out], 1000, 2000)).contains("one output"));
+    assert!(refused(row(&[Out, Out], &[Rail, Out], 1000, 2000)).contains("one output"));
+    assert!(refused(row(&[Rail, Out], &[Rail, Out, Rail], 1000, 2000)).contains("columns"));
+    let shorted = row(&[Rail, Rail, Out], &[Rail, Inner("X"), Out], 1000, 2000);
+    assert!(refused(shorted).contains("joins VSS to itself"));
 }
 
 #[test]

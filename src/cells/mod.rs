@@ -1,3 +1,4 @@
+pub mod logic;
 pub mod mos;
 pub mod pair;
 pub mod resistor;
@@ -110,6 +111,10 @@ pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
         cells.push(pair::tg(kit, width, length, fingers)?);
     }
     cells.push(pair::inv_ref(kit)?);
+    cells.push(logic::inv(kit)?);
+    cells.push(logic::nand2(kit)?);
+    cells.push(logic::nor2(kit)?);
+    cells.push(logic::dec_slice(kit)?);
     Ok(cells)
 }
 
