@@ -35,7 +35,8 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `rf_unit` | one fine rppd unit at the sized length (0.5 × 6.615 um, about 3.5 kΩ) | A, B, VSS |
 | `rle` | end resistor of the fine string at the sized length (0.5 × 1.3 um, about 800 Ω) | A, B, VSS |
 | `tg_wW_lL_fF` | transmission gate, NMOS W um and PMOS 2W um at L nm in F fingers each, one for every switch size the design uses | A, B, GN, GP, NW, VSS |
-| `inv`, `nand2`, `nor2` | logic on VDD at L = 0.13 um | |
+| `inv` | inverter on VDD, NMOS 1 um and PMOS 2 um at L = 0.13 um | IN, OUT, VDD, VSS |
+| `nand2`, `nor2` | NAND and NOR on VDD at L = 0.13 um, the series devices twice as wide (NMOS 2 um and PMOS 2 um, NMOS 1 um and PMOS 4 um) | A, B, OUT, VDD, VSS |
 | `inv_ref` | PMOS gate driver on VREFH, NMOS 1/0.5 um and a weak PMOS pull-up of 0.3/0.5 um | IN, OUT, VREFH, VSS |
 | `dec_slice` | one output of a 4-to-16 decoder, with its NMOS-gate drive GN on VDD and its PMOS-gate drive GP on VREFH | A, B, C, D, GN, GP, VDD, VREFH, VSS |
 | `decoder` | 4-to-16 decoder of 16 `dec_slice` | D3 to D0, GN0 to GN15, GP0 to GP15, VDD, VREFH, VSS |
@@ -47,7 +48,11 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 
 The gate, the PMOS gate and the NWell of a transmission gate are separate ports, because the PMOS gate driver and the switch NWells are tied to VREFH.
 Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer map; no kit cell or PCell output is placed.
-`rc_unit`, `rf_unit`, `inv_ref` and two transmission gates (`tg_w4_l130_f2`, `tg_w16_l300_f4`) are drawn so far and are in signoff's library. The other cells have a netlist only, and `dac8` is held to its schematic until its layout exists.
+`rc_unit`, `rf_unit`, `inv_ref`, two transmission gates (`tg_w4_l130_f2`, `tg_w16_l300_f4`), `inv`, `nand2`, `nor2` and `dec_slice` are drawn so far and are in signoff's library. The other cells have a netlist only, and `dac8` is held to its schematic until its layout exists.
+
+The logic gates share one row plan, with vertical gates over the NMOS and PMOS, rails on Metal1 and the same rail and track heights in every gate, so any two abut.
+`dec_slice` places its five gates in such a row and its `inv_ref` beside them, 1.8 um away because their NWells are on different nets (NW.b1).
+Its joined nets rise on Metal2 to Metal3 tracks over the PMOS. Its GDS is flat while its netlist stays hierarchical. Signoff's LVS flattens the schematic to its 18 transistors and matches them to the extracted layout.
 
 VREFL, the bottom of the coarse string, may be lifted from 0 V to 50 mV, over which the sizer holds every margin. `static`, `carry`, `noise` and `settle` run again with VREFL at 50 mV at every corner, as rows of our own in `signoff/dac8.toml` with the specification's limits. Designs for up to 0.3 V also meet the sizer's margins at more area, but no bench has run them (doc/sizing.rst).
 
