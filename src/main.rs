@@ -162,15 +162,12 @@ fn run(cli: Cli) -> Result<(), Error> {
                 }
             } else {
                 let design = Design::read(&design)?;
-                let all = netlist::hierarchy(kit, &design)?;
-                for cell in &cells::library(kit, &design)? {
-                    let text = if cell.instances.is_empty() {
-                        spice::netlist(&[cell])
-                    } else {
-                        netlist::file_of(&all, &cell.name)?
-                    };
-                    files.push((cell.name.clone(), text));
+                let library = cells::library(kit, &design)?;
+                for cell in &library {
+                    let parts = cells::with_parts(&library, cell)?;
+                    files.push((cell.name.clone(), spice::netlist(&parts)));
                 }
+                let all = netlist::hierarchy(kit, &design)?;
                 for cell in &all {
                     if !files.iter().any(|(name, _)| *name == cell.name) {
                         files.push((cell.name.clone(), netlist::file_of(&all, &cell.name)?));

@@ -1,7 +1,7 @@
 use std::fmt::Write;
 
 use crate::Error;
-use crate::cells::{self, Cell, Device, MosKind, pair, resistor, strings};
+use crate::cells::{self, Cell, Device, logic, pair, resistor, strings};
 use crate::design::{Design, Unit};
 use crate::model::impedance::Select;
 use crate::tech::Kit;
@@ -25,24 +25,27 @@ impl Subckt {
         }
     }
 
-    fn leaf(cell: &Cell) -> Subckt {
+    /// The subcircuit that a cell writes, with the cells it instantiates.
+    fn of_cell(cell: &Cell) -> Subckt {
         let text = crate::spice::subcircuit(cell);
         let lines: Vec<&str> = text.lines().collect();
-        let mut s = Subckt {
+        let mut uses: Vec<String> = Vec::new();
+        for device in &cell.devices {
+            if let Device::Instance { cell, .. } = device
+                && !uses.contains(cell)
+            {
+                uses.push(cell.clone());
+            }
+        }
+        Subckt {
             name: cell.name.clone(),
             ports: cell.ports.clone(),
             body: lines[1..lines.len() - 1]
                 .iter()
                 .map(|l| l.to_string())
                 .collect(),
-            uses: Vec::new(),
-        };
-        for instance in &cell.instances {
-            if !s.uses.contains(&instance.cell) {
-                s.uses.push(instance.cell.clone());
-            }
+            uses,
         }
-        s
     }
 
     fn instance(&mut self, name: &str, cell: &str, nets: &[String]) {
@@ -71,138 +74,6 @@ fn numbered(stem: &str, count: usize) -> Vec<String> {
     (0..count).map(|i| format!("{stem}{i}")).collect()
 }
 
-fn mos(name: &str, kind: MosKind, pins: [&str; 4], width: i32, length: i32) -> Device {
-    Device::Mos {
-        name: name.to_string(),
-        kind,
-        drain: pins[0].to_string(),
-        gate: pins[1].to_string(),
-        source: pins[2].to_string(),
-        bulk: pins[3].to_string(),
-        width,
-        length,
-        fingers: 1,
-    }
-}
-
-fn gate_cell(name: &str, ports: &[&str], devices: Vec<Device>) -> Cell {
-    Cell {
-        name: name.to_string(),
-        ports: nets(ports),
-        devices,
-        instances: Vec::new(),
-        drawing: Default::default(),
-    }
-}
-
-// LOGIC GATES
-const LOGIC_LENGTH: i32 = 130;
-const LOGIC_N: i32 = 1000;
-const LOGIC_P: i32 = 2000;
-
-/// Inverter on VDD.
-pub fn inv() -> Cell {
-    use MosKind::*;
-    gate_cell(
-        "inv",
-        &["IN", "OUT", "VDD", "VSS"],
-        vec![
-            mos(
-                "MN0",
-                Nmos,
-                ["OUT", "IN", "VSS", "VSS"],
-                LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP0",
-                Pmos,
-                ["OUT", "IN", "VDD", "VDD"],
-                LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-        ],
-    )
-}
-
-/// Two-input NAND on VDD; the series NMOS are twice as wide.
-pub fn nand2() -> Cell {
-    use MosKind::*;
-    gate_cell(
-        "nand2",
-        &["A", "B", "OUT", "VDD", "VSS"],
-        vec![
-            mos(
-                "MN0",
-                Nmos,
-                ["OUT", "A", "X", "VSS"],
-                2 * LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MN1",
-                Nmos,
-                ["X", "B", "VSS", "VSS"],
-                2 * LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP0",
-                Pmos,
-                ["OUT", "A", "VDD", "VDD"],
-                LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP1",
-                Pmos,
-                ["OUT", "B", "VDD", "VDD"],
-                LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-        ],
-    )
-}
-
-/// Two-input NOR on VDD; the series PMOS are twice as wide.
-pub fn nor2() -> Cell {
-    use MosKind::*;
-    gate_cell(
-        "nor2",
-        &["A", "B", "OUT", "VDD", "VSS"],
-        vec![
-            mos(
-                "MN0",
-                Nmos,
-                ["OUT", "A", "VSS", "VSS"],
-                LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MN1",
-                Nmos,
-                ["OUT", "B", "VSS", "VSS"],
-                LOGIC_N,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP0",
-                Pmos,
-                ["X", "A", "VDD", "VDD"],
-                2 * LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-            mos(
-                "MP1",
-                Pmos,
-                ["OUT", "B", "X", "VDD"],
-                2 * LOGIC_P,
-                LOGIC_LENGTH,
-            ),
-        ],
-    )
-}
-
 /// Gate widths and fingers of a sweep stem such as w8_l130, as the sweep draws them.
 pub fn switch_size(stem: &str) -> Result<(i32, i32, usize), Error> {
     cells::sweep_grid()
@@ -226,22 +97,6 @@ pub fn switch_name(stem: &str) -> Result<String, Error> {
 
 fn resistor_cell(kit: Kit, name: &str, unit: Unit) -> Result<Cell, Error> {
     resistor::rppd_unit(kit, name, unit.width_nm, unit.length_nm)
-}
-
-/// One output of a 4-to-16 decoder: A to D are its address lines in the polarity that selects
-/// it, GN its NMOS gate drive on VDD and GP its PMOS gate drive on VREFH.
-fn dec_slice() -> Subckt {
-    let mut s = Subckt::new(
-        "dec_slice",
-        nets(&["A", "B", "C", "D", "GN", "GP", "VDD", "VREFH", "VSS"]),
-    );
-    s.instance("0", "nand2", &nets(&["A", "B", "X0", "VDD", "VSS"]));
-    s.instance("1", "nand2", &nets(&["C", "D", "X1", "VDD", "VSS"]));
-    s.instance("2", "nor2", &nets(&["X0", "X1", "S", "VDD", "VSS"]));
-    s.instance("3", "inv", &nets(&["S", "SB", "VDD", "VSS"]));
-    s.instance("4", "inv", &nets(&["SB", "GN", "VDD", "VSS"]));
-    s.instance("5", "inv_ref", &nets(&["GN", "GP", "VREFH", "VSS"]));
-    s
 }
 
 /// 4-to-16 decoder: output k is selected by D3..D0 = k.
@@ -464,19 +319,24 @@ fn dac8() -> Subckt {
 /// Every subcircuit of dac8 for a design, leaves first.
 pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
     let mut all = vec![
-        Subckt::leaf(&resistor_cell(kit, "rc_unit", design.rc_unit)?),
-        Subckt::leaf(&resistor_cell(kit, "rf_unit", design.rf_unit)?),
+        Subckt::of_cell(&resistor_cell(kit, "rc_unit", design.rc_unit)?),
+        Subckt::of_cell(&resistor_cell(kit, "rf_unit", design.rf_unit)?),
     ];
     if let Some(unit) = design.rle_unit {
-        all.push(Subckt::leaf(&resistor_cell(kit, "rle", unit)?));
+        all.push(Subckt::of_cell(&resistor_cell(kit, "rle", unit)?));
     }
     for stem in cells::design_switches(design)? {
-        all.push(Subckt::leaf(&switch_cell(kit, &stem)?));
+        all.push(Subckt::of_cell(&switch_cell(kit, &stem)?));
     }
-    for cell in [inv(), nand2(), nor2(), pair::inv_ref(kit)?] {
-        all.push(Subckt::leaf(&cell));
+    for cell in [
+        logic::inv(kit)?,
+        logic::nand2(kit)?,
+        logic::nor2(kit)?,
+        pair::inv_ref(kit)?,
+        logic::dec_slice(kit)?,
+    ] {
+        all.push(Subckt::of_cell(&cell));
     }
-    all.push(dec_slice());
     all.push(decoder());
     let select = switch_name(&design.select)?;
     match design.select_style()? {
@@ -486,8 +346,8 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
             all.push(fine_select_tree(&select));
         }
     }
-    all.push(Subckt::leaf(&strings::coarse_string(kit, design)?));
-    all.push(Subckt::leaf(&strings::fine_string(kit, design)?));
+    all.push(Subckt::of_cell(&strings::coarse_string(kit, design)?));
+    all.push(Subckt::of_cell(&strings::fine_string(kit, design)?));
     all.push(coarse_switches(design)?);
     all.push(dac8());
     Ok(all)

@@ -52,17 +52,10 @@ pub fn subcircuit(cell: &Cell) -> String {
             Device::Link { name, a, b } => {
                 writeln!(out, "R{name} {a} {b} {END_LINK_OHMS}").unwrap();
             }
+            Device::Instance { name, cell, nets } => {
+                writeln!(out, "X{name} {} {cell}", nets.join(" ")).unwrap();
+            }
         }
-    }
-    for instance in &cell.instances {
-        writeln!(
-            out,
-            "X{} {} {}",
-            instance.name,
-            instance.nets.join(" "),
-            instance.cell
-        )
-        .unwrap();
     }
     writeln!(out, ".ends {}", cell.name).unwrap();
     out

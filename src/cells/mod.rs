@@ -1,3 +1,4 @@
+pub mod logic;
 pub mod mos;
 pub mod pair;
 pub mod resistor;
@@ -23,7 +24,7 @@ impl MosKind {
     }
 }
 
-/// One netlisted device. Widths and lengths are in nm.
+/// One netlisted device or subcircuit instance. Widths and lengths are in nm.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Device {
     Mos {
@@ -47,23 +48,19 @@ pub enum Device {
     },
     /// A metal link that stands where a test copy leaves a resistor out.
     Link { name: String, a: String, b: String },
+    Instance {
+        name: String,
+        cell: String,
+        nets: Vec<String>,
+    },
 }
 
-/// One instance of another cell of the library.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Instance {
-    pub name: String,
-    pub cell: String,
-    pub nets: Vec<String>,
-}
-
-/// A cell: its ports, its devices, the cells it places and its layout, made by one generator.
+/// A cell: its ports, its devices and its layout, made by one generator.
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
-    pub instances: Vec<Instance>,
     pub drawing: Drawing,
 }
 
@@ -130,7 +127,31 @@ pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
         cells.push(crate::netlist::switch_cell(kit, &stem)?);
     }
     cells.push(pair::inv_ref(kit)?);
+    cells.push(logic::inv(kit)?);
+    cells.push(logic::nand2(kit)?);
+    cells.push(logic::nor2(kit)?);
+    cells.push(logic::dec_slice(kit)?);
     cells.push(strings::coarse_string(kit, design)?);
     cells.push(strings::fine_string(kit, design)?);
     Ok(cells)
+}
+
+/// A cell of the library and every cell that it instantiates, leaves first.
+pub fn with_parts<'a>(library: &'a [Cell], cell: &'a Cell) -> Result<Vec<&'a Cell>, Error> {
+    let mut parts = Vec::new();
+    for device in &cell.devices {
+        if let Device::Instance { cell: name, .. } = device {
+            let part = library
+                .iter()
+                .find(|c| c.name == *name)
+                .ok_or_else(|| Error::UnknownCell(name.clone()))?;
+            for below in with_parts(library, part)? {
+                if !parts.iter().any(|p: &&Cell| p.name == below.name) {
+                    parts.push(below);
+                }
+            }
+        }
+    }
+    parts.push(cell);
+    Ok(parts)
 }

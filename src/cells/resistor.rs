@@ -135,7 +135,6 @@ pub fn rppd_unit(_kit: Kit, name: &str, width: i32, length: i32) -> Result<Cell,
             width,
             length,
         }],
-        instances: Vec::new(),
         drawing: d,
     })
 }

@@ -1,5 +1,5 @@
 use super::resistor::rppd_body;
-use super::{Cell, Device, Instance};
+use super::{Cell, Device};
 use crate::Error;
 use crate::design::{Design, Unit};
 use crate::geom::{Drawing, Rect, cut_row};
@@ -49,7 +49,6 @@ struct Plan {
 impl Plan {
     fn cell(&self) -> Cell {
         let mut devices = Vec::new();
-        let mut instances = Vec::new();
         for unit in &self.units {
             let nets = [unit.nets[0].clone(), unit.nets[1].clone(), "VSS".into()];
             if unit.metal {
@@ -59,7 +58,7 @@ impl Plan {
                     b: nets[1].clone(),
                 });
             } else {
-                instances.push(Instance {
+                devices.push(Device::Instance {
                     name: unit.name.clone(),
                     cell: unit.cell.to_string(),
                     nets: nets.to_vec(),
@@ -70,7 +69,6 @@ impl Plan {
             name: self.name.to_string(),
             ports: self.ports.clone(),
             devices,
-            instances,
             drawing: self.draw(),
         }
     }
