@@ -6,6 +6,7 @@ pub mod design;
 pub mod error;
 pub mod gds;
 pub mod geom;
+pub mod layout_check;
 pub mod mc;
 pub mod measure;
 pub mod model;

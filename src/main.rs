@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 use bohtap::cells::{self, Cell, pair};
 use bohtap::design::Design;
 use bohtap::tech::Kit;
-use bohtap::{Error, crossings, gds, mc, measure, netlist, size, spec, spice};
+use bohtap::{Error, crossings, gds, layout_check, mc, measure, netlist, size, spec, spice};
 
 #[derive(Parser)]
 #[command(
@@ -117,6 +117,8 @@ enum Command {
     },
     /// Compare the two units of coarse segment 8 in a mismatch run and a run without mismatch
     McUnits { nominal: PathBuf, sample: PathBuf },
+    /// Check a string cell's GDS for its ring, dummies, common centroid and equal links
+    CheckLayout { gds: PathBuf },
 }
 
 #[derive(Subcommand)]
@@ -342,6 +344,19 @@ fn run(cli: Cli) -> Result<(), Error> {
             let misses = check.misses();
             if !misses.is_empty() {
                 return Err(Error::Model(misses.join("; ")));
+            }
+        }
+        Command::CheckLayout { gds } => {
+            let report = layout_check::check_file(&gds)?;
+            for line in report.lines() {
+                println!("{line}");
+            }
+            let failed = report.failed();
+            if !failed.is_empty() {
+                return Err(Error::Gds {
+                    path: gds,
+                    reason: format!("{} missed", failed.join(", ")),
+                });
             }
         }
     }
