@@ -511,15 +511,6 @@ impl Layout {
         })
     }
 
-    /// Extent of a body along the current, and its centre across the current.
-    fn along(&self, body: &Rect) -> (i32, i32, i64) {
-        if self.vertical {
-            (body.y0, body.y1, centre(body).0)
-        } else {
-            (body.x0, body.x1, centre(body).1)
-        }
-    }
-
     fn string_units(&self) -> impl Iterator<Item = usize> + '_ {
         (0..self.units.len()).filter(|&u| !self.units[u].dummy)
     }
@@ -618,30 +609,9 @@ impl Layout {
 
     // DUMMIES
 
-    fn rows(&self) -> Vec<Vec<usize>> {
-        let mut order: Vec<usize> = (0..self.units.len()).collect();
-        order.sort_by_key(|&u| self.along(&self.units[u].body).0);
-        let mut rows: Vec<(i32, Vec<usize>)> = Vec::new();
-        for u in order {
-            let (start, end, _) = self.along(&self.units[u].body);
-            match rows.last_mut() {
-                Some((reach, row)) if start < *reach => {
-                    *reach = (*reach).max(end);
-                    row.push(u);
-                }
-                _ => rows.push((end, vec![u])),
-            }
-        }
-        rows.into_iter()
-            .map(|(_, mut row)| {
-                row.sort_by_key(|&u| self.along(&self.units[u].body).2);
-                row
-            })
-            .collect()
-    }
-
     fn dummy_rule(&self) -> Rule {
-        let rows = self.rows();
+        let bodies: Vec<Rect> = self.units.iter().map(|u| u.body).collect();
+        let rows = rows(&bodies, self.vertical);
         let mut misses = Vec::new();
         let ends = if self.vertical {
             ["left", "right"]
@@ -649,7 +619,7 @@ impl Layout {
             ["bottom", "top"]
         };
         for (number, row) in rows.iter().enumerate() {
-            let (start, end, _) = self.along(&self.units[row[0]].body);
+            let (start, end, _) = along(&self.units[row[0]].body, self.vertical);
             for (side, &u) in ends.iter().zip([row.first().unwrap(), row.last().unwrap()]) {
                 if !self.units[u].dummy {
                     misses.push(format!(
@@ -663,16 +633,15 @@ impl Layout {
                 }
             }
         }
-        let count = rows.len();
+        let sizes: Vec<String> = rows.iter().map(|r| r.len().to_string()).collect();
         Rule {
             name: "dummies",
             figures: format!(
-                "{count} row{} of {} units",
-                if count == 1 { "" } else { "s" },
-                rows.iter()
-                    .map(|r| r.len().to_string())
-                    .collect::<Vec<_>>()
-                    .join(" and ")
+                "{} row{} of {} unit{}",
+                rows.len(),
+                if rows.len() == 1 { "" } else { "s" },
+                sizes.join(" and "),
+                if self.units.len() == 1 { "" } else { "s" }
             ),
             misses,
         }
@@ -836,7 +805,7 @@ impl Layout {
             }
             None => {
                 misses.push("no two units to compare".to_string());
-                format!("0 of {what}")
+                format!("nothing to compare among {what}")
             }
         };
         Rule {
@@ -934,12 +903,12 @@ impl Layout {
         let figures = match least_and_greatest(&lengths) {
             Some((short, long)) => {
                 let ((short_name, least), (long_name, most)) = (&lengths[short], &lengths[long]);
-                let spread = most - least;
-                if spread > 2 * LINK_SPREAD_LIMIT_NM {
+                let (spread, limit) = (most - least, 2 * LINK_SPREAD_LIMIT_NM);
+                if spread > limit {
                     misses.push(format!(
                         "the lengths spread by {} um, above {} um",
                         um(spread),
-                        um(2 * LINK_SPREAD_LIMIT_NM)
+                        um(limit)
                     ));
                 }
                 format!(
@@ -948,7 +917,7 @@ impl Layout {
                     um(*least),
                     um(*most),
                     um(spread),
-                    um(2 * LINK_SPREAD_LIMIT_NM)
+                    um(limit)
                 )
             }
             None => "0 links measured".to_string(),
@@ -998,6 +967,40 @@ impl Layout {
         stubs.sort_by_key(|(name, _)| natural(name));
         stubs.into_iter().map(|(_, text)| text).collect()
     }
+}
+
+// ROWS
+
+/// Extent of a body along the current, and its centre across the current.
+fn along(body: &Rect, vertical: bool) -> (i32, i32, i64) {
+    if vertical {
+        (body.y0, body.y1, centre(body).0)
+    } else {
+        (body.x0, body.x1, centre(body).1)
+    }
+}
+
+/// Bodies whose extents along the current overlap, each row ordered across the current.
+fn rows(bodies: &[Rect], vertical: bool) -> Vec<Vec<usize>> {
+    let mut order: Vec<usize> = (0..bodies.len()).collect();
+    order.sort_by_key(|&u| along(&bodies[u], vertical).0);
+    let mut rows: Vec<(i32, Vec<usize>)> = Vec::new();
+    for u in order {
+        let (start, end, _) = along(&bodies[u], vertical);
+        match rows.last_mut() {
+            Some((reach, row)) if start < *reach => {
+                *reach = (*reach).max(end);
+                row.push(u);
+            }
+            _ => rows.push((end, vec![u])),
+        }
+    }
+    rows.into_iter()
+        .map(|(_, mut row)| {
+            row.sort_by_key(|&u| along(&bodies[u], vertical).2);
+            row
+        })
+        .collect()
 }
 
 // RING GRID
@@ -1332,6 +1335,29 @@ mod tests {
         assert_eq!(mirror_error(&moved(0, -5), &left, &array), 5.0);
         let diagonal = mirror_error(&left, &moved(5, 5), &array);
         assert!(diagonal > CENTROID_LIMIT_NM && (diagonal - 7.071).abs() < 1e-3);
+    }
+
+    #[test]
+    fn rows_in_any_order() {
+        let body = |x: i32, y: i32| Rect::new(x, y, x + 400, y + 1000);
+        let bodies = [
+            body(1000, 2000),
+            body(0, 0),
+            body(1000, 100),
+            body(0, 2100),
+            body(500, -50),
+        ];
+        assert_eq!(rows(&bodies, true), [vec![1, 4, 2], vec![3, 0]]);
+        let mut reversed = bodies;
+        reversed.reverse();
+        assert_eq!(rows(&reversed, true), [vec![3, 0, 2], vec![1, 4]]);
+
+        // the same bodies with the current along x
+        let turned: Vec<Rect> = bodies
+            .iter()
+            .map(|b| Rect::new(b.y0, b.x0, b.y1, b.x1))
+            .collect();
+        assert_eq!(rows(&turned, false), [vec![1, 4, 2], vec![3, 0]]);
     }
 
     #[test]
