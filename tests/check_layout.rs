@@ -432,6 +432,30 @@ fn command_prints_four_rules_and_stubs() {
     assert_eq!(text.lines().count(), 5, "{text}");
 }
 
+#[test]
+fn string_turned_to_run_along_x_passes() {
+    let mut d = passing("turned");
+    for shape in &mut d.shapes {
+        let r = shape.rect;
+        shape.rect = Rect::new(r.y0, r.x0, r.y1, r.x1);
+    }
+    for label in &mut d.labels {
+        (label.x, label.y) = (label.y, label.x);
+    }
+    assert!(!survey(&d).vertical);
+    let report = check(&d, "turned");
+    assert!(report.failed().is_empty(), "{:#?}", report.lines());
+    let turned = report.lines();
+    let upright = check(&passing("upright"), "upright").lines();
+    for line in [1, 2, 4] {
+        assert_eq!(turned[line], upright[line]);
+    }
+    assert!(turned[3].contains("7 links, shortest 70.240 um"));
+
+    let report = check(&cut_longest(&d, METAL1, 1000), "turned_ring");
+    assert_eq!(report.failed(), ["ring"]);
+}
+
 // DUMMIES
 
 #[test]
@@ -468,6 +492,30 @@ fn gap_in_ring_activ_fails() {
         "ring_activ",
     );
     assert_eq!(report.failed(), ["ring"]);
+}
+
+#[test]
+fn ring_meeting_itself_at_a_corner_fails() {
+    let mut d = passing("corner");
+    let outside = RING_INSIDE.grow(RING_WIDTH);
+    for shape in &mut d.shapes {
+        let r = &mut shape.rect;
+        if shape.layer != METAL1 || r.x0 != outside.x0 && r.y0 != outside.y0 {
+            continue;
+        }
+        if r.width() > r.height() && r.y0 == outside.y0 {
+            r.x0 = RING_INSIDE.x0;
+        } else if r.x0 == outside.x0 && r.y0 == outside.y0 {
+            r.y0 = RING_INSIDE.y0;
+        }
+    }
+    let report = check(&d, "corner");
+    assert_eq!(report.failed(), ["ring"]);
+    assert!(
+        report.lines()[0].contains("gets in at (-2.250, -2.500) um"),
+        "{}",
+        report.lines()[0]
+    );
 }
 
 #[test]
