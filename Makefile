@@ -5,7 +5,9 @@ VENV := build/venv
 PYTHON_PACKAGES := numpy==2.4.6 pytest==9.2.0
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all netlist gds test design signoff clean
+STRINGS := coarse_string fine_string
+
+.PHONY: all netlist gds test check-layout design signoff clean
 
 all: netlist gds
 
@@ -19,9 +21,12 @@ gds: $(BOHTAP) design/dac8.toml
 	$(BOHTAP) layout --design design/dac8.toml --out build/gds
 
 # The agreement suite reads the switch sweep, so the sweep is made before it.
-test: all ron $(VENV)/installed
+test: all check-layout ron $(VENV)/installed
 	$(CARGO) test --release --locked
 	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests/agreement
+
+check-layout: gds
+	for cell in $(STRINGS); do $(BOHTAP) check-layout build/gds/$$cell.gds || exit 1; done
 
 $(VENV)/installed: Makefile
 	rm -rf $(VENV)

@@ -1,7 +1,9 @@
 use std::path::PathBuf;
 use std::process::Command;
 
-use bohtap::cells::Cell;
+use bohtap::cells::{Cell, strings};
+use bohtap::design::Design;
+use bohtap::tech::Kit;
 use bohtap::geom::{Drawing, Label, Rect, cut_row};
 use bohtap::layout_check::{self, Report, Survey};
 use bohtap::tech::layers::*;
@@ -344,19 +346,34 @@ fn cut_longest(d: &Drawing, layer: Layer, width: i32) -> Drawing {
     edited
 }
 
-/// Moves the middle piece of a three-piece link outward by half of `longer` and stretches
-/// the two pieces that meet it, so the link grows by `longer`.
+/// The bottom of a U in some link: a piece met by exactly two others, both across it and on
+/// the same side of it, with those two legs.
+fn u_bottom(links: &[Vec<Rect>]) -> (Rect, Vec<Rect>) {
+    for pieces in links {
+        for middle in pieces {
+            let along_x = middle.width() >= middle.height();
+            let legs: Vec<Rect> = pieces
+                .iter()
+                .filter(|q| *q != middle && touch(middle, q))
+                .copied()
+                .collect();
+            let across = |q: &Rect| (q.width() >= q.height()) != along_x;
+            let side = |q: &Rect| {
+                let (m, l) = (middle.centre(), q.centre());
+                if along_x { l.1 > m.1 } else { l.0 > m.0 }
+            };
+            if legs.len() == 2 && legs.iter().all(across) && side(&legs[0]) == side(&legs[1]) {
+                return (*middle, legs);
+            }
+        }
+    }
+    panic!("no U-shaped link")
+}
+
+/// Moves the bottom of a U-shaped link outward by half of `longer` and stretches the two legs
+/// that meet it, so the link grows by `longer`.
 fn lengthen_link(d: &Drawing, longer: i32) -> Drawing {
-    let links = survey(d).links;
-    let pieces = links
-        .iter()
-        .find(|l| l.len() == 3)
-        .expect("a U-shaped link");
-    let middle = *pieces
-        .iter()
-        .find(|p| pieces.iter().filter(|q| q != p && touch(p, q)).count() == 2)
-        .unwrap();
-    let legs: Vec<Rect> = pieces.iter().filter(|p| **p != middle).copied().collect();
+    let (middle, legs) = u_bottom(&survey(d).links);
     let along_x = middle.width() >= middle.height();
     let (m, l) = (middle.centre(), legs[0].centre());
     let outward = if along_x { m.1 > l.1 } else { m.0 > l.0 };
@@ -876,3 +893,139 @@ fn units_without_rppd_fail() {
         .collect();
     assert!(refused(&without(&d, &gone), "no_units").contains("no rppd body"));
 }
+
+// DRAWN STRINGS
+// The rules on the strings of design/dac8.toml as the library draws them.
+
+fn drawn(test: &str, coarse: bool) -> Drawing {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let design = Design::read(&root.join("design/dac8.toml")).unwrap();
+    let cell = if coarse {
+        strings::coarse_string(Kit::IhpSg13g2, &design)
+    } else {
+        strings::fine_string(Kit::IhpSg13g2, &design)
+    }
+    .unwrap();
+    let path = scratch(&format!("{test}_drawn"));
+    gds::write(&[&cell], &path).unwrap();
+    gds::read_one(&path).unwrap().1
+}
+
+fn drawn_moved(test: &str, coarse: bool, dx: i32, dy: i32) -> Report {
+    let mut d = drawn(test, coarse);
+    let body = middle_unit(&survey(&d));
+    move_unit(&mut d, body, dx, dy);
+    check(&d, test)
+}
+
+#[test]
+fn drawn_strings_pass() {
+    let coarse = check(&drawn("coarse_passes", true), "coarse_passes");
+    assert!(coarse.failed().is_empty(), "{:#?}", coarse.lines());
+    let lines = coarse.lines();
+    assert!(lines[0].contains("34 of 34 units inside"), "{}", lines[0]);
+    assert!(lines[2].contains("of 16 segments"), "{}", lines[2]);
+    // Arc 0 spans 31 pitches of 4.82 um and rises 18.36 um on each side: 0.51 um to the
+    // first fold, 20 fold pitches of 0.51 um for the 19 folds of arc 15, and 15 track
+    // pitches above it. 31 x 4.82 + 2 x 18.36 = 186.14 um, and every link is drawn to it.
+    assert!(
+        lines[3].contains("31 links, shortest 186.140 um"),
+        "{}",
+        lines[3]
+    );
+    assert!(lines[3].contains("longest 186.140 um"), "{}", lines[3]);
+    assert_eq!(
+        lines[4],
+        "stubs (information only): N0 93.070 um, N16 93.070 um"
+    );
+
+    let fine = check(&drawn("fine_passes", false), "fine_passes");
+    assert!(fine.failed().is_empty(), "{:#?}", fine.lines());
+    let lines = fine.lines();
+    assert!(lines[2].contains("of the end resistors"), "{}", lines[2]);
+    assert!(lines[3].contains("16 links, shortest 1.320 um"), "{}", lines[3]);
+}
+
+#[test]
+fn drawn_string_without_a_dummy_fails() {
+    for coarse in [true, false] {
+        let d = drawn("no_dummy", coarse);
+        let found = survey(&d);
+        let dummy = (0..found.bodies.len()).find(|&u| found.dummies[u]).unwrap();
+        let edited = without(&d, &own_shapes(&d, found.bodies[dummy]));
+        let report = check(&edited, "drawn_no_dummy");
+        assert_eq!(report.failed(), ["dummies"], "{:#?}", report.lines());
+    }
+}
+
+#[test]
+fn drawn_string_with_a_gap_in_its_ring_fails() {
+    for coarse in [true, false] {
+        for layer in [METAL1, ACTIV] {
+            let edited = cut_longest(&drawn("ring_gap", coarse), layer, 1000);
+            let report = check(&edited, "drawn_ring_gap");
+            assert_eq!(report.failed(), ["ring"], "{:#?}", report.lines());
+        }
+    }
+}
+
+#[test]
+fn drawn_coarse_unit_moved_by_5_nm_passes_and_by_10_nm_fails() {
+    let report = drawn_moved("coarse_move5", true, 5, 0);
+    assert!(report.failed().is_empty(), "{:#?}", report.lines());
+    assert!(report.lines()[2].contains("worst 5.0 nm"));
+    let report = drawn_moved("coarse_move10", true, 10, 0);
+    assert_eq!(report.failed(), ["centroid"]);
+    assert!(report.lines()[2].contains("worst 10.0 nm"));
+    let report = drawn_moved("coarse_move10y", true, 0, 10);
+    assert_eq!(report.failed(), ["centroid"]);
+}
+
+// The row has no free place one pitch away: its neighbours fill the row and the guard ring
+// hugs it. Moved across the row and joined back to its vias on Metal1, the unit leaves the
+// ring and its upper join crosses the ring's Metal1, so ring fails beside centroid. The
+// synthetic string, whose ring stands off, shows centroid failing alone.
+#[test]
+fn drawn_coarse_unit_moved_by_a_pitch_fails() {
+    let mut d = drawn("coarse_pitch", true);
+    let body = middle_unit(&survey(&d));
+    let pitch = 4000 + 820; // rc_unit width and the gap of two SalBlock extensions and Sal.b
+    for pad in move_unit(&mut d, body, 0, pitch) {
+        d.rect(METAL1, pad.union(&shifted(&pad, 0, pitch)));
+    }
+    let report = check(&d, "coarse_pitch");
+    assert_eq!(report.failed(), ["ring", "centroid"], "{:#?}", report.lines());
+    assert!(report.lines()[2].contains("worst 4820.0 nm"), "{}", report.lines()[2]);
+}
+
+#[test]
+fn drawn_fine_end_resistor_moved_by_10_nm_fails() {
+    let mut d = drawn("fine_end", false);
+    let found = survey(&d);
+    let end = (0..found.bodies.len())
+        .filter(|&u| !found.dummies[u])
+        .map(|u| found.bodies[u])
+        .min_by_key(|b| b.height())
+        .unwrap();
+    // across the row, since the end resistors bound the array along it and a move along it
+    // would carry the array centre with it
+    move_unit(&mut d, end, 0, 5);
+    let report = check(&d, "fine_end5");
+    assert!(report.failed().is_empty(), "{:#?}", report.lines());
+    assert!(report.lines()[2].contains("worst 5.0 nm"));
+    move_unit(&mut d, shifted(&end, 0, 5), 0, 5);
+    let report = check(&d, "fine_end10");
+    assert_eq!(report.failed(), ["centroid"], "{:#?}", report.lines());
+    assert!(report.lines()[2].contains("worst 10.0 nm"));
+}
+
+#[test]
+fn drawn_coarse_link_longer_by_110_nm_fails_and_by_90_nm_passes() {
+    let report = check(&lengthen_link(&drawn("coarse_link110", true), 110), "coarse_link110");
+    assert_eq!(report.failed(), ["links"], "{:#?}", report.lines());
+    assert!(report.lines()[3].contains("spread 0.110 um"));
+    let report = check(&lengthen_link(&drawn("coarse_link90", true), 90), "coarse_link90");
+    assert!(report.failed().is_empty(), "{:#?}", report.lines());
+    assert!(report.lines()[3].contains("spread 0.090 um"));
+}
+

@@ -53,8 +53,9 @@ fn bad_designs_write_nothing() {
 }
 
 /// The dac8 netlist of tests/cases/design/good.toml, as the binary writes it.
-fn good_dac8() -> String {
-    let out = scratch("good");
+/// The dac8 netlist of good.toml, written into a folder of the calling test's own.
+fn good_dac8(test: &str) -> String {
+    let out = scratch(test);
     let run = bohtap_netlist(&design("good.toml"), &out);
     assert!(
         run.status.success(),
@@ -66,7 +67,7 @@ fn good_dac8() -> String {
 
 #[test]
 fn dac8_holds_only_kit_devices_and_our_subcircuits() {
-    let text = good_dac8();
+    let text = good_dac8("dac8_holds_only_kit_devices_and_our_subcircuits");
     let ours: Vec<&str> = text
         .lines()
         .filter_map(|l| l.strip_prefix(".subckt "))
@@ -100,7 +101,7 @@ fn dac8_holds_only_kit_devices_and_our_subcircuits() {
 
 #[test]
 fn dac8_takes_its_sizes_from_the_design() {
-    let text = good_dac8();
+    let text = good_dac8("dac8_takes_its_sizes_from_the_design");
     // good.toml: rf_unit 0.5 x 5.565 um, rle 0.5 x 0.92 um, select w16_l130, node 8 w32_l200
     assert!(text.contains("rppd w=500e-9 l=5565e-9"), "rf_unit length");
     assert!(text.contains("rppd w=500e-9 l=920e-9"), "rle length");
