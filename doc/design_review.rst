@@ -3,7 +3,7 @@ Design review
 
 This table carries the findings of the review of the plan (Design review of the dac8 plan), the findings after the first sizing and the cases found here, each with the test or run that covers it.
 A row stays open until that test or run exists in this repository and passes.
-The first cells (rc_unit, rf_unit, two tg gates and inv_ref), the switch sweep, the error model, the sizer, the dac8 netlist, its five benches and the agreement suite of the model against ngspice (Agreement of the model with ngspice) are built.
+The leaf cells at the design's sizes, the two strings with our own layout rules (The resistor strings), the switch sweep, the error model, the sizer, the dac8 netlist, its five benches and the agreement suite of the model against ngspice (Agreement of the model with ngspice) are built.
 The layout of dac8 is not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
 
 .. list-table::
@@ -130,6 +130,12 @@ The layout of dac8 is not. A row that a bench closes on the schematic says so, a
      - The sweep grid reaches NMOS widths of 0.5 and 1 um at every length and corner, and the sizer searches them.
      - ``sweep_grid_is_drawable`` (32 gates), ``make ron`` writing 192 tables, then the carry agreement test on the quarter-width copy.
      - closed on the schematic: the ``quarter`` copy takes every width down to its quarter on the grid (the two 1 um switches at nodes 0 and 16, which enter no carry, stop at 0.5 um, the smallest gate with a contact per finger). Its 15 carries agree with ngspice within 15 % of its largest, 1.127 LSB measured, and the patch that counts Ron once fails 14 of them (Agreement of the model with ngspice, ``make test`` of 2026-12-25).
+   * - IR2
+     - A centroid rule with one placement step of tolerance passes a unit moved by a whole pitch, because the segment's centroid moves by only half a pitch.
+     - medium
+     - ``bohtap check-layout`` holds the two units of each coarse segment, and the two end resistors of the fine string, point-symmetric about the centre of the string units within the 5 nm drawing grid.
+     - ``tests/check_layout.rs`` on copies of the drawn coarse string: a unit moved by 5 nm passes, by 10 nm along or across the row fails, and by one pitch across the row fails at 4820 nm; on the fine string an end resistor moved by 5 nm passes and by 10 nm fails. The synthetic string of the same file shows the pitch move failing the centroid rule alone.
+     - closed: ``make test`` runs these cases, and ``make check-layout`` reads a worst error of 0.0 nm on both drawn strings (The resistor strings, Figures).
    * - IR3
      - Checking the new design at ``ff_hot_lv`` with the model alone would pass a second missing term as the first one passed.
      - medium

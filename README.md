@@ -9,7 +9,8 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | command | what it does |
 |---|---|
 | `make` | builds bohtap and writes every cell's netlist (`build/cells/`) and the drawn cells' GDS (`build/gds/`) from `design/dac8.toml` |
-| `make test` | runs every test: `cargo test`, then the agreement suite of `tests/agreement/` (pytest in a virtual environment under `build/venv`, which it makes) against the sweep and the netlist |
+| `make test` | runs every test: `make check-layout`, `cargo test`, then the agreement suite of `tests/agreement/` (pytest in a virtual environment under `build/venv`, which it makes) against the sweep and the netlist |
+| `make check-layout` | runs `bohtap check-layout` on the two strings that `make` drew |
 | `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which writes `design/dac8.toml` and `design/dac8.report` |
 | `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
 | `make crossings` | runs `static` and `settle` at the 18 corner crossings of `tb/crossings.txt` into `build/crossings/`, then `bohtap crossings`, which writes `doc/crossings.rst` |
@@ -42,14 +43,14 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `dec_slice` | one output of a 4-to-16 decoder, with its NMOS-gate drive GN on VDD and its PMOS-gate drive GP on VREFH | A, B, C, D, GN, GP, VDD, VREFH, VSS |
 | `decoder` | 4-to-16 decoder of 16 `dec_slice` | D3 to D0, GN0 to GN15, GP0 to GP15, VDD, VREFH, VSS |
 | `fine_select` | the decoded row (16 switches from the taps to OUT) or the 4-level tree, as the design chooses | T0 to T15, OUT, D3 to D0, VDD, VREFH, VSS |
-| `coarse_string` | 32 `rc_unit` | N0 to N16, VSS |
-| `fine_string` | `rle`, 15 `rf_unit`, `rle`; in a design with `r_le_ohm = 0` (a test copy only) each `rle` is a 1 mOhm metal link | BB, TB, T0 to T15, VSS |
+| `coarse_string` | 32 `rc_unit` in one common-centroid row, a dummy `rc_unit` at both ends, links of one length and a guard ring (doc/strings.rst) | N0 to N16, VSS |
+| `fine_string` | `rle`, 15 `rf_unit`, `rle` in one row, a dummy `rf_unit` at both ends and a guard ring; in a design with `r_le_ohm = 0` (a test copy only) each `rle` is a 1 mOhm metal link | BB, TB, T0 to T15, VSS |
 | `coarse_switches` | the bottom-bus switch of nodes 0 to 15 and the top-bus switch of nodes 1 to 16, each as sized | N0 to N16, BB, TB, GN0 to GN15, GP0 to GP15, VREFH, VSS |
 | `dac8` | the DAC | VREFH, VREFL, D7 to D0, OUT, VDD, VSS |
 
 The gate, the PMOS gate and the NWell of a transmission gate are separate ports, because the PMOS gate driver and the switch NWells are tied to VREFH.
 Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer map; no kit cell or PCell output is placed.
-`rc_unit`, `rf_unit`, `inv_ref`, two transmission gates (`tg_w4_l130_f2`, `tg_w16_l300_f4`), `inv`, `nand2`, `nor2` and `dec_slice` are drawn so far and are in signoff's library. The other cells have a netlist only, and `dac8` is held to its schematic until its layout exists.
+The leaf cells at the sizes of `design/dac8.toml` (`rc_unit`, `rf_unit`, `rle`, every transmission gate the design uses, `inv_ref`, `inv`, `nand2`, `nor2`, `dec_slice`) and both strings are drawn and are in signoff's library; a test holds that library to the cells that the design draws. `decoder`, `fine_select`, `coarse_switches` and `dac8` have a netlist only, and `dac8` is held to its schematic until its layout exists.
 
 The logic gates share one row plan, with vertical gates over the NMOS and PMOS, rails on Metal1 and the same rail and track heights in every gate, so any two abut.
 `dec_slice` places its five gates in such a row and its `inv_ref` beside them, 1.8 um away because their NWells are on different nets (NW.b1).
@@ -88,6 +89,7 @@ No package named in the specification had to be replaced.
 ## Documents
 
 - `doc/design_review.rst`, the findings on the plan and the test or run that covers each
+- `doc/strings.rst`, how the two strings are placed, linked and ringed, and the figures of `bohtap check-layout` on them
 - `doc/vrefl_lift.rst`, the switch dead zone with a lifted VREFL
 - `doc/switch_sweep.rst`, the transmission-gate characterisation
 - `doc/rppd_noise.rst`, the flicker noise of the kit's rppd
