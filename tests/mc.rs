@@ -425,6 +425,18 @@ fn a_live_run_is_counted_apart() {
         .spawn()
         .unwrap();
     std::fs::write(live.join(mc::RUNNING), format!("{}\n", child.id())).unwrap();
+    // Until the child has run exec, /proc shows the test's own command line; on a loaded
+    // machine that took long enough for the read to find no tb/mc.sh.
+    let cmdline = format!("/proc/{}/cmdline", child.id());
+    let started = (0..2000).any(|_| {
+        let seen = std::fs::read(&cmdline)
+            .is_ok_and(|c| String::from_utf8_lossy(&c).contains("mc.sh"));
+        if !seen {
+            std::thread::sleep(std::time::Duration::from_millis(5));
+        }
+        seen
+    });
+    assert!(started, "the stand-in for tb/mc.sh did not start");
     let read = mc::read_runs(&runs, &["tt".to_string()], 500);
     child.kill().unwrap();
     child.wait().unwrap();
