@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON_PACKAGES := numpy==2.4.6 pytest==9.2.0
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all netlist gds test design signoff clean
+.PHONY: all netlist gds rules test design signoff clean
 
 all: netlist gds
 
@@ -18,10 +18,13 @@ netlist: $(BOHTAP) design/dac8.toml
 gds: $(BOHTAP) design/dac8.toml
 	$(BOHTAP) layout --design design/dac8.toml --out build/gds
 
+rules: gds
+	rules/check_all.sh build/gds
+
 # The agreement suite reads the switch sweep, so the sweep is made before it.
-test: all ron $(VENV)/installed
+test: all ron rules $(VENV)/installed
 	$(CARGO) test --release --locked
-	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests/agreement
+	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests/agreement tests/rules
 
 $(VENV)/installed: Makefile
 	rm -rf $(VENV)
