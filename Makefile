@@ -7,7 +7,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 STRINGS := coarse_string fine_string
 
-.PHONY: all netlist gds test check-layout design signoff clean
+.PHONY: all netlist gds rules check-layout test design signoff clean
 
 all: netlist gds
 
@@ -20,10 +20,13 @@ netlist: $(BOHTAP) design/dac8.toml
 gds: $(BOHTAP) design/dac8.toml
 	$(BOHTAP) layout --design design/dac8.toml --out build/gds
 
+rules: gds
+	rules/check_all.sh build/gds
+
 # The agreement suite reads the switch sweep, so the sweep is made before it.
-test: all check-layout ron $(VENV)/installed
+test: all ron rules check-layout $(VENV)/installed
 	$(CARGO) test --release --locked
-	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests/agreement
+	PYTHONDONTWRITEBYTECODE=1 $(VENV)/bin/python -m pytest -p no:cacheprovider tests/agreement tests/rules
 
 check-layout: gds
 	for cell in $(STRINGS); do $(BOHTAP) check-layout build/gds/$$cell.gds || exit 1; done
