@@ -56,8 +56,9 @@ Pairs closer than five times the rule's space are searched, and the least space 
 Figures on the drawn cells
 --------------------------
 
-These figures come from ``make rules`` on the GDS that ``make gds`` wrote from the design of commit 31df17b.
-No drawn cell has a pair that a spacing rule covers within the search distance, so every spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm (M2.e to M5.e), 3 µm (the .f rules) or 25 µm (TM2.bR), and passes.
+These figures come from ``make rules`` on the 20 cells that ``make gds`` wrote from the design of commit 7e151ea.
+Only the two strings have a pair that a spacing rule covers within the search distance: the 0.48 µm Metal1 of the guard ring stands 0.52 µm from the head metal of the dummies tied to it, against 0.22 µm of M1.e.
+Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm (M2.e to M5.e), 3 µm (the .f rules) or 25 µm (TM2.bR) and passes.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +67,33 @@ No drawn cell has a pair that a spacing rule covers within the search distance, 
      - LU.b worst point
      - place (µm)
      - spacing rules
+   * - ``coarse_string``
+     - no N+ Activ
+     -
+     - M1.e 0.520 µm at (2.780, 10.450), pass
+   * - ``dec_slice``
+     - 2.330 µm
+     - (1.150, 2.629)
+     - no pair, pass
+   * - ``fine_string``
+     - no N+ Activ
+     -
+     - M1.e 0.520 µm at (1.030, 0.770), pass
+   * - ``inv``
+     - 2.330 µm
+     - (0.805, 2.629)
+     - no pair, pass
    * - ``inv_ref``
      - 1.600 µm
      - (1.520, 1.929)
+     - no pair, pass
+   * - ``nand2``
+     - 2.330 µm
+     - (1.150, 2.629)
+     - no pair, pass
+   * - ``nor2``
+     - 2.330 µm
+     - (1.060, 2.629)
      - no pair, pass
    * - ``rc_unit``
      - no N+ Activ
@@ -78,16 +103,53 @@ No drawn cell has a pair that a spacing rule covers within the search distance, 
      - no N+ Activ
      -
      - no pair, pass
+   * - ``rle``
+     - no N+ Activ
+     -
+     - no pair, pass
+   * - ``tg_w16_l130_f8``
+     - 2.600 µm
+     - (3.120, 2.929)
+     - no pair, pass
+   * - ``tg_w16_l300_f8``
+     - 2.600 µm
+     - (3.800, 2.929)
+     - no pair, pass
+   * - ``tg_w1_l130_f1``
+     - 1.600 µm
+     - (1.335, 1.929)
+     - no pair, pass
+   * - ``tg_w2_l130_f1``
+     - 2.600 µm
+     - (1.335, 2.929)
+     - no pair, pass
+   * - ``tg_w2_l300_f1``
+     - 2.600 µm
+     - (1.420, 2.929)
+     - no pair, pass
+   * - ``tg_w32_l200_f16``
+     - 2.600 µm
+     - (5.720, 2.929)
+     - no pair, pass
    * - ``tg_w4_l130_f2``
      - 2.600 µm
      - (1.590, 2.929)
      - no pair, pass
-   * - ``tg_w16_l300_f4``
-     - 4.600 µm
-     - (2.440, 4.929)
+   * - ``tg_w8_l130_f4``
+     - 2.600 µm
+     - (2.100, 2.929)
+     - no pair, pass
+   * - ``tg_w8_l200_f4``
+     - 2.600 µm
+     - (2.240, 2.929)
+     - no pair, pass
+   * - ``tg_w8_l300_f4``
+     - 2.600 µm
+     - (2.440, 2.929)
      - no pair, pass
 
 In each cell with a MOS the worst N+ point is on the far edge of the NMOS Activ from the cell's substrate tie.
+``dec_slice`` places the gates' own ties, so its worst point is that of one gate.
 
 Agreement with the kit's deck
 -----------------------------
@@ -185,11 +247,12 @@ Signoff's verdicts matched the deck's runs on every cell and case that both ran.
      - text, a GDS cut short, two top cells, no cell
      - error, exit 2
      - error, exit 1
-   * - the five drawn cells
+   * - the drawn cells
      - as built
      - pass
      - pass
 
+The kit's deck ran on the five cells drawn at commit 31df17b through ``rules/kit_deck.py``, and on all 20 cells of commit 7e151ea through ``signoff run signoff/dac8.toml --only drc,lvs,pex``, which found no violation.
 The two agree on every drawn cell, so no cell of ours needed a ruling.
 They differ on six cases, and in each the kit's deck passes a layout that the rule text forbids.
 
