@@ -33,8 +33,6 @@ pub struct Rppd {
     pub pads: [Rect; 2],
     /// Extent of EXTBlock, the outermost of its marker layers.
     pub block: Rect,
-    /// Extent of its pSD.
-    pub implant: Rect,
 }
 
 /// Poly, markers and head contacts of an rppd body whose lower left corner is at (x0, y0),
@@ -45,8 +43,7 @@ pub fn rppd_body(d: &mut Drawing, x0: i32, y0: i32, width: i32, length: i32) -> 
     d.rect(GATPOLY, poly);
     d.rect(POLYRES, body);
     d.rect(SALBLOCK, body.grow_xy(SAL_EXTEND_POLY, 0));
-    let implant = poly.grow(PSD_ENCLOSE_PRES);
-    d.rect(PSD, implant);
+    d.rect(PSD, poly.grow(PSD_ENCLOSE_PRES));
     let block = poly
         .grow(RPPD_EXTB_ENCLOSE)
         .union(&body.grow_xy(SAL_EXTEND_POLY, 0));
@@ -68,7 +65,6 @@ pub fn rppd_body(d: &mut Drawing, x0: i32, y0: i32, width: i32, length: i32) -> 
         body,
         pads,
         block,
-        implant,
     }
 }
 

@@ -8,7 +8,7 @@ use crate::tech::Kit;
 use crate::tech::layers::*;
 use crate::tech::rules::*;
 
-pub const LINK_WIDTH: i32 = 300; // Metal2, under the 0.39 um of M2.e
+const LINK_WIDTH: i32 = 300; // Metal2, under the 0.39 um of M2.e
 const LINK_PITCH: i32 = LINK_WIDTH + M2_SPACE;
 const UNIT_GAP: i32 = 2 * SAL_EXTEND_POLY + SAL_SPACE;
 const RING_WIDTH: i32 = 480;
