@@ -87,6 +87,7 @@ At VREFL = 0 V the measured carry DNL sits on the node the sizer names (node 8 a
 Leakage at ``ff_hot_lv`` moves the worst INL to code 13, as predicted, and the bench reads 0.461 LSB where the model gives 0.480 LSB.
 
 With mismatch, the worst INL of the 30 samples is 0.323 LSB at ``tt`` and 0.535 LSB at ``ff_hot_lv`` (sample 23), and every sample is monotonic.
+Each rppd instance draws its own mismatch, so the four dummies added with the drawn strings change every sample's draw. The CI run at commit 3af36d6 reads 0.513 LSB as the worst at ``ff_hot_lv`` (sample 23), and every sample is still monotonic.
 The sizer's bound of INL plus 4 sigma is 0.571 and 0.889 LSB there, so 30 samples stay inside it as they should.
 
 VREFL at 50 mV
@@ -163,6 +164,7 @@ The ramps add two terms that the sizer does not carry, so its figure is a floor 
 - VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage (0.855 V at ``ss_cold``). At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to 1.197 V through the string. At ``ss_cold`` this adds about 34 µA for some tens of nanoseconds, and it sets the row's worst figure, 145.8 µA.
 
 The worst figure leaves 4.2 µA to the limit. The load term depends on where OUT floats before VDD arrives, which the operating point at VDD = 0 V decides from leakage alone (signoff notes that this point converged only through ngspice's transient fallback).
+The strings' dummy resistors, which tie both heads to VSS and carry no current, entered the netlist later. With nothing else changed the same deck then read 143.3 µA at ``ss_cold`` (``signoff sim signoff/dac8.toml iref --corner ss_cold --schematic`` before and after, and the clean-clone CI run at commit 3af36d6), because the solver takes another path to the point at VDD = 0 V. The figure therefore carries about 2.5 µA of numerical scatter beside its physics.
 The ramp at code 0 draws no load current from VREFH, because OUT falls there.
 
 The PMOS gate driver

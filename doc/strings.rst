@@ -50,7 +50,7 @@ A test copy of the design without R_LE draws a Metal2 link in place of each ``rl
 Figures
 -------
 
-Areas and wiring capacitance are those of ``signoff run signoff/dac8.toml --only drc,lvs,pex`` on the cells of commit 2336c6f, where DRC on the kit's full deck found no violation and LVS matched ports and devices (34 and 19 devices with the dummies).
+Areas and wiring capacitance are those of ``signoff run signoff/dac8.toml`` in the clean-clone CI run at commit 3af36d6, where DRC on the kit's full deck found no violation and LVS matched ports and devices (34 and 19 devices with the dummies).
 The rule lines are what ``make check-layout`` printed on the same cells.
 
 .. list-table::
