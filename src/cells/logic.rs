@@ -1,4 +1,4 @@
-use super::mos::finger_width;
+use super::mos::{contact_column, finger_width};
 use super::{Cell, Device, MosKind, pair};
 use crate::Error;
 use crate::geom::{Drawing, Rect, cut_row};
@@ -197,22 +197,10 @@ pub fn draw(row: &Row) -> Result<(Drawing, Vec<Device>), Error> {
     }
 
     // SOURCE AND DRAIN COLUMNS
-    let n_cuts = cut_row(
-        n_bottom + CNT_ENCLOSE,
-        N_TOP - CNT_ENCLOSE,
-        CNT_SIZE,
-        CNT_SPACE,
-    );
-    let p_cuts = cut_row(
-        P_BOTTOM + CNT_ENCLOSE,
-        p_top - CNT_ENCLOSE,
-        CNT_SIZE,
-        CNT_SPACE,
-    );
-    let n_first = n_cuts[0] - M1_ENDCAP_CNT;
-    let n_last = n_cuts[n_cuts.len() - 1] + CNT_SIZE + M1_ENDCAP_CNT;
-    let p_first = p_cuts[0] - M1_ENDCAP_CNT;
-    let p_last = p_cuts[p_cuts.len() - 1] + CNT_SIZE + M1_ENDCAP_CNT;
+    let n_column = contact_column(n_bottom, N_TOP);
+    let p_column = contact_column(P_BOTTOM, p_top);
+    let (n_cuts, n_first, n_last) = (n_column.cuts, n_column.first, n_column.last);
+    let (p_cuts, p_first, p_last) = (p_column.cuts, p_column.first, p_column.last);
     let strip = |x: i32, y0, y1| Rect::new(x - HALF_CNT, y0, x + HALF_CNT, y1);
     for (i, x) in columns.iter().enumerate() {
         for (diffusion, cuts) in [(row.nmos[i], &n_cuts), (row.pmos[i], &p_cuts)] {

@@ -1,5 +1,6 @@
 use crate::Error;
-use crate::tech::rules::{CNT_ENCLOSE, CNT_SIZE, GAT_WIDTH, GRID};
+use crate::geom::cut_row;
+use crate::tech::rules::{CNT_ENCLOSE, CNT_SIZE, CNT_SPACE, GAT_WIDTH, GRID, M1_ENDCAP_CNT};
 
 /// Narrowest finger that still takes a contact row on each side of the gate.
 pub const MIN_FINGER: i32 = CNT_SIZE + 2 * CNT_ENCLOSE;
@@ -46,4 +47,19 @@ pub fn micron_name(nm: i32) -> String {
     } else {
         format!("{whole}p{}", format!("{part:03}").trim_end_matches('0'))
     }
+}
+
+/// Contacts of one source or drain column across an active from `bottom` to `top`, and the
+/// span of the Metal1 that covers them.
+pub struct ContactColumn {
+    pub cuts: Vec<i32>,
+    pub first: i32,
+    pub last: i32,
+}
+
+pub fn contact_column(bottom: i32, top: i32) -> ContactColumn {
+    let cuts = cut_row(bottom + CNT_ENCLOSE, top - CNT_ENCLOSE, CNT_SIZE, CNT_SPACE);
+    let first = cuts[0] - M1_ENDCAP_CNT;
+    let last = cuts[cuts.len() - 1] + CNT_SIZE + M1_ENDCAP_CNT;
+    ContactColumn { cuts, first, last }
 }

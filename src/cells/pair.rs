@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use super::mos::{finger_width, micron_name};
+use super::mos::{contact_column, finger_width, micron_name};
 use super::{Cell, Device, MosKind};
 use crate::Error;
 use crate::geom::{Drawing, Rect, cut_row};
@@ -165,22 +165,10 @@ pub fn draw(pair: &Pair) -> Result<(Drawing, Vec<Device>), Error> {
     }
 
     // SOURCE AND DRAIN COLUMNS
-    let n_cuts = cut_row(
-        n_bottom + CNT_ENCLOSE,
-        n_top - CNT_ENCLOSE,
-        CNT_SIZE,
-        CNT_SPACE,
-    );
-    let p_cuts = cut_row(
-        p_bottom + CNT_ENCLOSE,
-        p_top - CNT_ENCLOSE,
-        CNT_SIZE,
-        CNT_SPACE,
-    );
-    let n_first = n_cuts[0] - M1_ENDCAP_CNT;
-    let n_last = n_cuts[n_cuts.len() - 1] + CNT_SIZE + M1_ENDCAP_CNT;
-    let p_first = p_cuts[0] - M1_ENDCAP_CNT;
-    let p_last = p_cuts[p_cuts.len() - 1] + CNT_SIZE + M1_ENDCAP_CNT;
+    let n_column = contact_column(n_bottom, n_top);
+    let p_column = contact_column(p_bottom, p_top);
+    let (n_cuts, n_first, n_last) = (n_column.cuts, n_column.first, n_column.last);
+    let (p_cuts, p_first, p_last) = (p_column.cuts, p_column.first, p_column.last);
     let mut straps: BTreeMap<usize, (i32, i32)> = BTreeMap::new();
     for (column, x) in pair.columns.iter().zip(&columns) {
         for y in n_cuts.iter().chain(&p_cuts) {
