@@ -37,7 +37,7 @@ $(VENV)/installed: Makefile
 	$(VENV)/bin/pip install --quiet --no-cache-dir $(PYTHON_PACKAGES)
 	echo $(PYTHON_PACKAGES) > $@
 
-design: ron
+design: ron ramp
 	$(BOHTAP) size --sweep build/ron --limits signoff/dac8.limits.toml --out design/dac8.toml
 
 signoff: all
@@ -49,3 +49,4 @@ clean:
 include tb/ron.mk
 include tb/crossings.mk
 include tb/mc.mk
+include tb/ramp.mk

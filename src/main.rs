@@ -61,6 +61,9 @@ enum Command {
     Size {
         #[arg(long, default_value = "build/ron")]
         sweep: PathBuf,
+        /// Ramp terms of the VREF current, one table a corner (make ramp)
+        #[arg(long, default_value = "build/ramp")]
+        ramps: PathBuf,
         #[arg(long, default_value = "signoff/dac8.limits.toml")]
         limits: PathBuf,
         #[arg(long, default_value = "design/dac8.toml")]
@@ -71,6 +74,9 @@ enum Command {
         /// Read only these switch sizes of the grid (for a reduced sweep)
         #[arg(long, value_delimiter = ',')]
         stems: Vec<String>,
+        /// Try only these coarse unit lengths, nm (for a reduced search)
+        #[arg(long, value_delimiter = ',')]
+        lengths: Vec<i32>,
     },
     /// List the corners of a limits file: name process vdd temp res cap vref
     Corners {
@@ -218,9 +224,11 @@ fn run(cli: Cli) -> Result<(), Error> {
         }
         Command::Size {
             sweep,
+            ramps,
             limits,
             out,
             stems,
+            lengths,
             vrefl_max,
         } => {
             let only: Vec<&str> = stems.iter().map(String::as_str).collect();
@@ -229,8 +237,14 @@ fn run(cli: Cli) -> Result<(), Error> {
                 &sweep,
                 (!only.is_empty()).then_some(only.as_slice()),
                 vrefl_max,
-            )?;
-            let outcome = size::search(&context)?;
+            )?
+            .with_ramps(&ramps)?;
+            let lengths = if lengths.is_empty() {
+                size::COARSE_LENGTHS.to_vec()
+            } else {
+                lengths.clone()
+            };
+            let outcome = size::search(&context, &lengths)?;
             let report = outcome.report(&context);
             print!("{report}");
             let design = outcome.design(&context, &sweep);
@@ -238,12 +252,17 @@ fn run(cli: Cli) -> Result<(), Error> {
                 create(parent)?;
             }
             let mut command = format!(
-                "bohtap size --sweep {} --limits {} --out {} --vrefl-max {}",
+                "bohtap size --sweep {} --ramps {} --limits {} --out {} --vrefl-max {}",
                 sweep.display(),
+                ramps.display(),
                 limits.display(),
                 out.display(),
                 vrefl_max
             );
+            if !lengths.is_empty() {
+                let list: Vec<String> = lengths.iter().map(|l| l.to_string()).collect();
+                command.push_str(&format!(" --lengths {}", list.join(",")));
+            }
             if !stems.is_empty() {
                 command.push_str(&format!(" --stems {}", stems.join(",")));
             }

@@ -37,19 +37,34 @@ let reference = v(vrefh)
 set vdd = "$&supply"
 set vref = "$&reference"
 
+* A comparison with NaN is false and an analysis that fails leaves the last plot in place, so
+* every analysis starts from no plot, and the run stops unless each check below is met.
 * CODES
+destroy all
 dc vsweep 0 223 1
-let drawn = -i(vrefh)
-let at = 0
+set fine = 0
+if length(v(sweep)) = 224
+  let drawn = -i(vrefh) * 1e6
+  if vecmin(abs(drawn) lt 1e9) = 1
+    set fine = 1
+  end
+end
+if $fine = 0
+  echo "error: the code sweep did not give 224 finite currents"
+  quit 1
+end
+echo "* VREF current in uA: each code with VDD on, then the largest while VDD or VREF ramps at a code" > ramp.txt
+let at = drawn[6]
 let i = 0
 while i < 32
   let value = drawn[7 * i + 6]
+  let code = 16 * floor((i + 1) / 2) - (i - 2 * floor(i / 2))
+  echo "code $&code $&value" >> ramp.txt
   if value > at
     let at = value
   end
   let i = i + 1
 end
-let at = at * 1e6
 set worst = "$&at"
 echo "largest at a code: $&at uA"
 
@@ -59,9 +74,23 @@ foreach position 0 16 31
   let s = 7 * $position + 6
   alter vsweep dc = $&s
   alter @vdd[pwl] = [ 0 0 10u $vdd 12u $vdd ]
+  destroy all
   tran 10n 12u
-  let ramped = vecmax(-i(vrefh)) * 1e6
+  set fine = 0
+  if time[length(time) - 1] > 11.99e-6
+    let drawn = -i(vrefh) * 1e6
+    if vecmin(abs(drawn) lt 1e9) = 1
+      set fine = 1
+    end
+  end
+  if $fine = 0
+    echo "error: the VDD ramp at position $position did not reach 12 us with finite currents"
+    quit 1
+  end
+  let ramped = vecmax(drawn)
   echo "largest while VDD ramps at position $position: $&ramped uA"
+  let code = 16 * floor(($position + 1) / 2) - ($position - 2 * floor($position / 2))
+  echo "vdd $&code $&ramped" >> ramp.txt
   let largest = $worst
   if ramped > largest
     set worst = "$&ramped"
@@ -72,9 +101,22 @@ end
 alter vsweep dc = 6
 alter @vdd[pwl] = [ 0 0 1 0 ]
 alter @vrefh[pwl] = [ 0 0 10u $vref 12u $vref ]
+destroy all
 tran 10n 12u
-let ramped = vecmax(-i(vrefh)) * 1e6
+set fine = 0
+if time[length(time) - 1] > 11.99e-6
+  let drawn = -i(vrefh) * 1e6
+  if vecmin(abs(drawn) lt 1e9) = 1
+    set fine = 1
+  end
+end
+if $fine = 0
+  echo "error: the VREF ramp did not reach 12 us with finite currents"
+  quit 1
+end
+let ramped = vecmax(drawn)
 echo "largest while VREF ramps: $&ramped uA"
+echo "vref 0 $&ramped" >> ramp.txt
 let largest = $worst
 if ramped > largest
   set worst = "$&ramped"

@@ -20,6 +20,8 @@ fn fixture(limits: &str) -> Context {
         Some(&FIXTURE_STEMS),
     )
     .unwrap()
+    .with_ramps(&root().join("tests/cases/ramp"))
+    .unwrap()
 }
 
 /// The design review's example: 32/64 um at L = 0.3 um on nodes 5 to 11, 8/16 um at L = 0.3 um
@@ -130,8 +132,8 @@ fn dr8_review_example_is_rejected_by_leakage() {
 #[test]
 fn same_sweep_gives_the_same_design() {
     let context = fixture("two_corners.toml");
-    let a = size::size_for(&context, 4000.0, "w2_l130").unwrap();
-    let b = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let a = size::size_for(&context, size::COARSE_UNIT, 4000.0, "w2_l130").unwrap();
+    let b = size::size_for(&context, size::COARSE_UNIT, 4000.0, "w2_l130").unwrap();
     let sweep = root().join("tests/cases/ron");
     assert_eq!(
         a.design(&context, &sweep).to_toml("test"),
@@ -144,7 +146,7 @@ fn sizer_widens_the_dead_zone_only() {
     // Three sizes and two corners are too coarse a grid to meet every margin, but the sizer must
     // still put its larger switches on the nodes near 0.6 V and keep the ends small.
     let context = fixture("two_corners.toml");
-    let outcome = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let outcome = size::size_for(&context, size::COARSE_UNIT, 4000.0, "w2_l130").unwrap();
     let area = |stem: &str| FIXTURE_STEMS.iter().position(|s| *s == stem).unwrap();
     assert!(area(&outcome.candidate.bottom[8]) > 0 && area(&outcome.candidate.top[7]) > 0);
     for node in [0, 1, 2, 13, 14, 15] {
@@ -154,8 +156,14 @@ fn sizer_widens_the_dead_zone_only() {
 
 #[test]
 fn impossible_settling_fails_with_the_row_named() {
+    // The shortest coarse unit misses the VREF current with the ramp terms at ss_cold, and a
+    // static miss leaves settling unsolved, so a unit of 6.5 um is taken.
     let context = fixture("settle_10ns.toml");
-    let outcome = size::size_for(&context, 4000.0, "w2_l130").unwrap();
+    let unit = Unit {
+        width_nm: size::COARSE_WIDTH,
+        length_nm: 6500,
+    };
+    let outcome = size::size_for(&context, unit, 4000.0, "w2_l130").unwrap();
     let settle: Vec<&Check> = outcome
         .failing
         .iter()
@@ -186,6 +194,8 @@ fn impossible_settling_fails_with_the_row_named() {
             "size",
             "--sweep",
             "tests/cases/ron",
+            "--ramps",
+            "tests/cases/ramp",
             "--limits",
             "tests/cases/limits/settle_10ns.toml",
         ])
@@ -194,6 +204,8 @@ fn impossible_settling_fails_with_the_row_named() {
             &FIXTURE_STEMS.join(","),
             "--vrefl-max",
             "0",
+            "--lengths",
+            "6500",
             "--out",
         ])
         .arg(&out)
@@ -211,7 +223,7 @@ fn impossible_settling_fails_with_the_row_named() {
     );
     // the header and the report carry the whole command line
     let command = format!(
-        "`bohtap size --sweep tests/cases/ron --limits tests/cases/limits/settle_10ns.toml --out {} --vrefl-max 0 --stems w2_l130,w8_l130,w32_l300`",
+        "`bohtap size --sweep tests/cases/ron --ramps tests/cases/ramp --limits tests/cases/limits/settle_10ns.toml --out {} --vrefl-max 0 --lengths 6500 --stems w2_l130,w8_l130,w32_l300`",
         out.display()
     );
     let header = std::fs::read_to_string(&out).unwrap();
@@ -231,7 +243,7 @@ fn impossible_settling_fails_with_the_row_named() {
 }
 
 fn outcome(area: f64, failing: Vec<Check>, context: &Context) -> Outcome {
-    let candidate = size::size_for(context, 4000.0, "w2_l130")
+    let candidate = size::size_for(context, size::COARSE_UNIT, 4000.0, "w2_l130")
         .unwrap()
         .candidate;
     Outcome {
@@ -378,7 +390,7 @@ fn every_bound_comes_from_its_own_row() {
 
     // INL + 4 sigma is held to the inl_mc row: 0.3 + 4 * 0.1 = 0.7 passes 0.8 and 0.75 fails
     let context = fixture("two_corners.toml");
-    let candidate = size::size_for(&context, 4000.0, "w2_l130")
+    let candidate = size::size_for(&context, size::COARSE_UNIT, 4000.0, "w2_l130")
         .unwrap()
         .candidate;
     let mut f = size::static_figures(&candidate, &context, 0, 0.0).unwrap();
@@ -439,7 +451,7 @@ fn unknown_switch_is_refused_not_priced() {
     assert!(context.stem_area("w8_l130").unwrap() > 0.0);
     let refused = context.stem_area("w3_l130").unwrap_err();
     assert!(refused.to_string().contains("w3_l130"), "{refused}");
-    let mut candidate = size::size_for(&context, 4000.0, "w2_l130")
+    let mut candidate = size::size_for(&context, size::COARSE_UNIT, 4000.0, "w2_l130")
         .unwrap()
         .candidate;
     candidate.bottom[4] = "w3_l130".into();

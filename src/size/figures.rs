@@ -1,4 +1,4 @@
-use super::{Candidate, Context, LOAD, Unit};
+use super::{Candidate, Context, LOAD, Supply, Unit};
 use crate::Error;
 use crate::model::dynamic::{Part, SETTLE_STEPS};
 use crate::model::impedance;
@@ -50,7 +50,9 @@ pub struct Figures {
     pub leakage_dnl: f64,
     pub monotonic: bool,
     pub inl_sigma: f64,
-    pub iref_ua: f64,
+    pub iref_ua: f64,         // the bench's figure: the strings at the worst code, or with a ramp term
+    pub iref_strings_ua: f64, // the strings alone, worst code
+    pub iref_ramp: Option<(Supply, usize, f64)>, // the ramp that sets iref_ua, its code and term in uA
     pub dynamic: Option<Dynamic>,
 }
 
@@ -63,11 +65,23 @@ pub fn static_figures(
 ) -> Result<Figures, Error> {
     let dac = candidate.instance(context, corner, vrefl);
     let mut curve = Vec::with_capacity(CODES);
-    let mut iref: f64 = 0.0;
+    let mut currents = Vec::with_capacity(CODES);
     for code in 0..CODES {
         let point = dac.solve(code, true)?;
-        iref = iref.max(point.iref.value());
+        currents.push(point.iref.value() * 1e6);
         curve.push(point.out);
+    }
+    let strings = currents.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+    let mut iref = strings;
+    let mut iref_ramp = None;
+    if let Some(ramps) = &context.ramps {
+        for term in &ramps[corner].terms {
+            let with_term = currents[term.code] + term.ua();
+            if with_term > iref {
+                iref = with_term;
+                iref_ramp = Some((term.supply, term.code, term.ua()));
+            }
+        }
     }
     let bare_curve = dac.transfer(false)?;
     let lin = Linearity::of(&curve)?;
@@ -92,7 +106,9 @@ pub fn static_figures(
         leakage_dnl: largest(&leakage_dnl, "leakage part of DNL")?.1,
         monotonic: lin.monotonic(),
         inl_sigma: inl_sigma(candidate, &context.variation),
-        iref_ua: iref * 1e6,
+        iref_ua: iref,
+        iref_strings_ua: strings,
+        iref_ramp,
         dynamic: None,
     })
 }

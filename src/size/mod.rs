@@ -1,6 +1,7 @@
 mod figures;
 mod limits;
 mod predict;
+mod ramp;
 mod report;
 mod search;
 
@@ -16,7 +17,8 @@ pub use limits::{
     checks,
 };
 pub use predict::predictions;
-pub use search::{Outcome, better, search, size_for};
+pub use ramp::{Ramp, Supply, Term, VDD_RAMP_CODES, VREF_RAMP_CODE};
+pub use search::{Outcome, better, iref_floor, search, size_for};
 
 use crate::Error;
 use crate::cells::{pair, resistor as cell_resistor, sweep_grid};
@@ -38,10 +40,14 @@ pub const VREFL_RANGE: (f64, f64) = (0.0, 0.05);
 pub const VREFL_STEP: f64 = 0.025;
 pub const LOAD: Farads = Farads(1e-12);
 pub const FINE_WIDTH: i32 = 500; // nm, fine and end units
-/// Two in series make one coarse segment of about 750 ohm.
+/// Width of the coarse unit, held for matching; two units in series make one segment.
+pub const COARSE_WIDTH: i32 = 4000; // nm
+/// Coarse unit lengths that the search tries, nm. R_C alone sets the VREF current.
+pub const COARSE_LENGTHS: [i32; 9] = [5500, 5750, 6000, 6250, 6500, 6750, 7000, 7250, 7500];
+/// The shortest coarse unit, about 750 ohm a segment.
 pub const COARSE_UNIT: Unit = Unit {
-    width_nm: 4000,
-    length_nm: 5500,
+    width_nm: COARSE_WIDTH,
+    length_nm: COARSE_LENGTHS[0],
 };
 pub const FINE_CHOICES: [f64; 17] = [
     1000.0, 1250.0, 1500.0, 1750.0, 2000.0, 2250.0, 2500.0, 2750.0, 3000.0, 3250.0, 3500.0, 3750.0,
@@ -97,6 +103,7 @@ pub struct Context {
     pub sweep: Sweep,
     pub stems: Vec<(String, f64)>, // grid stems by drawn area, um2
     pub vrefl: Vec<f64>,           // static points from 0 V to the highest VREFL
+    pub ramps: Option<Vec<Ramp>>,  // one a corner, from the iref bench
 }
 
 impl Context {
@@ -151,7 +158,19 @@ impl Context {
             variation,
             sweep,
             stems,
+            ramps: None,
         })
+    }
+
+    /// Adds the ramp terms of every corner from `dir/CORNER.txt`; a corner without its table stops it.
+    pub fn with_ramps(mut self, dir: &Path) -> Result<Context, Error> {
+        let ramps = self
+            .corners
+            .iter()
+            .map(|c| Ramp::read(dir, &c.name))
+            .collect::<Result<Vec<_>, _>>()?;
+        self.ramps = Some(ramps);
+        Ok(self)
     }
 
     pub(crate) fn table(&self, corner: usize, stem: &str) -> &SwitchTable {
@@ -266,4 +285,9 @@ impl Candidate {
 /// The default sweep folder.
 pub fn default_sweep() -> PathBuf {
     PathBuf::from("build/ron")
+}
+
+/// The default folder of the ramp terms.
+pub fn default_ramps() -> PathBuf {
+    PathBuf::from("build/ramp")
 }

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use super::limits::{Check, Sense, checks};
 use super::search::Outcome;
-use super::{Context, Design, Unit};
+use super::{Context, Design, Supply, Unit};
 use crate::cells::mos::micron_name;
 use crate::model::impedance::Select;
 
@@ -109,6 +109,23 @@ impl Outcome {
                     f.corner, f.vrefl, f.leakage_inl, f.leakage_dnl, f.dnl_code, f.carry_node, f.inl_code
                 )
                 .unwrap();
+                let ramp = match f.iref_ramp {
+                    Some((supply, code, term)) => format!(
+                        ", {:.1} uA with the {} ramp at code {code} (+{term:.1} uA)",
+                        f.iref_ua,
+                        match supply {
+                            Supply::Vdd => "VDD",
+                            Supply::Vref => "VREF",
+                        }
+                    ),
+                    None => String::new(),
+                };
+                writeln!(
+                    out,
+                    "{:<11} at VREFL {:.3} V: VREF current of the strings {:.1} uA{ramp}",
+                    f.corner, f.vrefl, f.iref_strings_ua
+                )
+                .unwrap();
                 if let Some(d) = &f.dynamic {
                     writeln!(
                         out,
@@ -126,7 +143,7 @@ impl Outcome {
             .filter(|c| c.row != "monotonic")
             .min_by(|a, b| a.margin().total_cmp(&b.margin()));
         if !self.tried.is_empty() {
-            writeln!(out, "fine resistor search:").unwrap();
+            writeln!(out, "search over the coarse unit and the fine resistor:").unwrap();
             for line in &self.tried {
                 writeln!(out, "  {line}").unwrap();
             }

@@ -1,8 +1,10 @@
 use super::figures::{Figures, dynamic_figures, static_figures};
 use super::limits::{Check, checks};
 use super::{
-    COARSE_UNIT, Candidate, Context, FINE_CHOICES, FINE_WIDTH, MAX_UPSIZES, Unit, dynamic_points,
+    COARSE_WIDTH, Candidate, Context, FINE_CHOICES, FINE_WIDTH, MAX_UPSIZES, Unit,
+    dynamic_points,
 };
+use crate::model::units::Amps;
 use crate::Error;
 use crate::model::carry;
 use crate::model::impedance::Select;
@@ -117,10 +119,19 @@ fn failing_of(figures: &[Figures], context: &Context) -> Vec<Check> {
         .collect()
 }
 
-/// Sizes the coarse switches for one fine resistor with the least select, then picks the least
-/// select path, in each style, that keeps the static figures and settles.
-pub fn size_for(context: &Context, r_f: f64, smallest: &str) -> Result<Outcome, Error> {
-    let rc_unit = COARSE_UNIT;
+/// Sizes the coarse switches for one coarse unit and fine resistor with the least select, then
+/// picks the least select path, in each style, that keeps the static figures and settles.
+pub fn size_for(
+    context: &Context,
+    rc_unit: Unit,
+    r_f: f64,
+    smallest: &str,
+) -> Result<Outcome, Error> {
+    if context.ramps.is_none() {
+        return Err(Error::Model(
+            "the sizer needs the ramp terms of the VREF current (make ramp)".into(),
+        ));
+    }
     let rf_unit = Unit {
         width_nm: FINE_WIDTH,
         length_nm: context.nominal.length_for(FINE_WIDTH, Ohms(r_f)),
@@ -272,7 +283,8 @@ impl Outcome {
             })
             .value();
         let mut line = format!(
-            "R_F {:.0} ohm: R_LE fit {:.0} ohm, drawn {:.0} ohm",
+            "R_C {:.0} ohm, R_F {:.0} ohm: R_LE fit {:.0} ohm, drawn {:.0} ohm",
+            2.0 * context.nominal_ohms(c.rc_unit).value(),
             context.nominal_ohms(c.rf_unit).value(),
             self.r_le_fit,
             drawn
@@ -350,24 +362,72 @@ pub fn better(new: &Outcome, old: Option<&Outcome>) -> bool {
     }
 }
 
-/// The whole search over the fine resistor; the least area among passing points, else the nearest miss.
-pub fn search(context: &Context) -> Result<Outcome, Error> {
+/// Least VREF current that any switch choice can draw at `corner` with the coarse unit `unit`:
+/// the coarse string alone across the narrowest reference span, plus the largest ramp term.
+pub fn iref_floor(context: &Context, unit: Unit, corner: usize) -> Result<Amps, Error> {
+    let c = &context.corners[corner];
+    let ramps = context.ramps.as_ref().ok_or_else(|| {
+        Error::Model("the sizer needs the ramp terms of the VREF current (make ramp)".into())
+    })?;
+    let top = context.vrefl.iter().cloned().fold(0.0, f64::max);
+    let string = context.rppd[corner].resistance(unit.width_nm, unit.length_nm, c.temp) * 2.0
+        * SEGMENTS as f64;
+    let term = ramps[corner]
+        .terms
+        .iter()
+        .map(|t| t.ua())
+        .fold(0.0, f64::max);
+    Ok(Amps((c.vref() - top) / string.value() + term * 1e-6))
+}
+
+/// The whole search over the coarse unit's `lengths` (nm) and the fine resistor; the least area among
+/// passing points, else the nearest miss. A length whose coarse string alone, with the ramp
+/// terms, draws more than the VREF current's bound at some corner is not sized.
+pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
     let smallest = context
         .stems
         .first()
         .ok_or_else(|| Error::Model("no switch size to start from".into()))?
         .0
         .clone();
+    let bound = context.limits.iref_ua * (1.0 - super::IREF_MARGIN);
     let mut best: Option<Outcome> = None;
     let mut tried = Vec::new();
-    for r_f in FINE_CHOICES {
-        let outcome = size_for(context, r_f, &smallest)?;
-        tried.push(outcome.summary(context));
-        if better(&outcome, best.as_ref()) {
-            best = Some(outcome);
+    if lengths.is_empty() {
+        return Err(Error::Model("no coarse unit length to try".into()));
+    }
+    for &length in lengths {
+        let rc_unit = Unit {
+            width_nm: COARSE_WIDTH,
+            length_nm: length,
+        };
+        let mut floor: (f64, &str) = (0.0, "");
+        for corner in 0..context.corners.len() {
+            let ua = iref_floor(context, rc_unit, corner)?.value() * 1e6;
+            if ua > floor.0 {
+                floor = (ua, &context.corners[corner].name);
+            }
+        }
+        if floor.0 > bound {
+            tried.push(format!(
+                "R_C {:.0} ohm ({} nm): not sized, the coarse string and the ramp terms draw at least {:.1} uA at {} against {:.1} uA",
+                2.0 * context.nominal_ohms(rc_unit).value(),
+                length,
+                floor.0,
+                floor.1,
+                bound
+            ));
+            continue;
+        }
+        for r_f in FINE_CHOICES {
+            let outcome = size_for(context, rc_unit, r_f, &smallest)?;
+            tried.push(outcome.summary(context));
+            if better(&outcome, best.as_ref()) {
+                best = Some(outcome);
+            }
         }
     }
-    let mut best = best.ok_or_else(|| Error::Model("no fine resistor to try".into()))?;
+    let mut best = best.ok_or_else(|| Error::Model("no coarse unit passes the VREF current's floor".into()))?;
     best.tried = tried;
     Ok(best)
 }
