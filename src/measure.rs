@@ -213,14 +213,59 @@ pub fn carry_figures(path: &Path, each: bool) -> Result<Figures, Error> {
 pub struct Step {
     pub from: usize,
     pub to: usize,
-    pub edge: f64, // s, the 50 % point of the input edge
-    pub final_volts: f64,
+    pub edge: f64,        // s, the 50 % point of the input edge
+    pub start_volts: f64, // operating point of the from code
+    pub final_volts: f64, // operating point of the to code
     pub lsb: f64,
 }
 
 impl Step {
     pub fn wave(&self, dir: &Path) -> PathBuf {
         dir.join(format!("settle_{}_{}.dat", self.from, self.to))
+    }
+
+    /// Settling of the step's wave into half an LSB about the to code's operating point.
+    /// The wave must also start within half an LSB of the from code's operating point, and the
+    /// two points must lie half an LSB apart, so that a flat or stopped wave fails rather than
+    /// reading 0 ns. The swing is not held to |to - from| LSB, because a faulty copy with a
+    /// large DNL must still be measured.
+    pub fn settling(&self, wave: &[(f64, f64)]) -> Result<f64, Error> {
+        let band = 0.5 * self.lsb;
+        let named =
+            |reason: String| Error::Model(format!("step {} to {}: {reason}", self.from, self.to));
+
+        let apart = (self.final_volts - self.start_volts).abs();
+        if !(apart >= band) {
+            return Err(named(format!(
+                "the operating points of codes {} and {} lie {:.3} LSB apart, less than 0.5 LSB",
+                self.from,
+                self.to,
+                apart / self.lsb
+            )));
+        }
+
+        let &(t_first, v_first) = wave
+            .first()
+            .ok_or_else(|| named("an empty waveform".into()))?;
+        if !(t_first < self.edge) {
+            return Err(named(format!(
+                "the first sample, at {:.3} ns, is not before the edge at {:.3} ns",
+                t_first * 1e9,
+                self.edge * 1e9
+            )));
+        }
+        if (v_first - self.start_volts).abs() > band {
+            return Err(named(format!(
+                "OUT starts {:.3} LSB from the operating point of code {}",
+                (v_first - self.start_volts) / self.lsb,
+                self.from
+            )));
+        }
+
+        settling(wave, self.edge, self.final_volts, band).map_err(|e| match e {
+            Error::Model(reason) => named(reason),
+            other => other,
+        })
     }
 }
 
@@ -260,16 +305,17 @@ pub fn settling(wave: &[(f64, f64)], edge: f64, target: f64, band: f64) -> Resul
 pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures, Error> {
     let list = dir.join("settle.txt");
     let mut steps = Vec::new();
-    for (line, v) in read_columns(&list, 5)? {
-        if !(v[4] > 0.0) {
-            return Err(input(&list, line, format!("LSB of {} V", v[4])));
+    for (line, v) in read_columns(&list, 6)? {
+        if !(v[5] > 0.0) {
+            return Err(input(&list, line, format!("LSB of {} V", v[5])));
         }
         steps.push(Step {
             from: code_of(&list, line, v[0])?,
             to: code_of(&list, line, v[1])?,
             edge: v[2],
-            final_volts: v[3],
-            lsb: v[4],
+            start_volts: v[3],
+            final_volts: v[4],
+            lsb: v[5],
         });
     }
     for (from, to) in expected {
@@ -303,8 +349,10 @@ pub fn settle_figures(dir: &Path, expected: &[(usize, usize)]) -> Result<Figures
             .into_iter()
             .map(|(_, v)| (v[0], v[1]))
             .collect();
-        let t = settling(&wave, step.edge, step.final_volts, 0.5 * step.lsb)
-            .map_err(|e| input(&path, 0, e.to_string()))?;
+        let t = step.settling(&wave).map_err(|e| match e {
+            Error::Model(reason) => input(&path, 0, reason),
+            other => other,
+        })?;
         let ns = t * 1e9;
         figures.push((format!("t_{}_{}_ns", step.from, step.to), ns));
         worst = Some(worst.map_or(ns, |w: f64| w.max(ns)));

@@ -30,12 +30,12 @@ let k = 0
 let a = 0
 let b = 0
 
-* The final values and the LSB come from operating points at the tolerance of the static deck.
+* The start and final values and the LSB come from operating points at the tolerance of the static deck.
 option reltol=1e-7
 op
 let supply = v(vdd)
 set level = "$&supply"
-echo "* from, to, 50 % point of the edge in s, final OUT in V, LSB in V" > settle.txt
+echo "* from, to, 50 % point of the edge in s, OUT at the from code in V, OUT at the to code in V, LSB in V" > settle.txt
 
 * CODES 0 AND 255
 foreach code 0 255
@@ -61,8 +61,20 @@ while n < 12
   set from = "$&from"
   set to = "$&to"
 
-  * FINAL VALUE
+  * START VALUE
   option reltol=1e-7
+  let k = 0
+  while k < 8
+    let a = $level * (floor($from / 2^k) - 2 * floor($from / 2^(k + 1)))
+    set source = "vd$&k"
+    alter @{$source}[pwl] = [ 0 $&a 1n $&a ]
+    let k = k + 1
+  end
+  op
+  let vout = v(out)
+  set start = "$&vout"
+
+  * FINAL VALUE
   let k = 0
   while k < 8
     let b = $level * (floor($to / 2^k) - 2 * floor($to / 2^(k + 1)))
@@ -86,7 +98,7 @@ while n < 12
   end
   tran 0.2n 500n 0 1n
   wrdata settle_{$from}_{$to}.dat v(out)
-  echo "$from $to 5.5e-9 $final $lsb" >> settle.txt
+  echo "$from $to 5.5e-9 $start $final $lsb" >> settle.txt
   let n = n + 1
 end
 .endc

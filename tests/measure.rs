@@ -237,10 +237,10 @@ fn settling_of_a_single_pole() {
 
     // (from, to, tau)
     let steps = [(64, 192, 2e-9), (192, 64, 3e-9)];
-    let mut list = String::from("* from to edge_s final_v lsb_v\n");
+    let mut list = String::from("* from to edge_s start_v final_v lsb_v\n");
     for (from, to, tau) in steps {
         let (start, target) = (from as f64 * lsb, to as f64 * lsb);
-        writeln!(list, "{from} {to} {edge} {target} {lsb}").unwrap();
+        writeln!(list, "{from} {to} {edge} {start} {target} {lsb}").unwrap();
         std::fs::write(
             dir.join(format!("settle_{from}_{to}.dat")),
             exponential(start, target, edge, tau, end),
@@ -268,10 +268,10 @@ fn settling_of_a_single_pole() {
 fn settle_list(test: &str, steps: &[(usize, usize)]) -> PathBuf {
     let dir = scratch(test);
     let lsb = 1.2 / 256.0;
-    let mut list = String::from("* from to edge_s final_v lsb_v\n");
+    let mut list = String::from("* from to edge_s start_v final_v lsb_v\n");
     for &(from, to) in steps {
         let (start, target) = (from as f64 * lsb, to as f64 * lsb);
-        writeln!(list, "{from} {to} 5e-9 {target} {lsb}").unwrap();
+        writeln!(list, "{from} {to} 5e-9 {start} {target} {lsb}").unwrap();
         std::fs::write(
             dir.join(format!("settle_{from}_{to}.dat")),
             exponential(start, target, 5e-9, 4e-9, 100e-9),
@@ -335,6 +335,238 @@ fn settling_refuses_bad_waves() {
         measure::settling(&[(0.0, 0.0), (0.0, 1.0)], 0.0, 1.0, band),
         Err(Error::Model(_))
     ));
+}
+
+// SETTLING, AGAINST BOTH OPERATING POINTS
+
+const LSB: f64 = 1.2 / 256.0;
+
+/// One step `from` to `to` with its two operating points and its wave, measured as the deck's
+/// only step.
+fn one_step(
+    test: &str,
+    (from, to): (usize, usize),
+    points: (f64, f64),
+    wave: String,
+) -> Result<Figures, Error> {
+    let dir = scratch(test);
+    let (start, target) = points;
+    let list = format!(
+        "* from to edge_s start_v final_v lsb_v\n{from} {to} 5.5e-9 {start} {target} {LSB}\n"
+    );
+    std::fs::write(dir.join("settle.txt"), list).unwrap();
+    std::fs::write(dir.join(format!("settle_{from}_{to}.dat")), wave).unwrap();
+    measure::settle_figures(&dir, &[(from, to)])
+}
+
+fn refusal(result: Result<Figures, Error>) -> String {
+    match result {
+        Ok(figures) => panic!("measured {figures:?}"),
+        Err(e) => e.to_string(),
+    }
+}
+
+#[test]
+fn settle_refuses_a_flat_wave() {
+    let (start, target) = (0.0, 136.0 * LSB);
+
+    // flat at the final value, as when the code's alter did not take
+    let flat = exponential(target, target, 5.5e-9, 4e-9, 100e-9);
+    let message = refusal(one_step("flat_at_final", (0, 136), (start, target), flat));
+    assert!(
+        message
+            .contains("step 0 to 136: OUT starts 136.000 LSB from the operating point of code 0"),
+        "{message}"
+    );
+
+    let flat = exponential(start, start, 5.5e-9, 4e-9, 100e-9);
+    let message = refusal(one_step("flat_at_start", (0, 136), (start, target), flat));
+    assert!(
+        message.contains(
+            "step 0 to 136: OUT is -637.500 mV from its final value at the end of the run"
+        ),
+        "{message}"
+    );
+}
+
+#[test]
+fn settle_refuses_a_wave_of_the_wrong_sense() {
+    let (start, target) = (255.0 * LSB, 119.0 * LSB);
+    let wave = exponential(target, start, 5.5e-9, 4e-9, 100e-9);
+    let message = refusal(one_step("wrong_sense", (255, 119), (start, target), wave));
+    assert!(
+        message.contains(
+            "step 255 to 119: OUT starts -136.000 LSB from the operating point of code 255"
+        ),
+        "{message}"
+    );
+}
+
+#[test]
+fn settle_refuses_a_wave_that_stops_half_way() {
+    let (start, target) = (0.0, 136.0 * LSB);
+    let wave = exponential(start, 68.0 * LSB, 5.5e-9, 4e-9, 100e-9);
+    let message = refusal(one_step("half_way", (0, 136), (start, target), wave));
+    assert!(
+        message.contains(
+            "step 0 to 136: OUT is -318.750 mV from its final value at the end of the run"
+        ),
+        "{message}"
+    );
+}
+
+#[test]
+fn settle_refuses_operating_points_closer_than_half_an_lsb() {
+    let start = 127.0 * LSB;
+    let target = start + 0.49 * LSB;
+    let wave = exponential(start, target, 5.5e-9, 4e-9, 100e-9);
+    let message = refusal(one_step("points_049", (127, 128), (start, target), wave));
+    assert!(
+        message.contains("step 127 to 128: the operating points of codes 127 and 128 lie 0.490 LSB apart, less than 0.5 LSB"),
+        "{message}"
+    );
+
+    // 0.51 LSB apart is measured, rising and falling
+    for (test, apart) in [("points_051_up", 0.51), ("points_051_down", -0.51)] {
+        let target = start + apart * LSB;
+        let wave = exponential(start, target, 5.5e-9, 4e-9, 100e-9);
+        let figures = one_step(test, (127, 128), (start, target), wave).unwrap();
+        let expected = 4.0 * (0.51f64 / 0.5).ln();
+        let got = figure(&figures, "t_127_128_ns");
+        assert!(
+            (got - expected).abs() < 0.02,
+            "{test}: {got} ns against {expected} ns"
+        );
+    }
+    let target = start - 0.49 * LSB;
+    let wave = exponential(start, target, 5.5e-9, 4e-9, 100e-9);
+    let message = refusal(one_step(
+        "points_049_down",
+        (127, 128),
+        (start, target),
+        wave,
+    ));
+    assert!(message.contains("lie 0.490 LSB apart"), "{message}");
+}
+
+#[test]
+fn settle_holds_the_start_to_half_an_lsb() {
+    let (start, target) = (0.0, 136.0 * LSB);
+    for offset in [0.49, -0.49] {
+        let wave = exponential(start + offset * LSB, target, 5.5e-9, 4e-9, 150e-9);
+        let test = format!("start_{offset}");
+        let figures = one_step(&test, (0, 136), (start, target), wave).unwrap();
+        let expected = 4.0 * ((136.0 - offset) / 0.5f64).ln();
+        let got = figure(&figures, "t_0_136_ns");
+        assert!(
+            (got / expected - 1.0).abs() < 0.01,
+            "{test}: {got} ns against {expected} ns"
+        );
+    }
+    for (offset, says) in [
+        (0.51, "OUT starts 0.510 LSB"),
+        (-0.51, "OUT starts -0.510 LSB"),
+    ] {
+        let wave = exponential(start + offset * LSB, target, 5.5e-9, 4e-9, 150e-9);
+        let message = refusal(one_step(
+            &format!("start_{offset}"),
+            (0, 136),
+            (start, target),
+            wave,
+        ));
+        assert!(
+            message.contains(&format!(
+                "step 0 to 136: {says} from the operating point of code 0"
+            )),
+            "{message}"
+        );
+    }
+}
+
+#[test]
+fn settle_holds_the_end_to_half_an_lsb() {
+    let (start, target) = (255.0 * LSB, 119.0 * LSB);
+    for offset in [0.49, -0.49] {
+        let wave = exponential(start, target + offset * LSB, 5.5e-9, 4e-9, 150e-9);
+        let test = format!("end_{offset}");
+        one_step(&test, (255, 119), (start, target), wave).unwrap();
+    }
+    for offset in [0.51, -0.51] {
+        let wave = exponential(start, target + offset * LSB, 5.5e-9, 4e-9, 150e-9);
+        let message = refusal(one_step(
+            &format!("end_{offset}"),
+            (255, 119),
+            (start, target),
+            wave,
+        ));
+        assert!(message.contains("step 255 to 119: OUT is"), "{message}");
+        assert!(
+            message.contains("from its final value at the end of the run"),
+            "{message}"
+        );
+    }
+}
+
+#[test]
+fn settle_measures_a_step_far_from_its_codes_distance() {
+    // 127 to 128 with a DNL of 1.8 LSB, as the quarter-width switches read
+    let start = 127.0 * LSB;
+    let target = start + 2.8 * LSB;
+    let wave = exponential(start, target, 5.5e-9, 4e-9, 100e-9);
+    let figures = one_step("dnl_18", (127, 128), (start, target), wave).unwrap();
+    let expected = 4.0 * (2.8f64 / 0.5).ln();
+    let got = figure(&figures, "t_127_128_ns");
+    assert!(
+        (got / expected - 1.0).abs() < 0.01,
+        "{got} ns against {expected} ns"
+    );
+}
+
+#[test]
+fn settle_needs_a_sample_before_the_edge() {
+    let (start, target) = (0.0, 136.0 * LSB);
+    let wave: String = exponential(start, target, 5.5e-9, 4e-9, 100e-9)
+        .lines()
+        .filter(|line| {
+            line.starts_with('*')
+                || line
+                    .split_whitespace()
+                    .next()
+                    .unwrap()
+                    .parse::<f64>()
+                    .unwrap()
+                    >= 6e-9
+        })
+        .map(|line| format!("{line}\n"))
+        .collect();
+    let message = refusal(one_step("late_start", (0, 136), (start, target), wave));
+    assert!(
+        message.contains(
+            "step 0 to 136: the first sample, at 6.000 ns, is not before the edge at 5.500 ns"
+        ),
+        "{message}"
+    );
+}
+
+#[test]
+fn settle_refuses_a_five_column_list() {
+    let dir = scratch("five_columns");
+    let (start, target) = (0.0, 136.0 * LSB);
+    std::fs::write(
+        dir.join("settle.txt"),
+        format!("* from, to, 50 % point of the edge in s, final OUT in V, LSB in V\n0 136 5.5e-9 {target} {LSB}\n"),
+    )
+    .unwrap();
+    std::fs::write(
+        dir.join("settle_0_136.dat"),
+        exponential(start, target, 5.5e-9, 4e-9, 100e-9),
+    )
+    .unwrap();
+    let message = refusal(measure::settle_figures(&dir, &[(0, 136)]));
+    assert!(
+        message.contains("settle.txt:2: 5 values where 6 belong"),
+        "{message}"
+    );
 }
 
 // FAILURES
@@ -483,10 +715,10 @@ fn settle_names_unequal_steps_in_both_orders() {
     ] {
         let dir = scratch(test);
         let lsb = 1.2 / 256.0;
-        let mut list = String::from("* from to edge_s final_v lsb_v\n");
+        let mut list = String::from("* from to edge_s start_v final_v lsb_v\n");
         for (from, to, tau) in steps {
             let (start, target) = (from as f64 * lsb, to as f64 * lsb);
-            writeln!(list, "{from} {to} 5e-9 {target} {lsb}").unwrap();
+            writeln!(list, "{from} {to} 5e-9 {start} {target} {lsb}").unwrap();
             std::fs::write(
                 dir.join(format!("settle_{from}_{to}.dat")),
                 exponential(start, target, 5e-9, tau, 150e-9),
