@@ -11,7 +11,7 @@ Decks
 - ``static`` visits all 256 codes in one DC sweep in Gray order at reltol = 1e-7 and writes OUT to ``static.dat``. The flipping bit passes through seven points near the logic threshold, because ngspice finds no Newton solution of the PSP103 gates across a whole step and would fall back to gmin stepping at every code. ``bohtap measure static`` fits the end points and prints INL, DNL and monotonicity.
 - ``carry`` runs the same way over codes 0, 255 and each 16k−1 and 16k, and ``bohtap measure carry`` prints the worst of the 15 major-carry steps.
 - ``noise`` runs ``.noise`` at codes 128, 119, 120, 135 and 136 and prints the worst density at 1 kHz.
-- ``settle`` drives the 12 steps of the specification with 1 ns edges from VDD-level sources. The final value of each step and the LSB come from operating points at reltol = 1e-7 at the same corner, and ``bohtap measure settle`` takes the last time OUT leaves ±0.5 LSB of it, from the 50 % point of the edge. The measure refuses a list that lacks one of the 12 steps.
+- ``settle`` drives the 12 steps of the specification with 1 ns edges from VDD-level sources. The start and final values of each step and the LSB come from operating points at reltol = 1e-7 at the same corner, and ``bohtap measure settle`` takes the last time OUT leaves ±0.5 LSB of the final value, from the 50 % point of the edge. The measure refuses a list that lacks one of the 12 steps, a step whose two operating points lie less than 0.5 LSB apart, and a wave whose first sample (before the edge) is more than 0.5 LSB from the start value or whose last is more than 0.5 LSB from the final value, so that a flat wave cannot read 0 ns. The swing is not held to the codes' distance, because the quarter-width switches of ``switch_quarter_settle`` read a DNL of 1.8 LSB and must still be measured.
 - ``iref`` reads the current from VREFH at codes 0, 127, 128, 255 and every carry, ramps VDD from 0 V to the corner's supply in 10 µs with VREF present at codes 0, 128 and 255, and ramps VREF in 10 µs with VDD at 0 V. It prints the largest current of all of them.
 
 Every deck drives OUT into a 1 pF ``cap_cmim``, and every code reaches the switches through the decoders.

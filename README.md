@@ -20,7 +20,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make mc-summary` | `bohtap mc`, which writes `doc/monte_carlo.rst` from the samples that have run so far |
 | `bohtap measure static FILE` | prints INL, DNL and monotonicity from the OUT voltages that the static deck wrote |
 | `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote, and with `--each` the DNL of every carry (`dnl_lsb_node_K`) |
-| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote |
+| `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote, and exits non-zero on a step whose two operating points lie less than 0.5 LSB apart, or whose wave does not start within 0.5 LSB of the first and end within 0.5 LSB of the second |
 | `bohtap measure midscale FILE...` | prints the mean and sample sigma of the INL at code 128 over mismatch samples, one file of `code volts` lines a sample, endpoint fit of codes 0 and 255 |
 | `bohtap check-layout FILE` | prints our own layout rules of a string cell's GDS, one line a rule (guard ring closed around every unit and on VSS, a dummy at both ends of every row, the two units of each segment and the two end resistors point-symmetric about the array centre within 5 nm, links of equal length within 0.1 um), and the stub length of each string end; exits non-zero on a miss or a GDS it cannot read |
 | `bohtap predict --design FILE --corner NAME` | prints the model's figures for a design at one corner with VREFL at 0 V (Rout, Eq. 18 at code 136, the 15 carries by Eq. 13, the mid-scale INL sigma, noise at 100 kHz and 1 kHz, settling of 0 to 136), from `build/ron` and the specification unless `--sweep` and `--limits` say otherwise |
@@ -68,7 +68,7 @@ The decks in `tb/` are plain ngspice decks that signoff runs at every corner of 
 | `static` | all 256 codes as one DC sweep in Gray order at reltol = 1e-7, OUT written to `static.dat` | `inl_abs_max_lsb`, `dnl_abs_max_lsb`, `monotonic` (by `bohtap measure static`) |
 | `carry` | codes 0, 255 and every 16k−1 and 16k, at reltol = 1e-7 | `dnl_abs_max_lsb`, `dnl_min_lsb` (by `bohtap measure carry`) |
 | `noise` | `.noise` at codes 128, 119, 120, 135 and 136 | `vn_1k_nv`, the worst at 1 kHz |
-| `settle` | the 12 steps of the specification with 1 ns edges, the final value from an operating point at the same corner | `t_settle_ns` (by `bohtap measure settle`) |
+| `settle` | the 12 steps of the specification with 1 ns edges, the start and final values from operating points at the same corner | `t_settle_ns` (by `bohtap measure settle`) |
 | `iref` | the codes 0, 127, 128, 255 and every carry, VDD ramped from 0 V in 10 µs with VREF present at codes 0, 128 and 255, and VREF ramped in 10 µs with VDD at 0 V | `iref_max_ua` |
 
 INL and DNL use an endpoint fit. Settling runs from the 50 % point of the input edge to the last time OUT leaves ±0.5 LSB of the final value.
