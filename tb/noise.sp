@@ -20,10 +20,20 @@ VD0 D0 0 dc 0
 .control
 * Figures that must outlive an analysis are kept in shell variables, because each analysis opens a new plot.
 op
-let supply = v(vdd)
-set level = "$&supply"
-set worst = 0
+set fine = 0
+if abs(v(vdd)) lt 1e9
+  let supply = v(vdd)
+  set level = "$&supply"
+  set fine = 1
+end
+if $fine = 0
+  echo "error: the operating point gave no VDD"
+  quit 1
+end
 
+* A comparison with NaN is false and a noise analysis that fails leaves the last plot in place, so
+* each analysis starts from no plot, and the run stops unless every code gives a finite density.
+set first = 1
 foreach code 128 119 120 135 136
   let k = 0
   while k < 8
@@ -32,9 +42,24 @@ foreach code 128 119 120 135 136
     alter vd$&kk dc = $&bit
     let k = k + 1
   end
+  destroy all
   noise v(out) vrefh lin 1 1k 1k
-  let value = onoise_spectrum * 1e9
+  set fine = 0
+  if length(onoise_spectrum) = 1
+    let value = onoise_spectrum * 1e9
+    if abs(value) lt 1e9
+      set fine = 1
+    end
+  end
+  if $fine = 0
+    echo "error: the noise analysis at code $code gave no finite density"
+    quit 1
+  end
   echo "code $code: $&value nV/rtHz at 1 kHz"
+  if $first = 1
+    set worst = "$&value"
+    set first = 0
+  end
   let largest = $worst
   if value > largest
     set worst = "$&value"
