@@ -16,6 +16,9 @@ Decks
 
 Every deck drives OUT into a 1 pF ``cap_cmim``, and every code reaches the switches through the decoders.
 
+``noise`` and ``iref`` print no figure when a run is broken. They stop with an ``error:`` line and exit status 1 when an analysis gives no result, a sweep or ramp ends short, or a density or current is not finite. Each starts its worst from the first value that it reads, because ngspice takes every comparison with NaN as false.
+The agreement suite runs both decks at ``tt`` on a stand-in ``dac8`` of three rppd resistors, with planted NaN, failed analyses and unequal values (``tests/agreement/test_decks.py``).
+
 Figures against the predictions
 -------------------------------
 
