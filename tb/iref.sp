@@ -32,10 +32,20 @@ BD7 D7 0 V = v(vdd) * level(v(sweep), 7)
 .control
 set numdgt = 12
 op
-let supply = v(vdd)
-let reference = v(vrefh)
-set vdd = "$&supply"
-set vref = "$&reference"
+set fine = 0
+if abs(v(vdd)) lt 1e9
+  if abs(v(vrefh)) lt 1e9
+    let supply = v(vdd)
+    let reference = v(vrefh)
+    set vdd = "$&supply"
+    set vref = "$&reference"
+    set fine = 1
+  end
+end
+if $fine = 0
+  echo "error: the operating point gave no VDD or VREF"
+  quit 1
+end
 
 * A comparison with NaN is false and an analysis that fails leaves the last plot in place, so
 * every analysis starts from no plot, and the run stops unless each check below is met.

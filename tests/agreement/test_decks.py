@@ -67,6 +67,7 @@ STOPS = [
     ("noise_all_nan", "error: the noise analysis at code 128 gave no finite density"),
     ("noise_failed_analysis", "error: the noise analysis at code 120 gave no finite density"),
     ("noise_no_operating_point", "error: the operating point gave no VDD"),
+    ("iref_no_operating_point", "error: the operating point gave no VDD or VREF"),
     ("iref_code_nan", SWEEP_STOPS),
     ("iref_all_nan", SWEEP_STOPS),
     ("iref_short_sweep", SWEEP_STOPS),
