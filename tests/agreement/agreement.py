@@ -14,6 +14,8 @@ LIMITS = ROOT / "signoff" / "dac8.limits.toml"
 SWEEP = ROOT / "build" / "ron"
 KIT = "ihp-sg13g2"
 PATCHES = ROOT / "tests" / "agreement" / "patches"
+FAULTS = ROOT / "tests" / "faults"
+TREE = ROOT / "tests" / "cases" / "design" / "tree.toml"
 
 DESIGNS = {
     "dac8": ROOT / "design" / "dac8.toml",
@@ -192,10 +194,10 @@ def assemble(deck, head, netlist):
     return "\n".join([lines[0], head.rstrip("\n"), f'.include "{netlist}"', *lines[1:]]) + "\n"
 
 
-def netlist(design, out):
+def netlist(design, out, binary=None):
     if out.exists():
         shutil.rmtree(out)
-    command([bohtap(), "netlist", "--design", design, "--out", out])
+    command([binary or bohtap(), "netlist", "--design", design, "--out", out])
     path = out / "dac8.spice"
     if not path.is_file():
         raise Failure(f"bohtap netlist wrote no {path}")
@@ -314,3 +316,11 @@ def settle(model, measured, corner):
         figure(measured, "t_0_136_ns", "measure settle"),
         SETTLE_TOLERANCE,
     )
+
+
+def monotonic(measured, source):
+    """The flag of `bohtap measure static`, which must read exactly 0 or 1."""
+    value = figure(measured, "monotonic", source)
+    if value not in (0.0, 1.0):
+        raise Failure(f"{source}: monotonic = {value:g}, neither 0 nor 1")
+    return value == 1.0

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import agreement as a
-from agreement import DESIGNS, PATCHES, SEEDS, SETTLE_CORNERS
+from agreement import DESIGNS, FAULTS, PATCHES, SEEDS, SETTLE_CORNERS, TREE
 
 
 def workers():
@@ -34,15 +34,23 @@ class Suite:
         self.builder = ThreadPoolExecutor(1, thread_name_prefix="cargo")
         self.runs = {}
         self.builds = {}
+        self.faults = {}
         self.predictions = {}
         self.measured = {}
         self.lock = threading.Lock()
         self.comparisons = []
 
+        # FAULT BUILDS
+        # tree_swap is built first, because a static run waits for its binary.
+        self.faults["tree_swap"] = self.builder.submit(self.build, FAULTS / "tree_swap.patch", "faults")
+
         # RUNS
-        # The longest runs go first, so that the short ones fill the other workers around them.
+        # The longest runs go first, so that the short ones fill the other workers around them. The run of
+        # tree_swap follows the two settle runs, so that with two workers its build is done when it starts.
+        self.runs["static_tree"] = self.pool.submit(self.static, "tree", TREE)
         for corner in SETTLE_CORNERS:
             self.runs[f"settle_{corner}"] = self.pool.submit(self.settle, corner)
+        self.runs["static_tree_swap"] = self.pool.submit(self.static, "tree_swap", TREE, self.faults["tree_swap"])
         for name in DESIGNS:
             self.runs[f"carry_{name}"] = self.pool.submit(self.carry, name)
         self.runs["rout"] = self.pool.submit(self.points, "rout")
@@ -65,6 +73,14 @@ class Suite:
         folder = self.folder(f"settle_{corner}")
         a.simulate(folder, a.ROOT / "tb" / "settle.sp", self.corners[corner], self.design)
         return self.measure(["settle", folder], f"settle at {corner}")
+
+    def static(self, name, design, build=None):
+        # A fault's netlist is written by its patched copy, because the patch changes what bohtap netlist writes.
+        binary = None if build is None else build.result()
+        cells = a.netlist(design, a.BUILD / "netlists" / name, binary)
+        folder = self.folder(f"static_{name}")
+        a.simulate(folder, a.ROOT / "tb" / "static.sp", self.corners["tt"], cells)
+        return self.measure(["static", folder / "static.dat"], f"static on {name}")
 
     def carry(self, design):
         folder = self.folder(f"carry_{design}")
@@ -113,8 +129,8 @@ class Suite:
             raise found
         return found
 
-    def build(self, patch):
-        return a.patched_copy(patch, a.BUILD / "patched" / patch.stem, a.BUILD / "target")
+    def build(self, patch, group="patched"):
+        return a.patched_copy(patch, a.BUILD / group / patch.stem, a.BUILD / "target")
 
     def patched(self, name):
         if name not in self.builds:

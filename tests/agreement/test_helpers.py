@@ -196,3 +196,25 @@ def test_a_patch_that_does_not_apply_fails():
     with pytest.raises(a.Failure, match="patch -p1"):
         a.patched_copy(CASES / "stale.patch", SCRATCH / "stale", SCRATCH / "target")
     assert not (SCRATCH / "stale" / "bohtap").exists()
+
+
+# MONOTONICITY
+def test_monotonic_reads_the_flag():
+    assert a.monotonic({"monotonic": 1.0, "dnl_abs_max_lsb": 0.25}, "static")
+    assert not a.monotonic({"monotonic": 0.0, "dnl_abs_max_lsb": 2.02}, "static")
+
+
+@pytest.mark.parametrize("value", [0.5, 1.000001, -0.000001, 2.0, -1.0])
+def test_monotonic_other_than_0_or_1_fails(value):
+    with pytest.raises(a.Failure, match="neither 0 nor 1"):
+        a.monotonic({"monotonic": value}, "static")
+
+
+def test_monotonic_missing_fails():
+    with pytest.raises(a.Failure, match="no figure monotonic"):
+        a.monotonic({"inl_abs_max_lsb": 0.16, "dnl_abs_max_lsb": 0.25}, "static")
+
+
+def test_garbled_static_figures_fail():
+    with pytest.raises(a.Failure, match="not a number"):
+        a.monotonic(read("static_word.txt"), "static")
