@@ -34,6 +34,9 @@ The run fails when ngspice exits non-zero, when its log holds an error line, or 
    * - ``tb/settle.sp``
      - 2, ``tt`` and ``ss_hot``
      - ``t_0_136_ns`` by ``bohtap measure settle``
+   * - ``tb/static.sp``
+     - 2, on ``tests/cases/design/tree.toml`` as built and with the fault ``tree_swap``
+     - ``monotonic`` by ``bohtap measure static``
 
 The Rout deck reads the resistance at 1 Hz, where the 1 pF load is about 160 GΩ.
 
@@ -226,9 +229,18 @@ A patch test passes only when the copy's prediction fails a comparison that the 
 The doubled flicker term passes at code 136, where the flicker is a smaller share of the noise than at code 128.
 On the design itself R_LE cancels the switch term, so ``ron_once`` can only be caught on the copies.
 
+The tree select
+---------------
+
+The fault ``tree_swap`` of ``tests/faults/`` exchanges D0 and D1 where the fine select receives them. Signoff runs it on the sized design, which has the decoded select, so the suite also runs it on the tree copy ``tests/cases/design/tree.toml``.
+The patch changes the netlist writer, so the suite builds a patched copy in ``build/agreement/faults/tree_swap`` and writes the copy's netlist with that copy's ``bohtap netlist``.
+``test_tree_swap_breaks_monotonicity_of_the_tree`` expects ``monotonic = 1`` from ``static`` at ``tt`` without the patch and ``monotonic = 0`` with it, and fails on a flag that is missing or other than 0 or 1.
+It is no comparison with the model, and ``tree_swap.patch`` stays out of ``tests/agreement/patches/``, so the patch tests above do not take it up.
+The run with the patch is queued after the two settle runs, so that with two workers its build is done before it starts.
+
 Not covered
 -----------
 
-- Only ``tt`` is run, and ``ss_hot`` for settling. No comparison is made at a lifted VREFL or on a tree-select design.
+- Only ``tt`` is run, and ``ss_hot`` for settling. No comparison is made at a lifted VREFL or on a tree-select design, where only monotonicity is tested.
 - The settling comparison covers the step 0 to 136 only, although ``tb/settle.sp`` runs all 12 steps.
 - Noise is compared at codes 128 and 136 only.

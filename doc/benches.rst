@@ -170,41 +170,17 @@ The ramp at code 0 draws no load current from VREFH, because OUT falls there.
 The PMOS gate driver
 --------------------
 
-The first ``inv_ref`` had a 2/0.13 um PMOS. The ``iref`` bench then drew 151.5 µA at ``tt``, 179.5 µA at ``ff_cold`` and 199.6 µA at ``ff_hot_lv`` during the VDD ramp, all through the drivers of the two selected slices.
-The driver was simulated alone in direct ngspice runs: a DC sweep of its input from 0 V to the corner's VDD for the current through it, and a falling input into 400 fF, the gates of the largest pair of coarse switches, for the pull-up:
-
-.. list-table::
-   :header-rows: 1
-
-   * - NMOS / PMOS, um
-     - current through the driver at ``ff_hot_lv``, µA
-     - at ``ff_cold``, µA
-     - pull-up to 1.08 V at ``ss_hot``, ns
-   * - 1/0.13 and 2/0.13
-     - 54.2
-     - 30.4
-     - 1.7 (200 fF)
-   * - 1/0.5 and 0.5/0.5
-     - 11.3
-     - 10.8
-     - 24.9
-   * - 1/0.5 and 0.3/0.5
-     - 8.2
-     - 7.8
-     - 39.4
-   * - 2/1 and 0.3/1
-     - 5.4
-     - 5.6
-     - 75.5
-
-The driver is now 1/0.5 um and 0.3/0.5 um, one channel length for both devices as the pair cell draws them.
-Its slower pull-up only delays the turn-off of the old switch. In direct runs of the settle deck with the steps 0→136, 255→119, 127→128 and 0→255 at ``ss_hot`` and ``ss_cold_rc``, no step became slower by more than 0.2 ns, and 127→128 at ``ss_hot`` became 9 ns faster (20.6 ns against 30.0 ns). The pull-down, which turns a switch on, takes 1 to 5 ns.
+``inv_ref`` is 1/0.5 um NMOS and 0.3/0.5 um PMOS, one channel length for both devices as the pair cell draws them.
+While VDD passes mid-rail during the ramp of ``iref``, the input of a selected driver sits between VSS and VREFH and both devices conduct, so the weak PMOS keeps that current small.
+The first driver had a 2/0.13 um PMOS and was weakened for its through-current in the ramp.
+A slower pull-up only delays the turn-off of the old switch, and every corner meets the ``settle`` row with this driver (see the table above).
+The sizes were chosen from ngspice runs of the driver alone that no deck or test of the project repeats, so their figures are not given here.
 
 Checks by hand
 --------------
 
 - Codes 0 and 255 give an LSB of 4688.6 µV at ``tt``. The string current of 100.4 µA through 16·R_C = 11 966 Ω, less the fine string across one segment, gives 1.2 V / 11 956 Ω = 100.4 µA, and the bench reads 100.38 µA at a code.
-- The noise at code 136 at ``tt`` is 19.86 nV/√Hz. The thermal noise of the model's Rout there, about 20 kΩ, is √(4kT·R) = 18.2 nV/√Hz, and the rest is the flicker of the rppd units at 1 kHz.
+- The noise at code 136 at ``tt`` is 19.86 nV/√Hz at 1 kHz. Rout there is 18 517 Ω in ngspice (18 514 Ω by the model), so its thermal noise √(4kT·R) at 27 °C is 17.52 nV/√Hz. The rest, √(19.86² − 17.52²) = 9.35 nV/√Hz, is the flicker of the rppd units. The noise and the two Rout figures are those of ``test_noise`` and ``test_rout`` in the agreement suite's run given in Agreement of the model with ngspice, Results, and its run of 2026-12-25 at commit efc2c02 reads the same.
 - Settling at ``ss_cold_rc`` is 176.4 ns against the distributed RC model's 175.8 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
 
 Faults
@@ -232,8 +208,12 @@ Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of the 
      - 344.3 ns at ``ss_cold_rc``, outside at that corner only (99 to 344 ns)
 
 The quarter-width switches load the nodes less, and they miss the settling limit only at ``ss_cold_rc``.
-Eq. 13 gives about −0.67 LSB for the shorted end resistors, taking Ron as 200 Ω, against −0.705 LSB at ``tt`` (a direct run).
-On the tree copy ``tests/cases/design/tree.toml`` a direct run of ``static`` at ``tt`` is monotonic without ``tree_swap`` and not with it (DNL 2.02 LSB), so the patch acts in both select styles. That run is not part of signoff.
+Eq. 13 gives about −0.67 LSB for the shorted end resistors, taking Ron as 200 Ω.
+The netlist of ``rle_short`` is the one that the agreement suite simulates for its copy ``rle_zero``, whose fine string also ends in 1 mΩ links. The two differ only in an ``rle`` subcircuit that nothing places.
+The suite's ``carry`` run of that copy at ``tt`` reads −0.705 LSB at node 8, against −0.717 LSB from ``bohtap predict`` (``test_carry``).
+On the tree copy ``tests/cases/design/tree.toml`` the suite runs ``static`` at ``tt`` with and without ``tree_swap`` (``test_tree_swap_breaks_monotonicity_of_the_tree``).
+The copy reads monotonic 1 (INL 0.162 LSB) without the patch and 0 (DNL 2.02 LSB at code 122) with it, so the patch acts in both select styles.
+These figures come from ``AGREEMENT_WORKERS=2 pytest tests/agreement`` of 2026-12-25 at commit efc2c02. The test runs in ``make test`` and not in signoff.
 
 Run count and time
 ------------------
