@@ -37,8 +37,10 @@ $(VENV)/installed: Makefile
 	$(VENV)/bin/pip install --quiet --no-cache-dir $(PYTHON_PACKAGES)
 	echo $(PYTHON_PACKAGES) > $@
 
-design: ron ramp
-	$(BOHTAP) size --sweep build/ron --limits signoff/dac8.limits.toml --out design/dac8.toml
+# The ramp terms are measured on the netlist of the design in hand (make ramp), so they are not
+# made again here, where the design is about to be replaced.
+design: ron
+	$(BOHTAP) size --sweep build/ron --ramps build/ramp --limits signoff/dac8.limits.toml --out design/dac8.toml
 
 signoff: all
 	signoff run signoff/dac8.toml

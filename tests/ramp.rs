@@ -293,8 +293,8 @@ fn sizer_stops_without_ramp_terms() {
 
 #[test]
 fn iref_floor_by_hand() {
-    // ss_cold: VREF 1.2 V, VREFL up to 50 mV, the coarse string of 32 units at res_bcs and -40 C,
-    // and the largest term, 31.728 uA at code 255.
+    // ss_cold: VREF 1.2 V over the coarse string of 32 units at res_bcs and -40 C with VREFL at
+    // 0 V, the lowest point, and the largest term, 31.728 uA at code 255.
     let context = context(&fixtures()).unwrap();
     let corner = context
         .corners
@@ -305,18 +305,20 @@ fn iref_floor_by_hand() {
     let r_unit = context.rppd[corner]
         .resistance(unit.width_nm, unit.length_nm, -40.0)
         .value();
-    let by_hand = (1.2 - 0.05) / (32.0 * r_unit) * 1e6 + 31.728;
+    let by_hand = 1.2 / (32.0 * r_unit) * 1e6 + 31.728;
     let floor = size::iref_floor(&context, unit, corner).unwrap().value() * 1e6;
     assert!((floor - by_hand).abs() < 1e-6, "{floor} against {by_hand}");
-    // about 1.15 V over 32 units of about 340 ohm each
+    // about 1.2 V over 32 units of about 340 ohm each
     assert!((130.0..150.0).contains(&floor), "{floor}");
 }
 
 #[test]
 fn search_skips_a_unit_whose_floor_misses() {
-    // The 5.5 um unit draws at least 138.7 uA at ss_cold with its ramp term, against 127.5 uA.
+    // The 5.5 um unit draws at least 143 uA at ss_cold with its ramp term, against 127.5 uA.
     let context = context(&fixtures()).unwrap();
     let message = size::search(&context, &[5500]).unwrap_err().to_string();
     assert!(message.contains("no coarse unit passes"), "{message}");
     assert!(size::search(&context, &[]).is_err());
+    let falling = size::search(&context, &[7000, 6500]).unwrap_err().to_string();
+    assert!(falling.contains("do not rise"), "{falling}");
 }

@@ -362,14 +362,15 @@ pub fn better(new: &Outcome, old: Option<&Outcome>) -> bool {
     }
 }
 
-/// Least VREF current that any switch choice can draw at `corner` with the coarse unit `unit`:
-/// the coarse string alone across the narrowest reference span, plus the largest ramp term.
+/// Least VREF current that any switch choice can draw at `corner` with the coarse unit `unit` at
+/// the lowest VREFL point: the coarse string alone, plus the largest ramp term. The check holds
+/// every VREFL point, so a unit whose floor misses the bound cannot pass.
 pub fn iref_floor(context: &Context, unit: Unit, corner: usize) -> Result<Amps, Error> {
     let c = &context.corners[corner];
     let ramps = context.ramps.as_ref().ok_or_else(|| {
         Error::Model("the sizer needs the ramp terms of the VREF current (make ramp)".into())
     })?;
-    let top = context.vrefl.iter().cloned().fold(0.0, f64::max);
+    let low = context.vrefl.iter().cloned().fold(f64::INFINITY, f64::min);
     let string = context.rppd[corner].resistance(unit.width_nm, unit.length_nm, c.temp) * 2.0
         * SEGMENTS as f64;
     let term = ramps[corner]
@@ -377,12 +378,13 @@ pub fn iref_floor(context: &Context, unit: Unit, corner: usize) -> Result<Amps, 
         .iter()
         .map(|t| t.ua())
         .fold(0.0, f64::max);
-    Ok(Amps((c.vref() - top) / string.value() + term * 1e-6))
+    Ok(Amps((c.vref() - low) / string.value() + term * 1e-6))
 }
 
-/// The whole search over the coarse unit's `lengths` (nm) and the fine resistor; the least area among
-/// passing points, else the nearest miss. A length whose coarse string alone, with the ramp
-/// terms, draws more than the VREF current's bound at some corner is not sized.
+/// The search over the coarse unit's `lengths` (nm, shortest first) and the fine resistor. A
+/// length whose coarse string alone, with the ramp terms, draws more than the VREF current's
+/// bound at some corner is not sized. The search stops at the first length where a point meets
+/// every margin and takes the least area there; else it returns the nearest miss of all.
 pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
     let smallest = context
         .stems
@@ -395,6 +397,11 @@ pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
     let mut tried = Vec::new();
     if lengths.is_empty() {
         return Err(Error::Model("no coarse unit length to try".into()));
+    }
+    if lengths.windows(2).any(|w| w[1] <= w[0]) {
+        return Err(Error::Model(format!(
+            "coarse unit lengths {lengths:?} do not rise"
+        )));
     }
     for &length in lengths {
         let rc_unit = Unit {
@@ -425,6 +432,9 @@ pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
             if better(&outcome, best.as_ref()) {
                 best = Some(outcome);
             }
+        }
+        if best.as_ref().is_some_and(|b| b.failing.is_empty()) {
+            break;
         }
     }
     let mut best = best.ok_or_else(|| Error::Model("no coarse unit passes the VREF current's floor".into()))?;
