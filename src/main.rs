@@ -239,12 +239,12 @@ fn run(cli: Cli) -> Result<(), Error> {
                 vrefl_max,
             )?
             .with_ramps(&ramps)?;
-            let lengths = if lengths.is_empty() {
+            let tried = if lengths.is_empty() {
                 size::COARSE_LENGTHS.to_vec()
             } else {
                 lengths.clone()
             };
-            let outcome = size::search(&context, &lengths)?;
+            let outcome = size::search(&context, &tried)?;
             let report = outcome.report(&context);
             print!("{report}");
             let design = outcome.design(&context, &sweep);

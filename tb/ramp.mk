@@ -29,5 +29,5 @@ $(RAMP_NETLIST): netlist
 	@mkdir -p $(@D)
 	@cmp -s build/cells/dac8.spice $@ || cp build/cells/dac8.spice $@
 
-build/ramp/%.txt: tb/iref.sp tb/header.sh $(RAMP_NETLIST) | tb/ramp.sh $(BOHTAP)
+build/ramp/%.txt: tb/iref.sp tb/header.sh tb/ramp.sh $(RAMP_NETLIST) | $(BOHTAP)
 	BOHTAP=$(BOHTAP) RAMP_LIMITS=$(RAMP_LIMITS) sh tb/ramp.sh $*

@@ -11,6 +11,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 bohtap=${BOHTAP:-$root/target/release/bohtap}
 limits=${RAMP_LIMITS:-$root/signoff/dac8.limits.toml}
 netlist=${RAMP_NETLIST:-$root/build/ramp/dac8.spice}
+design=${RAMP_DESIGN:-$root/design/dac8.toml}
 deck=$root/tb/iref.sp
 pdk_root=${PDK_ROOT:-/opt/pdk}
 kit=$pdk_root/ihp-sg13g2/libs.tech/ngspice
@@ -31,6 +32,16 @@ command -v sha256sum > /dev/null || fail "sha256sum not found"
 [ -f "$limits" ] || fail "no limits file at $limits"
 [ -f "$netlist" ] || fail "no netlist at $netlist (make ramp copies it from build/cells)"
 [ -f "$kit/.spiceinit" ] || fail "kit file $kit/.spiceinit missing"
+[ -f "$design" ] || fail "no design file at $design"
+
+# COARSE UNIT
+# The sizer does not carry the terms to a coarse unit shorter than the one they were measured on.
+coarse=$(awk '
+    /^\[/ { section = $0 }
+    section == "[rc_unit]" && $1 == "length_nm" && $2 == "=" { print $3; found++ }
+    END { if (found != 1) exit 1 }
+' "$design") || fail "no single length_nm under [rc_unit] in $design"
+case $coarse in '' | *[!0-9]*) fail "coarse unit length '$coarse' in $design is not a whole number of nm" ;; esac
 
 # CORNER
 corners=$("$bohtap" corners "$limits") || fail "bohtap corners failed"
@@ -67,7 +78,7 @@ grep -q '^iref_max_ua = ' "$run/ngspice.log" || fail "the deck printed no iref_m
 # TABLE
 # The sizer reads the table and checks its rows; the netlist's hash says which design it was measured on.
 {
-    echo "# corner=$corner netlist=$(sha256sum < "$netlist" | cut -c1-16)"
+    echo "# corner=$corner netlist=$(sha256sum < "$netlist" | cut -c1-16) coarse_nm=$coarse"
     cat "$run/ramp.txt"
 } > "$run/ramp.part"
 mv "$run/ramp.part" "$table"

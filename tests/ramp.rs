@@ -66,11 +66,12 @@ fn terms_are_the_peak_less_the_code_current() {
     let ramp = Ramp::read(&fixtures(), "ss_cold").unwrap();
     assert_eq!(ramp.terms.len(), 4);
     let top = ramp.term(Supply::Vdd, 255).unwrap();
-    assert_eq!((top.peak_ua, top.steady_ua), (143.32, 111.592));
-    assert!((top.ua() - 31.728).abs() < 1e-9, "{}", top.ua());
+    assert_eq!((top.peak_ua, top.steady_ua), (124.073, 88.7394));
+    assert!((top.ua() - 35.3336).abs() < 1e-9, "{}", top.ua());
     let vref = ramp.term(Supply::Vref, 0).unwrap();
-    assert!((vref.ua() - (118.34 - 111.592)).abs() < 1e-9);
-    assert!(ramp.netlist.len() == 16);
+    assert!((vref.ua() - (95.2108 - 88.7399)).abs() < 1e-9);
+    assert_eq!(ramp.netlist.len(), 16);
+    assert_eq!(ramp.coarse_nm, 7000);
 }
 
 #[test]
@@ -88,8 +89,18 @@ fn missing_and_garbled_tables_are_refused() {
     );
     refused(
         "no_hash",
-        |t| replace_line(t, "# corner", "# corner=ss_cold"),
+        |t| replace_line(t, "# corner", "# corner=ss_cold coarse_nm=7000"),
         "netlist hash",
+    );
+    refused(
+        "no_coarse_unit",
+        |t| replace_line(t, "# corner", "# corner=ss_cold netlist=fcd1dd6a988c4725"),
+        "no coarse unit length",
+    );
+    refused(
+        "garbled_coarse_unit",
+        |t| t.replace("coarse_nm=7000", "coarse_nm=7um"),
+        "no coarse unit length",
     );
     refused(
         "word",
@@ -150,13 +161,13 @@ fn missing_and_garbled_tables_are_refused() {
 
 #[test]
 fn peak_may_fall_short_of_its_code_by_one_percent() {
-    // The code's current at ss_cold is 111.592 uA, so 1 % short is 110.476 uA.
-    let just_inside = edited("short_inside", |t| replace_line(t, "vdd 0 ", "vdd 0 110.48"));
+    // The code's current at ss_cold is 88.7399 uA, so 1 % short is 87.8525 uA.
+    let just_inside = edited("short_inside", |t| replace_line(t, "vdd 0 ", "vdd 0 87.86"));
     let term = Ramp::read(&just_inside, "ss_cold").unwrap();
     assert!(term.term(Supply::Vdd, 0).unwrap().ua() < 0.0);
     refused(
         "short_outside",
-        |t| replace_line(t, "vdd 0 ", "vdd 0 110.47"),
+        |t| replace_line(t, "vdd 0 ", "vdd 0 87.85"),
         "lies below",
     );
 }
@@ -201,7 +212,7 @@ fn sizer_adds_the_largest_ramp_term() {
     assert_eq!(with.iref_strings_ua, bare.iref_strings_ua);
     let (supply, code, term) = with.iref_ramp.unwrap();
     assert_eq!((supply, code), (Supply::Vdd, 255));
-    assert!((term - 31.728).abs() < 1e-9);
+    assert!((term - 35.3336).abs() < 1e-9);
     // the model's current at code 255 lies within 0.1 uA of its worst code
     assert!(
         (with.iref_ua - (bare.iref_strings_ua + term)).abs() < 0.1,
@@ -215,11 +226,11 @@ fn sizer_adds_the_largest_ramp_term() {
 fn doubled_term_moves_the_current_by_that_term() {
     let with = iref_at_ss_cold(Some(&fixtures()));
     let doubled = edited("doubled", |t| {
-        replace_line(t, "vdd 255 ", &format!("vdd 255 {}", 111.592 + 2.0 * 31.728))
+        replace_line(t, "vdd 255 ", &format!("vdd 255 {}", 88.7394 + 2.0 * 35.3336))
     });
     let twice = iref_at_ss_cold(Some(&doubled));
     assert!(
-        (twice.iref_ua - with.iref_ua - 31.728).abs() < 1e-6,
+        (twice.iref_ua - with.iref_ua - 35.3336).abs() < 1e-6,
         "{} against {}",
         twice.iref_ua,
         with.iref_ua
@@ -230,7 +241,7 @@ fn doubled_term_moves_the_current_by_that_term() {
 fn largest_sum_is_taken_whichever_ramp_holds_it() {
     // The term at code 0 raised above that at code 255, and the two lines in the other order.
     let low_first = edited("low_first", |t| {
-        replace_line(t, "vdd 0 ", &format!("vdd 0 {}", 111.592 + 40.0))
+        replace_line(t, "vdd 0 ", &format!("vdd 0 {}", 88.7399 + 40.0))
     });
     let f = iref_at_ss_cold(Some(&low_first));
     assert_eq!(f.iref_ramp.map(|r| (r.0, r.1)), Some((Supply::Vdd, 0)));
@@ -294,7 +305,7 @@ fn sizer_stops_without_ramp_terms() {
 #[test]
 fn iref_floor_by_hand() {
     // ss_cold: VREF 1.2 V over the coarse string of 32 units at res_bcs and -40 C with VREFL at
-    // 0 V, the lowest point, and the largest term, 31.728 uA at code 255.
+    // 0 V, the lowest point, and the largest term, 35.3336 uA at code 255.
     let context = context(&fixtures()).unwrap();
     let corner = context
         .corners
@@ -305,7 +316,7 @@ fn iref_floor_by_hand() {
     let r_unit = context.rppd[corner]
         .resistance(unit.width_nm, unit.length_nm, -40.0)
         .value();
-    let by_hand = 1.2 / (32.0 * r_unit) * 1e6 + 31.728;
+    let by_hand = 1.2 / (32.0 * r_unit) * 1e6 + 35.3336;
     let floor = size::iref_floor(&context, unit, corner).unwrap().value() * 1e6;
     assert!((floor - by_hand).abs() < 1e-6, "{floor} against {by_hand}");
     // about 1.2 V over 32 units of about 340 ohm each
@@ -314,11 +325,38 @@ fn iref_floor_by_hand() {
 
 #[test]
 fn search_skips_a_unit_whose_floor_misses() {
-    // The 5.5 um unit draws at least 143 uA at ss_cold with its ramp term, against 127.5 uA.
-    let context = context(&fixtures()).unwrap();
-    let message = size::search(&context, &[5500]).unwrap_err().to_string();
-    assert!(message.contains("no coarse unit passes"), "{message}");
+    // The terms were measured on a 7 um unit. With the term at code 255 raised by 10 uA, the
+    // 7 um unit draws at least 88.7 + 45.3 uA at ss_cold against 127.5 uA.
+    let raised = edited("raised", |t| {
+        replace_line(t, "vdd 255 ", &format!("vdd 255 {}", 124.073 + 10.0))
+    });
+    let context = context(&raised).unwrap();
+    let message = size::search(&context, &[7000]).unwrap_err().to_string();
+    assert!(message.contains("(7000 nm): not sized, the coarse string and the ramp terms draw at least"), "{message}");
     assert!(size::search(&context, &[]).is_err());
-    let falling = size::search(&context, &[7000, 6500]).unwrap_err().to_string();
+    let falling = size::search(&context, &[7500, 7250]).unwrap_err().to_string();
     assert!(falling.contains("do not rise"), "{falling}");
+}
+
+#[test]
+fn search_skips_units_shorter_than_the_measured_one() {
+    let context = context(&fixtures()).unwrap();
+    assert_eq!(context.ramp_coarse_nm(), Some(7000));
+    let message = size::search(&context, &[6750]).unwrap_err().to_string();
+    assert!(
+        message.contains("(6750 nm): not sized, shorter than the 7000 nm unit"),
+        "{message}"
+    );
+}
+
+#[test]
+fn tables_from_two_netlists_are_refused() {
+    let other = edited("other_netlist", |t| t.replace("netlist=fcd1dd6a988c4725", "netlist=0123456789abcdef"));
+    let message = match context(&other) {
+        Err(e) => e.to_string(),
+        Ok(_) => panic!("tables of two netlists were read"),
+    };
+    assert!(message.contains("different netlists"), "{message}");
+    let shorter = edited("other_unit", |t| t.replace("coarse_nm=7000", "coarse_nm=6750"));
+    assert!(context(&shorter).is_err());
 }

@@ -157,8 +157,16 @@ fn sizer_widens_the_dead_zone_only() {
 #[test]
 fn impossible_settling_fails_with_the_row_named() {
     // The shortest coarse unit misses the VREF current with the ramp terms at ss_cold, and a
-    // static miss leaves settling unsolved, so a unit of 6.5 um is taken.
-    let context = fixture("settle_10ns.toml");
+    // static miss leaves settling unsolved, so a unit of 6.5 um is taken, with the terms of the
+    // first design, measured on a 5.5 um unit.
+    let context = Context::load(
+        &root().join("tests/cases/limits/settle_10ns.toml"),
+        &root().join("tests/cases/ron"),
+        Some(&FIXTURE_STEMS),
+    )
+    .unwrap()
+    .with_ramps(&root().join("tests/cases/ramp_first"))
+    .unwrap();
     let unit = Unit {
         width_nm: size::COARSE_WIDTH,
         length_nm: 6500,
@@ -195,7 +203,7 @@ fn impossible_settling_fails_with_the_row_named() {
             "--sweep",
             "tests/cases/ron",
             "--ramps",
-            "tests/cases/ramp",
+            "tests/cases/ramp_first",
             "--limits",
             "tests/cases/limits/settle_10ns.toml",
         ])
@@ -223,7 +231,7 @@ fn impossible_settling_fails_with_the_row_named() {
     );
     // the header and the report carry the whole command line
     let command = format!(
-        "`bohtap size --sweep tests/cases/ron --ramps tests/cases/ramp --limits tests/cases/limits/settle_10ns.toml --out {} --vrefl-max 0 --lengths 6500 --stems w2_l130,w8_l130,w32_l300`",
+        "`bohtap size --sweep tests/cases/ron --ramps tests/cases/ramp_first --limits tests/cases/limits/settle_10ns.toml --out {} --vrefl-max 0 --lengths 6500 --stems w2_l130,w8_l130,w32_l300`",
         out.display()
     );
     let header = std::fs::read_to_string(&out).unwrap();

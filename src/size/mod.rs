@@ -169,8 +169,22 @@ impl Context {
             .iter()
             .map(|c| Ramp::read(dir, &c.name))
             .collect::<Result<Vec<_>, _>>()?;
+        if let Some(other) = ramps
+            .iter()
+            .find(|r| (&r.netlist, r.coarse_nm) != (&ramps[0].netlist, ramps[0].coarse_nm))
+        {
+            return Err(Error::Model(format!(
+                "the ramp terms of {} and {} come from different netlists",
+                ramps[0].corner, other.corner
+            )));
+        }
         self.ramps = Some(ramps);
         Ok(self)
+    }
+
+    /// Length of the coarse unit whose netlist gave the ramp terms, nm.
+    pub fn ramp_coarse_nm(&self) -> Option<i32> {
+        self.ramps.as_ref().and_then(|r| r.first()).map(|r| r.coarse_nm)
     }
 
     pub(crate) fn table(&self, corner: usize, stem: &str) -> &SwitchTable {

@@ -36,6 +36,7 @@ impl Term {
 pub struct Ramp {
     pub corner: String,
     pub netlist: String, // leading hex digits of the netlist's sha256
+    pub coarse_nm: i32,  // length of the coarse unit of that netlist
     pub terms: Vec<Term>,
 }
 
@@ -70,6 +71,7 @@ impl Ramp {
             .ok_or_else(|| input(&path, 0, "an empty table"))?;
         let mut found_corner = None;
         let mut netlist = None;
+        let mut coarse = None;
         for word in first
             .strip_prefix('#')
             .ok_or_else(|| input(&path, 1, "no '# corner=... netlist=...' header"))?
@@ -78,6 +80,7 @@ impl Ramp {
             match word.split_once('=') {
                 Some(("corner", value)) => found_corner = Some(value),
                 Some(("netlist", value)) => netlist = Some(value),
+                Some(("coarse_nm", value)) => coarse = Some(value),
                 _ => return Err(input(&path, 1, format!("unknown header word '{word}'"))),
             }
         }
@@ -92,6 +95,10 @@ impl Ramp {
             .filter(|n| !n.is_empty() && n.chars().all(|c| c.is_ascii_hexdigit()))
             .ok_or_else(|| input(&path, 1, "no netlist hash in the header"))?
             .to_string();
+        let coarse_nm: i32 = coarse
+            .and_then(|c| c.parse().ok())
+            .filter(|c| *c > 0)
+            .ok_or_else(|| input(&path, 1, "no coarse unit length in the header"))?;
 
         // ROWS
         let mut codes: Vec<(usize, f64)> = Vec::new();
@@ -206,6 +213,7 @@ impl Ramp {
         Ok(Ramp {
             corner: corner.to_string(),
             netlist,
+            coarse_nm,
             terms,
         })
     }

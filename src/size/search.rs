@@ -382,9 +382,11 @@ pub fn iref_floor(context: &Context, unit: Unit, corner: usize) -> Result<Amps, 
 }
 
 /// The search over the coarse unit's `lengths` (nm, shortest first) and the fine resistor. A
-/// length whose coarse string alone, with the ramp terms, draws more than the VREF current's
-/// bound at some corner is not sized. The search stops at the first length where a point meets
-/// every margin and takes the least area there; else it returns the nearest miss of all.
+/// length shorter than the coarse unit of the netlist that gave the ramp terms is not sized,
+/// because the terms were not measured there, and neither is a length whose coarse string
+/// alone, with the ramp terms, draws more than the VREF current's bound at some corner. The
+/// search stops at the first length where a point meets every margin and takes the least area
+/// there; else it returns the nearest miss of all.
 pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
     let smallest = context
         .stems
@@ -393,6 +395,9 @@ pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
         .0
         .clone();
     let bound = context.limits.iref_ua * (1.0 - super::IREF_MARGIN);
+    let measured = context.ramp_coarse_nm().ok_or_else(|| {
+        Error::Model("the sizer needs the ramp terms of the VREF current (make ramp)".into())
+    })?;
     let mut best: Option<Outcome> = None;
     let mut tried = Vec::new();
     if lengths.is_empty() {
@@ -408,6 +413,15 @@ pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
             width_nm: COARSE_WIDTH,
             length_nm: length,
         };
+        if length < measured {
+            tried.push(format!(
+                "R_C {:.0} ohm ({} nm): not sized, shorter than the {} nm unit of the netlist that gave the ramp terms",
+                2.0 * context.nominal_ohms(rc_unit).value(),
+                length,
+                measured
+            ));
+            continue;
+        }
         let mut floor: (f64, &str) = (0.0, "");
         for corner in 0..context.corners.len() {
             let ua = iref_floor(context, rc_unit, corner)?.value() * 1e6;
@@ -437,7 +451,12 @@ pub fn search(context: &Context, lengths: &[i32]) -> Result<Outcome, Error> {
             break;
         }
     }
-    let mut best = best.ok_or_else(|| Error::Model("no coarse unit passes the VREF current's floor".into()))?;
+    let Some(mut best) = best else {
+        return Err(Error::Model(format!(
+            "no coarse unit was sized: {}",
+            tried.join("; ")
+        )));
+    };
     best.tried = tried;
     Ok(best)
 }
