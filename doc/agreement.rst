@@ -82,9 +82,8 @@ Bounds
 Results
 -------
 
-The figures below come from ``AGREEMENT_WORKERS=4 make test`` on 2026-12-25, with 136 tests passed and none marked as a known miss.
-The suite took 274 s there, with 4 workers on a machine that other jobs kept at a load of about 12.
-The settle runs took about 280 s each under that load, against about 105 s alone.
+The figures below come from ``make test`` in the clean-clone CI run at commit 4759f97, on the design with R_C = 942.3 Ω and R_F = 3999.4 Ω, where pytest passed 234 tests (this suite with the deck tests, and the tests of our own rules) and none is marked as a known miss.
+The suite took 227 s there with 8 workers.
 The suite writes every comparison of a run to ``build/agreement/comparisons.txt``.
 
 .. list-table::
@@ -96,103 +95,103 @@ The suite writes every comparison of a run to ``build/agreement/comparisons.txt`
      - difference
      - bound
    * - Rout, code 0
-     - 2007.3 Ω
-     - 2008.0 Ω
+     - 2067.7 Ω
+     - 2068.3 Ω
      - −0.03 %
      - 10 %
    * - Rout, code 64
-     - 4193.4 Ω
-     - 4196.8 Ω
+     - 4834.2 Ω
+     - 4837.9 Ω
      - −0.08 %
      - 10 %
    * - Rout, code 128
-     - 5842.9 Ω
-     - 5844.4 Ω
-     - −0.03 %
+     - 6675.8 Ω
+     - 6677.5 Ω
+     - −0.02 %
      - 10 %
    * - Rout, code 136
-     - 18 514 Ω
-     - 18 517 Ω
+     - 21 137 Ω
+     - 21 140 Ω
      - −0.02 %
      - 10 %
    * - Rout, code 200
-     - 17 371 Ω
-     - 17 370 Ω
-     - +0.003 %
+     - 19 840 Ω
+     - 19 837 Ω
+     - +0.01 %
      - 10 %
    * - Rout, code 255
-     - 2875.0 Ω
-     - 2876.4 Ω
-     - −0.05 %
+     - 2936.7 Ω
+     - 2937.9 Ω
+     - −0.04 %
      - 10 %
    * - Eq. 19 at code 136
-     - 19 144 Ω
-     - 18 517 Ω
-     - +3.4 %
+     - 21 923 Ω
+     - 21 140 Ω
+     - +3.7 %
      - 10 %
    * - carry on the design, worst (node 8)
-     - −0.2600 LSB
-     - −0.2488 LSB
+     - −0.2748 LSB
+     - −0.2634 LSB
      - −0.011 LSB
      - 0.05 LSB
-   * - carry on ``rle_zero``, worst (node 11)
-     - −0.4688 LSB
-     - −0.4522 LSB
-     - −0.017 LSB
-     - 0.106 LSB
-   * - carry on ``rle_double``, worst (node 13)
-     - 0.5424 LSB
-     - 0.4997 LSB
-     - +0.043 LSB
-     - 0.075 LSB
-   * - carry on ``quarter``, worst (node 13)
-     - 1.2639 LSB
-     - 1.1273 LSB
-     - +0.137 LSB
-     - 0.169 LSB
+   * - carry on ``rle_zero``, worst (node 3)
+     - −0.5068 LSB
+     - −0.4904 LSB
+     - −0.016 LSB
+     - 0.104 LSB
+   * - carry on ``rle_double``, worst (node 12)
+     - 0.5309 LSB
+     - 0.4895 LSB
+     - +0.041 LSB
+     - 0.073 LSB
+   * - carry on ``quarter``, worst (node 12)
+     - 1.3525 LSB
+     - 1.1998 LSB
+     - +0.153 LSB
+     - 0.180 LSB
    * - INL sigma at code 128
-     - 0.1021 LSB
-     - 0.0817 LSB
-     - ratio 1.25
+     - 0.0910 LSB
+     - 0.0724 LSB
+     - ratio 1.26
      - 0.7 to 1.4
    * - noise at 128, 100 kHz
-     - 9.84 nV/√Hz
-     - 10.30 nV/√Hz
-     - −4.5 %
+     - 10.52 nV/√Hz
+     - 10.95 nV/√Hz
+     - −3.9 %
      - 10 %
    * - noise at 128, 1 kHz
-     - 13.04 nV/√Hz
-     - 13.37 nV/√Hz
-     - −2.5 %
+     - 13.07 nV/√Hz
+     - 13.40 nV/√Hz
+     - −2.4 %
      - 10 %
    * - noise at 136, 100 kHz
-     - 17.52 nV/√Hz
-     - 17.92 nV/√Hz
-     - −2.3 %
+     - 18.72 nV/√Hz
+     - 19.10 nV/√Hz
+     - −2.0 %
      - 10 %
    * - noise at 136, 1 kHz
-     - 19.50 nV/√Hz
-     - 19.86 nV/√Hz
-     - −1.8 %
+     - 20.28 nV/√Hz
+     - 20.62 nV/√Hz
+     - −1.7 %
      - 10 %
    * - settling 0 to 136, ``tt``
-     - 119.8 ns
-     - 118.0 ns
-     - +1.4 %
+     - 137.3 ns
+     - 135.7 ns
+     - +1.1 %
      - 20 %
    * - settling 0 to 136, ``ss_hot``
-     - 146.8 ns
-     - 156.0 ns
-     - −5.9 %
+     - 166.3 ns
+     - 177.4 ns
+     - −6.3 %
      - 20 %
 
-The carry rows give the carry with the largest difference of each design. The 60 mismatch samples have a mean INL of −0.088 LSB at code 128.
+The carry rows give the carry with the largest difference of each design. The 60 mismatch samples have a mean INL of −0.099 LSB at code 128 (``bohtap measure midscale`` on the run's 60 files).
 
 Some rows leave less room than the others:
 
-- On ``quarter`` the model reads about 10 % above ngspice at the carries of high Ron, and node 13 uses 81 % of its bound.
-- The model's INL sigma is 1.25 times the spread of the 60 samples, more than twice the relative standard error of 60 samples (about 9 %). The model follows Eq. 7, which adds the coarse term (0.0790 LSB) and the fine term (0.0231 LSB) as worst cases. The two are independent, and their root sum of squares, 0.0823 LSB, is within 1 % of the spread. The two terms follow from the kit's rppd figures through Eq. 8 and 9, and their sum is the 0.1021 LSB that ``bohtap predict`` prints. The sizer keeps the sum, which is the larger.
-- At 100 kHz ngspice reads 4.5 % above √(4kT·Rout) at code 128. The flicker term, which the model leaves out at 100 kHz, explains about 0.4 % of it, and the rest has not been looked into.
+- On ``quarter`` the model reads about 10 to 13 % above ngspice at the carries of high Ron, and node 12 uses 85 % of its bound.
+- The model's INL sigma is 1.26 times the spread of the 60 samples, more than twice the relative standard error of 60 samples (about 9 %). The model follows Eq. 7, which adds the coarse term (0.0695 LSB) and the fine term (0.0215 LSB) as worst cases. The two are independent, and their root sum of squares, 0.0728 LSB, is within 1 % of the spread. The two terms follow from the kit's rppd figures through Eq. 8 and 9, and their sum is the 0.0910 LSB that ``bohtap predict`` prints. The sizer keeps the sum, which is the larger.
+- At 100 kHz ngspice reads 4.1 % above the model's √(4kT·Rout) at code 128 (4.5 % on the first design). The flicker term, which the model leaves out at 100 kHz, explained about 0.4 % of it on the first design, and the rest has not been looked into.
 
 Patches
 -------
@@ -209,22 +208,22 @@ A patch test passes only when the copy's prediction fails a comparison that the 
      - comparisons it failed in the run above
    * - ``ron_once``
      - Eq. 13 with (Ron + 2 R_LE) / R_F
-     - 10 carries on ``rle_zero``, 8 on ``rle_double``, 14 on ``quarter``
+     - 10 carries on ``rle_zero``, 9 on ``rle_double``, 14 on ``quarter``
    * - ``eq18_at_128``
      - Eq. 18 in place of the network at code 128
-     - Rout at 128 (24 832 Ω, +325 %)
+     - Rout at 128 (27 610 Ω, +313 %)
    * - ``inl_sigma_no_sqrt16``
      - Eq. 9 and the two halves left out of the INL sigma
-     - INL sigma (ratio 5.0)
+     - INL sigma (ratio 5.03)
    * - ``thermal_doubled``
      - 8kT·Rout in place of 4kT·Rout
-     - 100 kHz noise at 128 (+35 %) and 136 (+38 %)
+     - 100 kHz noise at 128 (+36 %) and 136 (+39 %)
    * - ``flicker_doubled``
      - twice the kit's kfn
-     - 1 kHz noise at 128 (+17 %); 136 at 1 kHz (+7.2 %) and both 100 kHz figures still agree, as the test requires of the 100 kHz ones
+     - 1 kHz noise at 128 (+13 %); 136 at 1 kHz (+5.4 %) and both 100 kHz figures still agree, as the test requires of the 100 kHz ones
    * - ``settle_tau_doubled``
      - every capacitance of the stepped network doubled
-     - settling at ``tt`` (+103 %) and ``ss_hot`` (+88 %)
+     - settling at ``tt`` (+102 %) and ``ss_hot`` (+87 %)
 
 The doubled flicker term passes at code 136, where the flicker is a smaller share of the noise than at code 128.
 On the design itself R_LE cancels the switch term, so ``ron_once`` can only be caught on the copies.

@@ -3,7 +3,7 @@ Benches of dac8
 
 The dac8 netlist is written by ``bohtap netlist`` from ``design/dac8.toml`` and measured by the five decks in ``tb/``, which signoff runs at the six corners of the specification.
 Until the layout exists signoff holds every row to the schematic, so the figures below are schematic figures.
-They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) of 2026-12-25 on the tree committed with this note, which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same tree.
+They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) in the clean-clone CI run at commit 4759f97 on 2026-12-25, on the design re-sized with the ramp terms (R_C = 942.3 Ω, R_F = 3999.4 Ω), which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same commit.
 
 Decks
 -----
@@ -12,7 +12,7 @@ Decks
 - ``carry`` runs the same way over codes 0, 255 and each 16k−1 and 16k, and ``bohtap measure carry`` prints the worst of the 15 major-carry steps.
 - ``noise`` runs ``.noise`` at codes 128, 119, 120, 135 and 136 and prints the worst density at 1 kHz.
 - ``settle`` drives the 12 steps of the specification with 1 ns edges from VDD-level sources. The start and final values of each step and the LSB come from operating points at reltol = 1e-7 at the same corner, and ``bohtap measure settle`` takes the last time OUT leaves ±0.5 LSB of the final value, from the 50 % point of the edge. The measure refuses a list that lacks one of the 12 steps, a step whose two operating points lie less than 0.5 LSB apart, and a wave whose first sample (before the edge) is more than 0.5 LSB from the start value or whose last is more than 0.5 LSB from the final value, so that a flat wave cannot read 0 ns. The swing is not held to the codes' distance, because the quarter-width switches of ``switch_quarter_settle`` read a DNL of 1.8 LSB and must still be measured.
-- ``iref`` reads the current from VREFH at codes 0, 127, 128, 255 and every carry, ramps VDD from 0 V to the corner's supply in 10 µs with VREF present at codes 0, 128 and 255, and ramps VREF in 10 µs with VDD at 0 V. It prints the largest current of all of them.
+- ``iref`` reads the current from VREFH at codes 0, 127, 128, 255 and every carry, ramps VDD from 0 V to the corner's supply in 10 µs with VREF present at codes 0, 128 and 255, and ramps VREF in 10 µs with VDD at 0 V. It prints the largest current of all of them, and writes each code's current and each ramp's largest current to ``ramp.txt``, from which the sizer takes its ramp terms.
 
 Every deck drives OUT into a 1 pF ``cap_cmim``, and every code reaches the switches through the decoders.
 
@@ -36,26 +36,26 @@ The sizer's settling figure is that of its slowest step, which need not be one o
      - ``ff_cold``
      - ``ff_hot_lv``
    * - dnl, LSB (0.5)
-     - 0.249 (0.249)
-     - 0.204 (0.290 at 50 mV)
-     - 0.104 (0.177 at 50 mV)
-     - 0.194 (0.195 at 50 mV)
-     - 0.271 (0.271)
-     - 0.275 (0.274)
+     - 0.263 (0.263)
+     - 0.255 (0.296 at 50 mV)
+     - 0.147 (0.182 at 50 mV)
+     - 0.216 (0.216 at 50 mV)
+     - 0.282 (0.282)
+     - 0.288 (0.286)
    * - carry_dnl, LSB (0.5)
-     - 0.249, node 8
-     - 0.204, node 13
-     - 0.104, node 13
-     - 0.194, node 8
-     - 0.271, node 8
-     - 0.275, node 8
+     - 0.263, node 8
+     - 0.255, node 12
+     - 0.147, node 12
+     - 0.216, node 8
+     - 0.282, node 8
+     - 0.288, node 8
    * - inl, LSB (1)
-     - 0.163 (0.163)
-     - 0.216 (0.216)
-     - 0.126 (0.127)
-     - 0.178 (0.177)
-     - 0.162 (0.162)
-     - 0.461 (0.480)
+     - 0.165 (0.165)
+     - 0.200 (0.206 at 50 mV)
+     - 0.118 (0.118)
+     - 0.168 (0.153)
+     - 0.166 (0.165)
+     - 0.449 (0.472)
    * - monotonic (1)
      - 1
      - 1
@@ -64,41 +64,40 @@ The sizer's settling figure is that of its slowest step, which need not be one o
      - 1
      - 1
    * - noise, nV/√Hz (40)
-     - 19.9 (19.5)
-     - 21.7 (19.6 at 50 mV)
-     - 22.6 (20.7 at 50 mV)
-     - 25.4 (24.1)
-     - 16.6 (16.5)
-     - 23.6 (22.9)
+     - 20.6 (20.3)
+     - 22.1 (20.1 at 50 mV)
+     - 23.1 (21.3 at 50 mV)
+     - 26.4 (25.1)
+     - 17.1 (17.0)
+     - 24.7 (24.0)
    * - settle, ns (300)
-     - 119.1 (123.5 at 25 mV)
-     - 129.9 (155.8 at 50 mV)
-     - 176.4 (175.8 at 50 mV)
-     - 156.8 (146.8)
-     - 93.5 (106.0 at 50 mV)
-     - 143.5 (134.0)
+     - 136.8 (140.8)
+     - 144.1 (171.0 at 50 mV)
+     - 196.8 (194.5 at 50 mV)
+     - 178.2 (166.2)
+     - 108.0 (121.2)
+     - 165.0 (152.2 at 50 mV)
    * - iref, µA (150)
-     - 120.6 (100.4)
-     - 145.8 (111.6)
-     - 122.4 (92.2)
-     - 100.0 (90.2)
-     - 137.0 (111.6)
-     - 108.6 (91.0)
+     - 99.8 (99.8)
+     - 124.1 (124.1)
+     - 110.5 (110.5)
+     - 81.3 (81.2)
+     - 114.1 (114.1)
+     - 89.8 (88.4)
 
 The sizer's DNL at the slow corners is its worst over VREFL up to 50 mV, while the benches run at VREFL = 0 V, so the two are not the same point there.
-At VREFL = 0 V the measured carry DNL sits on the node the sizer names (node 8 at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot_lv``, node 13 at both cold slow corners).
-Leakage at ``ff_hot_lv`` moves the worst INL to code 13, as predicted, and the bench reads 0.461 LSB where the model gives 0.480 LSB.
+At VREFL = 0 V the measured carry DNL sits on the node the sizer names (node 8 at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot_lv``, node 12 at both cold slow corners).
+Leakage at ``ff_hot_lv`` moves the worst INL to code 13 (code 12 in the model), and the bench reads 0.449 LSB where the model gives 0.472 LSB.
 
-With mismatch, the worst INL of the 30 samples is 0.323 LSB at ``tt`` and 0.535 LSB at ``ff_hot_lv`` (sample 23), and every sample is monotonic.
-Each rppd instance draws its own mismatch, so the four dummies added with the drawn strings change every sample's draw. The CI run at commit 3af36d6 reads 0.513 LSB as the worst at ``ff_hot_lv`` (sample 23), and every sample is still monotonic.
-The sizer's bound of INL plus 4 sigma is 0.571 and 0.889 LSB there, so 30 samples stay inside it as they should.
+With mismatch, the worst INL of the 30 samples is 0.309 LSB at ``tt`` (sample 16) and 0.496 LSB at ``ff_hot_lv`` (sample 23), and every sample is monotonic.
+The sizer's bound of INL plus 4 sigma is 0.529 and 0.836 LSB there, so 30 samples stay inside it as they should.
 
 VREFL at 50 mV
 --------------
 
 The sizer holds its margins for VREFL from 0 V to 50 mV, so ``static``, ``carry``, ``noise`` and ``settle`` run a second time at every corner with VREFL = 50 mV, as the rows ``dnl_vrefl``, ``inl_vrefl``, ``monotonic_vrefl``, ``carry_dnl_vrefl``, ``noise_vrefl`` and ``settle_vrefl`` of ``signoff/dac8.toml``.
 They carry the specification's limits. The decks take VREFL as the parameter ``vrefl``, 0 V unless a row sets it.
-The figures below come from ``signoff sim signoff/dac8.toml BENCH --schematic --samples 0 --at vrefl=0.05`` for each of the four benches on 2026-12-25, on the netlist of this note. Each cell gives the figure at 50 mV and, in parentheses, the sizer's prediction at 50 mV from ``design/dac8.report``.
+The figures below come from the same signoff run, whose VREFL rows run the four benches at 50 mV. Each cell gives the figure at 50 mV and, in parentheses, the sizer's prediction at 50 mV from ``design/dac8.report``.
 
 .. list-table::
    :header-rows: 1
@@ -111,26 +110,26 @@ The figures below come from ``signoff sim signoff/dac8.toml BENCH --schematic --
      - ``ff_cold``
      - ``ff_hot_lv``
    * - dnl_vrefl, LSB (0.5)
-     - 0.244
-     - 0.292 (0.290)
-     - 0.178 (0.177)
-     - 0.196 (0.195)
-     - 0.269
-     - 0.274
+     - 0.259
+     - 0.291 (0.296)
+     - 0.177 (0.182)
+     - 0.217 (0.216)
+     - 0.281
+     - 0.287
    * - carry_dnl_vrefl, LSB (0.5)
-     - 0.244, node 8
-     - 0.292, node 7
-     - 0.178, node 7
-     - 0.196, node 8
-     - 0.269, node 8
-     - 0.274, node 8
+     - 0.259, node 8
+     - 0.291, node 5
+     - 0.177, node 5
+     - 0.217, node 8
+     - 0.281, node 8
+     - 0.287, node 8
    * - inl_vrefl, LSB (1)
-     - 0.153
-     - 0.202
-     - 0.117
-     - 0.171
      - 0.157
-     - 0.255
+     - 0.204 (0.206)
+     - 0.116
+     - 0.164
+     - 0.160
+     - 0.252
    * - monotonic_vrefl (1)
      - 1
      - 1
@@ -139,36 +138,72 @@ The figures below come from ``signoff sim signoff/dac8.toml BENCH --schematic --
      - 1
      - 1
    * - noise_vrefl, nV/√Hz (40)
-     - 19.8
-     - 21.5 (19.6)
-     - 22.4 (20.7)
-     - 25.4
-     - 16.5
-     - 23.6
+     - 20.6
+     - 21.9 (20.1)
+     - 23.0 (21.3)
+     - 26.4
+     - 17.0
+     - 24.7
    * - settle_vrefl, ns (300)
-     - 119.7
-     - 130.5 (155.8)
-     - 176.9 (175.8)
-     - 157.4
-     - 93.7 (106.0)
-     - 143.7
+     - 137.3
+     - 144.5 (171.0)
+     - 197.4 (194.5)
+     - 178.7
+     - 108.2
+     - 165.1 (152.2)
 
-At the cold slow corners the worst carry moves from node 13 to node 7 when VREFL rises, as the sizer predicts, and the figure there (0.292 LSB) is the largest DNL of any bench.
-At ``ff_hot_lv`` the worst INL falls from 0.461 LSB at code 13 to 0.255 LSB at code 191. Code 13 is set by the leakage of the open bottom-bus switches into VREFL, and the sizer also gives its largest INL there at 0 V, but the leakage term at 50 mV was not split out in these runs.
+At the cold slow corners the worst carry moves from node 12 to node 5 when VREFL rises, as the sizer predicts, and the figure at ``ss_cold`` (0.291 LSB) is close to the largest DNL of any bench, 0.288 LSB at ``ff_hot_lv``.
+At ``ff_hot_lv`` the worst INL falls from 0.449 LSB at code 13 to 0.252 LSB at code 143. Code 13 is set by the leakage of the open bottom-bus switches into VREFL, and the sizer also gives its largest INL there at 0 V, but the leakage term at 50 mV was not split out in these runs.
 Where no prediction is given, the sizer's worst point at that corner lies at another VREFL.
 
 The VREF current
 ----------------
 
-At every code the current is that of the coarse string with the fine string across one segment, and it agrees with the model (100.4 µA at ``tt``, 111.6 µA at ``ff_cold`` and ``ss_cold``).
-The ramps add two terms that the sizer does not carry, so its figure is a floor and not a prediction of the row:
+At every code the current is that of the coarse string with the fine string across one segment, and it agrees with the model (79.7 µA at ``tt``, 88.7 µA at ``ff_cold`` and ``ss_cold``).
+The ramps add two terms:
 
 - While VDD passes mid-rail, the input of a selected PMOS gate driver sits between VSS and VREFH and both of its devices conduct. With one coarse and one fine slice selected this is about 16 µA at ``ff_cold``.
-- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage (0.855 V at ``ss_cold``). At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to 1.197 V through the string. At ``ss_cold`` this adds about 34 µA for some tens of nanoseconds, and it sets the row's worst figure, 145.8 µA.
+- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage. At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to about 1.197 V through the string. At ``ss_cold`` this adds about 35 µA for some tens of nanoseconds, and it sets the row's worst figure.
 
-The worst figure leaves 4.2 µA to the limit. The load term depends on where OUT floats before VDD arrives, which the operating point at VDD = 0 V decides from leakage alone (signoff notes that this point converged only through ngspice's transient fallback).
-The strings' dummy resistors, which tie both heads to VSS and carry no current, entered the netlist later. With nothing else changed the same deck then read 143.3 µA at ``ss_cold`` (``signoff sim signoff/dac8.toml iref --corner ss_cold --schematic`` before and after, and the clean-clone CI run at commit 3af36d6), because the solver takes another path to the point at VDD = 0 V. The figure therefore carries about 2.5 µA of numerical scatter beside its physics.
 The ramp at code 0 draws no load current from VREFH, because OUT falls there.
+The sizer carries both terms as measured (see The coarse unit and the VREF current in Sizing of dac8). ``make ramp`` runs this deck at every corner, and each table it writes gives the terms of its corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at a code, µA
+     - VDD ramp at code 0 / 128 / 255, µA
+     - VREF ramp, µA
+   * - ``tt``
+     - 79.7
+     - 90.8 / 90.6 / 99.8
+     - 79.9
+   * - ``ss_cold``
+     - 88.7
+     - 97.5 / 95.2 / 124.1
+     - 95.2
+   * - ``ss_cold_rc``
+     - 73.2
+     - 82.9 / 79.6 / 110.5
+     - 79.4
+   * - ``ss_hot``
+     - 71.7
+     - 80.3 / 79.9 / 81.3
+     - 71.8
+   * - ``ff_cold``
+     - 88.7
+     - 104.8 / 104.5 / 114.1
+     - 89.0
+   * - ``ff_hot_lv``
+     - 73.6
+     - 89.3 / 88.5 / 89.8
+     - 73.0
+
+The first design, with R_C = 747.9 Ω, read 143.3 µA at ``ss_cold``, 4.5 % below the limit where the sizer had claimed 15 %.
+With R_C = 942.3 Ω the worst is 124.1 µA at ``ss_cold``, 17.3 % below the limit of 150 µA and inside the sizer's 15 %.
+The load term depends on where OUT floats before VDD arrives, which the operating point at VDD = 0 V decides from leakage alone (signoff notes that this point converged only through ngspice's transient fallback).
+The same deck read 145.8 µA and then 143.3 µA on the first design before and after the strings' dummy resistors, which carry no current, entered its netlist, so the ramp figure carries about 2.5 µA of numerical scatter beside its physics. ``make ramp`` and signoff run the same deck in the same order, and the table and signoff's figure agree.
 
 The PMOS gate driver
 --------------------
@@ -182,9 +217,9 @@ The sizes were chosen from ngspice runs of the driver alone that no deck or test
 Checks by hand
 --------------
 
-- Codes 0 and 255 give an LSB of 4688.6 µV at ``tt``. The string current of 100.4 µA through 16·R_C = 11 966 Ω, less the fine string across one segment, gives 1.2 V / 11 956 Ω = 100.4 µA, and the bench reads 100.38 µA at a code.
-- The noise at code 136 at ``tt`` is 19.86 nV/√Hz at 1 kHz. Rout there is 18 517 Ω in ngspice (18 514 Ω by the model), so its thermal noise √(4kT·R) at 27 °C is 17.52 nV/√Hz. The rest, √(19.86² − 17.52²) = 9.35 nV/√Hz, is the flicker of the rppd units. The noise and the two Rout figures are those of ``test_noise`` and ``test_rout`` in the agreement suite's run given in Agreement of the model with ngspice, Results, and its run of 2026-12-25 at commit efc2c02 reads the same.
-- Settling at ``ss_cold_rc`` is 176.4 ns against the distributed RC model's 175.8 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
+- Codes 0 and 255 give an LSB of 4690.2 µV at ``tt``. 16·R_C is 15 077 Ω, and the fine string across one segment (about 62 kΩ with its end resistors and switches) brings it to about 15 063 Ω, so 1.2 V draws 79.67 µA, and the bench reads 79.68 µA at a code.
+- The noise at code 136 at ``tt`` is 20.62 nV/√Hz at 1 kHz. Rout there is 21 140 Ω in ngspice (21 137 Ω by the model), so its thermal noise √(4kT·R) at 27 °C is 18.72 nV/√Hz. The rest, √(20.62² − 18.72²) = 8.64 nV/√Hz, is the flicker of the rppd units. The noise and the two Rout figures are those of ``test_noise`` and ``test_rout`` in the agreement suite's run given in Agreement of the model with ngspice, Results.
+- Settling at ``ss_cold_rc`` is 196.8 ns against the distributed RC model's 194.5 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
 
 Faults
 ------
@@ -199,24 +234,24 @@ Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of the 
      - caught with
    * - ``rle_short``, both end resistors a 1 mΩ short
      - ``carry_dnl``
-     - 0.741 LSB at ``ff_cold``, outside the limit at 5 of 6 corners (0.4975 LSB at ``ss_cold``)
+     - 0.723 LSB at ``ff_cold``, outside the limit at 5 of 6 corners (0.482 LSB at ``ss_cold``)
    * - ``tree_swap``, D0 and D1 exchanged at the fine select
      - ``monotonic``
      - 0 at all 6 corners
    * - ``switch_quarter_dnl``, every switch width divided by 4
      - ``dnl``
-     - 1.81 LSB at ``ss_cold``, outside at all 6 corners
+     - 1.90 LSB at ``ss_cold``, outside at all 6 corners
    * - ``switch_quarter_settle``, the same patch
      - ``settle``
-     - 344.3 ns at ``ss_cold_rc``, outside at that corner only (99 to 344 ns)
+     - 361.8 ns at ``ss_cold_rc``, outside at that corner only (112 to 362 ns)
 
 The quarter-width switches load the nodes less, and they miss the settling limit only at ``ss_cold_rc``.
-Eq. 13 gives about −0.67 LSB for the shorted end resistors, taking Ron as 200 Ω.
+Eq. 13 gives (2·Ron + R_C)/R_F − 1 ≈ −0.66 LSB for the shorted end resistors, taking Ron as 200 Ω.
 The netlist of ``rle_short`` is the one that the agreement suite simulates for its copy ``rle_zero``, whose fine string also ends in 1 mΩ links. The two differ only in an ``rle`` subcircuit that nothing places.
-The suite's ``carry`` run of that copy at ``tt`` reads −0.705 LSB at node 8, against −0.717 LSB from ``bohtap predict`` (``test_carry``).
+The suite's ``carry`` run of that copy at ``tt`` reads −0.692 LSB at node 8, against −0.704 LSB from Eq. 13 in ``bohtap predict`` (``test_carry``), and signoff's run of the fault at ``tt`` reads the same 0.692 LSB.
 On the tree copy ``tests/cases/design/tree.toml`` the suite runs ``static`` at ``tt`` with and without ``tree_swap`` (``test_tree_swap_breaks_monotonicity_of_the_tree``).
-The copy reads monotonic 1 (INL 0.162 LSB) without the patch and 0 (DNL 2.02 LSB at code 122) with it, so the patch acts in both select styles.
-These figures come from ``AGREEMENT_WORKERS=2 pytest tests/agreement`` of 2026-12-25 at commit efc2c02. The test runs in ``make test`` and not in signoff.
+The copy reads monotonic 0 with the patch and 1 without it, so the patch acts in both select styles.
+The carry figures come from ``make test`` in the clean-clone CI run at commit 4759f97, and the fault figures from its signoff run. The tree test runs in ``make test`` and not in signoff.
 
 Run count and time
 ------------------
@@ -251,3 +286,7 @@ Before the VREFL rows the run took 25.4 minutes (1186 s of benches and 337 s of 
 A clean-clone CI run with them (``.ci/run`` at 077bcae on 2026-12-25) took 1395 s of benches and 354 s of faults, about 30 minutes of signoff and 36.7 minutes for the whole of CI, with a Monte Carlo run of ``make mc`` beside it at nice 19.
 An earlier run took 2648 s of benches, because that Monte Carlo run had been started in another scheduling group, where nice does not act against CI, and it took about half of the cores.
 On 2 cores the whole would take about 100 minutes, past the 40 minutes, so the runs must be cut down before such a machine can hold the budget.
+
+The clean-clone CI run at commit 4759f97, on the re-sized design, took 1342 s of benches and 392 s of faults, and 2314 s (38.6 minutes) for the whole of CI, with four runs of ``make crossings`` beside it at nice 10.
+Outside signoff, CI now also runs ``make ramp`` before ``make design``: six runs of the ``iref`` deck, one a corner, about 8 CPU-minutes and 2 minutes on 8 cores.
+The sizer's own run stays near 18 CPU-minutes, because it sizes only the first coarse unit that its floor and the measured unit let through.

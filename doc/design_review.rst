@@ -5,6 +5,7 @@ This table carries the findings of the review of the plan (Design review of the 
 A row stays open until that test or run exists in this repository and passes.
 The leaf cells at the design's sizes, the two strings with our own layout rules (The resistor strings), the switch sweep, the error model, the sizer, the dac8 netlist, its five benches and the agreement suite of the model against ngspice (Agreement of the model with ngspice) are built.
 The layout of dac8 is not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
+The design was then re-sized for the VREF current (rows BR1 to LR3). The figures of the rows closed before that are those of the first design, with R_C = 747.9 Ω, where the row does not say otherwise. Every test and run that those rows name passes again on the re-sized design in the clean-clone CI run at commit 4759f97.
 
 .. list-table::
    :header-rows: 1
@@ -81,13 +82,13 @@ The layout of dac8 is not. A row that a bench closes on the schematic says so, a
      - low
      - D0 and D1 are swapped where the fine select receives them, which exists in both styles.
      - Fault entry ``tree_swap`` fails ``spec:monotonic`` in both styles.
-     - closed on the schematic: the ``tree_swap`` entry is caught by ``spec:monotonic`` on the decoded design in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8). On the tree copy ``tests/cases/design/tree.toml`` a direct ngspice run of ``static`` at ``tt`` gave monotonic 1 (INL 0.162 LSB) without the patch and 0 (DNL 2.02 LSB) with it. That run is outside signoff, because the sized design is decoded.
+     - closed on the schematic: the ``tree_swap`` entry is caught by ``spec:monotonic`` on the decoded design in ``signoff run signoff/dac8.toml`` on the dac8 schematic of 2026-12-25 (see Benches of dac8). On the tree copy ``tests/cases/design/tree.toml`` the agreement suite runs ``static`` at ``tt`` with and without the patch (``test_tree_swap_breaks_monotonicity_of_the_tree``, review row BR3), outside signoff because the sized design is decoded.
    * - DR12
      - The plan gave −0.6 LSB for the shorted-R_LE fault. Eq. 13 gives (2·Ron + R_C)/R_F − 1, about −0.75 to −0.85 LSB.
      - low
      - The figure is corrected in the plan.
      - Fault entry ``rle_short``.
-     - closed on the schematic: the ``rle_short`` entry is caught by ``spec:carry_dnl``, −0.741 LSB at ``ff_cold`` and −0.705 LSB at ``tt`` (direct run), beside (2·Ron + R_C)/R_F − 1 ≈ −0.67 LSB with Ron ≈ 200 Ω.
+     - closed on the schematic: the ``rle_short`` entry is caught by ``spec:carry_dnl``, 0.723 LSB at ``ff_cold`` and 0.692 LSB at ``tt`` in signoff's fault run of the clean-clone CI run at commit 4759f97 (the carry is negative, −0.692 LSB at node 8 in the agreement suite's run of the same copy), beside (2·Ron + R_C)/R_F − 1 ≈ −0.66 LSB with Ron ≈ 200 Ω on the re-sized design.
    * - VR1
      - VREFL is a port so that a tile can lift it, but every bench and the sizing hold it at 0 V. Lifting it moves the switch dead zone onto nodes that were sized small. With VREFL = 0.3 V at ss, 1.08 V, −40 °C an 8/16 um switch at L = 0.13 um has 10.5 kΩ at node 4 (0.525 V) and 10.1 kΩ at node 5 (0.581 V), and the carry DNL there is about +3.5 to +5.1 LSB against 0.5 LSB.
      - high
@@ -154,3 +155,27 @@ The layout of dac8 is not. A row that a bench closes on the schematic says so, a
      - One run of each bench is timed and the runs are counted before the faults and VREFL rows are added. VREFL rows are held at the corners that bound them if the total passes 40 minutes.
      - Signoff's time in each closing note.
      - closed on the schematic: the VREFL rows were counted before they were added. They add 24 runs (6 each of ``static``, ``carry``, ``noise`` and ``settle``), about 23 CPU-minutes, to the 90 bench runs and 24 fault runs of about 175 CPU-minutes, which stays under 40 minutes on 8 cores, so the VREFL rows hold at every corner. The time of the sign-off run is in the closing note of each issue and in Run count and time of Benches of dac8.
+   * - BR1
+     - ``tb/noise.sp`` and ``tb/iref.sp`` started their worst from 0 and compared with ``>``. ngspice takes a comparison with NaN as false, so a NaN was skipped, and a run whose every code gave NaN printed ``vn_1k_nv = 0``, which passes.
+     - high
+     - Each deck starts its worst from the first value, clears the plots before every analysis, and stops with an ``error:`` line and exit status 1 on a NaN or infinite value, a missing analysis result, a short sweep or ramp, or a failed first operating point.
+     - ``tests/agreement/test_decks.py``: both decks on a stand-in ``dac8`` with patched copies that plant one NaN, every value NaN, an infinite value, a failed noise analysis, a short sweep and a short ramp, and unequal values with the worst first and last.
+     - closed: the 24 cases pass in ``make test``, and each deck on the stand-in without a patch prints its figure.
+   * - BR2
+     - ``bohtap measure settle`` read 0 ns for twelve flat waves, so an ``alter`` that did not take would pass ``settle``, ``settle_vrefl`` and the crossing table.
+     - medium
+     - ``tb/settle.sp`` writes the operating point of each step's first code beside that of its second. A step must start within 0.5 LSB of the first and end within 0.5 LSB of the second, and the two must lie 0.5 LSB apart or more. The swing is never held to the ideal \|to − from\| LSB, which would refuse the quarter-width copy and lose its catch.
+     - ``tests/measure.rs``: flat, wrong-sense and half-way waves and points 0.49 LSB apart fail, 0.51 LSB passes, and a step of 2.8 LSB (a DNL of 1.8 LSB) is measured; a five-column list fails.
+     - closed: the cases pass in ``make test``. On the first design the quarter-width copy at ``ss_cold_rc`` read 344.3 ns with the new deck as with the old one (a run of the patched copy outside signoff). On the re-sized design ``switch_quarter_settle`` reads 361.8 ns there and is caught in the clean-clone CI run at commit 4759f97.
+   * - BR3
+     - DR11 was closed for the tree style on a direct run recorded nowhere.
+     - medium
+     - The agreement suite runs ``static`` at ``tt`` on the tree copy with and without ``tree_swap``.
+     - ``test_tree_swap_breaks_monotonicity_of_the_tree`` in ``tests/agreement``.
+     - closed: the test passes in ``make test``. Its run of 2026-12-25 at commit efc2c02, on the tree copy of the first design, read monotonic 1 (INL 0.162 LSB) without the patch and 0 (DNL 2.016 LSB) with it.
+   * - LR3
+     - A check of the ramp current's load term by C·ΔV over the 10 µs ramp gives 0.034 µA where the bench reads about 34 µA, because the switches close at once and the load steps from its floating voltage to the code's output. A term built to pass it adds nothing, and a re-sized design would miss the margin on the bench.
+     - high
+     - The ramp terms are measured from the whole ``iref`` ramp at every corner on the netlist of the design in hand (``make ramp``) and added by the sizer; no formula stands in for them. The sizer takes no coarse unit shorter than the one the terms were measured on, and the design was iterated until it gave back the design of its own terms.
+     - ``tests/ramp.rs``: a table with the code-255 term doubled moves the predicted current by exactly that term, the largest sum is taken whichever ramp holds it, and missing or garbled tables stop the sizer; ``iref`` at every corner on the re-sized design.
+     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current).

@@ -2,7 +2,7 @@ Sizing of dac8
 ==============
 
 ``bohtap size`` chooses the string resistors, the coarse switch of every node on each bus, the fine-select switch and the select style from the switch sweep, and writes ``design/dac8.toml``.
-``make design`` runs the sweep and the sizer, which also writes ``design/dac8.report``. CI runs it and fails when either file differs from the committed one.
+``make design`` runs the sweep and the sizer, which also writes ``design/dac8.report``. The sizer also reads the ramp terms of the VREF current, which ``make ramp`` measures on the netlist of the design in hand. CI measures them on the committed design, runs ``make design`` and fails when either file differs from the committed one.
 
 Method
 ------
@@ -34,25 +34,26 @@ Each figure is predicted at each corner of the specification and held to the lim
 - Noise is 4kT·Rout of the network plus the rppd flicker noise of every string resistor carried to OUT, at codes 128, 119, 120, 135 and 136. The flicker formula was checked against ngspice (see Flicker noise of rppd).
 - The search runs R_F from 1 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate. At the worst linearity miss, the closed switches of highest Ron are widened one step of the grid. For a carry these are the two switches of its node, and for an INL miss the two of the worst code's segment and the two end switches, which anchor the endpoint fit. This repeats until the linearity bounds hold.
 - The select is then tried in both styles at every channel length, from the least width up, until a width passes or misses a static bound. Within one length a wider select only leaks more. Near VREFH at ``ff_hot_lv`` the longer channel leaks less and has less dead-zone Ron (see Switch sweep), so every length is tried. Among the R_F that pass, the least summed cell area wins.
-- R_C is two ``rc_unit`` of 4 x 5.5 um and is not searched.
+- R_C is two ``rc_unit`` in series. Their width stays 4 um for matching, and the search runs their length from 5.5 to 7.5 um in 0.25 um steps, shortest first (see The coarse unit and the VREF current).
+- The VREF current is the strings' current from the nodal solve at every code, and at codes 0, 128 and 255 also that current plus the ramp term measured there.
 - Every figure is solved over the VREFL range below as well as over the corners.
 
 The search is greedy, so a smaller design that needs two switches widened at once can be missed.
 The network has no wiring capacitance or resistance, no decoder delay and no charge injection, and it reads the off current of a select switch about 8 % low (see Select leakage).
-Its VREF current is that of the strings alone. During the VDD ramp of the ``iref`` bench the PMOS gate drivers and the charging of the load add up to about 34 µA more, which the sizer does not carry (see The VREF current in Benches of dac8).
+Its VREF current during the supply ramps rests on terms measured on one design, which a re-sized design moves by a few µA (see The coarse unit and the VREF current).
 Signoff's benches on the netlist and on the extracted netlist are the measure of all of these.
 
 Result
 ------
 
-From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV. The run at commit 73ebd63 chose this design, and the rerun with R_F searched from 1 kΩ chose it again.
+From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV and the ramp terms of this design's own netlist. It was committed at 4759f97, and CI's fresh run gives it again from the same terms (The coarse unit and the VREF current).
 The run writes ``design/dac8.toml`` and beside it ``design/dac8.report``, the predicted figure of every row at every corner and VREFL point.
 Both are generated, committed, and compared by CI with a fresh run.
 
-- R_C = 747.9 Ω, R_F = 3499.2 Ω (0.5 x 6.615 um), R_LE = 800.2 Ω (0.5 x 1.3 um).
-- Coarse switches, bottom bus for nodes 0 to 15: w1_l130 w2_l130 w2_l130 w4_l130 w4_l130 w8_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130.
-- Top bus for nodes 1 to 16: w2_l130 w2_l130 w4_l130 w4_l130 w8_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w4_l130 w2_l130 w2_l130 w2_l130 w1_l130.
-- Decoded fine select with w2_l300 gates. The summed cell area is 2680 um², without the decoders and wiring.
+- R_C = 942.3 Ω (two units of 4 x 7 um), R_F = 3999.4 Ω (0.5 x 7.6 um), R_LE = 858.6 Ω (0.5 x 1.415 um).
+- Coarse switches, bottom bus for nodes 0 to 15: w1_l130 w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130.
+- Top bus for nodes 1 to 16: w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130 w1_l130.
+- Decoded fine select with w2_l300 gates. The summed cell area is 2907 um², without the decoders and wiring.
 
 Predicted figures, the least margin of each row over VREFL:
 
@@ -69,64 +70,64 @@ Predicted figures, the least margin of each row over VREFL:
      - ``ff_hot_lv``
    * - dnl (LSB)
      - 0.3
-     - 0.249
-     - 0.290
-     - 0.177
-     - 0.195
-     - 0.271
-     - 0.274
+     - 0.263
+     - 0.296
+     - 0.182
+     - 0.216
+     - 0.282
+     - 0.286
    * - carry_dnl (LSB)
      - 0.3
-     - 0.249
-     - 0.290
-     - 0.177
-     - 0.195
-     - 0.271
-     - 0.274
+     - 0.263
+     - 0.296
+     - 0.182
+     - 0.216
+     - 0.282
+     - 0.286
    * - inl (LSB)
      - 0.8
-     - 0.163
-     - 0.216
-     - 0.127
-     - 0.177
-     - 0.162
-     - 0.480
+     - 0.165
+     - 0.206
+     - 0.118
+     - 0.153
+     - 0.165
+     - 0.472
    * - inl_mc (LSB, INL + 4 sigma)
      - 1
-     - 0.571
-     - 0.624
-     - 0.535
-     - 0.585
-     - 0.571
-     - 0.889
+     - 0.529
+     - 0.570
+     - 0.482
+     - 0.517
+     - 0.529
+     - 0.836
    * - noise (nV/rtHz)
      - 28
-     - 19.5
-     - 19.6
-     - 20.7
-     - 24.1
-     - 16.5
-     - 22.9
+     - 20.3
+     - 20.1
+     - 21.3
+     - 25.1
+     - 17.0
+     - 24.0
    * - settle (ns)
      - 210
-     - 124
-     - 156
-     - 176
-     - 147
-     - 106
-     - 134
+     - 141
+     - 171
+     - 195
+     - 166
+     - 121
+     - 152
    * - iref (µA)
      - 127.5
-     - 100
-     - 112
-     - 92.2
-     - 90.2
-     - 112
-     - 91.0
+     - 99.8
+     - 124.1
+     - 110.5
+     - 81.2
+     - 114.1
+     - 88.4
 
-The DNL binds, 0.290 LSB at ``ss_cold`` (VREFL 50 mV) against the bound of 0.3 LSB.
-Settling is slowest at ``ss_cold_rc``, 175.75 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.889 LSB against 1 LSB.
-At ``ff_hot_lv`` leakage adds -0.463 LSB to the INL and +0.177 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.03 LSB.
+The DNL binds, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against the bound of 0.3 LSB, and the VREF current comes next, 124.1 µA at ``ss_cold`` against 127.5 µA.
+Settling is slowest at ``ss_cold_rc``, 194.5 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.836 LSB against 1 LSB.
+At ``ff_hot_lv`` leakage adds -0.492 LSB to the INL and +0.206 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.04 LSB.
 The model is monotonic at every corner.
 
 These are model figures. None is signed off until the DAC is built and signoff's benches pass on its netlist and on its extracted netlist.
@@ -135,14 +136,56 @@ Where the R_F search stops
 --------------------------
 
 The search ran from 3 to 5 kΩ, and a design with R_F = 3.0 kΩ had come out at its lower end (``tests/cases/design/good.toml``), so the search now starts at 1 kΩ.
-The section "fine resistor search" of ``design/dac8.report`` lists every step. In short:
+The section "search over the coarse unit and the fine resistor" of ``design/dac8.report`` lists every step. In short, on the 7 um coarse unit:
 
-- From 2.25 kΩ up, the fitted R_LE can be drawn, and every R_F except 2.75, 4.0, 4.5, 4.75 and 5.0 kΩ meets every margin. 3.5 kΩ wins on area, 2680 um² against 2682 um² at 3.75 kΩ and 2739 um² at 2.5 kΩ.
-- Below 2.25 kΩ the fitted R_LE (399 Ω at 2.25 kΩ) falls under the shortest rppd unit that can be drawn at 0.5 um width, 394 Ω. At 1.75 and 2.0 kΩ the design still meets every margin with the longer R_LE, at 4717 and 3896 um².
-- At 1.5 kΩ and below the end resistor can no longer cancel Ron, and the carry DNL misses at ``ff_hot_lv``: 0.519 LSB at 1.5 kΩ and 1.109 LSB at 1.0 kΩ against the bound of 0.3 LSB.
+- From 2.25 kΩ up, every R_F except 2.75 kΩ and 4.25 to 5.0 kΩ meets every margin. 4.0 kΩ wins on area, 2907 um² against 2922 um² at 3.5 kΩ and 2925 um² at 3.75 kΩ.
+- At 2.25 and 2.5 kΩ the fitted R_LE (346 and 376 Ω) falls under the shortest rppd unit that can be drawn at 0.5 um width, 394 Ω, and the design still meets every margin with the longer R_LE, at 3438 and 3086 um².
+- At 2.0 kΩ and below the end resistor can no longer cancel Ron, and the carry DNL misses at ``ff_hot_lv``: 0.358 LSB at 2.0 kΩ and 1.414 LSB at 1.0 kΩ against the bound of 0.3 LSB.
 
 So R_LE stops the search near 2.25 kΩ, and a smaller R_F only costs area below it.
-The VREF current does not stop it, because the coarse string alone sets it (about 112 µA at ``ff_cold``), and the fine string in parallel with one segment changes it by under 1 %.
+The fine string in parallel with one segment changes the VREF current by under 1 %, so R_F does not bear on it.
+
+The coarse unit and the VREF current
+------------------------------------
+
+The first design held R_C at two 4 x 5.5 um units, 747.9 Ω, and its VREF current was that of the strings alone, 111.6 µA at ``ss_cold`` and ``ff_cold``.
+The ``iref`` bench read 143.3 µA at ``ss_cold`` on it, because the supply ramps add two terms (see The VREF current in Benches of dac8), so the sizer's 15 % margin held on a figure that the bench did not read.
+
+``make ramp`` now runs the ``iref`` deck (``tb/iref.sp``) at every corner on the netlist of the design in hand, through ``tb/ramp.sh``, and writes ``build/ramp/CORNER.txt``.
+Each table holds the current at every code of the deck with VDD on, and the largest current of each ramp, with the netlist's hash and the length of its coarse unit.
+A ramp term is that largest current less the current at the same code in the same run. The sizer adds each term to its own current at that code, and the largest sum, or the largest current at any code, is the figure held 15 % below the limit.
+The terms are measured, not modelled. The load's term in particular is the step of OUT from the voltage at which it floats while VDD is 0 V to the code's output as the switches close, and that voltage is set by the leakage of the whole DAC.
+
+R_C is searched through the coarse unit's length, shortest first.
+A length is passed over when the coarse string alone, with the largest ramp term, already draws more than the bound at some corner (``iref_floor``), or when it is shorter than the coarse unit of the netlist that gave the terms, since the terms were not measured there.
+The search stops at the first length where some point meets every margin.
+The full search over all nine lengths, run once on the ramp terms of the first design before the search stopped early, found the least area of each passing length rising with the length: 2826 um² at 6.5 um, 2866 um² at 6.75 um, then 2907, 2947 and 2987 um² up to 7.5 um.
+
+The terms move with the design, so the design and its terms were iterated until the sizer gave back the design that its own terms came from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp terms measured on
+     - largest term at ``ss_cold`` (VDD ramp, code 255)
+     - ``iref`` on that netlist at ``ss_cold``
+     - design the sizer then chose
+   * - the first design, 5.5 um unit
+     - 31.7 µA
+     - 143.3 µA
+     - 6.5 um unit, R_F 4.0 kΩ (predicted 126.9 µA)
+   * - the 6.5 um design
+     - 36.0 µA
+     - 131.2 µA
+     - 7.0 um unit, R_F 4.0 kΩ (predicted 124.7 µA)
+   * - the 7.0 um design
+     - 35.3 µA
+     - 124.1 µA
+     - the same 7.0 um design (predicted 124.1 µA), where without the rule below it took a 6.75 um unit (predicted 127.2 µA)
+
+The load's term grew from the first design to the 6.5 um one while the strings' current fell, so a re-sized design has its terms measured again before it is taken.
+With the terms of the 7.0 um design, the 6.75 um unit predicts 127.2 µA, inside the bound by 0.3 µA, but its own terms were not measured. Were they to lie between those of the 6.5 and 7.0 um designs, 35.3 to 36.0 µA, it would read up to 127.9 µA, past the bound, and the iteration would swing between the two units. That is why the sizer takes no unit shorter than the one its terms come from, which also makes the iteration end.
+The terms were measured by ``make ramp`` on each netlist, and the sizing runs were ``bohtap size`` with the command of ``make design``. Each ``make ramp`` takes about 2 minutes on 8 cores (6 ngspice runs), and a sizing run about 3.5 minutes.
 
 Select leakage
 --------------

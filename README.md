@@ -12,7 +12,8 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make test` | runs every test: `make rules`, `make check-layout`, `cargo test`, then the agreement suite of `tests/agreement/` (pytest in a virtual environment under `build/venv`, which it makes) against the sweep and the netlist, and the tests of our own rules in `tests/rules/` |
 | `make rules` | measures LU.b and the wide-line spacings on every GDS in `build/gds/` with `rules/own_rules.py`, and fails when a cell misses (doc/own_rules.rst) |
 | `make check-layout` | runs `bohtap check-layout` on the two strings that `make` drew |
-| `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which writes `design/dac8.toml` and `design/dac8.report` |
+| `make ramp` | runs the `iref` deck at every corner on the netlist of the design in hand (`tb/ramp.sh`) and writes the ramp terms of the VREF current to `build/ramp/CORNER.txt` |
+| `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which reads the ramp terms of `make ramp` and writes `design/dac8.toml` and `design/dac8.report` |
 | `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
 | `make crossings` | runs `static` and `settle` at the 18 corner crossings of `tb/crossings.txt` into `build/crossings/`, then `bohtap crossings`, which writes `doc/crossings.rst` |
 | `make mc` | runs `static` for 500 fixed seeds with the kit's mismatch at every corner into `build/mc/CORNER/SEED` (resumable, seed 1 at every corner first), then `make mc-units` and `make mc-summary`; outside CI |
@@ -25,7 +26,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `bohtap check-layout FILE` | prints our own layout rules of a string cell's GDS, one line a rule (guard ring closed around every unit and on VSS, a dummy at both ends of every row, the two units of each segment and the two end resistors point-symmetric about the array centre within 5 nm, links of equal length within 0.1 um), and the stub length of each string end; exits non-zero on a miss or a GDS it cannot read |
 | `bohtap predict --design FILE --corner NAME` | prints the model's figures for a design at one corner with VREFL at 0 V (Rout, Eq. 18 at code 136, the 15 carries by Eq. 13, the mid-scale INL sigma, noise at 100 kHz and 1 kHz, settling of 0 to 136), from `build/ron` and the specification unless `--sweep` and `--limits` say otherwise |
 
-`design/dac8.toml` and `design/dac8.report`, the sizer's predicted figure of every row at every corner, are generated and committed; CI rebuilds both from a fresh sweep and fails when either differs.
+`design/dac8.toml` and `design/dac8.report`, the sizer's predicted figure of every row at every corner, are generated and committed; CI measures the ramp terms on the committed design, rebuilds both from a fresh sweep and those terms, and fails when either differs.
 `design/dac8.toml` is never edited by hand. A figure that misses is mended through the sizer.
 
 ## Cells
@@ -34,9 +35,9 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 
 | cell | contents | ports |
 |---|---|---|
-| `rc_unit` | one coarse rppd unit, 4 × 5.5 um, about 375 Ω; two in series make a coarse segment | A, B, VSS |
-| `rf_unit` | one fine rppd unit at the sized length (0.5 × 6.615 um, about 3.5 kΩ) | A, B, VSS |
-| `rle` | end resistor of the fine string at the sized length (0.5 × 1.3 um, about 800 Ω) | A, B, VSS |
+| `rc_unit` | one coarse rppd unit at the sized length (4 × 7 um, about 471 Ω); two in series make a coarse segment | A, B, VSS |
+| `rf_unit` | one fine rppd unit at the sized length (0.5 × 7.6 um, about 4.0 kΩ) | A, B, VSS |
+| `rle` | end resistor of the fine string at the sized length (0.5 × 1.415 um, about 859 Ω) | A, B, VSS |
 | `tg_wW_lL_fF` | transmission gate, NMOS W um and PMOS 2W um at L nm in F fingers each, one for every switch size the design uses | A, B, GN, GP, NW, VSS |
 | `inv` | inverter on VDD, NMOS 1 um and PMOS 2 um at L = 0.13 um | IN, OUT, VDD, VSS |
 | `nand2`, `nor2` | NAND and NOR on VDD at L = 0.13 um, the series devices twice as wide (NMOS 2 um and PMOS 2 um, NMOS 1 um and PMOS 4 um) | A, B, OUT, VDD, VSS |
