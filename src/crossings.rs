@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use chrono::{DateTime, Datelike, Timelike};
 
 use crate::Error;
+use crate::error::input;
 use crate::model::dynamic::SETTLE_STEPS;
 use crate::spec::{self, Corner};
 
@@ -18,14 +19,6 @@ const SETTLE_ROW: &str = "settle";
 
 /// Largest difference between the worst listed step and the bench's own worst, ns.
 const SETTLE_AGREEMENT: f64 = 1e-9;
-
-fn input(path: &Path, line: usize, reason: impl Into<String>) -> Error {
-    Error::Input {
-        path: path.to_path_buf(),
-        line,
-        reason: reason.into(),
-    }
-}
 
 fn number(text: &str) -> Option<f64> {
     text.parse::<f64>().ok().filter(|v| v.is_finite())

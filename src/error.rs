@@ -1,4 +1,4 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 #[derive(Debug, thiserror::Error)]
 pub enum Error {
@@ -29,4 +29,13 @@ pub enum Error {
 
     #[error("{path}: {reason}")]
     Gds { path: PathBuf, reason: String },
+}
+
+/// An input file refused at `line`, or as a whole at line 0.
+pub(crate) fn input(path: &Path, line: usize, reason: impl Into<String>) -> Error {
+    Error::Input {
+        path: path.to_path_buf(),
+        line,
+        reason: reason.into(),
+    }
 }

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use std::time::SystemTime;
 
 use crate::Error;
+use crate::error::input;
 use crate::design::Design;
 use crate::measure::{self, CODES};
 use crate::model::mismatch::{self, Variation};
@@ -31,14 +32,6 @@ pub const FIGURE_NAMES: [&str; 6] = [
 /// unit, so the printed ratio resolves about 5e-6. The kit's sigma for the ratio of two units is
 /// about 5e-3, and a value drawn afresh at every operating point would move the ratio by that much.
 pub const UNIT_TOLERANCE: f64 = 1e-4;
-
-fn input(path: &Path, line: usize, reason: impl Into<String>) -> Error {
-    Error::Input {
-        path: path.to_path_buf(),
-        line,
-        reason: reason.into(),
-    }
-}
 
 fn io(path: &Path) -> impl FnOnce(std::io::Error) -> Error + '_ {
     move |source| Error::Io {

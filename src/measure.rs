@@ -1,20 +1,13 @@
 use std::path::{Path, PathBuf};
 
 use crate::Error;
+use crate::error::input;
 use crate::model::{SEGMENTS, TAPS};
 
 pub const CODES: usize = SEGMENTS * TAPS;
 
 /// Figures as printed for signoff, name and value.
 pub type Figures = Vec<(String, f64)>;
-
-fn input(path: &Path, line: usize, reason: impl Into<String>) -> Error {
-    Error::Input {
-        path: path.to_path_buf(),
-        line,
-        reason: reason.into(),
-    }
-}
 
 /// Rows of numbers, skipping blank lines and lines that start with '*'. Every value must be finite.
 pub fn read_columns(path: &Path, columns: usize) -> Result<Vec<(usize, Vec<f64>)>, Error> {

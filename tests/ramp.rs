@@ -20,14 +20,17 @@ fn scratch(test: &str) -> PathBuf {
 
 const STEMS: [&str; 3] = ["w2_l130", "w8_l130", "w32_l300"];
 
-fn context(ramps: &Path) -> Result<Context, Error> {
+fn bare() -> Context {
     Context::load(
         &root().join("tests/cases/limits/two_corners.toml"),
         &root().join("tests/cases/ron"),
         Some(&STEMS),
     )
     .unwrap()
-    .with_ramps(ramps)
+}
+
+fn context(ramps: &Path) -> Result<Context, Error> {
+    bare().with_ramps(ramps)
 }
 
 /// Copies both fixture tables into a fresh folder, with `edit` applied to the ss_cold one.
@@ -173,33 +176,26 @@ fn peak_may_fall_short_of_its_code_by_one_percent() {
 }
 
 // THE SIZER
-fn candidate(context: &Context) -> size::Candidate {
+fn candidate() -> size::Candidate {
     let design = size::Design::read(&root().join("tests/cases/design/good.toml")).unwrap();
     let mut candidate = size::Candidate::from_design(&design).unwrap();
     candidate.bottom = vec!["w8_l130".into(); 16];
     candidate.top = vec!["w8_l130".into(); 16];
     candidate.select = "w2_l130".into();
-    let _ = context;
     candidate
 }
 
 fn iref_at_ss_cold(ramps: Option<&Path>) -> size::Figures {
-    let bare = Context::load(
-        &root().join("tests/cases/limits/two_corners.toml"),
-        &root().join("tests/cases/ron"),
-        Some(&STEMS),
-    )
-    .unwrap();
     let context = match ramps {
-        Some(dir) => bare.with_ramps(dir).unwrap(),
-        None => bare,
+        Some(dir) => context(dir).unwrap(),
+        None => bare(),
     };
     let corner = context
         .corners
         .iter()
         .position(|c| c.name == "ss_cold")
         .unwrap();
-    size::static_figures(&candidate(&context), &context, corner, 0.0).unwrap()
+    size::static_figures(&candidate(), &context, corner, 0.0).unwrap()
 }
 
 #[test]
@@ -265,13 +261,7 @@ fn check_holds_the_current_with_its_terms() {
     let with = iref_at_ss_cold(Some(&fixtures()));
     let limits = size::Limits {
         iref_ua: (with.iref_ua + 1e-6) / (1.0 - size::IREF_MARGIN),
-        ..Context::load(
-            &root().join("tests/cases/limits/two_corners.toml"),
-            &root().join("tests/cases/ron"),
-            Some(&STEMS),
-        )
-        .unwrap()
-        .limits
+        ..bare().limits
     };
     let iref = |f: &size::Figures, l: &size::Limits| {
         size::checks(f, l)
@@ -289,12 +279,7 @@ fn check_holds_the_current_with_its_terms() {
 
 #[test]
 fn sizer_stops_without_ramp_terms() {
-    let bare = Context::load(
-        &root().join("tests/cases/limits/two_corners.toml"),
-        &root().join("tests/cases/ron"),
-        Some(&STEMS),
-    )
-    .unwrap();
+    let bare = bare();
     let message = size::size_for(&bare, size::COARSE_UNIT, 4000.0, "w2_l130")
         .unwrap_err()
         .to_string();

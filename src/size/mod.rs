@@ -300,8 +300,3 @@ impl Candidate {
 pub fn default_sweep() -> PathBuf {
     PathBuf::from("build/ron")
 }
-
-/// The default folder of the ramp terms.
-pub fn default_ramps() -> PathBuf {
-    PathBuf::from("build/ramp")
-}

@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::Error;
+use crate::error::input;
 use crate::measure::carry_codes;
 
 /// Codes at which the iref bench ramps VDD with VREF present.
@@ -38,14 +39,6 @@ pub struct Ramp {
     pub netlist: String, // leading hex digits of the netlist's sha256
     pub coarse_nm: i32,  // length of the coarse unit of that netlist
     pub terms: Vec<Term>,
-}
-
-fn input(path: &Path, line: usize, reason: impl Into<String>) -> Error {
-    Error::Input {
-        path: path.to_path_buf(),
-        line,
-        reason: reason.into(),
-    }
 }
 
 /// A peak may fall short of the steady current by the transient's own error, never by more.

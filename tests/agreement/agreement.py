@@ -232,13 +232,19 @@ def predict(binary, design, corner):
     return parse_figures(command(args), f"{binary} predict on {Path(design).name} at {corner}")
 
 
-def patched_copy(patch, dest, target):
-    """Copies the crate to dest, applies the patch, builds it and returns the copy's bohtap."""
-    text = Path(patch).read_text()
-    if "deliberate test bug" not in text.partition("\n")[0].lower():
+def apply_patch(patch, dest):
+    """Applies a deliberate test bug to the copy in dest, exactly as written."""
+    if not Path(patch).is_file():
+        raise Failure(f"no patch {patch}")
+    if "deliberate test bug" not in Path(patch).read_text().partition("\n")[0].lower():
         raise Failure(f"{patch}: the first line does not say it is a deliberate test bug")
     if shutil.which("patch") is None:
         raise Failure("patch is not on PATH")
+    command(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-i", patch], cwd=dest)
+
+
+def patched_copy(patch, dest, target):
+    """Copies the crate to dest, applies the patch, builds it and returns the copy's bohtap."""
     if dest.exists():
         shutil.rmtree(dest)
     dest.mkdir(parents=True)
@@ -247,7 +253,7 @@ def patched_copy(patch, dest, target):
     shutil.copytree(ROOT / "src", dest / "src", copy_function=shutil.copy)
     for name in ("Cargo.toml", "Cargo.lock"):
         shutil.copy(ROOT / name, dest / name)
-    command(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-i", patch], cwd=dest)
+    apply_patch(patch, dest)
     env = os.environ | {"CARGO_TARGET_DIR": str(target)}
     command(["cargo", "build", "--release", "--locked"], cwd=dest, env=env, log=dest / "cargo.log")
     binary = dest / "bohtap"

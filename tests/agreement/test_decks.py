@@ -18,18 +18,12 @@ def tt():
 
 def patched_deck(deck, patch, dest):
     """A copy of tb/DECK under dest with the patch applied."""
-    if not patch.is_file():
-        raise a.Failure(f"no patch {patch}")
-    if "deliberate test bug" not in patch.read_text().partition("\n")[0].lower():
-        raise a.Failure(f"{patch}: the first line does not say it is a deliberate test bug")
-    if shutil.which("patch") is None:
-        raise a.Failure("patch is not on PATH")
     if dest.exists():
         shutil.rmtree(dest)
     (dest / "tb").mkdir(parents=True)
     copy = dest / "tb" / deck
     shutil.copy(a.ROOT / "tb" / deck, copy)
-    a.command(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-i", patch], cwd=dest)
+    a.apply_patch(patch, dest)
     return copy
 
 
