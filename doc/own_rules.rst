@@ -56,7 +56,7 @@ Pairs closer than five times the rule's space are searched, and the least space 
 Figures on the drawn cells
 --------------------------
 
-These figures come from ``make rules`` on the 20 cells that ``make gds`` wrote from the design of commit 7e151ea.
+These figures come from ``make rules`` on the 21 cells that ``make gds`` wrote from the design with predecoded decoders, on 2026-12-25.
 Only the two strings have a pair that a spacing rule covers within the search distance: the 0.48 µm Metal1 of the guard ring stands 0.52 µm from the head metal of the dummies tied to it, against 0.22 µm of M1.e.
 Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm (M2.e to M5.e), 3 µm (the .f rules) or 25 µm (TM2.bR) and passes.
 
@@ -73,7 +73,7 @@ Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm 
      - M1.e 0.520 µm at (2.780, 10.450), pass
    * - ``dec_slice``
      - 2.330 µm
-     - (1.150, 2.629)
+     - (1.060, 2.629)
      - no pair, pass
    * - ``fine_string``
      - no N+ Activ
@@ -94,6 +94,10 @@ Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm 
    * - ``nor2``
      - 2.330 µm
      - (1.060, 2.629)
+     - no pair, pass
+   * - ``predecoder``
+     - 2.330 µm
+     - (0.805, 2.629)
      - no pair, pass
    * - ``rc_unit``
      - no N+ Activ
@@ -135,13 +139,13 @@ Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm 
      - 2.600 µm
      - (1.590, 2.929)
      - no pair, pass
+   * - ``tg_w4_l200_f2``
+     - 2.600 µm
+     - (1.660, 2.929)
+     - no pair, pass
    * - ``tg_w8_l130_f4``
      - 2.600 µm
      - (2.100, 2.929)
-     - no pair, pass
-   * - ``tg_w8_l200_f4``
-     - 2.600 µm
-     - (2.240, 2.929)
      - no pair, pass
    * - ``tg_w8_l300_f4``
      - 2.600 µm
@@ -149,7 +153,7 @@ Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm 
      - no pair, pass
 
 In each cell with a MOS the worst N+ point is on the far edge of the NMOS Activ from the cell's substrate tie.
-``dec_slice`` places the gates' own ties, so its worst point is that of one gate.
+``dec_slice`` and ``predecoder`` place the gates' own ties, so their worst point is that of one gate.
 
 Agreement with the kit's deck
 -----------------------------

@@ -99,54 +99,34 @@ fn resistor_cell(kit: Kit, name: &str, unit: Unit) -> Result<Cell, Error> {
     resistor::rppd_unit(kit, name, unit.width_nm, unit.length_nm)
 }
 
-/// 4-to-16 decoder: output k is selected by D3..D0 = k.
+/// 4-to-16 decoder: output k is selected by D3..D0 = k. Predecoder H takes D3 D2 and L takes
+/// D1 D0, and slice k joins line k / 4 of H with line k % 4 of L.
 fn decoder() -> Subckt {
     let mut ports = nets(&["D3", "D2", "D1", "D0"]);
     ports.extend(numbered("GN", 16));
     ports.extend(numbered("GP", 16));
     ports.extend(nets(&["VDD", "VREFH", "VSS"]));
     let mut s = Subckt::new("decoder", ports);
-    for bit in 0..4 {
-        s.instance(
-            &format!("B{bit}"),
-            "inv",
-            &[
-                format!("D{bit}"),
-                format!("C{bit}"),
-                "VDD".into(),
-                "VSS".into(),
-            ],
-        );
-        s.instance(
-            &format!("T{bit}"),
-            "inv",
-            &[
-                format!("C{bit}"),
-                format!("T{bit}"),
-                "VDD".into(),
-                "VSS".into(),
-            ],
-        );
+    for (half, high, low) in [("H", "D3", "D2"), ("L", "D1", "D0")] {
+        let mut pins = nets(&[high, low]);
+        pins.extend(numbered(&format!("P{half}"), 4));
+        pins.extend(nets(&["VDD", "VSS"]));
+        s.instance(&format!("P{half}"), "predecoder", &pins);
     }
     for k in 0..16 {
-        let mut pins: Vec<String> = (0..4)
-            .rev()
-            .map(|bit| {
-                if k >> bit & 1 == 1 {
-                    format!("T{bit}")
-                } else {
-                    format!("C{bit}")
-                }
-            })
-            .collect();
-        pins.extend([
-            format!("GN{k}"),
-            format!("GP{k}"),
-            "VDD".into(),
-            "VREFH".into(),
-            "VSS".into(),
-        ]);
-        s.instance(&format!("S{k}"), "dec_slice", &pins);
+        s.instance(
+            &format!("S{k}"),
+            "dec_slice",
+            &[
+                format!("PH{}", k / 4),
+                format!("PL{}", k % 4),
+                format!("GN{k}"),
+                format!("GP{k}"),
+                "VDD".into(),
+                "VREFH".into(),
+                "VSS".into(),
+            ],
+        );
     }
     s
 }
@@ -333,6 +313,7 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
         logic::nand2(kit)?,
         logic::nor2(kit)?,
         pair::inv_ref(kit)?,
+        logic::predecoder(kit)?,
         logic::dec_slice(kit)?,
     ] {
         all.push(Subckt::of_cell(&cell));

@@ -5,7 +5,7 @@ use bohtap::cells::{self, Cell, Device, MosKind, mos, pair, resistor};
 use bohtap::design::Design;
 use bohtap::geom::{Drawing, Rect};
 use bohtap::tech::Kit;
-use bohtap::tech::layers::{ACTIV, GATPOLY, NWELL, POLYRES};
+use bohtap::tech::layers::{ACTIV, GATPOLY, METAL3, NWELL, POLYRES};
 use bohtap::tech::rules::NW_SPACE_OTHER_NET;
 use bohtap::{Error, gds, netlist, spice};
 
@@ -316,8 +316,64 @@ fn dec_slice_channels_equal_its_parts() {
     let library = cells::library(KIT, &design()).unwrap();
     let slice = library.iter().find(|c| c.name == "dec_slice").unwrap();
     let listed = flat_transistors(&library, slice);
-    assert_eq!(listed.len(), 18);
+    assert_eq!(listed.len(), 10);
     assert_eq!(drawn_transistors(&drawn(slice, TEST)), listed);
+}
+
+#[test]
+fn predecoder_channels_equal_its_parts() {
+    const TEST: &str = "predecoder_channels_equal_its_parts";
+    let library = cells::library(KIT, &design()).unwrap();
+    let cell = library.iter().find(|c| c.name == "predecoder").unwrap();
+    let listed = flat_transistors(&library, cell);
+    assert_eq!(listed.len(), 24);
+    assert_eq!(drawn_transistors(&drawn(cell, TEST)), listed);
+}
+
+#[test]
+fn predecoder_reads_back() {
+    const TEST: &str = "predecoder_reads_back";
+    let cell = logic::predecoder(KIT).unwrap();
+    assert_eq!(drawn(&cell, TEST), cell.drawing);
+}
+
+#[test]
+fn predecoder_nands_take_one_line_of_each_pair() {
+    let library = cells::library(KIT, &design()).unwrap();
+    let cell = library.iter().find(|c| c.name == "predecoder").unwrap();
+    let text = spice::netlist(&cells::with_parts(&library, cell).unwrap());
+    for line in [
+        "X0 A0 C0 VDD VSS inv",
+        "X1 C0 T0 VDD VSS inv",
+        "X2 A1 C1 VDD VSS inv",
+        "X3 C1 T1 VDD VSS inv",
+        "X4 C1 C0 P0 VDD VSS nand2",
+        "X5 C1 T0 P1 VDD VSS nand2",
+        "X6 T1 C0 P2 VDD VSS nand2",
+        "X7 T1 T0 P3 VDD VSS nand2",
+    ] {
+        assert!(text.contains(&format!("\n{line}\n")), "{line} in {text}");
+    }
+    assert!(
+        text.contains("\n.subckt predecoder A1 A0 P0 P1 P2 P3 VDD VSS\n"),
+        "{text}"
+    );
+}
+
+#[test]
+fn predecoder_labels_its_ports_and_keeps_its_tracks_inside() {
+    let cell = logic::predecoder(KIT).unwrap();
+    let d = &cell.drawing;
+    for port in ["A1", "A0", "P0", "P1", "P2", "P3", "VDD", "VSS"] {
+        assert!(d.labels.iter().any(|l| l.text == port), "{port}");
+    }
+    for net in ["C0", "T0", "C1", "T1"] {
+        assert!(!d.labels.iter().any(|l| l.text == net), "{net} is labelled");
+    }
+    let top = d.on(NWELL).map(|r| r.y1).max().unwrap();
+    let tracks: Vec<&Rect> = d.on(METAL3).collect();
+    assert_eq!(tracks.len(), 4);
+    assert!(tracks.iter().all(|t| t.y1 < top), "{tracks:?}");
 }
 
 #[test]
@@ -346,10 +402,12 @@ fn dec_slice_netlist_holds_its_parts() {
         .iter()
         .map(|c| c.name.as_str())
         .collect();
-    assert_eq!(names, ["nand2", "nor2", "inv", "inv_ref", "dec_slice"]);
+    assert_eq!(names, ["nor2", "inv", "inv_ref", "dec_slice"]);
     let text = spice::netlist(&cells::with_parts(&library, slice).unwrap());
-    assert!(text.contains("\nX2 X0 X1 S VDD VSS nor2\n"), "{text}");
-    assert!(text.contains("\nX5 GN GP VREFH VSS inv_ref\n"), "{text}");
+    assert!(text.contains("\nX0 A B S VDD VSS nor2\n"), "{text}");
+    assert!(text.contains("\nX1 S SB VDD VSS inv\n"), "{text}");
+    assert!(text.contains("\nX2 SB GN VDD VSS inv\n"), "{text}");
+    assert!(text.contains("\nX3 GN GP VREFH VSS inv_ref\n"), "{text}");
 }
 
 #[test]

@@ -236,3 +236,117 @@ fn rle_zero_library_and_layout_draw_no_end_resistor() {
     assert!(out.join("rf_unit.gds").exists());
     assert!(!out.join("rle.gds").exists());
 }
+
+/// Subcircuits of a netlist text: name to (ports, body lines).
+fn subcircuits(text: &str) -> std::collections::HashMap<String, (Vec<String>, Vec<Vec<String>>)> {
+    let mut found = std::collections::HashMap::new();
+    let mut current: Option<(String, Vec<String>, Vec<Vec<String>>)> = None;
+    for line in text.lines() {
+        let words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        match words.first().map(String::as_str) {
+            Some(".subckt") => current = Some((words[1].clone(), words[2..].to_vec(), Vec::new())),
+            Some(".ends") => {
+                let (name, ports, body) = current.take().unwrap();
+                found.insert(name, (ports, body));
+            }
+            Some(_) => {
+                if let Some((_, _, body)) = current.as_mut() {
+                    body.push(words);
+                }
+            }
+            None => {}
+        }
+    }
+    found
+}
+
+/// Logic levels of a decoder's nets, found by flattening it down to its gates.
+fn decoder_levels(text: &str, code: usize) -> std::collections::HashMap<String, bool> {
+    let cells = subcircuits(text);
+    // (gate, its input nets, its output net), all flattened to top-level names
+    let mut gates: Vec<(String, Vec<String>, String)> = Vec::new();
+    let mut stack: Vec<(String, std::collections::HashMap<String, String>, String)> = Vec::new();
+    let (ports, _) = &cells["decoder"];
+    let top: std::collections::HashMap<String, String> =
+        ports.iter().map(|p| (p.clone(), p.clone())).collect();
+    stack.push(("decoder".into(), top, String::new()));
+    while let Some((name, map, path)) = stack.pop() {
+        let (_, body) = &cells[&name];
+        for words in body {
+            let cell = words.last().unwrap().clone();
+            let nets: Vec<String> = words[1..words.len() - 1]
+                .iter()
+                .map(|n| map.get(n).cloned().unwrap_or(format!("{path}{n}")))
+                .collect();
+            match cell.as_str() {
+                "inv" | "inv_ref" => gates.push((cell, vec![nets[0].clone()], nets[1].clone())),
+                "nand2" | "nor2" => gates.push((cell, nets[..2].to_vec(), nets[2].clone())),
+                _ => {
+                    let (ports, _) = &cells[&cell];
+                    let inner = ports.iter().cloned().zip(nets).collect();
+                    stack.push((cell, inner, format!("{path}{}.", words[0])));
+                }
+            }
+        }
+    }
+    let mut level: std::collections::HashMap<String, bool> = (0..4)
+        .map(|bit| (format!("D{bit}"), code >> bit & 1 == 1))
+        .collect();
+    for _ in 0..gates.len() {
+        for (cell, inputs, output) in &gates {
+            let values: Option<Vec<bool>> = inputs.iter().map(|n| level.get(n).copied()).collect();
+            if let Some(v) = values {
+                let out = match cell.as_str() {
+                    "inv" | "inv_ref" => !v[0],
+                    "nand2" => !(v[0] && v[1]),
+                    _ => !(v[0] || v[1]),
+                };
+                level.insert(output.clone(), out);
+            }
+        }
+    }
+    level
+}
+
+#[test]
+fn decoder_selects_exactly_the_output_of_its_code() {
+    let text = good_dac8("decoder_selects_exactly_the_output_of_its_code");
+    for code in 0..16 {
+        let level = decoder_levels(&text, code);
+        for k in 0..16 {
+            assert_eq!(
+                level.get(&format!("GN{k}")),
+                Some(&(k == code)),
+                "GN{k} at {code}"
+            );
+            assert_eq!(
+                level.get(&format!("GP{k}")),
+                Some(&(k != code)),
+                "GP{k} at {code}"
+            );
+        }
+    }
+}
+
+#[test]
+fn decoder_shares_two_predecoders_among_its_slices() {
+    let text = good_dac8("decoder_shares_two_predecoders_among_its_slices");
+    let cells = subcircuits(&text);
+    let (_, body) = &cells["decoder"];
+    let count = |name: &str| body.iter().filter(|w| w.last().unwrap() == name).count();
+    assert_eq!((count("predecoder"), count("dec_slice")), (2, 16));
+    assert_eq!(body.len(), 18);
+    let devices = |name: &str| {
+        cells[name]
+            .1
+            .iter()
+            .map(|w| match w.last().unwrap().as_str() {
+                "inv" | "inv_ref" => 2,
+                "nand2" | "nor2" => 4,
+                other => panic!("{other} in {name}"),
+            })
+            .sum::<usize>()
+    };
+    assert_eq!(devices("predecoder"), 24);
+    assert_eq!(devices("dec_slice"), 10);
+}

@@ -379,36 +379,72 @@ fn meet_area(rect: Rect, area: i64, vertical: bool) -> Rect {
     }
 }
 
-/// One output of a 4-to-16 decoder: A to D are its address lines in the polarity that selects
-/// it, GN its NMOS gate drive on VDD and GP its PMOS gate drive on VREFH.
-///
-/// The gates abut in one row on shared rails and the driver sits beside them. Each joined net
-/// rises from its pins on Metal2 to a Metal3 track over the PMOS of the row.
+/// A part placed in a routed row: its instance name, its cell and the nets on its ports.
+type Part<'a> = (&'a str, Cell, &'a [&'a str]);
+
+/// One output of a 4-to-16 decoder: A and B are the two predecoded lines that select it, both
+/// low when it is chosen, GN its NMOS gate drive on VDD and GP its PMOS gate drive on VREFH.
 pub fn dec_slice(kit: Kit) -> Result<Cell, Error> {
-    let name = "dec_slice";
-    let ports = ["A", "B", "C", "D", "GN", "GP", "VDD", "VREFH", "VSS"];
+    let row = [
+        ("0", nor2(kit)?, ["A", "B", "S", "VDD", "VSS"].as_slice()),
+        ("1", inv(kit)?, &["S", "SB", "VDD", "VSS"]),
+        ("2", inv(kit)?, &["SB", "GN", "VDD", "VSS"]),
+    ];
+    let driver = (
+        "3",
+        pair::inv_ref(kit)?,
+        ["GN", "GP", "VREFH", "VSS"].as_slice(),
+    );
+    routed_row(
+        "dec_slice",
+        &["A", "B", "GN", "GP", "VDD", "VREFH", "VSS"],
+        &row,
+        Some(&driver),
+    )
+}
+
+/// A 2-to-4 predecoder: output Pk is low when A1 A0 = k. Each address bit has its complement
+/// and a buffered true line, and four NAND2 take one of each pair.
+pub fn predecoder(kit: Kit) -> Result<Cell, Error> {
+    let row = [
+        ("0", inv(kit)?, ["A0", "C0", "VDD", "VSS"].as_slice()),
+        ("1", inv(kit)?, &["C0", "T0", "VDD", "VSS"]),
+        ("2", inv(kit)?, &["A1", "C1", "VDD", "VSS"]),
+        ("3", inv(kit)?, &["C1", "T1", "VDD", "VSS"]),
+        ("4", nand2(kit)?, &["C1", "C0", "P0", "VDD", "VSS"]),
+        ("5", nand2(kit)?, &["C1", "T0", "P1", "VDD", "VSS"]),
+        ("6", nand2(kit)?, &["T1", "C0", "P2", "VDD", "VSS"]),
+        ("7", nand2(kit)?, &["T1", "T0", "P3", "VDD", "VSS"]),
+    ];
+    routed_row(
+        "predecoder",
+        &["A1", "A0", "P0", "P1", "P2", "P3", "VDD", "VSS"],
+        &row,
+        None,
+    )
+}
+
+/// Gates abutted in one row on shared rails, with an optional VREFH driver beside them. Each
+/// joined net rises from its pins on Metal2 to a Metal3 track over the PMOS of the row.
+fn routed_row(
+    name: &str,
+    ports: &[&str],
+    row: &[Part],
+    driver: Option<&Part>,
+) -> Result<Cell, Error> {
     let refuse = |reason: String| Error::Size {
         cell: name.to_string(),
         reason,
     };
-    let row = [
-        ("0", nand2(kit)?, ["A", "B", "X0", "VDD", "VSS"].as_slice()),
-        ("1", nand2(kit)?, &["C", "D", "X1", "VDD", "VSS"]),
-        ("2", nor2(kit)?, &["X0", "X1", "S", "VDD", "VSS"]),
-        ("3", inv(kit)?, &["S", "SB", "VDD", "VSS"]),
-        ("4", inv(kit)?, &["SB", "GN", "VDD", "VSS"]),
-    ];
-    let driver = (
-        "5",
-        pair::inv_ref(kit)?,
-        ["GN", "GP", "VREFH", "VSS"].as_slice(),
-    );
     let missing = |cell: &Cell, port: &str| refuse(format!("{} has no pin {port}", cell.name));
+    if row.is_empty() {
+        return Err(refuse("the row has no gates".into()));
+    }
 
     // PLACEMENT
     let mut placed: Vec<(Drawing, &Cell, &[&str])> = Vec::new();
     let mut x = 0;
-    for (_, cell, nets) in &row {
+    for (_, cell, nets) in row {
         let (_, rail) = pin(&cell.drawing, "VDD").ok_or_else(|| missing(cell, "VDD"))?;
         let mut drawing = cell.drawing.clone();
         drawing.translate(x - rail.x0, 0);
@@ -418,20 +454,21 @@ pub fn dec_slice(kit: Kit) -> Result<Cell, Error> {
     let row_width = x;
     let (_, row_vdd) = pin(&placed[0].0, "VDD").ok_or_else(|| missing(&row[0].1, "VDD"))?;
     let (_, row_vss) = pin(&placed[0].0, "VSS").ok_or_else(|| missing(&row[0].1, "VSS"))?;
-    let (_, cell, nets) = &driver;
-    let (_, driver_vss) = pin(&cell.drawing, "VSS").ok_or_else(|| missing(cell, "VSS"))?;
-    let well_x0 = cell
-        .drawing
-        .on(NWELL)
-        .map(|r| r.x0)
-        .min()
-        .ok_or_else(|| refuse("the driver has no NWell".into()))?;
-    let mut drawing = cell.drawing.clone();
-    drawing.translate(
-        row_width + NW_SPACE_OTHER_NET - well_x0,
-        row_vss.y0 - driver_vss.y0,
-    );
-    placed.push((drawing, cell, nets));
+    if let Some((_, cell, nets)) = driver {
+        let (_, driver_vss) = pin(&cell.drawing, "VSS").ok_or_else(|| missing(cell, "VSS"))?;
+        let well_x0 = cell
+            .drawing
+            .on(NWELL)
+            .map(|r| r.x0)
+            .min()
+            .ok_or_else(|| refuse("the driver has no NWell".into()))?;
+        let mut drawing = cell.drawing.clone();
+        drawing.translate(
+            row_width + NW_SPACE_OTHER_NET - well_x0,
+            row_vss.y0 - driver_vss.y0,
+        );
+        placed.push((drawing, cell, nets));
+    }
 
     // FLATTENED PARTS
     // The parts' own pins and labels are left out; the slice labels its ports below
@@ -445,20 +482,21 @@ pub fn dec_slice(kit: Kit) -> Result<Cell, Error> {
     }
 
     // RAILS
-    let (driver_drawing, _, _) = placed.last().unwrap();
-    let (_, driver_vss) = pin(driver_drawing, "VSS").ok_or_else(|| missing(cell, "VSS"))?;
-    let (_, vrefh) = pin(driver_drawing, "VREFH").ok_or_else(|| missing(cell, "VREFH"))?;
+    // The VSS rail runs on under the driver, whose VREFH rail is its own
+    let mut vss_x1 = row_width;
+    if let Some((_, cell, _)) = driver {
+        let (driver_drawing, _, _) = placed.last().unwrap();
+        let (_, driver_vss) = pin(driver_drawing, "VSS").ok_or_else(|| missing(cell, "VSS"))?;
+        let (_, vrefh) = pin(driver_drawing, "VREFH").ok_or_else(|| missing(cell, "VREFH"))?;
+        vss_x1 = driver_vss.x1;
+        d.pin(METAL1, vrefh, "VREFH");
+    }
     d.pin(
         METAL1,
         Rect::new(0, row_vdd.y0, row_width, row_vdd.y1),
         "VDD",
     );
-    d.pin(
-        METAL1,
-        Rect::new(0, row_vss.y0, driver_vss.x1, row_vss.y1),
-        "VSS",
-    );
-    d.pin(METAL1, vrefh, "VREFH");
+    d.pin(METAL1, Rect::new(0, row_vss.y0, vss_x1, row_vss.y1), "VSS");
 
     // SIGNAL PINS
     let mut signals: Vec<(String, Vec<(Layer, Rect)>)> = Vec::new();
@@ -554,7 +592,7 @@ pub fn dec_slice(kit: Kit) -> Result<Cell, Error> {
     // NETLIST
     let devices = row
         .iter()
-        .chain([&driver])
+        .chain(driver)
         .map(|(instance, cell, nets)| Device::Instance {
             name: instance.to_string(),
             cell: cell.name.clone(),
@@ -563,7 +601,7 @@ pub fn dec_slice(kit: Kit) -> Result<Cell, Error> {
         .collect();
     Ok(Cell {
         name: name.to_string(),
-        ports: ports.map(String::from).to_vec(),
+        ports: ports.iter().map(|p| p.to_string()).collect(),
         devices,
         drawing: d,
     })

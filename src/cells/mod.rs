@@ -130,6 +130,7 @@ pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
     cells.push(logic::inv(kit)?);
     cells.push(logic::nand2(kit)?);
     cells.push(logic::nor2(kit)?);
+    cells.push(logic::predecoder(kit)?);
     cells.push(logic::dec_slice(kit)?);
     cells.push(strings::coarse_string(kit, design)?);
     cells.push(strings::fine_string(kit, design)?);
