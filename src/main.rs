@@ -142,6 +142,14 @@ enum Bench {
     Settle { dir: PathBuf },
     /// Mean and sample sigma of the INL at code 128, one file of "code volts" lines a mismatch sample
     Midscale { files: Vec<PathBuf> },
+    /// Largest change of OUT from one run of a deck to another, in LSB of the first run's endpoints
+    Agree {
+        before: PathBuf,
+        after: PathBuf,
+        /// Largest change allowed, LSB
+        #[arg(long)]
+        within: f64,
+    },
 }
 
 fn create(dir: &Path) -> Result<(), Error> {
@@ -205,6 +213,8 @@ fn run(cli: Cli) -> Result<(), Error> {
             }
         }
         Command::Measure { bench } => {
+            // the bound of agree is checked once its figures are out
+            let mut bound = None;
             let figures = match bench {
                 Bench::Static { file } => measure::static_figures(&file)?,
                 Bench::Carry { file, each } => measure::carry_figures(&file, each)?,
@@ -212,9 +222,22 @@ fn run(cli: Cli) -> Result<(), Error> {
                     measure::settle_figures(&dir, &bohtap::model::dynamic::SETTLE_STEPS)?
                 }
                 Bench::Midscale { files } => measure::midscale_figures(&files)?,
+                Bench::Agree {
+                    before,
+                    after,
+                    within,
+                } => {
+                    let agreement = measure::agreement(&before, &after)?;
+                    let figures = agreement.figures();
+                    bound = Some((agreement, within));
+                    figures
+                }
             };
             for (name, value) in figures {
                 println!("{name} = {value}");
+            }
+            if let Some((agreement, within)) = bound {
+                agreement.within(within)?;
             }
         }
         Command::Grid => {

@@ -411,3 +411,77 @@ pub fn midscale_figures(files: &[PathBuf]) -> Result<Figures, Error> {
         ("samples".into(), n),
     ])
 }
+
+/// Largest change of OUT between two runs of the same codes, against the endpoint LSB of the first.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Agreement {
+    pub lsb: f64,
+    pub largest: f64, // LSB, magnitude
+    pub code: usize,  // where the change is largest, the lowest of equals
+}
+
+impl Agreement {
+    pub fn figures(&self) -> Figures {
+        vec![
+            ("out_change_max_lsb".into(), self.largest),
+            ("out_change_worst_code".into(), self.code as f64),
+            ("lsb_uv".into(), self.lsb * 1e6),
+        ]
+    }
+
+    /// A miss when the largest change exceeds `bound` LSB.
+    pub fn within(&self, bound: f64) -> Result<(), Error> {
+        if !(bound.is_finite() && bound >= 0.0) {
+            return Err(Error::Model(format!(
+                "a bound of {bound} LSB; it must be finite and 0 or more"
+            )));
+        }
+        if self.largest > bound {
+            return Err(Error::Model(format!(
+                "OUT changes by {} LSB at code {}, more than {bound} LSB",
+                self.largest, self.code
+            )));
+        }
+        Ok(())
+    }
+}
+
+/// OUT of `before` and `after` compared code by code. Both files hold "code volts" lines of the
+/// same codes, two or more, each once.
+pub fn agreement(before: &Path, after: &Path) -> Result<Agreement, Error> {
+    let mut first: Vec<(usize, f64)> = Vec::new();
+    for (line, values) in read_columns(before, 2)? {
+        let code = code_of(before, line, values[0])?;
+        if first.iter().any(|(c, _)| *c == code) {
+            return Err(input(before, line, format!("code {code} appears twice")));
+        }
+        first.push((code, values[1]));
+    }
+    if first.len() < 2 {
+        return Err(input(before, 0, "one code where two or more belong"));
+    }
+    first.sort_by_key(|(c, _)| *c);
+    let codes: Vec<usize> = first.iter().map(|(c, _)| *c).collect();
+    let second = read_codes(after, &codes)?;
+
+    let (low, high) = (first[0], first[first.len() - 1]);
+    let lsb = (high.1 - low.1) / (high.0 - low.0) as f64;
+    if lsb.is_nan() || lsb <= 0.0 {
+        return Err(input(
+            before,
+            0,
+            format!("codes {} and {} give an LSB of {lsb} V", low.0, high.0),
+        ));
+    }
+    let changes: Vec<f64> = first
+        .iter()
+        .zip(&second)
+        .map(|((_, old), (_, new))| (new - old) / lsb)
+        .collect();
+    let (index, change) = worst(&changes);
+    Ok(Agreement {
+        lsb,
+        largest: change.abs(),
+        code: codes[index],
+    })
+}

@@ -878,3 +878,184 @@ fn midscale_refuses_garbled_and_missing_samples() {
     let message = measure::midscale_inl(&short).unwrap_err().to_string();
     assert!(message.contains("1 values where 2 belong"), "{message}");
 }
+
+// AGREEMENT OF TWO RUNS
+
+fn bohtap_agree(before: &Path, after: &Path, within: &str) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_bohtap"))
+        .args(["measure", "agree"])
+        .arg(before)
+        .arg(after)
+        .args(["--within", within])
+        .output()
+        .unwrap()
+}
+
+fn printed(said: &str, name: &str) -> f64 {
+    said.lines()
+        .find_map(|l| l.strip_prefix(&format!("{name} = ")))
+        .unwrap_or_else(|| panic!("no {name} in {said}"))
+        .parse()
+        .unwrap()
+}
+
+#[test]
+fn agree_at_its_bound() {
+    let dir = scratch("agree_at_its_bound");
+    let before = dir.join("before.dat");
+    write_curve(&before, &ramp());
+
+    // change at code 100 in LSB of 1 mV, and whether 0.002 LSB holds it
+    for (change, passes) in [
+        (0.00199, true),
+        (0.00201, false),
+        (-0.00199, true),
+        (-0.00201, false),
+    ] {
+        let mut volts = ramp();
+        volts[100] += change * MILLIVOLT;
+        let after = dir.join(format!("after_{change}.dat"));
+        write_curve(&after, &volts);
+
+        let agreement = measure::agreement(&before, &after).unwrap();
+        assert_eq!(agreement.code, 100);
+        assert!((agreement.largest - change.abs()).abs() < CLOSE);
+        assert!((agreement.lsb - MILLIVOLT).abs() < 1e-15);
+        assert_eq!(agreement.within(0.002).is_ok(), passes, "{change}");
+
+        let run = bohtap_agree(&before, &after, "0.002");
+        let said = String::from_utf8_lossy(&run.stdout);
+        let error = String::from_utf8_lossy(&run.stderr);
+        assert_eq!(run.status.success(), passes, "{change}: {said}{error}");
+        assert!((printed(&said, "out_change_max_lsb") - change.abs()).abs() < CLOSE);
+        assert_eq!(printed(&said, "out_change_worst_code"), 100.0);
+        if !passes {
+            assert!(error.contains("at code 100, more than 0.002"), "{error}");
+        }
+    }
+}
+
+#[test]
+fn agree_picks_the_largest_change_in_both_orders() {
+    let dir = scratch("agree_picks_the_largest_change_in_both_orders");
+    let before = dir.join("before.dat");
+    write_curve(&before, &ramp());
+
+    // changes at both ends, LSB still from the endpoints of the first run
+    for (first, last, code) in [(0.0015, -0.001, 0), (0.001, -0.0015, 255)] {
+        let mut volts = ramp();
+        volts[0] += first * MILLIVOLT;
+        volts[255] += last * MILLIVOLT;
+        let after = dir.join(format!("after_{first}.dat"));
+        write_curve(&after, &volts);
+
+        let agreement = measure::agreement(&before, &after).unwrap();
+        assert_eq!(agreement.code, code);
+        assert!((agreement.largest - 0.0015).abs() < CLOSE);
+        assert!((agreement.lsb - MILLIVOLT).abs() < 1e-15);
+    }
+}
+
+#[test]
+fn agree_takes_the_carry_codes() {
+    let dir = scratch("agree_takes_the_carry_codes");
+    let before = dir.join("before.dat");
+    let after = dir.join("after.dat");
+    carry_file(&before, &[]);
+
+    // 32 codes, the LSB over the 255 codes from 0 to 255
+    for (shift, code) in [(0.0008, 16), (-0.0016, 240)] {
+        carry_file(&after, &[(1, 0.0012), (15, shift)]);
+        let agreement = measure::agreement(&before, &after).unwrap();
+        assert_eq!(agreement.code, code, "{shift}");
+        assert!((agreement.largest - shift.abs().max(0.0012)).abs() < CLOSE);
+        assert!((agreement.lsb - MILLIVOLT).abs() < 1e-15);
+    }
+
+    let two = dir.join("two.dat");
+    write_codes(&two, &[(0, 0.0), (255, 0.255)]);
+    let agreement = measure::agreement(&two, &two).unwrap();
+    assert_eq!(agreement.largest, 0.0);
+    assert!((agreement.lsb - MILLIVOLT).abs() < 1e-15);
+}
+
+#[test]
+fn agree_refuses_bad_files() {
+    let dir = scratch("agree_refuses_bad_files");
+    let full = dir.join("full.dat");
+    write_curve(&full, &ramp());
+    let carry = dir.join("carry.dat");
+    carry_file(&carry, &[]);
+    let one = dir.join("one.dat");
+    write_codes(&one, &[(7, 0.007)]);
+    let flat = dir.join("flat.dat");
+    write_codes(&flat, &[(0, 0.5), (128, 0.5), (255, 0.5)]);
+    let repeated = dir.join("repeated.dat");
+    let mut codes: Vec<(usize, f64)> = ramp().into_iter().enumerate().collect();
+    codes.insert(10, (5, 0.005));
+    write_codes(&repeated, &codes);
+
+    // before, after, and what the refusal says
+    let cases = [
+        (case("missing.txt"), full.clone(), "missing.txt"),
+        (full.clone(), case("missing.txt"), "missing.txt"),
+        (case("word.txt"), full.clone(), "'vout' is not a number"),
+        (full.clone(), case("word.txt"), "'vout' is not a number"),
+        (
+            full.clone(),
+            case("nan.txt"),
+            "'nan' is not a finite number",
+        ),
+        (
+            case("nan.txt"),
+            full.clone(),
+            "'nan' is not a finite number",
+        ),
+        (full.clone(), case("empty.txt"), "no values"),
+        (full.clone(), case("codes_255.txt"), "1 codes missing: 200"),
+        (
+            case("codes_255.txt"),
+            full.clone(),
+            "code 200 does not belong here",
+        ),
+        (full.clone(), carry.clone(), "codes missing"),
+        (carry.clone(), full.clone(), "code 1 does not belong here"),
+        (repeated.clone(), full.clone(), "code 5 appears twice"),
+        (full.clone(), repeated.clone(), "code 5 appears twice"),
+        (one.clone(), one.clone(), "two or more"),
+        (flat.clone(), flat.clone(), "LSB of 0 V"),
+    ];
+    for (before, after, says) in cases {
+        let name = format!("{} against {}", before.display(), after.display());
+        let message = measure::agreement(&before, &after).unwrap_err().to_string();
+        assert!(message.contains(says), "{name}: {message}");
+
+        let run = bohtap_agree(&before, &after, "0.002");
+        let error = String::from_utf8_lossy(&run.stderr);
+        assert!(!run.status.success(), "{name}");
+        assert!(error.contains(says), "{name}: {error}");
+        assert!(
+            !String::from_utf8_lossy(&run.stdout).contains('='),
+            "{name}"
+        );
+    }
+}
+
+#[test]
+fn agree_refuses_a_bound_that_is_not_a_bound() {
+    let dir = scratch("agree_refuses_a_bound_that_is_not_a_bound");
+    let before = dir.join("before.dat");
+    write_curve(&before, &ramp());
+    let agreement = measure::agreement(&before, &before).unwrap();
+    assert!(agreement.within(0.0).is_ok());
+    for bound in [f64::NAN, -0.001, f64::INFINITY] {
+        assert!(agreement.within(bound).is_err(), "{bound}");
+    }
+    for bound in ["nan", "-0.001", "inf"] {
+        assert!(
+            !bohtap_agree(&before, &before, bound).status.success(),
+            "{bound}"
+        );
+    }
+}
+

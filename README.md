@@ -23,6 +23,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `bohtap measure carry FILE` | prints the worst major-carry DNL from what the carry deck wrote, and with `--each` the DNL of every carry (`dnl_lsb_node_K`) |
 | `bohtap measure settle DIR` | prints the settling time of each of the 12 steps and the worst, from what the settle deck wrote, and exits non-zero on a step whose two operating points lie less than 0.5 LSB apart, or whose wave does not start within 0.5 LSB of the first and end within 0.5 LSB of the second |
 | `bohtap measure midscale FILE...` | prints the mean and sample sigma of the INL at code 128 over mismatch samples, one file of `code volts` lines a sample, endpoint fit of codes 0 and 255 |
+| `bohtap measure agree BEFORE AFTER --within N` | prints the largest change of OUT between two runs of a deck over the same codes, in LSB of the endpoints of BEFORE, and the code where it lies; exits non-zero past N LSB, or on codes that differ between the files |
 | `bohtap check-layout FILE` | prints our own layout rules of a string cell's GDS, one line a rule (guard ring closed around every unit and on VSS, a dummy at both ends of every row, the two units of each segment and the two end resistors point-symmetric about the array centre within 5 nm, links of equal length within 0.1 um), and the stub length of each string end; exits non-zero on a miss or a GDS it cannot read |
 | `bohtap predict --design FILE --corner NAME` | prints the model's figures for a design at one corner with VREFL at 0 V (Rout, Eq. 18 at code 136, the 15 carries by Eq. 13, the mid-scale INL sigma, noise at 100 kHz and 1 kHz, settling of 0 to 136), from `build/ron` and the specification unless `--sweep` and `--limits` say otherwise |
 
