@@ -19,6 +19,83 @@ Every deck drives OUT into a 1 pF ``cap_cmim``, and every code reaches the switc
 ``noise`` and ``iref`` print no figure when a run is broken. They stop with an ``error:`` line and exit status 1 when an analysis gives no result, a sweep or ramp ends short, or a density or current is not finite. Each starts its worst from the first value that it reads, because ngspice takes every comparison with NaN as false.
 The agreement suite runs both decks at ``tt`` on a stand-in ``dac8`` of three rppd resistors, with planted NaN, failed analyses and unequal values (``tests/agreement/test_decks.py``).
 
+Solver and saved vectors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``static``, ``carry`` and ``settle`` set ``.options klu``, so ngspice solves with KLU in place of its default sparse solver.
+``static`` and ``carry`` also set ``save out`` before the sweep, so the plot holds only OUT and the sweep, and the loop that reads OUT at each code then takes almost no time.
+The kit's ngspice setup leaves KLU off because it does not serve every analysis, so each deck was run before and after the change on the netlist of commit a86fd28, before the decoders were predecoded.
+
+``bohtap measure agree BEFORE AFTER --within 0.002`` compares two files of the same codes, code by code, against the endpoint LSB of the first, and fails when the largest change exceeds the bound.
+The decks print OUT to six significant digits (10 µV above 1 V, about 0.002 LSB), and the files of ``signoff sim signoff/dac8.toml static --corner CORNER --schematic --samples 0`` (and ``carry``) before and after the change are identical.
+The same run folders with a ``wrdata`` of OUT at 13 digits give these changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - corner
+     - largest change of OUT, LSB
+     - at code
+   * - ``static``
+     - ``tt``
+     - 1.5e-8
+     - 198
+   * - ``static``
+     - ``ss_cold_rc``
+     - 2.0e-8
+     - 120
+   * - ``static``
+     - ``ff_hot_lv``
+     - 4.2e-8
+     - 232
+   * - ``carry``
+     - ``tt``
+     - 5.1e-9
+     - 175
+
+The printed and the 13-digit files are in ``tests/cases/decks_klu/``, and ``klu_decks_agree_with_the_sparse_solver`` holds every pair within 0.002 LSB.
+``settle`` with KLU reads t_settle_ns = 136.779 ns at ``tt`` and 196.846 ns at ``ss_cold_rc``, the same as without it to 1e-6 ns, and every step's time agrees as closely.
+With KLU, ngspice prints singular-matrix warnings at the first operating points and recovers through gmin stepping, and the runs end without error.
+
+``noise`` and ``iref`` keep the sparse solver.
+ngspice 45 runs no ``.noise`` with KLU, and ``noise`` stops with its ``error:`` line at code 128.
+``iref`` runs 0.88 times as long with KLU, but iref_max_ua moves from 99.799 to 99.813 µA in the VDD ramp at code 255, more than the 0.01 µA allowed for the change, while every other current it prints is unchanged.
+
+Each deck before and after the change was timed at ``tt`` on 2026-12-25 as a whole ngspice process, one thread a run, the two decks in turn on the shared 8-core machine.
+The times are medians, and the ratio is the median of the ratios of the pairs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - pairs
+     - before, s
+     - after, s
+     - after / before
+   * - ``static``
+     - 3
+     - 79.9
+     - 58.3
+     - 0.74
+   * - ``carry``
+     - 7
+     - 17.2
+     - 12.5
+     - 0.71
+   * - ``settle``
+     - 2
+     - 94.2
+     - 68.6
+     - 0.73
+   * - ``iref`` (not taken)
+     - 2
+     - 57.1
+     - 50.3
+     - 0.88
+
+Earlier calls gave 0.78 for ``static`` over two pairs (63.0 against 81.9 s) and 0.87 for ``carry`` over five (12.6 against 16.2 s). Other work shared the machine, and the pairs of one call spread as widely.
+
 Figures against the predictions
 -------------------------------
 

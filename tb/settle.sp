@@ -20,6 +20,10 @@ VD2 D2 0 pwl(0 0 1n 0)
 VD1 D1 0 pwl(0 0 1n 0)
 VD0 D0 0 pwl(0 0 1n 0)
 
+* KLU in place of the default sparse solver. The kit's setup leaves it off because ngspice does not
+* serve every analysis with it, so the settling times were compared with the sparse solver's.
+.options klu
+
 .control
 set numdgt = 12
 * Lists and figures that must outlive an analysis are made before the first one or kept in shell variables.

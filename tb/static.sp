@@ -34,9 +34,14 @@ BD6 D6 0 V = {vdd} * level(v(sweep), 6)
 BD7 D7 0 V = {vdd} * level(v(sweep), 7)
 
 .options reltol=1e-7
+* KLU in place of the default sparse solver. The kit's setup leaves it off because ngspice does not
+* serve every analysis with it, so OUT was compared with the sparse solver's.
+.options klu
 
 .control
 set numdgt = 12
+* Only OUT is saved, because the loop below is slow over a plot that holds every node.
+save out
 dc vsweep 0 1791 1
 let vout = v(out)
 

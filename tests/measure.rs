@@ -1059,3 +1059,36 @@ fn agree_refuses_a_bound_that_is_not_a_bound() {
     }
 }
 
+// THE FASTER STATIC AND CARRY DECKS
+
+#[test]
+fn klu_decks_agree_with_the_sparse_solver() {
+    let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/decks_klu");
+    // the deck's own files, then the same runs at 13 digits
+    for deck in [
+        "static_tt",
+        "static_ss_cold_rc",
+        "static_ff_hot_lv",
+        "carry_tt",
+    ] {
+        for digits in ["", "_full"] {
+            let pair = format!("{deck}{digits}");
+            let before = dir.join(format!("{deck}_before{digits}.dat"));
+            let after = dir.join(format!("{deck}_after{digits}.dat"));
+            let agreement = measure::agreement(&before, &after).unwrap();
+            assert!(agreement.within(0.002).is_ok(), "{pair}: {agreement:?}");
+
+            let run = bohtap_agree(&before, &after, "0.002");
+            let said = String::from_utf8_lossy(&run.stdout);
+            assert!(
+                run.status.success(),
+                "{pair}: {said}{}",
+                String::from_utf8_lossy(&run.stderr)
+            );
+            assert!(
+                printed(&said, "out_change_max_lsb") <= 0.002,
+                "{pair}: {said}"
+            );
+        }
+    }
+}
