@@ -4,6 +4,7 @@ Benches of dac8
 The dac8 netlist is written by ``bohtap netlist`` from ``design/dac8.toml`` and measured by the five decks in ``tb/``, which signoff runs at the six corners of the specification.
 Until the layout exists signoff holds every row to the schematic, so the figures below are schematic figures.
 They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) in the clean-clone CI run at commit 4759f97 on 2026-12-25, on the design re-sized with the ramp terms (R_C = 942.3 Ω, R_F = 3999.4 Ω), which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same commit.
+That netlist had the decoders before predecoding. Predecoded decoders compares every row with the predecoded netlist, on which only ``settle``, ``iref`` and the Monte Carlo draw move.
 
 Decks
 -----
@@ -95,6 +96,59 @@ The times are medians, and the ratio is the median of the ratios of the pairs:
      - 0.88
 
 Earlier calls gave 0.78 for ``static`` over two pairs (63.0 against 81.9 s) and 0.87 for ``carry`` over five (12.6 against 16.2 s). Other work shared the machine, and the pairs of one call spread as widely.
+
+Predecoded decoders
+~~~~~~~~~~~~~~~~~~~
+
+Both 4-to-16 decoders are predecoded: two ``predecoder`` cells take D3 D2 and D1 D0 and each ``dec_slice`` is a NOR2 of one line of each, followed by the same two inverters and ``inv_ref`` as before.
+A decoder holds 208 transistors instead of 304, so dac8 holds 512 instead of 704.
+The clean-clone CI run at commit 138e075 (decks with KLU and the predecoded netlist) is compared here with the run at commit a86fd28 (the netlist before predecoding, the decks before KLU), row by row and corner by corner.
+The 138e075 run failed only because ``design/dac8.report`` then still held the VREF current of the old ramp terms, and its signoff run ended SIGNOFF OPEN as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - a86fd28
+     - 138e075
+     - change
+   * - ``dnl``, ``carry_dnl``, ``inl``, ``monotonic`` and their VREFL rows
+     - 0.288, 0.288, 0.449 LSB, 1 (worst)
+     - the same at every corner
+     - none
+   * - ``settle`` at ``tt``, ``ss_cold``, ``ss_cold_rc``, ``ss_hot``, ``ff_cold``, ``ff_hot_lv`` (ns)
+     - 136.78, 144.06, 196.85, 178.18, 108.00, 164.96
+     - 136.72, 144.08, 196.92, 178.18, 107.87, 164.89
+     - +0.025 ns at ``ss_cold``, +0.070 ns at ``ss_cold_rc``
+   * - ``settle_vrefl``, same order (ns)
+     - 137.34, 144.54, 197.39, 178.71, 108.21, 165.14
+     - 137.28, 144.57, 197.46, 178.72, 108.08, 165.07
+     - +0.037, +0.066 and +0.008 ns at ``ss_cold``, ``ss_cold_rc`` and ``ss_hot``
+   * - ``inl_mc`` at ``tt``, mean, sigma and worst of 30 samples (LSB)
+     - 0.212, 0.043, 0.309
+     - 0.210, 0.043, 0.307
+     - a different draw
+   * - ``inl_mc`` at ``ff_hot_lv``, same figures (LSB)
+     - 0.448, 0.024, 0.496
+     - 0.454, 0.027, 0.520
+     - a different draw
+   * - ``iref`` at ``ss_cold`` (µA)
+     - 124.07
+     - 122.34
+     - −1.7 µA
+   * - ``noise`` and the faults' figures
+     - 26.4 nV/rtHz, 0.723 LSB, 1.896 LSB, 361.8 ns, 0
+     - the same
+     - none
+
+Every static figure is unchanged. In the timing run of Run count and time, the 256 OUT values of ``static`` at ``tt`` on the predecoded netlist with KLU equal those of the old netlist and deck at every printed digit.
+The kit draws each device's mismatch in netlist order, and the decoder comes before the switches and the fine string, so a sample of the new netlist is another draw of the strings and switches than the sample of the same seed before.
+The decoders' own mismatch cannot move OUT, whose gates sit at the rails in every code, so the two sets of 30 samples are compared by their spread. At ``ff_hot_lv`` the means differ by 0.006 LSB, about one standard error of the difference.
+
+Settling does get worse, by up to 0.07 ns, at the cold slow corners, and better by up to 0.13 ns at the others. The worst step is 255 to 119 at ``ss_cold_rc`` in both netlists.
+A scratch transient of that step alone, with both netlists and the decoder nodes measured by ngspice ``meas`` (not a bench of this repository), puts every decoder edge of the predecoded netlist 95 to 290 ps earlier. The deselect edges move most, so the old and new fine taps now conduct together for 118 ps instead of 299 ps (50 % points of GN), and the new netlist's OUT lags by 0.6 LSB at 7 ns and its distance from the final value stays 0.15 to 0.2 % larger from 20 ns on (the ``settle_255_119.dat`` waves of the two runs). That overlap is the one change of timing that the probe found, but it did not measure how much of the 0.07 ns comes from it.
+A run of the settle deck at reltol = 1e-5 and a 0.25 ns step on both netlists read 196.871 and 196.929 ns, so the difference is larger than the deck's own error.
+The change is 0.04 % of a figure with 103 ns of margin. It is kept, and no faster deselect was designed to restore the overlap.
 
 Figures against the predictions
 -------------------------------
@@ -277,6 +331,8 @@ The sizer carries both terms as measured (see The coarse unit and the VREF curre
      - 89.3 / 88.5 / 89.8
      - 73.0
 
+The table is from the netlist before predecoding. On the predecoded netlist (``make ramp`` in the clean-clone CI run at commit 138e075) the VDD ramp at code 255 reads 122.3 µA at ``ss_cold`` and 106.7 µA at ``ss_cold_rc``, and every other figure moves by less than 0.02 µA. The fall at ``ss_cold`` (1.7 µA) lies within the numerical scatter of the ramp noted below.
+
 The first design, with R_C = 747.9 Ω, read 143.3 µA at ``ss_cold``, 4.5 % below the limit where the sizer had claimed 15 %.
 With R_C = 942.3 Ω the worst is 124.1 µA at ``ss_cold``, 17.3 % below the limit of 150 µA and inside the sizer's 15 %.
 The load term depends on where OUT floats before VDD arrives, which the operating point at VDD = 0 V decides from leakage alone (signoff notes that this point converged only through ngspice's transient fallback).
@@ -333,37 +389,73 @@ The carry figures come from ``make test`` in the clean-clone CI run at commit 47
 Run count and time
 ------------------
 
-One ``signoff run`` makes 114 bench runs and 24 fault runs:
+One ``signoff run`` makes 114 bench runs and 24 fault runs, 138 ngspice runs in all, each single-threaded in its own folder:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - time of one run at ``ss_cold_rc``, one thread
+     - CPU-minutes at a86fd28
+     - CPU-minutes at 138e075
    * - ``static``
      - 6 corners, 6 at VREFL = 50 mV and 60 samples, and 12 for two faults
-     - 124 s (1m47 at ``tt``)
+     - 162.5
+     - 79.2
    * - ``carry``
      - 6 and 6 at 50 mV, and 6 for a fault
-     - about 22 s
+     - 5.6
+     - 2.9
    * - ``noise``
      - 6 and 6 at 50 mV
-     - about 8 s
+     - 1.0
+     - 0.8
    * - ``settle``
      - 6 and 6 at 50 mV, and 6 for a fault
-     - 98 s
+     - 30.1
+     - 16.4
    * - ``iref``
      - 6
-     - 51 s at ``ff_cold``
+     - 7.7
+     - 4.7
+   * - all
+     - 138
+     - 206.9
+     - 104.0
 
-The single-run times are those measured before the faults and the VREFL rows were added. The runs at 50 mV add about 23 CPU-minutes to the 175 CPU-minutes of the others, about 200 CPU-minutes in all, or about 25 minutes on this machine's 8 cores when the runs share the cores evenly.
-Because that stays under the 40 minutes that signoff is allowed, the VREFL rows hold at every corner rather than only at the corners that bound them.
-Before the VREFL rows the run took 25.4 minutes (1186 s of benches and 337 s of faults).
-A clean-clone CI run with them (``.ci/run`` at 077bcae on 2026-12-25) took 1395 s of benches and 354 s of faults, about 30 minutes of signoff and 36.7 minutes for the whole of CI, with a Monte Carlo run of ``make mc`` beside it at nice 19.
-An earlier run took 2648 s of benches, because that Monte Carlo run had been started in another scheduling group, where nice does not act against CI, and it took about half of the cores.
-On 2 cores the whole would take about 100 minutes, past the 40 minutes, so the runs must be cut down before such a machine can hold the budget.
+Each figure is the sum over the runs of the time from the deck's ``run.sp`` being written to the last file written in its folder, read from ``build/signoff/dac8`` of the clean-clone CI runs at those commits.
+The shell's ``times`` before and after the signoff run of ``.ci/run`` gives 104.7 CPU-minutes of user and system time for the 138e075 run, within 1 % of the sum.
+The 60 Monte Carlo samples of ``static`` take about 61 s each, so they hold 61 of the 104 CPU-minutes (123 of 207 before).
 
-The clean-clone CI run at commit 4759f97, on the re-sized design, took 1342 s of benches and 392 s of faults, and 2314 s (38.6 minutes) for the whole of CI, with four runs of ``make crossings`` beside it at nice 10.
-Outside signoff, CI now also runs ``make ramp`` before ``make design``: six runs of the ``iref`` deck, one a corner, about 8 CPU-minutes and 2 minutes on 8 cores.
-The sizer's own run stays near 18 CPU-minutes, because it sizes only the first coarse unit that its floor and the measured unit let through.
+The two changes act on different parts of a run.
+KLU and a plot of OUT alone make ``static`` 0.74 times as long on the old netlist (Solver and saved vectors).
+Predecoding then removes 192 of the 704 transistors, whose PSP103 evaluation is most of an operating point, and ``static`` at ``tt`` ran in 48.2 s of CPU against 88.9 s for the old deck on the old netlist (``farm-bench``, two pairs, median ratio 0.54, on 2026-12-25 with the machine shared).
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - a86fd28
+     - 138e075
+   * - signoff on 8 cores (benches, faults, DRC, LVS and extraction)
+     - 1344 s, 335 s and 77 s, 29.3 minutes
+     - 676 s, 204 s and 52 s, 15.5 minutes
+   * - whole CI on 8 cores
+     - 2210 s, 36.8 minutes
+     - 1369 s, 22.8 minutes
+   * - CPU-minutes of CI before signoff (tests, ``make ramp``, ``make design``)
+     - not measured
+     - 45.0
+   * - signoff on 2 cores, estimate
+     - about 105 minutes
+     - about 53 minutes
+   * - whole CI on 2 cores, estimate
+     - past 2 hours
+     - about 75 minutes
+
+The 2-core estimates divide the CPU-minutes by two, which holds because the 138 runs are independent and the longest took 155 s, and add the rest of CI at its CPU-minutes over two.
+CI on 8 cores ends well within its 60 minutes. A whole signoff on the schematic is 104 CPU-minutes against the aim of 80 CPU-minutes for a signoff that also holds the extracted netlist, its fault copies' builds and their extractions, so CI on 2 cores would still take longer than 60 minutes (``bohtap:runs:budget`` in ``signoff/pending``).
+No row, corner or sample was dropped. The extracted ``static`` and ``settle`` are timed once the layout of dac8 exists, before ``parasitics = "rc"`` is set for the whole.
+
+Outside signoff, CI runs ``make ramp`` before ``make design``, six runs of the ``iref`` deck, one a corner, about 5 CPU-minutes, and the sizer's own run stays near 18 CPU-minutes.
+

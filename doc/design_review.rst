@@ -5,7 +5,7 @@ This table carries the findings of the review of the plan (Design review of the 
 A row stays open until that test or run exists in this repository and passes.
 The leaf cells at the design's sizes, the two strings with our own layout rules (The resistor strings), the switch sweep, the error model, the sizer, the dac8 netlist, its five benches and the agreement suite of the model against ngspice (Agreement of the model with ngspice) are built.
 The layout of dac8 is not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
-The design was then re-sized for the VREF current (rows BR1 to LR3). The figures of the rows closed before that are those of the first design, with R_C = 747.9 Ω, where the row does not say otherwise. Every test and run that those rows name passes again on the re-sized design in the clean-clone CI run at commit 4759f97.
+The design was then re-sized for the VREF current (rows BR1 to LR3), and its benches and decoders were made cheaper (LR4). The figures of the rows closed before that are those of the first design, with R_C = 747.9 Ω, where the row does not say otherwise. Every test and run that those rows name passes again on the re-sized design in the clean-clone CI run at commit 4759f97.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ The design was then re-sized for the VREF current (rows BR1 to LR3). The figures
    * - IR5
      - The sign-off budget was estimated for five corners and Monte Carlo at ``tt`` only. Six corners, 60 samples, the VREFL rows and the fault copies roughly double the static and settle runs.
      - medium
-     - One run of each bench is timed and the runs are counted before the faults and VREFL rows are added. VREFL rows are held at the corners that bound them if the total passes 40 minutes.
+     - One run of each bench is timed and the runs are counted before the faults and VREFL rows are added. LR4 replaced the fallback of holding VREFL rows only at the corners that bound them: no corner is dropped, and the benches are made cheaper instead.
      - Signoff's time in each closing note.
      - closed on the schematic: the VREFL rows were counted before they were added. They add 24 runs (6 each of ``static``, ``carry``, ``noise`` and ``settle``), about 23 CPU-minutes, to the 90 bench runs and 24 fault runs of about 175 CPU-minutes, which stays under 40 minutes on 8 cores, so the VREFL rows hold at every corner. The time of the sign-off run is in the closing note of each issue and in Run count and time of Benches of dac8.
    * - BR1
@@ -178,4 +178,10 @@ The design was then re-sized for the VREF current (rows BR1 to LR3). The figures
      - high
      - The ramp terms are measured from the whole ``iref`` ramp at every corner on the netlist of the design in hand (``make ramp``) and added by the sizer; no formula stands in for them. The sizer takes no coarse unit shorter than the one the terms were measured on, and the design was iterated until it gave back the design of its own terms.
      - ``tests/ramp.rs``: a table with the code-255 term doubled moves the predicted current by exactly that term, the largest sum is taken whichever ramp holds it, and missing or garbled tables stop the sizer; ``iref`` at every corner on the re-sized design.
-     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current).
+     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current). With the predecoded decoders of LR4 the same design reads 122.3 µA there (clean-clone CI run at commit 138e075).
+   * - LR4
+     - The budget counted the static deck as 72 of 138 runs. It is 84 (six corners, six at 50 mV, 60 samples and 12 fault runs), about 160 of 200 CPU-minutes. Extraction then adds a build, a netlist, a GDS and an RC extraction to each of six fault copies and six ``coarse_open`` runs, so a goal of 40 minutes of signoff on 8 cores still breaks 60 minutes of CI on 2 cores.
+     - high
+     - ``static``, ``carry`` and ``settle`` run with KLU, ``static`` and ``carry`` save OUT alone, and both decoders are predecoded (208 transistors each instead of 304). No row, corner or sample is dropped. CI stays within 60 minutes on 8 cores, and a whole signoff with the extracted netlist, the fault builds and their extractions aims at 80 CPU-minutes. The extracted ``static`` and ``settle`` are timed before ``rc`` is set everywhere.
+     - The count and time in each closing note and in Run count and time of Benches of dac8; ``klu_decks_agree_with_the_sparse_solver`` in ``tests/measure.rs`` for OUT before and after KLU.
+     - open: the clean-clone CI run at commit 138e075 made the same 138 runs in 104 CPU-minutes, where the run at a86fd28 took 207, and CI took 22.8 minutes on 8 cores (36.8 before). That is still past 80 CPU-minutes before any extraction, and about 75 minutes of CI on 2 cores. The Monte Carlo samples of ``static`` are 61 of the 104 CPU-minutes. Nothing is extracted yet (``bohtap:runs:budget`` in ``signoff/pending``).

@@ -47,6 +47,7 @@ Result
 ------
 
 From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV and the ramp terms of this design's own netlist. It was committed at 4759f97, and CI's fresh run gives it again from the same terms (The coarse unit and the VREF current).
+The predecoded decoders changed the ramp terms and the predicted VREF current, but not the design. The current figures below are from ``design/dac8.report`` with the terms of the predecoded netlist.
 The run writes ``design/dac8.toml`` and beside it ``design/dac8.report``, the predicted figure of every row at every corner and VREFL point.
 Both are generated, committed, and compared by CI with a fresh run.
 
@@ -119,13 +120,13 @@ Predicted figures, the least margin of each row over VREFL:
    * - iref (µA)
      - 127.5
      - 99.8
-     - 124.1
-     - 110.5
+     - 122.3
+     - 106.7
      - 81.2
      - 114.1
      - 88.4
 
-The DNL binds, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against the bound of 0.3 LSB, and the VREF current comes next, 124.1 µA at ``ss_cold`` against 127.5 µA.
+The DNL binds, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against the bound of 0.3 LSB, and the VREF current comes next, 122.3 µA at ``ss_cold`` against 127.5 µA.
 Settling is slowest at ``ss_cold_rc``, 194.5 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.836 LSB against 1 LSB.
 At ``ff_hot_lv`` leakage adds -0.492 LSB to the INL and +0.206 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.04 LSB.
 The model is monotonic at every corner.
@@ -182,6 +183,10 @@ The terms move with the design, so the design and its terms were iterated until 
      - 35.3 µA
      - 124.1 µA
      - the same 7.0 um design (predicted 124.1 µA), where without the rule below it took a 6.75 um unit (predicted 127.2 µA)
+   * - the 7.0 um design with predecoded decoders
+     - 33.6 µA
+     - 122.3 µA
+     - the same 7.0 um design (predicted 122.3 µA)
 
 The load's term grew from the first design to the 6.5 um one while the strings' current fell, so a re-sized design has its terms measured again before it is taken.
 With the terms of the 7.0 um design, the 6.75 um unit predicts 127.2 µA, inside the bound by 0.3 µA, but its own terms were not measured. Were they to lie between those of the 6.5 and 7.0 um designs, 35.3 to 36.0 µA, it would read up to 127.9 µA, past the bound, and the iteration would swing between the two units. That is why the sizer takes no unit shorter than the one its terms come from, which also makes the iteration end.
