@@ -65,11 +65,23 @@ fn code_of(path: &Path, line: usize, value: f64) -> Result<usize, Error> {
     }
 }
 
+/// Lines "code volts" of any codes, each code once, as (line, code, volts) in file order.
+fn code_lines(path: &Path) -> Result<Vec<(usize, usize, f64)>, Error> {
+    let mut found: Vec<(usize, usize, f64)> = Vec::new();
+    for (line, values) in read_columns(path, 2)? {
+        let code = code_of(path, line, values[0])?;
+        if found.iter().any(|(_, c, _)| *c == code) {
+            return Err(input(path, line, format!("code {code} appears twice")));
+        }
+        found.push((line, code, values[1]));
+    }
+    Ok(found)
+}
+
 /// Output voltage by code, from lines "code volts"; each listed code exactly once.
 pub fn read_codes(path: &Path, wanted: &[usize]) -> Result<Vec<(usize, f64)>, Error> {
     let mut found: Vec<(usize, f64)> = Vec::new();
-    for (line, values) in read_columns(path, 2)? {
-        let code = code_of(path, line, values[0])?;
+    for (line, code, volts) in code_lines(path)? {
         if !wanted.contains(&code) {
             return Err(input(
                 path,
@@ -77,10 +89,7 @@ pub fn read_codes(path: &Path, wanted: &[usize]) -> Result<Vec<(usize, f64)>, Er
                 format!("code {code} does not belong here"),
             ));
         }
-        if found.iter().any(|(c, _)| *c == code) {
-            return Err(input(path, line, format!("code {code} appears twice")));
-        }
-        found.push((code, values[1]));
+        found.push((code, volts));
     }
     let missing: Vec<String> = wanted
         .iter()
@@ -361,14 +370,10 @@ pub const MIDSCALE_CODES: [usize; 3] = [0, 128, CODES - 1];
 /// INL at code 128 of one mismatch sample, endpoint fit of codes 0 and 255, in LSB. The file
 /// holds "code volts" lines of any codes, each code once, among them 0, 128 and 255.
 pub fn midscale_inl(path: &Path) -> Result<f64, Error> {
-    let mut found: Vec<(usize, f64)> = Vec::new();
-    for (line, values) in read_columns(path, 2)? {
-        let code = code_of(path, line, values[0])?;
-        if found.iter().any(|(c, _)| *c == code) {
-            return Err(input(path, line, format!("code {code} appears twice")));
-        }
-        found.push((code, values[1]));
-    }
+    let found: Vec<(usize, f64)> = code_lines(path)?
+        .into_iter()
+        .map(|(_, code, volts)| (code, volts))
+        .collect();
     let mut at = [0.0; 3];
     for (slot, code) in MIDSCALE_CODES.iter().enumerate() {
         at[slot] = found
@@ -449,14 +454,10 @@ impl Agreement {
 /// OUT of `before` and `after` compared code by code. Both files hold "code volts" lines of the
 /// same codes, two or more, each once.
 pub fn agreement(before: &Path, after: &Path) -> Result<Agreement, Error> {
-    let mut first: Vec<(usize, f64)> = Vec::new();
-    for (line, values) in read_columns(before, 2)? {
-        let code = code_of(before, line, values[0])?;
-        if first.iter().any(|(c, _)| *c == code) {
-            return Err(input(before, line, format!("code {code} appears twice")));
-        }
-        first.push((code, values[1]));
-    }
+    let mut first: Vec<(usize, f64)> = code_lines(before)?
+        .into_iter()
+        .map(|(_, code, volts)| (code, volts))
+        .collect();
     if first.len() < 2 {
         return Err(input(before, 0, "one code where two or more belong"));
     }

@@ -311,23 +311,15 @@ fn flat_transistors(library: &[Cell], cell: &Cell) -> Vec<(String, i32, i32)> {
 }
 
 #[test]
-fn dec_slice_channels_equal_its_parts() {
-    const TEST: &str = "dec_slice_channels_equal_its_parts";
+fn routed_rows_channels_equal_their_parts() {
+    const TEST: &str = "routed_rows_channels_equal_their_parts";
     let library = cells::library(KIT, &design()).unwrap();
-    let slice = library.iter().find(|c| c.name == "dec_slice").unwrap();
-    let listed = flat_transistors(&library, slice);
-    assert_eq!(listed.len(), 10);
-    assert_eq!(drawn_transistors(&drawn(slice, TEST)), listed);
-}
-
-#[test]
-fn predecoder_channels_equal_its_parts() {
-    const TEST: &str = "predecoder_channels_equal_its_parts";
-    let library = cells::library(KIT, &design()).unwrap();
-    let cell = library.iter().find(|c| c.name == "predecoder").unwrap();
-    let listed = flat_transistors(&library, cell);
-    assert_eq!(listed.len(), 24);
-    assert_eq!(drawn_transistors(&drawn(cell, TEST)), listed);
+    for (name, count) in [("dec_slice", 10), ("predecoder", 24)] {
+        let cell = library.iter().find(|c| c.name == name).unwrap();
+        let listed = flat_transistors(&library, cell);
+        assert_eq!(listed.len(), count, "{name}");
+        assert_eq!(drawn_transistors(&drawn(cell, TEST)), listed, "{name}");
+    }
 }
 
 #[test]

@@ -471,7 +471,7 @@ fn routed_row(
     }
 
     // FLATTENED PARTS
-    // The parts' own pins and labels are left out; the slice labels its ports below
+    // The parts' own pins and labels are left out; the row labels its ports below
     let mut d = Drawing::default();
     for (drawing, _, _) in &placed {
         for shape in &drawing.shapes {
