@@ -88,7 +88,7 @@ bohtap needs Rust (cargo), GNU make, python3 with venv and pip access to PyPI (f
 `signoff` runs DRC on the kit's KLayout deck, LVS with Magic and Netgen, extraction, and the specification's benches over its corners.
 Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
-`signoff/dac8.limits.toml` is the locked specification, an equal copy made with `rsync -rl --exclude pending ../shared/lock/ .`, and is never edited here.
+`signoff/dac8.limits.toml` is the locked specification of `dac8`, and `signoff/syn.limits.toml` and `signoff/lif.limits.toml` are those of the synapse and the neuron of the next release. All three are equal copies made with `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited here.
 No package named in the specification had to be replaced.
 
 ## Documents
