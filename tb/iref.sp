@@ -80,12 +80,14 @@ echo "largest at a code: $&at uA"
 
 * VDD RAMP WITH VREF PRESENT
 * Position 0, 16 and 31 hold codes 0, 128 and 255.
+* The ramps step at most 2 ns. The load's current peak as the switches close lasts some tens of
+* nanoseconds, and with ngspice's own 10 ns limit the peak at code 255 read 11 % low at ss_cold.
 foreach position 0 16 31
   let s = 7 * $position + 6
   alter vsweep dc = $&s
   alter @vdd[pwl] = [ 0 0 10u $vdd 12u $vdd ]
   destroy all
-  tran 10n 12u
+  tran 10n 12u 0 2n
   set fine = 0
   if time[length(time) - 1] > 11.99e-6
     let drawn = -i(vrefh) * 1e6
@@ -112,7 +114,7 @@ alter vsweep dc = 6
 alter @vdd[pwl] = [ 0 0 1 0 ]
 alter @vrefh[pwl] = [ 0 0 10u $vref 12u $vref ]
 destroy all
-tran 10n 12u
+tran 10n 12u 0 2n
 set fine = 0
 if time[length(time) - 1] > 11.99e-6
   let drawn = -i(vrefh) * 1e6

@@ -184,7 +184,7 @@ fn rle_zero_ties_the_fine_string_to_the_buses_by_links() {
 
 #[test]
 fn copies_keep_their_own_sizes() {
-    // rle_double.toml: rle 0.5 x 3.105 um; quarter.toml: select w0p5_l300, node 8 w8_l200
+    // rle_double.toml: rle 0.5 x 2.845 um; quarter.toml: select w0p5_l300, node 8 w8_l200
     let dac8 = |file: &str| {
         netlist_of(file)
             .into_iter()
@@ -194,7 +194,7 @@ fn copies_keep_their_own_sizes() {
     };
     let double = dac8("rle_double.toml");
     assert!(double.contains(".subckt rle "), "rle cell");
-    assert!(double.contains("rppd w=500e-9 l=3105e-9"), "rle length");
+    assert!(double.contains("rppd w=500e-9 l=2845e-9"), "rle length");
     let ends: Vec<&str> = double.lines().filter(|l| l.starts_with("XLE")).collect();
     assert_eq!(ends, ["XLE0 BB T0 VSS rle", "XLE1 T15 TB VSS rle"]);
     let quarter = dac8("quarter.toml");

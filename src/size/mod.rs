@@ -43,7 +43,10 @@ pub const FINE_WIDTH: i32 = 500; // nm, fine and end units
 /// Width of the coarse unit, held for matching; two units in series make one segment.
 pub const COARSE_WIDTH: i32 = 4000; // nm
 /// Coarse unit lengths that the search tries, nm. R_C alone sets the VREF current.
-pub const COARSE_LENGTHS: [i32; 9] = [5500, 5750, 6000, 6250, 6500, 6750, 7000, 7250, 7500];
+pub const COARSE_LENGTHS: [i32; 17] = [
+    5500, 5750, 6000, 6250, 6500, 6750, 7000, 7250, 7500, 7750, 8000, 8250, 8500, 8750, 9000, 9250,
+    9500,
+];
 /// The shortest coarse unit, about 750 ohm a segment.
 pub const COARSE_UNIT: Unit = Unit {
     width_nm: COARSE_WIDTH,

@@ -14,7 +14,7 @@ These three copies of `design/dac8.toml` move that term, and each changes only t
 | File | Change | Why |
 |------|--------|-----|
 | `rle_zero.toml` | `r_le_ohm = 0.0` and no `[rle_unit]` | the whole switch term shows at every carry; the netlist and the model both tie the fine string's ends to the buses through 1 mOhm metal links |
-| `rle_double.toml` | `[rle_unit]` 0.5 x 3.105 um, `r_le_ohm = 1716.8` | R_LE overshoots by its own value; the length is `Rppd::length_for` at `res_typ` for twice 858.6 ohm, and `r_le_ohm` is the nominal resistance of that unit |
+| `rle_double.toml` | `[rle_unit]` 0.5 x 2.845 um, `r_le_ohm = 1584.7` | R_LE overshoots by its own value; the length is `Rppd::length_for` at `res_typ` for twice 792.5 ohm, and `r_le_ohm` is the nominal resistance of that unit |
 | `quarter.toml` | every switch width divided by 4 | Ron about four times as large; w1 has no quarter in the grid, so the two w1_l130 switches (bottom node 0, top node 16, in no carry) take w0p5_l130, the smallest |
 
 None of them is a sized design or is signed off.
