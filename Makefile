@@ -52,3 +52,4 @@ include tb/ron.mk
 include tb/crossings.mk
 include tb/mc.mk
 include tb/ramp.mk
+include tb/iref_start.mk
