@@ -82,8 +82,9 @@ Bounds
 Results
 -------
 
-The figures below come from ``make test`` in the clean-clone CI run at commit 4759f97, on the design with R_C = 942.3 Ω and R_F = 3999.4 Ω, where pytest passed 234 tests (this suite with the deck tests, and the tests of our own rules) and none is marked as a known miss.
-The suite took 227 s there with 8 workers.
+The figures below come from ``make test`` in the clean-clone CI run at commit b89cab4, on the design with R_C = 1071.9 Ω and R_F = 3999.4 Ω, where pytest passed 233 of 234 tests (this suite with the deck tests, and the tests of our own rules) and none is marked as a known miss.
+The one that failed was the deck test ``iref_short_ramp``, whose patch no longer applied to ``tb/iref.sp`` after its ``tran`` lines changed. It was written again at the next commit, and it reads no figure of this suite.
+The run of pytest took 174 s there with 8 workers.
 The suite writes every comparison of a run to ``build/agreement/comparisons.txt``.
 
 .. list-table::
@@ -95,94 +96,94 @@ The suite writes every comparison of a run to ``build/agreement/comparisons.txt`
      - difference
      - bound
    * - Rout, code 0
-     - 2067.7 Ω
-     - 2068.3 Ω
+     - 2004.8 Ω
+     - 2005.4 Ω
      - −0.03 %
      - 10 %
    * - Rout, code 64
-     - 4834.2 Ω
-     - 4837.9 Ω
+     - 5158.5 Ω
+     - 5162.6 Ω
      - −0.08 %
      - 10 %
    * - Rout, code 128
-     - 6675.8 Ω
-     - 6677.5 Ω
-     - −0.02 %
+     - 7128.3 Ω
+     - 7130.2 Ω
+     - −0.03 %
      - 10 %
    * - Rout, code 136
-     - 21 137 Ω
-     - 21 140 Ω
+     - 21 588 Ω
+     - 21 591 Ω
      - −0.02 %
      - 10 %
    * - Rout, code 200
-     - 19 840 Ω
-     - 19 837 Ω
+     - 20 126 Ω
+     - 20 123 Ω
      - +0.01 %
      - 10 %
    * - Rout, code 255
-     - 2936.7 Ω
-     - 2937.9 Ω
+     - 2874.3 Ω
+     - 2875.5 Ω
      - −0.04 %
      - 10 %
    * - Eq. 19 at code 136
-     - 21 923 Ω
-     - 21 140 Ω
-     - +3.7 %
+     - 22 441 Ω
+     - 21 591 Ω
+     - +3.9 %
      - 10 %
    * - carry on the design, worst (node 8)
-     - −0.2748 LSB
-     - −0.2634 LSB
-     - −0.011 LSB
+     - −0.2754 LSB
+     - −0.2639 LSB
+     - −0.012 LSB
      - 0.05 LSB
    * - carry on ``rle_zero``, worst (node 3)
-     - −0.5068 LSB
-     - −0.4904 LSB
+     - −0.4744 LSB
+     - −0.4581 LSB
      - −0.016 LSB
-     - 0.104 LSB
+     - 0.099 LSB
    * - carry on ``rle_double``, worst (node 12)
-     - 0.5309 LSB
-     - 0.4895 LSB
-     - +0.041 LSB
-     - 0.073 LSB
+     - 0.4973 LSB
+     - 0.4594 LSB
+     - +0.038 LSB
+     - 0.069 LSB
    * - carry on ``quarter``, worst (node 12)
-     - 1.3525 LSB
-     - 1.1998 LSB
+     - 1.3519 LSB
+     - 1.1993 LSB
      - +0.153 LSB
      - 0.180 LSB
    * - INL sigma at code 128
-     - 0.0910 LSB
-     - 0.0724 LSB
+     - 0.0863 LSB
+     - 0.0686 LSB
      - ratio 1.26
      - 0.7 to 1.4
    * - noise at 128, 100 kHz
-     - 10.52 nV/√Hz
-     - 10.95 nV/√Hz
-     - −3.9 %
+     - 10.87 nV/√Hz
+     - 11.28 nV/√Hz
+     - −3.7 %
      - 10 %
    * - noise at 128, 1 kHz
-     - 13.07 nV/√Hz
-     - 13.40 nV/√Hz
+     - 13.12 nV/√Hz
+     - 13.45 nV/√Hz
      - −2.4 %
      - 10 %
    * - noise at 136, 100 kHz
-     - 18.72 nV/√Hz
-     - 19.10 nV/√Hz
-     - −2.0 %
+     - 18.92 nV/√Hz
+     - 19.29 nV/√Hz
+     - −1.9 %
      - 10 %
    * - noise at 136, 1 kHz
-     - 20.28 nV/√Hz
-     - 20.62 nV/√Hz
+     - 20.32 nV/√Hz
+     - 20.66 nV/√Hz
      - −1.7 %
      - 10 %
    * - settling 0 to 136, ``tt``
-     - 137.3 ns
-     - 135.7 ns
-     - +1.1 %
+     - 141.3 ns
+     - 139.4 ns
+     - +1.3 %
      - 20 %
    * - settling 0 to 136, ``ss_hot``
-     - 166.3 ns
-     - 177.4 ns
-     - −6.3 %
+     - 170.5 ns
+     - 181.8 ns
+     - −6.2 %
      - 20 %
 
 The carry rows give the carry with the largest difference of each design. The 60 mismatch samples have a mean INL of −0.099 LSB at code 128 (``bohtap measure midscale`` on the run's 60 files).
@@ -190,8 +191,8 @@ The carry rows give the carry with the largest difference of each design. The 60
 Some rows leave less room than the others:
 
 - On ``quarter`` the model reads about 10 to 13 % above ngspice at the carries of high Ron, and node 12 uses 85 % of its bound.
-- The model's INL sigma is 1.26 times the spread of the 60 samples, more than twice the relative standard error of 60 samples (about 9 %). The model follows Eq. 7, which adds the coarse term (0.0695 LSB) and the fine term (0.0215 LSB) as worst cases. The two are independent, and their root sum of squares, 0.0728 LSB, is within 1 % of the spread. The two terms follow from the kit's rppd figures through Eq. 8 and 9, and their sum is the 0.0910 LSB that ``bohtap predict`` prints. The sizer keeps the sum, which is the larger.
-- At 100 kHz ngspice reads 4.1 % above the model's √(4kT·Rout) at code 128 (4.5 % on the first design). The flicker term, which the model leaves out at 100 kHz, explained about 0.4 % of it on the first design, and the rest has not been looked into.
+- The model's INL sigma is 1.26 times the spread of the 60 samples, more than twice the relative standard error of 60 samples (about 9 %). The model follows Eq. 7, which adds the coarse term (0.0648 LSB) and the fine term (0.0215 LSB) as worst cases. The two are independent, and their root sum of squares, 0.0683 LSB, is within 1 % of the spread. The two terms follow from the kit's rppd figures through Eq. 8 and 9, and their sum is the 0.0863 LSB that ``bohtap predict`` prints. The sizer keeps the sum, which is the larger.
+- At 100 kHz ngspice reads 3.8 % above the model's √(4kT·Rout) at code 128 (4.5 % on the first design). The flicker term, which the model leaves out at 100 kHz, explained about 0.4 % of it on the first design, and the rest has not been looked into.
 
 Patches
 -------
@@ -208,10 +209,10 @@ A patch test passes only when the copy's prediction fails a comparison that the 
      - comparisons it failed in the run above
    * - ``ron_once``
      - Eq. 13 with (Ron + 2 R_LE) / R_F
-     - 10 carries on ``rle_zero``, 9 on ``rle_double``, 14 on ``quarter``
+     - 10 carries on ``rle_zero``, 10 on ``rle_double``, 14 on ``quarter``
    * - ``eq18_at_128``
      - Eq. 18 in place of the network at code 128
-     - Rout at 128 (27 610 Ω, +313 %)
+     - Rout at 128 (28 128 Ω, +295 %)
    * - ``inl_sigma_no_sqrt16``
      - Eq. 9 and the two halves left out of the INL sigma
      - INL sigma (ratio 5.03)
@@ -220,7 +221,7 @@ A patch test passes only when the copy's prediction fails a comparison that the 
      - 100 kHz noise at 128 (+36 %) and 136 (+39 %)
    * - ``flicker_doubled``
      - twice the kit's kfn
-     - 1 kHz noise at 128 (+13 %); 136 at 1 kHz (+5.4 %) and both 100 kHz figures still agree, as the test requires of the 100 kHz ones
+     - 1 kHz noise at 128 (+12 %); 136 at 1 kHz (+4.7 %) and both 100 kHz figures still agree, as the test requires of the 100 kHz ones
    * - ``settle_tau_doubled``
      - every capacitance of the stepped network doubled
      - settling at ``tt`` (+102 %) and ``ss_hot`` (+87 %)

@@ -3,8 +3,9 @@ Benches of dac8
 
 The dac8 netlist is written by ``bohtap netlist`` from ``design/dac8.toml`` and measured by the five decks in ``tb/``, which signoff runs at the six corners of the specification.
 Until the layout exists signoff holds every row to the schematic, so the figures below are schematic figures.
-They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) in the clean-clone CI run at commit 4759f97 on 2026-12-25, on the design re-sized with the ramp terms (R_C = 942.3 Ω, R_F = 3999.4 Ω), which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same commit.
-That netlist had the decoders before predecoding. Predecoded decoders compares every row with the predecoded netlist, on which only ``settle``, ``iref`` and the Monte Carlo draw move.
+They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) in the clean-clone CI run at commit b89cab4 on 2026-12-26, on the design re-sized with the ramp terms of ``iref`` stepped at most 2 ns (R_C = 1071.9 Ω, R_F = 3999.4 Ω), which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same commit.
+That CI run failed one case of the agreement suite, ``iref_short_ramp``, whose deliberate test bug no longer applied to the deck with its new ``tran`` lines. The patch was written again at the next commit, and the signoff run does not read it.
+Predecoded decoders compares the netlists before and after predecoding on the earlier design with R_C = 942.3 Ω.
 
 Decks
 -----
@@ -13,7 +14,7 @@ Decks
 - ``carry`` runs the same way over codes 0, 255 and each 16k−1 and 16k, and ``bohtap measure carry`` prints the worst of the 15 major-carry steps.
 - ``noise`` runs ``.noise`` at codes 128, 119, 120, 135 and 136 and prints the worst density at 1 kHz.
 - ``settle`` drives the 12 steps of the specification with 1 ns edges from VDD-level sources. The start and final values of each step and the LSB come from operating points at reltol = 1e-7 at the same corner, and ``bohtap measure settle`` takes the last time OUT leaves ±0.5 LSB of the final value, from the 50 % point of the edge. The measure refuses a list that lacks one of the 12 steps, a step whose two operating points lie less than 0.5 LSB apart, and a wave whose first sample (before the edge) is more than 0.5 LSB from the start value or whose last is more than 0.5 LSB from the final value, so that a flat wave cannot read 0 ns. The swing is not held to the codes' distance, because the quarter-width switches of ``switch_quarter_settle`` read a DNL of 1.8 LSB and must still be measured.
-- ``iref`` reads the current from VREFH at codes 0, 127, 128, 255 and every carry, ramps VDD from 0 V to the corner's supply in 10 µs with VREF present at codes 0, 128 and 255, and ramps VREF in 10 µs with VDD at 0 V. It prints the largest current of all of them, and writes each code's current and each ramp's largest current to ``ramp.txt``, from which the sizer takes its ramp terms.
+- ``iref`` reads the current from VREFH at codes 0, 127, 128, 255 and every carry, ramps VDD from 0 V to the corner's supply in 10 µs with VREF present at codes 0, 128 and 255, and ramps VREF in 10 µs with VDD at 0 V. The ramps step at most 2 ns (see The VREF current). It prints the largest current of all of them, and writes each code's current and each ramp's largest current to ``ramp.txt``, from which the sizer takes its ramp terms.
 
 Every deck drives OUT into a 1 pF ``cap_cmim``, and every code reaches the switches through the decoders.
 
@@ -102,7 +103,7 @@ Predecoded decoders
 
 Both 4-to-16 decoders are predecoded: two ``predecoder`` cells take D3 D2 and D1 D0 and each ``dec_slice`` is a NOR2 of one line of each, followed by the same two inverters and ``inv_ref`` as before.
 A decoder holds 208 transistors instead of 304, so dac8 holds 512 instead of 704.
-The clean-clone CI run at commit 138e075 (decks with KLU and the predecoded netlist) is compared here with the run at commit a86fd28 (the netlist before predecoding, the decks before KLU), row by row and corner by corner.
+The clean-clone CI run at commit 138e075 (decks with KLU and the predecoded netlist) is compared here with the run at commit a86fd28 (the netlist before predecoding, the decks before KLU), row by row and corner by corner, both on the design with R_C = 942.3 Ω and with the ramps of ``iref`` at ngspice's own step.
 The 138e075 run failed only because ``design/dac8.report`` then still held the VREF current of the old ramp terms, and its signoff run ended SIGNOFF OPEN as before.
 
 .. list-table::
@@ -167,26 +168,26 @@ The sizer's settling figure is that of its slowest step, which need not be one o
      - ``ff_cold``
      - ``ff_hot_lv``
    * - dnl, LSB (0.5)
-     - 0.263 (0.263)
-     - 0.255 (0.296 at 50 mV)
-     - 0.147 (0.182 at 50 mV)
-     - 0.216 (0.216 at 50 mV)
-     - 0.282 (0.282)
-     - 0.288 (0.286)
+     - 0.264 (0.264)
+     - 0.254 (0.296 at 50 mV)
+     - 0.146 (0.181 at 50 mV)
+     - 0.217 (0.217 at 50 mV)
+     - 0.283 (0.283)
+     - 0.290 (0.288)
    * - carry_dnl, LSB (0.5)
-     - 0.263, node 8
-     - 0.255, node 12
-     - 0.147, node 12
-     - 0.216, node 8
-     - 0.282, node 8
-     - 0.288, node 8
+     - 0.264, node 8
+     - 0.254, node 12
+     - 0.146, node 12
+     - 0.217, node 8
+     - 0.283, node 8
+     - 0.290, node 8
    * - inl, LSB (1)
-     - 0.165 (0.165)
-     - 0.200 (0.206 at 50 mV)
+     - 0.166 (0.166)
+     - 0.199 (0.205 at 50 mV)
      - 0.118 (0.118)
-     - 0.168 (0.153)
+     - 0.175 (0.155)
      - 0.166 (0.165)
-     - 0.449 (0.472)
+     - 0.459 (0.482)
    * - monotonic (1)
      - 1
      - 1
@@ -195,33 +196,33 @@ The sizer's settling figure is that of its slowest step, which need not be one o
      - 1
      - 1
    * - noise, nV/√Hz (40)
-     - 20.6 (20.3)
+     - 20.7 (20.3)
      - 22.1 (20.1 at 50 mV)
      - 23.1 (21.3 at 50 mV)
-     - 26.4 (25.1)
+     - 26.5 (25.2)
      - 17.1 (17.0)
-     - 24.7 (24.0)
+     - 24.8 (24.1)
    * - settle, ns (300)
-     - 136.8 (140.8)
-     - 144.1 (171.0 at 50 mV)
-     - 196.8 (194.5 at 50 mV)
-     - 178.2 (166.2)
-     - 108.0 (121.2)
-     - 165.0 (152.2 at 50 mV)
+     - 140.7 (144.5 at 25 mV)
+     - 147.2 (174.3 at 50 mV)
+     - 201.3 (198.5 at 50 mV)
+     - 182.8 (170.5)
+     - 111.3 (123.0 at 50 mV)
+     - 169.6 (156.5 at 25 mV)
    * - iref, µA (150)
-     - 99.8 (99.8)
-     - 124.1 (124.1)
-     - 110.5 (110.5)
-     - 81.3 (81.2)
-     - 114.1 (114.1)
-     - 89.8 (88.4)
+     - 90.5 (90.5)
+     - 127.0 (127.0)
+     - 114.5 (114.5)
+     - 72.6 (72.5)
+     - 104.2 (104.2)
+     - 81.1 (79.7)
 
 The sizer's DNL at the slow corners is its worst over VREFL up to 50 mV, while the benches run at VREFL = 0 V, so the two are not the same point there.
 At VREFL = 0 V the measured carry DNL sits on the node the sizer names (node 8 at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot_lv``, node 12 at both cold slow corners).
-Leakage at ``ff_hot_lv`` moves the worst INL to code 13 (code 12 in the model), and the bench reads 0.449 LSB where the model gives 0.472 LSB.
+Leakage at ``ff_hot_lv`` moves the worst INL to code 13 (code 12 in the model), and the bench reads 0.459 LSB where the model gives 0.482 LSB.
 
-With mismatch, the worst INL of the 30 samples is 0.309 LSB at ``tt`` (sample 16) and 0.496 LSB at ``ff_hot_lv`` (sample 23), and every sample is monotonic.
-The sizer's bound of INL plus 4 sigma is 0.529 and 0.836 LSB there, so 30 samples stay inside it as they should.
+With mismatch, the worst INL of the 30 samples is 0.296 LSB at ``tt`` (sample 16) and 0.529 LSB at ``ff_hot_lv`` (sample 5), and every sample is monotonic.
+The sizer's bound of INL plus 4 sigma is 0.511 and 0.827 LSB there, so 30 samples stay inside it as they should.
 
 VREFL at 50 mV
 --------------
@@ -241,26 +242,26 @@ The figures below come from the same signoff run, whose VREFL rows run the four 
      - ``ff_cold``
      - ``ff_hot_lv``
    * - dnl_vrefl, LSB (0.5)
-     - 0.259
-     - 0.291 (0.296)
-     - 0.177 (0.182)
-     - 0.217 (0.216)
-     - 0.281
-     - 0.287
+     - 0.260
+     - 0.290 (0.296)
+     - 0.176 (0.181)
+     - 0.219 (0.217)
+     - 0.282
+     - 0.289
    * - carry_dnl_vrefl, LSB (0.5)
-     - 0.259, node 8
-     - 0.291, node 5
-     - 0.177, node 5
-     - 0.217, node 8
-     - 0.281, node 8
-     - 0.287, node 8
+     - 0.260, node 8
+     - 0.290, node 5
+     - 0.176, node 5
+     - 0.219, node 8
+     - 0.282, node 8
+     - 0.289, node 8
    * - inl_vrefl, LSB (1)
-     - 0.157
-     - 0.204 (0.206)
+     - 0.158
+     - 0.203 (0.205)
      - 0.116
-     - 0.164
-     - 0.160
-     - 0.252
+     - 0.170
+     - 0.161
+     - 0.261
    * - monotonic_vrefl (1)
      - 1
      - 1
@@ -269,35 +270,35 @@ The figures below come from the same signoff run, whose VREFL rows run the four 
      - 1
      - 1
    * - noise_vrefl, nV/√Hz (40)
-     - 20.6
+     - 20.7
      - 21.9 (20.1)
      - 23.0 (21.3)
-     - 26.4
+     - 26.5
      - 17.0
-     - 24.7
+     - 24.8
    * - settle_vrefl, ns (300)
-     - 137.3
-     - 144.5 (171.0)
-     - 197.4 (194.5)
-     - 178.7
-     - 108.2
-     - 165.1 (152.2)
+     - 141.3
+     - 147.7 (174.3)
+     - 201.8 (198.5)
+     - 183.4
+     - 111.5 (123.0)
+     - 169.8
 
-At the cold slow corners the worst carry moves from node 12 to node 5 when VREFL rises, as the sizer predicts, and the figure at ``ss_cold`` (0.291 LSB) is close to the largest DNL of any bench, 0.288 LSB at ``ff_hot_lv``.
-At ``ff_hot_lv`` the worst INL falls from 0.449 LSB at code 13 to 0.252 LSB at code 143. Code 13 is set by the leakage of the open bottom-bus switches into VREFL, and the sizer also gives its largest INL there at 0 V, but the leakage term at 50 mV was not split out in these runs.
+At the cold slow corners the worst carry moves from node 12 to node 5 when VREFL rises, as the sizer predicts, and the figure at ``ss_cold`` (0.290 LSB) equals the largest DNL of any bench, 0.290 LSB at ``ff_hot_lv``.
+At ``ff_hot_lv`` the worst INL falls from 0.459 LSB at code 13 to 0.261 LSB at code 143. Code 13 is set by the leakage of the open bottom-bus switches into VREFL, and the sizer also gives its largest INL there at 0 V, but the leakage term at 50 mV was not split out in these runs.
 Where no prediction is given, the sizer's worst point at that corner lies at another VREFL.
 
 The VREF current
 ----------------
 
-At every code the current is that of the coarse string with the fine string across one segment, and it agrees with the model (79.7 µA at ``tt``, 88.7 µA at ``ff_cold`` and ``ss_cold``).
+At every code the current is that of the coarse string with the fine string across one segment, and it agrees with the model (70.1 µA at ``tt``, 78.1 µA at ``ff_cold`` and ``ss_cold``).
 The ramps add two terms:
 
 - While VDD passes mid-rail, the input of a selected PMOS gate driver sits between VSS and VREFH and both of its devices conduct. With one coarse and one fine slice selected this is about 16 µA at ``ff_cold``.
-- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage. At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to about 1.197 V through the string. At ``ss_cold`` this adds about 35 µA for some tens of nanoseconds, and it sets the row's worst figure.
+- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage. At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to about 1.197 V through the string. At ``ss_cold`` this adds about 49 µA for some tens of nanoseconds, and it sets the row's worst figure.
 
 The ramp at code 0 draws no load current from VREFH, because OUT falls there.
-The sizer carries both terms as measured (see The coarse unit and the VREF current in Sizing of dac8). ``make ramp`` runs this deck at every corner, and each table it writes gives the terms of its corner:
+The sizer carries both terms as measured (see The coarse unit and the VREF current in Sizing of dac8). ``make ramp`` runs this deck at every corner, and each table it writes gives the terms of its corner. These are from ``make ramp`` on the netlist of commit b89cab4, and the CI run at that commit read the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -307,36 +308,122 @@ The sizer carries both terms as measured (see The coarse unit and the VREF curre
      - VDD ramp at code 0 / 128 / 255, µA
      - VREF ramp, µA
    * - ``tt``
-     - 79.7
-     - 90.8 / 90.6 / 99.8
-     - 79.9
+     - 70.1
+     - 81.2 / 81.0 / 90.5
+     - 70.2
    * - ``ss_cold``
-     - 88.7
-     - 97.5 / 95.2 / 124.1
-     - 95.2
+     - 78.1
+     - 86.5 / 84.5 / 127.0
+     - 84.6
    * - ``ss_cold_rc``
-     - 73.2
-     - 82.9 / 79.6 / 110.5
-     - 79.4
+     - 64.3
+     - 72.1 / 70.8 / 114.5
+     - 70.6
    * - ``ss_hot``
-     - 71.7
-     - 80.3 / 79.9 / 81.3
-     - 71.8
+     - 63.0
+     - 71.7 / 71.2 / 72.6
+     - 63.2
    * - ``ff_cold``
-     - 88.7
-     - 104.8 / 104.5 / 114.1
-     - 89.0
+     - 78.1
+     - 94.1 / 93.8 / 104.2
+     - 78.3
    * - ``ff_hot_lv``
-     - 73.6
-     - 89.3 / 88.5 / 89.8
-     - 73.0
+     - 64.9
+     - 80.6 / 79.8 / 81.1
+     - 64.3
 
-The table is from the netlist before predecoding. On the predecoded netlist (``make ramp`` in the clean-clone CI run at commit 138e075) the VDD ramp at code 255 reads 122.3 µA at ``ss_cold`` and 106.7 µA at ``ss_cold_rc``, and every other figure moves by less than 0.02 µA. The fall at ``ss_cold`` (1.7 µA) lies within the numerical scatter of the ramp noted below.
+With R_C = 1071.9 Ω the worst is 127.0 µA at ``ss_cold``, 15.3 % below the limit of 150 µA and inside the sizer's bound of 127.5 µA.
 
-The first design, with R_C = 747.9 Ω, read 143.3 µA at ``ss_cold``, 4.5 % below the limit where the sizer had claimed 15 %.
-With R_C = 942.3 Ω the worst is 124.1 µA at ``ss_cold``, 17.3 % below the limit of 150 µA and inside the sizer's 15 %.
-The load term depends on where OUT floats before VDD arrives, which the operating point at VDD = 0 V decides from leakage alone (signoff notes that this point converged only through ngspice's transient fallback).
-The same deck read 145.8 µA and then 143.3 µA on the first design before and after the strings' dummy resistors, which carry no current, entered its netlist, so the ramp figure carries about 2.5 µA of numerical scatter beside its physics. ``make ramp`` and signoff run the same deck in the same order, and the table and signoff's figure agree.
+Time step of the ramps
+~~~~~~~~~~~~~~~~~~~~~~
+
+The load's current peak as the switches close lasts some tens of nanoseconds, and the ramps first stepped at ngspice's own limit, which is the 10 ns print step of ``tran 10n 12u``.
+Signoff's run folders of ``iref`` at ``ss_cold`` and ``ff_cold`` from the clean-clone CI run at commit 92c84e5 (R_C = 942.3 Ω) were run again with the limit of both ``tran`` lines set to 2, 1 and 0.5 ns, eight runs at once on a shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - ``ss_cold``, VDD ramp at code 255, µA
+     - ``ff_cold``, the same, µA
+     - run time at ``ss_cold``, s
+   * - 10 ns
+     - 122.34
+     - 114.07
+     - 69
+   * - 2 ns
+     - 137.87
+     - 114.78
+     - 174
+   * - 1 ns
+     - 138.03
+     - 114.78
+     - 300
+   * - 0.5 ns
+     - 138.04
+     - 114.78
+     - 565
+
+At 10 ns the figure at ``ss_cold`` was 11 % low, and the sizer's 15 % margin held on it. The codes' currents, the ramps at codes 0 and 128 and the VREF ramp moved by less than 0.25 µA.
+The deck now steps at most 2 ns, 0.12 % under the figure at 0.5 ns, at about 2.5 times the run time of the old deck (15.4 CPU-minutes for the six runs of a signoff, 4.7 before).
+With the new terms no coarse unit up to 7.5 um met the sizer's bound, and the design was re-sized to an 8 um unit (Sizing of dac8, The coarse unit and the VREF current).
+The first design, with R_C = 747.9 Ω, had read 143.3 µA at ``ss_cold`` at the 10 ns step, and the 145.8 µA that the same deck read before the strings' dummy resistors entered its netlist was taken then for numerical scatter. An under-resolved peak would scatter so, but the first design was not run again at 2 ns.
+
+Start of the load
+~~~~~~~~~~~~~~~~~
+
+The bench starts each ramp from the operating point at VDD = 0 V, where OUT floats at the balance of leakage (0.83 V at ``ss_cold`` in the study below). Only at ``ss_cold`` and ``ss_cold_rc`` does ngspice reach that point through its transient fallback, which signoff notes.
+OUT comes to the balance slowly at the cold corners. A scratch transient of 1 ms with VDD at 0 V and OUT starting at 0 V (on the design with R_C = 942.3 Ω, not a bench of this repository) saw OUT rise by 69 mV at ``ss_cold`` and 158 mV at ``tt``, and reach the balance within the 1 ms at ``ff_hot_lv``.
+A load whose charge has not leaked up, for instance when VREF arrives shortly before VDD, starts lower.
+
+``make iref-start`` runs ``tb/iref_start.sp`` at every corner from three starts of the load: the balance, as the bench does, 0 V and VREF, each set by an ``.ic`` on OUT for the operating point alone. Each run ramps VDD at code 255 as the bench does, and then steps the code from 0 to 255 at full VDD with 1 ns edges.
+The deck integrates with Gear, because after the abrupt step of a discharged load the trapezoidal rule rang and read 204 µA at ``ss_cold``, against 196 µA with Gear at 2 and 0.5 ns.
+The run of 2026-12-26 04:28 UTC with the deck of commit 42471dc on the netlist of commit b89cab4 (18 runs, 16 CPU-minutes) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD ramp from the balance, µA (OUT at the start)
+     - from 0 V, µA
+     - from VREF, µA
+     - step from code 0 to 255, µA
+   * - ``tt``
+     - 90.5 (0.836 V)
+     - 105.5
+     - 81.3
+     - 653
+   * - ``ss_cold``
+     - 126.8 (0.827 V)
+     - 195.4
+     - 94.0
+     - 517
+   * - ``ss_cold_rc``
+     - 111.8 (0.870 V)
+     - 180.3
+     - 79.5
+     - 488
+   * - ``ss_hot``
+     - 72.6 (1.127 V)
+     - 90.8
+     - 71.9
+     - 447
+   * - ``ff_cold``
+     - 104.2 (0.856 V)
+     - 121.8
+     - 95.3
+     - 924
+   * - ``ff_hot_lv``
+     - 81.1 (1.050 V)
+     - 89.9
+     - 81.1
+     - 621
+
+From the balance the study agrees with the bench within 0.2 µA except at the two cold slow corners, where the fallback's balance differs between the runs (126.8 against 127.0 µA at ``ss_cold``, 111.8 against 114.5 µA at ``ss_cold_rc``).
+From a discharged load the VDD ramp draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA, and stays under it at the other four corners.
+This is not met, and it stands open as review row VC2 and as ``bohtap:iref:discharged_load`` in ``signoff/pending``. The ``iref`` row as signoff runs it keeps the bench's start.
+For scale, a step from code 0 to 255 at full VDD draws 447 to 924 µA from VREFH for a few nanoseconds at every corner, while the load takes its 1.2 pC. The row does not count code steps.
+The excess charge that the deck also prints is checked by hand on a stand-in divider in ``tests/agreement/test_iref_start.py``, where VREFH gives half of 1 pF × 0.6 V, and reads 0.301 pC. On the netlist the step from code 0 takes 1.32 to 1.58 pC, the 1.2 pC of the load and the charge of the switches and buses.
 
 The PMOS gate driver
 --------------------
@@ -367,24 +454,24 @@ Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of the 
      - caught with
    * - ``rle_short``, both end resistors a 1 mΩ short
      - ``carry_dnl``
-     - 0.723 LSB at ``ff_cold``, outside the limit at 5 of 6 corners (0.482 LSB at ``ss_cold``)
+     - 0.690 LSB at ``ff_cold``, outside the limit at 4 of 6 corners (0.450 LSB at ``ss_cold``, 0.497 LSB at ``ss_cold_rc``)
    * - ``tree_swap``, D0 and D1 exchanged at the fine select
      - ``monotonic``
      - 0 at all 6 corners
    * - ``switch_quarter_dnl``, every switch width divided by 4
      - ``dnl``
-     - 1.90 LSB at ``ss_cold``, outside at all 6 corners
+     - 1.89 LSB at ``ss_cold``, outside at all 6 corners
    * - ``switch_quarter_settle``, the same patch
      - ``settle``
-     - 361.8 ns at ``ss_cold_rc``, outside at that corner only (112 to 362 ns)
+     - 365.1 ns at ``ss_cold_rc``, outside at that corner only (114 to 365 ns)
 
 The quarter-width switches load the nodes less, and they miss the settling limit only at ``ss_cold_rc``.
-Eq. 13 gives (2·Ron + R_C)/R_F − 1 ≈ −0.66 LSB for the shorted end resistors, taking Ron as 200 Ω.
+Eq. 13 gives (2·Ron + R_C)/R_F − 1 ≈ −0.63 LSB for the shorted end resistors, taking Ron as 200 Ω.
 The netlist of ``rle_short`` is the one that the agreement suite simulates for its copy ``rle_zero``, whose fine string also ends in 1 mΩ links. The two differ only in an ``rle`` subcircuit that nothing places.
-The suite's ``carry`` run of that copy at ``tt`` reads −0.692 LSB at node 8, against −0.704 LSB from Eq. 13 in ``bohtap predict`` (``test_carry``), and signoff's run of the fault at ``tt`` reads the same 0.692 LSB.
+The suite's ``carry`` run of that copy at ``tt`` reads −0.659 LSB at node 8, against −0.672 LSB from Eq. 13 in ``bohtap predict`` (``test_carry``), and signoff's run of the fault at ``tt`` reads the same 0.659 LSB.
 On the tree copy ``tests/cases/design/tree.toml`` the suite runs ``static`` at ``tt`` with and without ``tree_swap`` (``test_tree_swap_breaks_monotonicity_of_the_tree``).
 The copy reads monotonic 0 with the patch and 1 without it, so the patch acts in both select styles.
-The carry figures come from ``make test`` in the clean-clone CI run at commit 4759f97, and the fault figures from its signoff run. The tree test runs in ``make test`` and not in signoff.
+The carry figures come from ``make test`` in the clean-clone CI run at commit b89cab4, and the fault figures from its signoff run. The tree test runs in ``make test`` and not in signoff.
 
 Run count and time
 ------------------
@@ -398,33 +485,41 @@ One ``signoff run`` makes 114 bench runs and 24 fault runs, 138 ngspice runs in 
      - runs
      - CPU-minutes at a86fd28
      - CPU-minutes at 138e075
+     - CPU-minutes at b89cab4
    * - ``static``
      - 6 corners, 6 at VREFL = 50 mV and 60 samples, and 12 for two faults
      - 162.5
      - 79.2
+     - 70.8
    * - ``carry``
      - 6 and 6 at 50 mV, and 6 for a fault
      - 5.6
      - 2.9
+     - 3.0
    * - ``noise``
      - 6 and 6 at 50 mV
      - 1.0
      - 0.8
+     - 1.1
    * - ``settle``
      - 6 and 6 at 50 mV, and 6 for a fault
      - 30.1
      - 16.4
+     - 17.1
    * - ``iref``
      - 6
      - 7.7
      - 4.7
+     - 15.4
    * - all
      - 138
      - 206.9
      - 104.0
+     - 107.3
 
 Each figure is the sum over the runs of the time from the deck's ``run.sp`` being written to the last file written in its folder, read from ``build/signoff/dac8`` of the clean-clone CI runs at those commits.
-The shell's ``times`` before and after the signoff run of ``.ci/run`` gives 104.7 CPU-minutes of user and system time for the 138e075 run, within 1 % of the sum.
+The shell's ``times`` before and after the signoff run of ``.ci/run`` gives 104.7 CPU-minutes of user and system time for the 138e075 run and 109.4 for the b89cab4 run, within 2 % of the sums.
+At b89cab4 the ramps of ``iref`` step at most 2 ns (The VREF current), which adds about 11 CPU-minutes, and the coarse unit is 8 um. The machine was shared in each of these runs, so a difference of a few CPU-minutes in ``static`` is not a change of the deck.
 The 60 Monte Carlo samples of ``static`` take about 61 s each, so they hold 61 of the 104 CPU-minutes (123 of 207 before).
 
 The two changes act on different parts of a run.
@@ -437,25 +532,31 @@ Predecoding then removes 192 of the 704 transistors, whose PSP103 evaluation is 
    * - 
      - a86fd28
      - 138e075
+     - b89cab4
    * - signoff on 8 cores (benches, faults, DRC, LVS and extraction)
      - 1344 s, 335 s and 77 s, 29.3 minutes
      - 676 s, 204 s and 52 s, 15.5 minutes
+     - 704 s, 202 s and 43 s, 15.8 minutes
    * - whole CI on 8 cores
      - 2210 s, 36.8 minutes
      - 1369 s, 22.8 minutes
+     - 1523 s, 25.4 minutes
    * - CPU-minutes of CI before signoff (tests, ``make ramp``, ``make design``)
      - not measured
      - 45.0
+     - 55.5
    * - signoff on 2 cores, estimate
      - about 105 minutes
      - about 53 minutes
+     - about 55 minutes
    * - whole CI on 2 cores, estimate
      - past 2 hours
      - about 75 minutes
+     - about 85 minutes
 
-The 2-core estimates divide the CPU-minutes by two, which holds because the 138 runs are independent and the longest took 155 s, and add the rest of CI at its CPU-minutes over two.
-CI on 8 cores ends well within its 60 minutes. A whole signoff on the schematic is 104 CPU-minutes against the aim of 80 CPU-minutes for a signoff that also holds the extracted netlist, its fault copies' builds and their extractions, so CI on 2 cores would still take longer than 60 minutes (``bohtap:runs:budget`` in ``signoff/pending``).
+The 2-core estimates divide the CPU-minutes by two, which holds because the 138 runs are independent and the longest took 155 s (184 s at b89cab4), and add the rest of CI at its CPU-minutes over two.
+CI on 8 cores ends well within its 60 minutes. A whole signoff on the schematic is 109 CPU-minutes against the aim of 80 CPU-minutes for a signoff that also holds the extracted netlist, its fault copies' builds and their extractions, so CI on 2 cores would still take longer than 60 minutes (``bohtap:runs:budget`` in ``signoff/pending``).
 No row, corner or sample was dropped. The extracted ``static`` and ``settle`` are timed once the layout of dac8 exists, before ``parasitics = "rc"`` is set for the whole.
 
-Outside signoff, CI runs ``make ramp`` before ``make design``, six runs of the ``iref`` deck, one a corner, about 5 CPU-minutes, and the sizer's own run stays near 18 CPU-minutes.
+Outside signoff, CI runs ``make ramp`` before ``make design``, six runs of the ``iref`` deck, one a corner, about 17 CPU-minutes with the 2 ns step (5 before), and the sizer's own run stays near 20 CPU-minutes.
 

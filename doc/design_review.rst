@@ -6,6 +6,7 @@ A row stays open until that test or run exists in this repository and passes.
 The leaf cells at the design's sizes, the two strings with our own layout rules (The resistor strings), the switch sweep, the error model, the sizer, the dac8 netlist, its five benches and the agreement suite of the model against ngspice (Agreement of the model with ngspice) are built.
 The layout of dac8 is not. A row that a bench closes on the schematic says so, and it is checked again on the extracted netlist once the layout exists.
 The design was then re-sized for the VREF current (rows BR1 to LR3), and its benches and decoders were made cheaper (LR4). The figures of the rows closed before that are those of the first design, with R_C = 747.9 Ω, where the row does not say otherwise. Every test and run that those rows name passes again on the re-sized design in the clean-clone CI run at commit 4759f97.
+The ramps of ``iref`` were then found to step too coarsely (VC1), and the design was re-sized a second time, to R_C = 1071.9 Ω. The rows' tests and runs pass on it in the clean-clone CI run at commit b89cab4, except the planted bug of ``iref_short_ramp``, which no longer applied to the new deck and was written again at the next commit.
 
 .. list-table::
    :header-rows: 1
@@ -178,10 +179,22 @@ The design was then re-sized for the VREF current (rows BR1 to LR3), and its ben
      - high
      - The ramp terms are measured from the whole ``iref`` ramp at every corner on the netlist of the design in hand (``make ramp``) and added by the sizer; no formula stands in for them. The sizer takes no coarse unit shorter than the one the terms were measured on, and the design was iterated until it gave back the design of its own terms.
      - ``tests/ramp.rs``: a table with the code-255 term doubled moves the predicted current by exactly that term, the largest sum is taken whichever ramp holds it, and missing or garbled tables stop the sizer; ``iref`` at every corner on the re-sized design.
-     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current). With the predecoded decoders of LR4 the same design reads 122.3 µA there (clean-clone CI run at commit 138e075).
+     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current). With the predecoded decoders of LR4 the same design reads 122.3 µA there (clean-clone CI run at commit 138e075). Those figures were read at a 10 ns step and were 11 % low (VC1). With the 2 ns step the design of R_C = 1071.9 Ω reads 127.0 µA at ``ss_cold`` in ``make ramp`` and in the signoff run of the clean-clone CI run at commit b89cab4.
    * - LR4
      - The budget counted the static deck as 72 of 138 runs. It is 84 (six corners, six at 50 mV, 60 samples and 12 fault runs), about 160 of 200 CPU-minutes. Extraction then adds a build, a netlist, a GDS and an RC extraction to each of six fault copies and six ``coarse_open`` runs, so a goal of 40 minutes of signoff on 8 cores still breaks 60 minutes of CI on 2 cores.
      - high
      - ``static``, ``carry`` and ``settle`` run with KLU, ``static`` and ``carry`` save OUT alone, and both decoders are predecoded (208 transistors each instead of 304). No row, corner or sample is dropped. CI stays within 60 minutes on 8 cores, and a whole signoff with the extracted netlist, the fault builds and their extractions aims at 80 CPU-minutes. The extracted ``static`` and ``settle`` are timed before ``rc`` is set everywhere.
      - The count and time in each closing note and in Run count and time of Benches of dac8; ``klu_decks_agree_with_the_sparse_solver`` in ``tests/measure.rs`` for OUT before and after KLU.
-     - open: the clean-clone CI run at commit 138e075 made the same 138 runs in 104 CPU-minutes, where the run at a86fd28 took 207, and CI took 22.8 minutes on 8 cores (36.8 before). That is still past 80 CPU-minutes before any extraction, and about 75 minutes of CI on 2 cores. The Monte Carlo samples of ``static`` are 61 of the 104 CPU-minutes. Nothing is extracted yet (``bohtap:runs:budget`` in ``signoff/pending``).
+     - open: the clean-clone CI run at commit 138e075 made the same 138 runs in 104 CPU-minutes, where the run at a86fd28 took 207, and CI took 22.8 minutes on 8 cores (36.8 before). The 2 ns step of VC1 raised it to 109 CPU-minutes at b89cab4 (25.4 minutes of CI). That is still past 80 CPU-minutes before any extraction, and about 75 minutes of CI on 2 cores. The Monte Carlo samples of ``static`` are 61 of the 104 CPU-minutes. Nothing is extracted yet (``bohtap:runs:budget`` in ``signoff/pending``).
+   * - VC1
+     - The ramps of ``iref`` stepped at ngspice's own limit of 10 ns. The load's current peak as the switches close lasts some tens of nanoseconds, so at ``ss_cold`` the bench read 122.3 µA where runs at a limit of 2, 1 and 0.5 ns read 137.9, 138.0 and 138.0 µA. The sizer's 15 % margin held on a figure 11 % low.
+     - high
+     - Both ``tran`` lines of ``tb/iref.sp`` step at most 2 ns, 0.12 % under the figure at 0.5 ns, for about 11 more CPU-minutes a signoff. The ramp terms were measured again, the coarse unit search was extended from 7.5 to 9.5 um, and the design was re-sized until it gave back itself: R_C = 1071.9 Ω on an 8 um unit.
+     - The step table in The VREF current of Benches of dac8 (signoff's run folders of the CI run at commit 92c84e5, run again at each limit); ``iref`` at every corner on the re-sized design.
+     - closed on the schematic: ``iref`` reads 127.0 µA at ``ss_cold`` and at most that at every other corner, inside the sizer's bound of 127.5 µA, in the signoff run of the clean-clone CI run at commit b89cab4, and ``make design`` gives the committed design back from the terms of its own netlist.
+   * - VC2
+     - With VREF present and VDD at 0 V, OUT floats, and ``iref`` starts each ramp at the balance of leakage (0.83 V at ``ss_cold``), which OUT reaches only slowly at the cold corners. From a discharged load the VDD ramp at code 255 draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA.
+     - high
+     - None yet. Holding every switch open until VDD is up only moves the load's charge into a code step at full VDD, which draws 517 µA at ``ss_cold``, so the fix must limit the current of the load's first charge or keep OUT from floating low while VREF is present. That design is not started.
+     - ``make iref-start`` (``tb/iref_start.sp`` from the balance, 0 V and VREF, with the code step 0 to 255 for scale; ``tests/agreement/test_iref_start.py``).
+     - open: the run of 2026-12-26 04:28 UTC on the netlist of commit b89cab4 (Benches of dac8, Start of the load); ``bohtap:iref:discharged_load`` in ``signoff/pending``.

@@ -34,7 +34,7 @@ Each figure is predicted at each corner of the specification and held to the lim
 - Noise is 4kT·Rout of the network plus the rppd flicker noise of every string resistor carried to OUT, at codes 128, 119, 120, 135 and 136. The flicker formula was checked against ngspice (see Flicker noise of rppd).
 - The search runs R_F from 1 to 5 kΩ in 250 Ω steps. For each, every coarse switch starts at the smallest gate. At the worst linearity miss, the closed switches of highest Ron are widened one step of the grid. For a carry these are the two switches of its node, and for an INL miss the two of the worst code's segment and the two end switches, which anchor the endpoint fit. This repeats until the linearity bounds hold.
 - The select is then tried in both styles at every channel length, from the least width up, until a width passes or misses a static bound. Within one length a wider select only leaks more. Near VREFH at ``ff_hot_lv`` the longer channel leaks less and has less dead-zone Ron (see Switch sweep), so every length is tried. Among the R_F that pass, the least summed cell area wins.
-- R_C is two ``rc_unit`` in series. Their width stays 4 um for matching, and the search runs their length from 5.5 to 7.5 um in 0.25 um steps, shortest first (see The coarse unit and the VREF current).
+- R_C is two ``rc_unit`` in series. Their width stays 4 um for matching, and the search runs their length from 5.5 to 9.5 um in 0.25 um steps, shortest first (see The coarse unit and the VREF current).
 - The VREF current is the strings' current from the nodal solve at every code, and at codes 0, 128 and 255 also that current plus the ramp term measured there.
 - Every figure is solved over the VREFL range below as well as over the corners.
 
@@ -46,15 +46,14 @@ Signoff's benches on the netlist and on the extracted netlist are the measure of
 Result
 ------
 
-From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV and the ramp terms of this design's own netlist. It was committed at 4759f97, and CI's fresh run gives it again from the same terms (The coarse unit and the VREF current).
-The predecoded decoders changed the ramp terms and the predicted VREF current, but not the design. The current figures below are from ``design/dac8.report`` with the terms of the predecoded netlist.
+From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV and the ramp terms of this design's own netlist, measured with the ramps of ``iref`` stepped at most 2 ns (The coarse unit and the VREF current). It was committed at b89cab4, and a second ``make ramp`` and ``make design`` on its netlist gave it back unchanged.
 The run writes ``design/dac8.toml`` and beside it ``design/dac8.report``, the predicted figure of every row at every corner and VREFL point.
 Both are generated, committed, and compared by CI with a fresh run.
 
-- R_C = 942.3 Ω (two units of 4 x 7 um), R_F = 3999.4 Ω (0.5 x 7.6 um), R_LE = 858.6 Ω (0.5 x 1.415 um).
+- R_C = 1071.9 Ω (two units of 4 x 8 um), R_F = 3999.4 Ω (0.5 x 7.6 um), R_LE = 792.5 Ω (0.5 x 1.285 um).
 - Coarse switches, bottom bus for nodes 0 to 15: w1_l130 w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130.
 - Top bus for nodes 1 to 16: w2_l130 w2_l130 w2_l130 w4_l130 w4_l200 w8_l300 w16_l300 w32_l200 w16_l130 w8_l130 w4_l130 w2_l130 w2_l130 w2_l130 w2_l130 w1_l130.
-- Decoded fine select with w2_l300 gates. The summed cell area is 2907 um², without the decoders and wiring.
+- Decoded fine select with w2_l300 gates. The summed cell area is 3068 um², without the decoders and wiring.
 
 Predicted figures, the least margin of each row over VREFL:
 
@@ -71,64 +70,64 @@ Predicted figures, the least margin of each row over VREFL:
      - ``ff_hot_lv``
    * - dnl (LSB)
      - 0.3
-     - 0.263
+     - 0.264
      - 0.296
-     - 0.182
-     - 0.216
-     - 0.282
-     - 0.286
+     - 0.181
+     - 0.217
+     - 0.283
+     - 0.288
    * - carry_dnl (LSB)
      - 0.3
-     - 0.263
+     - 0.264
      - 0.296
-     - 0.182
-     - 0.216
-     - 0.282
-     - 0.286
+     - 0.181
+     - 0.217
+     - 0.283
+     - 0.288
    * - inl (LSB)
      - 0.8
-     - 0.165
-     - 0.206
+     - 0.166
+     - 0.205
      - 0.118
-     - 0.153
+     - 0.155
      - 0.165
-     - 0.472
+     - 0.482
    * - inl_mc (LSB, INL + 4 sigma)
      - 1
-     - 0.529
-     - 0.570
-     - 0.482
-     - 0.517
-     - 0.529
-     - 0.836
+     - 0.511
+     - 0.550
+     - 0.463
+     - 0.500
+     - 0.511
+     - 0.827
    * - noise (nV/rtHz)
      - 28
      - 20.3
      - 20.1
      - 21.3
-     - 25.1
+     - 25.2
      - 17.0
-     - 24.0
+     - 24.1
    * - settle (ns)
      - 210
-     - 141
+     - 145
+     - 174
+     - 199
      - 171
-     - 195
-     - 166
-     - 121
-     - 152
+     - 123
+     - 157
    * - iref (µA)
      - 127.5
-     - 99.8
-     - 122.3
-     - 106.7
-     - 81.2
-     - 114.1
-     - 88.4
+     - 90.5
+     - 127.0
+     - 114.5
+     - 72.5
+     - 104.2
+     - 79.7
 
-The DNL binds, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against the bound of 0.3 LSB, and the VREF current comes next, 122.3 µA at ``ss_cold`` against 127.5 µA.
-Settling is slowest at ``ss_cold_rc``, 194.5 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.836 LSB against 1 LSB.
-At ``ff_hot_lv`` leakage adds -0.492 LSB to the INL and +0.206 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.04 LSB.
+The VREF current binds, 127.0 µA at ``ss_cold`` against the bound of 127.5 µA, and the DNL comes next, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against 0.3 LSB.
+Settling is slowest at ``ss_cold_rc``, 198.5 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.827 LSB against 1 LSB.
+At ``ff_hot_lv`` leakage adds -0.502 LSB to the INL and +0.226 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.04 LSB.
 The model is monotonic at every corner.
 
 These are model figures. None is signed off until the DAC is built and signoff's benches pass on its netlist and on its extracted netlist.
@@ -137,13 +136,14 @@ Where the R_F search stops
 --------------------------
 
 The search ran from 3 to 5 kΩ, and a design with R_F = 3.0 kΩ had come out at its lower end (``tests/cases/design/good.toml``), so the search now starts at 1 kΩ.
-The section "search over the coarse unit and the fine resistor" of ``design/dac8.report`` lists every step. In short, on the 7 um coarse unit:
+The section "search over the coarse unit and the fine resistor" of ``design/dac8.report`` lists every step. In short, on the 8 um coarse unit:
 
-- From 2.25 kΩ up, every R_F except 2.75 kΩ and 4.25 to 5.0 kΩ meets every margin. 4.0 kΩ wins on area, 2907 um² against 2922 um² at 3.5 kΩ and 2925 um² at 3.75 kΩ.
-- At 2.25 and 2.5 kΩ the fitted R_LE (346 and 376 Ω) falls under the shortest rppd unit that can be drawn at 0.5 um width, 394 Ω, and the design still meets every margin with the longer R_LE, at 3438 and 3086 um².
-- At 2.0 kΩ and below the end resistor can no longer cancel Ron, and the carry DNL misses at ``ff_hot_lv``: 0.358 LSB at 2.0 kΩ and 1.414 LSB at 1.0 kΩ against the bound of 0.3 LSB.
+- 2.5 kΩ and every R_F from 3.0 to 4.25 kΩ meet every margin. 4.0 kΩ wins on area, 3068 um² against 3084 um² at 3.5 kΩ and 3087 um² at 3.75 kΩ.
+- At 4.5 and 4.75 kΩ the carry DNL misses at ``ff_hot_lv`` (0.311 LSB against 0.3 LSB), and at 5.0 kΩ settling misses at ``ss_cold_rc`` (231 ns against 210 ns).
+- From 2.0 to 2.75 kΩ the fitted R_LE falls under the shortest rppd unit that can be drawn at 0.5 um width, 394 Ω. At 2.5 kΩ the design still meets every margin with the longer R_LE, at 3288 um², and at 2.25 and 2.75 kΩ the best point found is a tree select that misses settling at ``ss_cold_rc`` (486 and 496 ns against 210 ns).
+- At 2.0 kΩ and below the end resistor can no longer cancel Ron, and the carry DNL misses at ``ff_hot_lv``: 0.502 LSB at 2.0 kΩ and 1.610 LSB at 1.0 kΩ against the bound of 0.3 LSB.
 
-So R_LE stops the search near 2.25 kΩ, and a smaller R_F only costs area below it.
+So R_LE stops the search near 2.5 kΩ, and a smaller R_F only costs area below it.
 The fine string in parallel with one segment changes the VREF current by under 1 %, so R_F does not bear on it.
 
 The coarse unit and the VREF current
@@ -160,7 +160,7 @@ The terms are measured, not modelled. The load's term in particular is the step 
 R_C is searched through the coarse unit's length, shortest first.
 A length is passed over when the coarse string alone, with the largest ramp term, already draws more than the bound at some corner (``iref_floor``), or when it is shorter than the coarse unit of the netlist that gave the terms, since the terms were not measured there.
 The search stops at the first length where some point meets every margin.
-The full search over all nine lengths, run once on the ramp terms of the first design before the search stopped early, found the least area of each passing length rising with the length: 2826 um² at 6.5 um, 2866 um² at 6.75 um, then 2907, 2947 and 2987 um² up to 7.5 um.
+The full search over the first nine lengths (5.5 to 7.5 um), run once on the ramp terms of the first design before the search stopped early, found the least area of each passing length rising with the length: 2826 um² at 6.5 um, 2866 um² at 6.75 um, then 2907, 2947 and 2987 um² up to 7.5 um.
 
 The terms move with the design, so the design and its terms were iterated until the sizer gave back the design that its own terms came from.
 
@@ -187,10 +187,19 @@ The terms move with the design, so the design and its terms were iterated until 
      - 33.6 µA
      - 122.3 µA
      - the same 7.0 um design (predicted 122.3 µA)
+   * - the same, with the ramps stepped at most 2 ns
+     - 49.1 µA
+     - 137.9 µA
+     - none up to 7.5 um (7.5 um predicted 132.1 µA), then an 8.0 um unit, R_F 4.0 kΩ (predicted 127.2 µA)
+   * - the 8.0 um design
+     - 48.9 µA
+     - 127.0 µA
+     - the same 8.0 um design (predicted 127.0 µA)
 
 The load's term grew from the first design to the 6.5 um one while the strings' current fell, so a re-sized design has its terms measured again before it is taken.
 With the terms of the 7.0 um design, the 6.75 um unit predicts 127.2 µA, inside the bound by 0.3 µA, but its own terms were not measured. Were they to lie between those of the 6.5 and 7.0 um designs, 35.3 to 36.0 µA, it would read up to 127.9 µA, past the bound, and the iteration would swing between the two units. That is why the sizer takes no unit shorter than the one its terms come from, which also makes the iteration end.
-The terms were measured by ``make ramp`` on each netlist, and the sizing runs were ``bohtap size`` with the command of ``make design``. Each ``make ramp`` takes about 2 minutes on 8 cores (6 ngspice runs), and a sizing run about 3.5 minutes.
+Up to the predecoded row the ramps of ``iref`` stepped at ngspice's own limit of 10 ns, which read the load's current peak 11 % low at ``ss_cold`` (see The VREF current in Benches of dac8). With a limit of 2 ns the largest term at ``ss_cold`` grew from 33.6 to 49.1 µA, no unit up to 7.5 um met the bound, and the search was extended to 9.5 um.
+The terms were measured by ``make ramp`` on each netlist, and the sizing runs were ``bohtap size`` with the command of ``make design``. Each ``make ramp`` takes about 3.5 minutes on 8 cores (6 ngspice runs, about 17 CPU-minutes with the 2 ns limit), and a sizing run about 3.5 minutes.
 
 Select leakage
 --------------

@@ -8,7 +8,7 @@ Each lies in one row of rppd units with a dummy at both ends, inside a p+ guard 
 Coarse string
 -------------
 
-The 32 ``rc_unit`` (4 x 7 um) of the 16 segments stand in one row at a pitch of 4.82 um: the unit width plus 0.2 um of SalBlock past each poly edge (Sal.c) and 0.42 um between neighbouring SalBlocks (Sal.b).
+The 32 ``rc_unit`` (4 x 8 um) of the 16 segments stand in one row at a pitch of 4.82 um: the unit width plus 0.2 um of SalBlock past each poly edge (Sal.c) and 0.42 um between neighbouring SalBlocks (Sal.b).
 The first unit of segment k stands at column k for even k and at column 31 − k for odd k, and its second unit at the mirrored column.
 Each segment is therefore point-symmetric about the centre of the row, so a linear gradient along or across the row gives every segment the same sum.
 This is the common-centroid symmetry with equal wire lengths that the analysis credits for the low nonlinearity of its measured converter (Voltage-Scaling D/A Converters – Analysis and Practical Design Considerations, Section III).
@@ -24,9 +24,9 @@ In one row they nest.
 - The string ends N0 and N16 are stubs of half a link, with the pin at the far end.
 
 Every segment thus holds two units and exactly two links of wire between its node pins.
-At the kit's nominal Metal2 sheet resistance of 0.103 Ω per square a link is about 64 Ω, and a segment 128 Ω more than its 942.3 Ω of rppd, 14 % of R_C.
+At the kit's nominal Metal2 sheet resistance of 0.103 Ω per square a link is about 64 Ω, and a segment 128 Ω more than its 1071.9 Ω of rppd, 12 % of R_C.
 The term is the same in every segment, so it leaves INL alone.
-It lowers the VREF current by about 12 %, and by Eq. 13 of the analysis it moves every major-carry step by about +128 Ω / R_F, +0.03 LSB.
+It lowers the VREF current by about 11 %, and by Eq. 13 of the analysis it moves every major-carry step by about +128 Ω / R_F, +0.03 LSB.
 The sizer does not carry the wire yet. The strings are extracted with capacitance only, as signoff advises for cells without MOS, so the term will first be measured on the extracted ``dac8`` with ``parasitics = "rc"``.
 
 Fine string
@@ -50,8 +50,8 @@ A test copy of the design without R_LE draws a Metal2 link in place of each ``rl
 Figures
 -------
 
-Areas and wiring capacitance are those of ``signoff run signoff/dac8.toml`` in the clean-clone CI run at commit 4759f97, on the re-sized design, where DRC on the kit's full deck found no violation and LVS matched ports and devices (34 and 19 devices with the dummies).
-The rule lines are what ``make check-layout`` printed on the same cells.
+Areas and wiring capacitance are those of ``signoff run signoff/dac8.toml`` in the clean-clone CI run at commit b89cab4, on the design with the 8 um coarse unit, where DRC on the kit's full deck found no violation and LVS matched ports and devices (34 and 19 devices with the dummies).
+The rule lines are what ``make check-layout`` printed on the same cells. The longer unit leaves the pitch and the links as they were.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,10 @@ The rule lines are what ``make check-layout`` printed on the same cells.
      - ``coarse_string``
      - ``fine_string``
    * - bounding box
-     - 165.16 x 36.93 um, 6099.4 um²
+     - 165.16 x 37.93 um, 6264.5 um²
      - 26.36 x 10.52 um, 277.31 um²
    * - wiring capacitance
-     - 566.9 fF
+     - 583.2 fF
      - 22.8 fF
    * - ring
      - closed, 34 of 34 units inside, on VSS

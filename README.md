@@ -13,6 +13,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 | `make rules` | measures LU.b and the wide-line spacings on every GDS in `build/gds/` with `rules/own_rules.py`, and fails when a cell misses (doc/own_rules.rst) |
 | `make check-layout` | runs `bohtap check-layout` on the two strings that `make` drew |
 | `make ramp` | runs the `iref` deck at every corner on the netlist of the design in hand (`tb/ramp.sh`) and writes the ramp terms of the VREF current to `build/ramp/CORNER.txt` |
+| `make iref-start` | runs `tb/iref_start.sp` at every corner on the netlist of the design in hand (`tb/iref_start.sh`), with the load starting at the balance of leakage, at 0 V and at VREF, and prints the VREF current of the VDD ramp and of a step from code 0 to 255 from each start; outside CI |
 | `make design` | runs the switch sweep (`make ron`, `build/ron/`) and then `bohtap size`, which reads the ramp terms of `make ramp` and writes `design/dac8.toml` and `design/dac8.report` |
 | `make signoff` | runs `signoff run signoff/dac8.toml` on what `make` built |
 | `make crossings` | runs `static` and `settle` at the 18 corner crossings of `tb/crossings.txt` into `build/crossings/`, then `bohtap crossings`, which writes `doc/crossings.rst` |
@@ -36,7 +37,7 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 
 | cell | contents | ports |
 |---|---|---|
-| `rc_unit` | one coarse rppd unit at the sized length (4 × 7 um, about 471 Ω); two in series make a coarse segment | A, B, VSS |
+| `rc_unit` | one coarse rppd unit at the sized length (4 × 8 um, about 536 Ω); two in series make a coarse segment | A, B, VSS |
 | `rf_unit` | one fine rppd unit at the sized length (0.5 × 7.6 um, about 4.0 kΩ) | A, B, VSS |
 | `rle` | end resistor of the fine string at the sized length (0.5 × 1.415 um, about 859 Ω) | A, B, VSS |
 | `tg_wW_lL_fF` | transmission gate, NMOS W um and PMOS 2W um at L nm in F fingers each, one for every switch size the design uses | A, B, GN, GP, NW, VSS |
@@ -73,13 +74,14 @@ The decks in `tb/` are plain ngspice decks that signoff runs at every corner of 
 | `carry` | codes 0, 255 and every 16k−1 and 16k, at reltol = 1e-7 | `dnl_abs_max_lsb`, `dnl_min_lsb` (by `bohtap measure carry`) |
 | `noise` | `.noise` at codes 128, 119, 120, 135 and 136 | `vn_1k_nv`, the worst at 1 kHz |
 | `settle` | the 12 steps of the specification with 1 ns edges, the start and final values from operating points at the same corner | `t_settle_ns` (by `bohtap measure settle`) |
-| `iref` | the codes 0, 127, 128, 255 and every carry, VDD ramped from 0 V in 10 µs with VREF present at codes 0, 128 and 255, and VREF ramped in 10 µs with VDD at 0 V | `iref_max_ua` |
+| `iref` | the codes 0, 127, 128, 255 and every carry, VDD ramped from 0 V in 10 µs with VREF present at codes 0, 128 and 255, and VREF ramped in 10 µs with VDD at 0 V, in steps of at most 2 ns; the load starts each ramp at the balance of leakage | `iref_max_ua` |
 
 INL and DNL use an endpoint fit. Settling runs from the 50 % point of the input edge to the last time OUT leaves ±0.5 LSB of the final value.
 The decks hold VREFL at 0 V unless the parameter `vrefl` sets it.
 The figures of each corner beside the sizer's predictions are in `doc/benches.rst`.
 
 Three more decks serve the agreement suite and are not signoff benches: `rout.sp` (1 A AC into OUT at six codes), `noise_points.sp` (`.noise` at codes 128 and 136, 1 kHz and 100 kHz) and `midscale.sp` (codes 0, 128 and 255, for the INL sigma over mismatch samples).
+`iref_start.sp` is a study outside CI and signoff (`make iref-start`): the VDD ramp of `iref` at code 255 from a load at the balance of leakage, at 0 V and at VREF, and a step from code 0 to 255 at full VDD. From 0 V it misses the VREF current limit at the cold slow corners (`bohtap:iref:discharged_load` in `signoff/pending`).
 `tb/header.sh` writes the model and corner lines of every run that we make ourselves, outside signoff.
 
 ## Tools
