@@ -423,7 +423,7 @@ From the balance the study agrees with the bench within 0.2 µA except at the tw
 From a discharged load the VDD ramp draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA, and stays under it at the other four corners.
 This is not met, and it stands open as review row VC2 and as ``bohtap:iref:discharged_load`` in ``signoff/pending``. The ``iref`` row as signoff runs it keeps the bench's start.
 For scale, a step from code 0 to 255 at full VDD draws 447 to 924 µA from VREFH for a few nanoseconds at every corner, while the load takes its 1.2 pC. The row does not count code steps.
-The excess charge that the deck also prints is checked by hand on a stand-in divider in ``tests/agreement/test_iref_start.py``, where VREFH gives half of 1 pF × 0.6 V, and reads 0.301 pC. On the netlist the step from code 0 takes 1.32 to 1.58 pC, the 1.2 pC of the load and the charge of the switches and buses.
+The excess charge that the deck also prints is compared in ``tests/agreement/test_iref_start.py`` with the charge of a stand-in divider worked out from its values: VREFH gives half of 1 pF × 0.6 V, 0.30 pC, and the deck reads 0.301 pC. On the netlist the step from code 0 takes 1.32 to 1.58 pC, the 1.2 pC of the load and the charge of the switches and buses.
 
 The PMOS gate driver
 --------------------

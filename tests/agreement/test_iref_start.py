@@ -51,7 +51,7 @@ def table(path):
     return rows
 
 
-# THE STAND-IN BY HAND
+# EXPECTED FIGURES OF THE STAND-IN
 # The stand-in holds OUT at the midpoint of two equal rppd from 1.2 V through a third, so the load
 # settles at 0.6 V and VREFH gives half of its charge, 0.5 x 1 pF x 0.6 V = 0.30 pC from 0 V, and
 # takes back as much from 1.2 V. Its bits drive nothing, so the code step draws no charge.
@@ -69,7 +69,7 @@ def test_the_three_starts_in_order(stand_in):
     assert abs(stand_in["top"]["out_start_v"] - 1.2) < 1e-6
 
 
-def test_excess_charge_by_hand(stand_in):
+def test_excess_charge_of_the_stand_in(stand_in):
     assert abs(stand_in["balance"]["ramp_excess_pc"]) < 0.003
     for start, sense in (("zero", 1.0), ("top", -1.0)):
         expected = sense * 0.5 * LOAD_PF * 0.6
