@@ -434,12 +434,12 @@ The first driver had a 2/0.13 um PMOS and was weakened for its through-current i
 A slower pull-up only delays the turn-off of the old switch, and every corner meets the ``settle`` row with this driver (see the table above).
 The sizes were chosen from ngspice runs of the driver alone that no deck or test of the project repeats, so their figures are not given here.
 
-Checks by hand
---------------
+Hand calculations
+-----------------
 
-- Codes 0 and 255 give an LSB of 4690.2 µV at ``tt``. 16·R_C is 15 077 Ω, and the fine string across one segment (about 62 kΩ with its end resistors and switches) brings it to about 15 063 Ω, so 1.2 V draws 79.67 µA, and the bench reads 79.68 µA at a code.
-- The noise at code 136 at ``tt`` is 20.62 nV/√Hz at 1 kHz. Rout there is 21 140 Ω in ngspice (21 137 Ω by the model), so its thermal noise √(4kT·R) at 27 °C is 18.72 nV/√Hz. The rest, √(20.62² − 18.72²) = 8.64 nV/√Hz, is the flicker of the rppd units. The noise and the two Rout figures are those of ``test_noise`` and ``test_rout`` in the agreement suite's run given in Agreement of the model with ngspice, Results.
-- Settling at ``ss_cold_rc`` is 196.8 ns against the distributed RC model's 194.5 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
+- Codes 0 and 255 give an LSB of 4690.8 µV at ``tt``. 16·R_C is 17 150 Ω, and the fine string across one segment (about 62 kΩ with its end resistors and switches) brings it to about 17 132 Ω, so 1.2 V draws 70.04 µA, and the bench reads 70.05 µA at a code.
+- The noise at code 136 at ``tt`` is 20.66 nV/√Hz at 1 kHz. Rout there is 21 591 Ω in ngspice (21 588 Ω by the model), so its thermal noise √(4kT·R) at 27 °C is 18.92 nV/√Hz. The rest, √(20.66² − 18.92²) = 8.30 nV/√Hz, is the flicker of the rppd units. The noise and the two Rout figures are those of ``test_noise`` and ``test_rout`` in the agreement suite's run given in Agreement of the model with ngspice, at commit b89cab4.
+- Settling at ``ss_cold_rc`` is 201.3 ns against the distributed RC model's 198.5 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
 
 Faults
 ------
