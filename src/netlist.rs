@@ -310,6 +310,7 @@ pub fn hierarchy(kit: Kit, design: &Design) -> Result<Vec<Subckt>, Error> {
     }
     for cell in [
         logic::inv(kit)?,
+        logic::inv2(kit)?,
         logic::nand2(kit)?,
         logic::nor2(kit)?,
         pair::inv_ref(kit)?,

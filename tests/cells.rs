@@ -223,6 +223,7 @@ fn gate_channels_equal_netlist() {
     const TEST: &str = "gate_channels_equal_netlist";
     for (cell, count) in [
         (logic::inv(KIT).unwrap(), 2),
+        (logic::inv2(KIT).unwrap(), 2),
         (logic::nand2(KIT).unwrap(), 4),
         (logic::nor2(KIT).unwrap(), 4),
     ] {
@@ -244,6 +245,10 @@ fn gates_keep_their_sizes() {
     assert_eq!(
         transistors(&logic::inv(KIT).unwrap()),
         [nmos(1000), pmos(2000)]
+    );
+    assert_eq!(
+        transistors(&logic::inv2(KIT).unwrap()),
+        [nmos(2000), pmos(4000)]
     );
     assert_eq!(
         transistors(&logic::nand2(KIT).unwrap()),
@@ -394,11 +399,11 @@ fn dec_slice_netlist_holds_its_parts() {
         .iter()
         .map(|c| c.name.as_str())
         .collect();
-    assert_eq!(names, ["nor2", "inv", "inv_ref", "dec_slice"]);
+    assert_eq!(names, ["nor2", "inv", "inv2", "inv_ref", "dec_slice"]);
     let text = spice::netlist(&cells::with_parts(&library, slice).unwrap());
     assert!(text.contains("\nX0 A B S VDD VSS nor2\n"), "{text}");
     assert!(text.contains("\nX1 S SB VDD VSS inv\n"), "{text}");
-    assert!(text.contains("\nX2 SB GN VDD VSS inv\n"), "{text}");
+    assert!(text.contains("\nX2 SB GN VDD VSS inv2\n"), "{text}");
     assert!(text.contains("\nX3 GN GP VREFH VSS inv_ref\n"), "{text}");
 }
 

@@ -279,7 +279,7 @@ fn decoder_levels(text: &str, code: usize) -> std::collections::HashMap<String, 
                 .map(|n| map.get(n).cloned().unwrap_or(format!("{path}{n}")))
                 .collect();
             match cell.as_str() {
-                "inv" | "inv_ref" => gates.push((cell, vec![nets[0].clone()], nets[1].clone())),
+                "inv" | "inv2" | "inv_ref" => gates.push((cell, vec![nets[0].clone()], nets[1].clone())),
                 "nand2" | "nor2" => gates.push((cell, nets[..2].to_vec(), nets[2].clone())),
                 _ => {
                     let (ports, _) = &cells[&cell];
@@ -297,7 +297,7 @@ fn decoder_levels(text: &str, code: usize) -> std::collections::HashMap<String, 
             let values: Option<Vec<bool>> = inputs.iter().map(|n| level.get(n).copied()).collect();
             if let Some(v) = values {
                 let out = match cell.as_str() {
-                    "inv" | "inv_ref" => !v[0],
+                    "inv" | "inv2" | "inv_ref" => !v[0],
                     "nand2" => !(v[0] && v[1]),
                     _ => !(v[0] || v[1]),
                 };
@@ -341,7 +341,7 @@ fn decoder_shares_two_predecoders_among_its_slices() {
             .1
             .iter()
             .map(|w| match w.last().unwrap().as_str() {
-                "inv" | "inv_ref" => 2,
+                "inv" | "inv2" | "inv_ref" => 2,
                 "nand2" | "nor2" => 4,
                 other => panic!("{other} in {name}"),
             })

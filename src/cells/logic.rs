@@ -297,6 +297,21 @@ pub fn inv(_kit: Kit) -> Result<Cell, Error> {
     })
 }
 
+/// Inverter on VDD at twice the widths of `inv`, the most the row's room holds: the gate drive
+/// GN of a decoder slice, which loads it with the gates of the switches.
+pub fn inv2(_kit: Kit) -> Result<Cell, Error> {
+    use Diffusion::*;
+    gate_cell(&Row {
+        cell: "inv2",
+        ports: &["IN", "OUT", "VDD", "VSS"],
+        gates: &["IN"],
+        nmos: &[Rail, Out],
+        pmos: &[Rail, Out],
+        n_width: 2 * N_UNIT,
+        p_width: 2 * P_UNIT,
+    })
+}
+
 /// Two-input NAND on VDD; the series NMOS are twice as wide.
 pub fn nand2(_kit: Kit) -> Result<Cell, Error> {
     use Diffusion::*;
@@ -388,7 +403,7 @@ pub fn dec_slice(kit: Kit) -> Result<Cell, Error> {
     let row = [
         ("0", nor2(kit)?, ["A", "B", "S", "VDD", "VSS"].as_slice()),
         ("1", inv(kit)?, &["S", "SB", "VDD", "VSS"]),
-        ("2", inv(kit)?, &["SB", "GN", "VDD", "VSS"]),
+        ("2", inv2(kit)?, &["SB", "GN", "VDD", "VSS"]),
     ];
     let driver = (
         "3",

@@ -128,6 +128,7 @@ pub fn library(kit: Kit, design: &Design) -> Result<Vec<Cell>, Error> {
     }
     cells.push(pair::inv_ref(kit)?);
     cells.push(logic::inv(kit)?);
+    cells.push(logic::inv2(kit)?);
     cells.push(logic::nand2(kit)?);
     cells.push(logic::nor2(kit)?);
     cells.push(logic::predecoder(kit)?);
