@@ -3,9 +3,9 @@ Benches of dac8
 
 The dac8 netlist is written by ``bohtap netlist`` from ``design/dac8.toml`` and measured by the five decks in ``tb/``, which signoff runs at the six corners of the specification.
 Until the layout exists signoff holds every row to the schematic, so the figures below are schematic figures.
-They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) in the clean-clone CI run at commit b89cab4 on 2026-12-26, on the design re-sized with the ramp terms of ``iref`` stepped at most 2 ns (R_C = 1071.9 Ω, R_F = 3999.4 Ω), which ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same commit.
-That CI run failed one case of the agreement suite, ``iref_short_ramp``, whose deliberate test bug no longer applied to the deck with its new ``tran`` lines. The patch was written again at the next commit, and the signoff run does not read it.
-Predecoded decoders compares the netlists before and after predecoding on the earlier design with R_C = 942.3 Ω.
+They come from ``signoff run signoff/dac8.toml`` (signoff 1.6c, 8 cores) in the clean-clone CI run at commit e1bd5db on 2026-12-26, on the design re-sized with the ramp terms of ``iref`` stepped at most 2 ns (R_C = 1071.9 Ω, R_F = 3999.4 Ω) and with ``inv2`` driving each decoder slice's GN. That run passed, and its signoff run ended SIGNOFF OPEN with every row met on the schematic and open only for the missing layout. The predictions are from ``design/dac8.report`` of the same commit.
+The static, noise and fault figures are the same as in the CI run at commit b89cab4, before ``inv2``; the settling times are 0.01 to 0.18 ns shorter and the VREF current is about 6 µA lower at the cold slow corners (GN drive of the slice).
+Predecoded decoders compares the netlists before and after predecoding on the earlier design with R_C = 942.3 Ω, and GN drive of the slice on the present one.
 
 Decks
 -----
@@ -98,10 +98,66 @@ The times are medians, and the ratio is the median of the ratios of the pairs:
 
 Earlier calls gave 0.78 for ``static`` over two pairs (63.0 against 81.9 s) and 0.87 for ``carry`` over five (12.6 against 16.2 s). Other work shared the machine, and the pairs of one call spread as widely.
 
+Fewer points a code
+~~~~~~~~~~~~~~~~~~~
+
+The 60 Monte Carlo samples of ``static`` are most of a signoff's time, so the seven points a code were tried again on the predecoded netlist with KLU.
+Scratch runs of 2026-12-26 copied signoff's ``static`` run folder on the netlist of commit 47584c2 and changed only the ramp's points (fractions of VDD at which the flipping bit is solved) or one option, with each corner's model sections, temperature and VDD as signoff writes them, and the kit's mismatch sections with ``.option seed`` for the two mismatch runs (not a bench of this repository).
+Each cell gives the CPU seconds of one run, eight runs at once on the shared machine, and in parentheses the number of times ngspice printed that it finished gmin stepping, once for the first operating point and once for each point where Newton's method failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - points a code
+     - ``tt``
+     - ``ss_cold``
+     - ``ff_hot_lv``, mismatch seed 5
+     - ``tt``, mismatch seed 16
+   * - 7: 0.44, 0.50, 0.55, 0.60, 0.66, 0.78, 1 (the deck's)
+     - 49.0 (2)
+     - 57.9 (10)
+     - 30.8 (1)
+     - 68.9 (33)
+   * - 7, with ``.options rshunt=1e12``
+     - 45.2 (1)
+     - 54.3 (2)
+     - 37.8 (1)
+     - 78.3 (34)
+   * - 6: 0.40, 0.46, 0.52, 0.58, 0.66, 1
+     - 102.0 (86)
+     - 73.3 (43)
+     - 38.8 (11)
+     - 79.6 (49)
+   * - 5: 0.40, 0.48, 0.56, 0.66, 1
+     - 95.0 (86)
+     - 40.0 (2)
+     - 33.4 (1)
+     - 50.0 (14)
+   * - 4: 0.45, 0.55, 0.65, 1
+     - 33.2 (1)
+     - 40.0 (1)
+     - 33.4 (9)
+     - 71.9 (51)
+   * - 3: 0.55, 0.70, 1
+     - 30.6 (1)
+     - 90.7 (86)
+     - 56.7 (41)
+     - 76.1 (55)
+   * - 2: 0.55, 1
+     - 31.6 (1)
+     - 93.0 (88)
+     - 55.1 (41)
+     - 84.8 (64)
+
+The time follows the number of points that fall back to gmin stepping, and that number moves with the corner and the sample in a way that the points do not control: the fastest ramps at ``tt`` are the slowest at ``ss_cold``, and no ramp tried is faster than the deck's in all four columns.
+``rshunt`` (a 1 TΩ resistor from every node to ground) did not stop the fallbacks either.
+Two and three points at first points of 0.45 to 0.8 also fell back at 50 to 64 points of ``tt`` within the first 50 s, and those runs were stopped.
+The deck keeps its seven points. The fallbacks at ``tt`` with seed 16 show that a mismatch run can cost half as much again as the nominal one.
+
 Predecoded decoders
 ~~~~~~~~~~~~~~~~~~~
 
-Both 4-to-16 decoders are predecoded: two ``predecoder`` cells take D3 D2 and D1 D0 and each ``dec_slice`` is a NOR2 of one line of each, followed by the same two inverters and ``inv_ref`` as before.
+Both 4-to-16 decoders are predecoded: two ``predecoder`` cells take D3 D2 and D1 D0 and each ``dec_slice`` is a NOR2 of one line of each, followed by two inverters and ``inv_ref`` as before. The second inverter, which drives GN, is now ``inv2`` (GN drive of the slice below); the comparison that follows was run with ``inv`` there.
 A decoder holds 208 transistors instead of 304, so dac8 holds 512 instead of 704.
 The clean-clone CI run at commit 138e075 (decks with KLU and the predecoded netlist) is compared here with the run at commit a86fd28 (the netlist before predecoding, the decks before KLU), row by row and corner by corner, both on the design with R_C = 942.3 Ω and with the ramps of ``iref`` at ngspice's own step.
 The 138e075 run failed only because ``design/dac8.report`` then still held the VREF current of the old ramp terms, and its signoff run ended SIGNOFF OPEN as before.
@@ -146,10 +202,79 @@ Every static figure is unchanged. In the timing run of Run count and time, the 2
 The kit draws each device's mismatch in netlist order, and the decoder comes before the switches and the fine string, so a sample of the new netlist is another draw of the strings and switches than the sample of the same seed before.
 The decoders' own mismatch cannot move OUT, whose gates sit at the rails in every code, so the two sets of 30 samples are compared by their spread. At ``ff_hot_lv`` the means differ by 0.006 LSB, about one standard error of the difference.
 
-Settling does get worse, by up to 0.07 ns, at the cold slow corners, and better by up to 0.13 ns at the others. The worst step is 255 to 119 at ``ss_cold_rc`` in both netlists.
+Settling got worse, by up to 0.07 ns, at the cold slow corners, and better by up to 0.13 ns at the others. The worst step is 255 to 119 at ``ss_cold_rc`` in both netlists.
 A scratch transient of that step alone, with both netlists and the decoder nodes measured by ngspice ``meas`` (not a bench of this repository), puts every decoder edge of the predecoded netlist 95 to 290 ps earlier. The deselect edges move most, so the old and new fine taps now conduct together for 118 ps instead of 299 ps (50 % points of GN), and the new netlist's OUT lags by 0.6 LSB at 7 ns and its distance from the final value stays 0.15 to 0.2 % larger from 20 ns on (the ``settle_255_119.dat`` waves of the two runs). That overlap is the one change of timing that the probe found, but it did not measure how much of the 0.07 ns comes from it.
 A run of the settle deck at reltol = 1e-5 and a 0.25 ns step on both netlists read 196.871 and 196.929 ns, so the difference is larger than the deck's own error.
-The change is 0.04 % of a figure with 103 ns of margin. It is kept, and no faster deselect was designed to restore the overlap.
+
+GN drive of the slice
+~~~~~~~~~~~~~~~~~~~~~
+
+The issue asked that no figure get worse, so the slice was sized again on the design with R_C = 1071.9 Ω.
+Scratch runs of ``tb/settle.sp`` as signoff writes it (each corner's model sections, temperature and VDD; one thread a run; not a bench of this repository) on 2026-12-26 compared netlists of that design: the one before predecoding (``bohtap netlist`` of commit a86fd28 on ``design/dac8.toml``), the predecoded one of commit 47584c2, and six copies of the latter with the slice's two inverters resized, at ``tt``, ``ss_cold``, ``ss_cold_rc`` and ``ff_cold`` first.
+A slice whose GN inverter has twice the widths (NMOS 2 µm, PMOS 4 µm) settled faster than the netlist before predecoding at every corner, with VREFL at 0 V and at 50 mV:
+
+.. list-table:: t_settle_ns, scratch runs of 2026-12-26
+   :header-rows: 1
+
+   * - corner
+     - before predecoding
+     - predecoded, ``inv`` to GN
+     - predecoded, ``inv2`` to GN
+   * - ``tt``
+     - 140.795
+     - 140.724
+     - 140.636
+   * - ``ss_cold``
+     - 147.163
+     - 147.204
+     - 147.045
+   * - ``ss_cold_rc``
+     - 201.227
+     - 201.287
+     - 201.120
+   * - ``ss_hot``
+     - 182.856
+     - 182.835
+     - 182.686
+   * - ``ff_cold``
+     - 111.451
+     - 111.305
+     - 111.296
+   * - ``ff_hot_lv``
+     - 169.720
+     - 169.636
+     - 169.577
+   * - ``tt``, VREFL 50 mV
+     - 141.350
+     - 141.280
+     - 141.191
+   * - ``ss_cold``, VREFL 50 mV
+     - 147.649
+     - 147.695
+     - 147.524
+   * - ``ss_cold_rc``, VREFL 50 mV
+     - 201.767
+     - 201.815
+     - 201.638
+   * - ``ss_hot``, VREFL 50 mV
+     - 183.373
+     - 183.369
+     - 183.219
+   * - ``ff_cold``, VREFL 50 mV
+     - 111.662
+     - 111.518
+     - 111.506
+   * - ``ff_hot_lv``, VREFL 50 mV
+     - 169.896
+     - 169.812
+     - 169.751
+
+GN drives the gates of the switches, up to a 32 µm transmission gate in the coarse bank, so a larger last inverter is the usual remedy and speeds both edges.
+Against the netlist before predecoding at those four corners, a skewed pair (the first inverter's NMOS 2 µm, the GN inverter NMOS 1 µm and PMOS 4 µm) gained 0.16 to 0.19 ns but needs two new cells, and both inverters at 2 and 4 µm gained 0.11 to 0.16 ns, no more than the GN inverter alone.
+Slices with only a weaker GN pull-down (NMOS 0.5 or 0.3 µm, for a longer overlap of the old and new taps) ranged from 0.019 ns slower to 0.034 ns faster at the two cold slow corners, so the overlap alone does not account for the loss.
+So each slice now drives GN with ``inv2``, an inverter at twice the widths of ``inv``, the most the gate row holds (commit e1bd5db).
+It is drawn in the same row plan, so ``dec_slice`` keeps its footprint, and ``inv2`` is in signoff's library, clean in DRC, LVS and extraction.
+In the signoff run of the clean-clone CI run at commit e1bd5db, ``settle`` and ``settle_vrefl`` read the times of the last column at every corner, to the printed digits, and no other row's figure moved except the VREF current, which fell (The VREF current).
 
 Figures against the predictions
 -------------------------------
@@ -203,18 +328,18 @@ The sizer's settling figure is that of its slowest step, which need not be one o
      - 17.1 (17.0)
      - 24.8 (24.1)
    * - settle, ns (300)
-     - 140.7 (144.5 at 25 mV)
-     - 147.2 (174.3 at 50 mV)
-     - 201.3 (198.5 at 50 mV)
-     - 182.8 (170.5)
+     - 140.6 (144.5 at 25 mV)
+     - 147.0 (174.3 at 50 mV)
+     - 201.1 (198.5 at 50 mV)
+     - 182.7 (170.5)
      - 111.3 (123.0 at 50 mV)
      - 169.6 (156.5 at 25 mV)
    * - iref, µA (150)
-     - 90.5 (90.5)
-     - 127.0 (127.0)
-     - 114.5 (114.5)
+     - 90.6 (90.6)
+     - 121.2 (121.2)
+     - 108.4 (108.4)
      - 72.6 (72.5)
-     - 104.2 (104.2)
+     - 104.4 (104.4)
      - 81.1 (79.7)
 
 The sizer's DNL at the slow corners is its worst over VREFL up to 50 mV, while the benches run at VREFL = 0 V, so the two are not the same point there.
@@ -277,10 +402,10 @@ The figures below come from the same signoff run, whose VREFL rows run the four 
      - 17.0
      - 24.8
    * - settle_vrefl, ns (300)
-     - 141.3
-     - 147.7 (174.3)
-     - 201.8 (198.5)
-     - 183.4
+     - 141.2
+     - 147.5 (174.3)
+     - 201.6 (198.5)
+     - 183.2
      - 111.5 (123.0)
      - 169.8
 
@@ -295,10 +420,10 @@ At every code the current is that of the coarse string with the fine string acro
 The ramps add two terms:
 
 - While VDD passes mid-rail, the input of a selected PMOS gate driver sits between VSS and VREFH and both of its devices conduct. With one coarse and one fine slice selected this is about 16 µA at ``ff_cold``.
-- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage. At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to about 1.197 V through the string. At ``ss_cold`` this adds about 49 µA for some tens of nanoseconds, and it sets the row's worst figure.
+- VREF present with VDD at 0 V leaves OUT floating at the balance of the open switches' leakage. At code 255 the switches turn on at once when VDD reaches about 0.48 V, and the 1 pF load charges from there to about 1.197 V through the string. At ``ss_cold`` this adds about 43 µA for some tens of nanoseconds (49 µA while ``inv`` drove GN), and it sets the row's worst figure.
 
 The ramp at code 0 draws no load current from VREFH, because OUT falls there.
-The sizer carries both terms as measured (see The coarse unit and the VREF current in Sizing of dac8). ``make ramp`` runs this deck at every corner, and each table it writes gives the terms of its corner. These are from ``make ramp`` on the netlist of commit b89cab4, and the CI run at that commit read the same figures:
+The sizer carries both terms as measured (see The coarse unit and the VREF current in Sizing of dac8). ``make ramp`` runs this deck at every corner, and each table it writes gives the terms of its corner. These are from ``make ramp`` on the netlist of commit e1bd5db, where each decoder slice drives GN with ``inv2``:
 
 .. list-table::
    :header-rows: 1
@@ -309,30 +434,31 @@ The sizer carries both terms as measured (see The coarse unit and the VREF curre
      - VREF ramp, µA
    * - ``tt``
      - 70.1
-     - 81.2 / 81.0 / 90.5
+     - 81.2 / 81.0 / 90.6
      - 70.2
    * - ``ss_cold``
      - 78.1
-     - 86.5 / 84.5 / 127.0
-     - 84.6
+     - 86.7 / 84.7 / 121.2
+     - 84.7
    * - ``ss_cold_rc``
      - 64.3
-     - 72.1 / 70.8 / 114.5
-     - 70.6
+     - 72.9 / 70.9 / 108.4
+     - 70.8
    * - ``ss_hot``
      - 63.0
-     - 71.7 / 71.2 / 72.6
-     - 63.2
+     - 71.7 / 71.3 / 72.6
+     - 63.0
    * - ``ff_cold``
      - 78.1
-     - 94.1 / 93.8 / 104.2
-     - 78.3
+     - 94.1 / 93.8 / 104.4
+     - 78.2
    * - ``ff_hot_lv``
      - 64.9
      - 80.6 / 79.8 / 81.1
      - 64.3
 
-With R_C = 1071.9 Ω the worst is 127.0 µA at ``ss_cold``, 15.3 % below the limit of 150 µA and inside the sizer's bound of 127.5 µA.
+With R_C = 1071.9 Ω the worst is 121.2 µA at ``ss_cold``, 19.2 % below the limit of 150 µA and inside the sizer's bound of 127.5 µA.
+On the netlist of commit b89cab4, with ``inv`` driving GN, the same run read 127.0 µA there and 114.5 µA at ``ss_cold_rc``. The larger driver lowers the load's term at the cold slow corners by about 6 µA and moves the other corners by at most 0.2 µA.
 
 Time step of the ramps
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -372,13 +498,13 @@ The first design, with R_C = 747.9 Ω, had read 143.3 µA at ``ss_cold`` at the 
 Start of the load
 ~~~~~~~~~~~~~~~~~
 
-The bench starts each ramp from the operating point at VDD = 0 V, where OUT floats at the balance of leakage (0.83 V at ``ss_cold`` in the study below). Only at ``ss_cold`` and ``ss_cold_rc`` does ngspice reach that point through its transient fallback, which signoff notes.
+The bench starts each ramp from the operating point at VDD = 0 V, where OUT floats at the balance of leakage (0.92 V at ``ss_cold`` in the study below, 0.83 V while ``inv`` drove GN). Only at ``ss_cold`` and ``ss_cold_rc`` does ngspice reach that point through its transient fallback, which signoff notes.
 OUT comes to the balance slowly at the cold corners. A scratch transient of 1 ms with VDD at 0 V and OUT starting at 0 V (on the design with R_C = 942.3 Ω, not a bench of this repository) saw OUT rise by 69 mV at ``ss_cold`` and 158 mV at ``tt``, and reach the balance within the 1 ms at ``ff_hot_lv``.
 A load whose charge has not leaked up, for instance when VREF arrives shortly before VDD, starts lower.
 
 ``make iref-start`` runs ``tb/iref_start.sp`` at every corner from three starts of the load: the balance, as the bench does, 0 V and VREF, each set by an ``.ic`` on OUT for the operating point alone. Each run ramps VDD at code 255 as the bench does, and then steps the code from 0 to 255 at full VDD with 1 ns edges.
 The deck integrates with Gear, because after the abrupt step of a discharged load the trapezoidal rule rang and read 204 µA at ``ss_cold``, against 196 µA with Gear at 2 and 0.5 ns.
-The run of 2026-12-26 04:28 UTC with the deck of commit 42471dc on the netlist of commit b89cab4 (18 runs, 16 CPU-minutes) read:
+The run that ended at 06:37 UTC on 2026-12-26, with the deck of commit 42471dc, unchanged since, on the netlist of commit e1bd5db (18 runs, 18.5 CPU-minutes while a CI run shared the machine) read, with the largest of the three code steps in the last column:
 
 .. list-table::
    :header-rows: 1
@@ -389,40 +515,40 @@ The run of 2026-12-26 04:28 UTC with the deck of commit 42471dc on the netlist o
      - from VREF, µA
      - step from code 0 to 255, µA
    * - ``tt``
-     - 90.5 (0.836 V)
-     - 105.5
+     - 90.6 (0.833 V)
+     - 105.8
      - 81.3
-     - 653
+     - 677
    * - ``ss_cold``
-     - 126.8 (0.827 V)
-     - 195.4
-     - 94.0
-     - 517
+     - 120.7 (0.924 V)
+     - 190.7
+     - 94.3
+     - 528
    * - ``ss_cold_rc``
-     - 111.8 (0.870 V)
-     - 180.3
-     - 79.5
-     - 488
+     - 108.1 (0.925 V)
+     - 174.7
+     - 79.7
+     - 500
    * - ``ss_hot``
      - 72.6 (1.127 V)
      - 90.8
      - 71.9
-     - 447
+     - 453
    * - ``ff_cold``
-     - 104.2 (0.856 V)
-     - 121.8
+     - 104.4 (0.850 V)
+     - 122.0
      - 95.3
-     - 924
+     - 969
    * - ``ff_hot_lv``
      - 81.1 (1.050 V)
      - 89.9
      - 81.1
-     - 621
+     - 629
 
-From the balance the study agrees with the bench within 0.2 µA except at the two cold slow corners, where the fallback's balance differs between the runs (126.8 against 127.0 µA at ``ss_cold``, 111.8 against 114.5 µA at ``ss_cold_rc``).
-From a discharged load the VDD ramp draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA, and stays under it at the other four corners.
+From the balance the study agrees with ``make ramp`` on the same netlist within 0.2 µA except at the two cold slow corners, where the fallback's balance differs between the runs (120.7 against 121.2 µA at ``ss_cold``, 108.1 against 108.4 µA at ``ss_cold_rc``).
+From a discharged load the VDD ramp draws 190.7 µA at ``ss_cold`` and 174.7 µA at ``ss_cold_rc``, past the limit of 150 µA, and stays under it at the other four corners. On the netlist of commit b89cab4, with ``inv`` driving GN, the run of 04:28 UTC read 195.4 and 180.3 µA there.
 This is not met, and it stands open as review row VC2 and as ``bohtap:iref:discharged_load`` in ``signoff/pending``. The ``iref`` row as signoff runs it keeps the bench's start.
-For scale, a step from code 0 to 255 at full VDD draws 447 to 924 µA from VREFH for a few nanoseconds at every corner, while the load takes its 1.2 pC. The row does not count code steps.
+For scale, a step from code 0 to 255 at full VDD draws 453 to 969 µA from VREFH for a few nanoseconds at every corner, while the load takes its 1.2 pC. The row does not count code steps.
 The excess charge that the deck also prints is compared in ``tests/agreement/test_iref_start.py`` with the charge of a stand-in divider worked out from its values: VREFH gives half of 1 pF × 0.6 V, 0.30 pC, and the deck reads 0.301 pC. On the netlist the step from code 0 takes 1.32 to 1.58 pC, the 1.2 pC of the load and the charge of the switches and buses.
 
 The PMOS gate driver
@@ -439,7 +565,7 @@ Hand calculations
 
 - Codes 0 and 255 give an LSB of 4690.8 µV at ``tt``. 16·R_C is 17 150 Ω, and the fine string across one segment (about 62 kΩ with its end resistors and switches) brings it to about 17 132 Ω, so 1.2 V draws 70.04 µA, and the bench reads 70.05 µA at a code.
 - The noise at code 136 at ``tt`` is 20.66 nV/√Hz at 1 kHz. Rout there is 21 591 Ω in ngspice (21 588 Ω by the model), so its thermal noise √(4kT·R) at 27 °C is 18.92 nV/√Hz. The rest, √(20.66² − 18.92²) = 8.30 nV/√Hz, is the flicker of the rppd units. The noise and the two Rout figures are those of ``test_noise`` and ``test_rout`` in the agreement suite's run given in Agreement of the model with ngspice, at commit b89cab4.
-- Settling at ``ss_cold_rc`` is 201.3 ns against the distributed RC model's 198.5 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
+- Settling at ``ss_cold_rc`` is 201.1 ns against the distributed RC model's 198.5 ns, and ``bohtap measure settle`` agrees with τ·ln(ΔV / 0.5 LSB) within 1 % on single-pole waves (``settling_of_a_single_pole``).
 
 Faults
 ------

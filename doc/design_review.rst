@@ -179,7 +179,7 @@ The ramps of ``iref`` were then found to step too coarsely (VC1), and the design
      - high
      - The ramp terms are measured from the whole ``iref`` ramp at every corner on the netlist of the design in hand (``make ramp``) and added by the sizer; no formula stands in for them. The sizer takes no coarse unit shorter than the one the terms were measured on, and the design was iterated until it gave back the design of its own terms.
      - ``tests/ramp.rs``: a table with the code-255 term doubled moves the predicted current by exactly that term, the largest sum is taken whichever ramp holds it, and missing or garbled tables stop the sizer; ``iref`` at every corner on the re-sized design.
-     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current). With the predecoded decoders of LR4 the same design reads 122.3 µA there (clean-clone CI run at commit 138e075). Those figures were read at a 10 ns step and were 11 % low (VC1). With the 2 ns step the design of R_C = 1071.9 Ω reads 127.0 µA at ``ss_cold`` in ``make ramp`` and in the signoff run of the clean-clone CI run at commit b89cab4.
+     - closed on the schematic: the re-sized design (R_C = 942.3 Ω) reads 124.1 µA at ``ss_cold`` in ``make ramp``, inside the sizer's bound of 127.5 µA, where the first design read 143.3 µA (Sizing of dac8, The coarse unit and the VREF current). With the predecoded decoders of LR4 the same design reads 122.3 µA there (clean-clone CI run at commit 138e075). Those figures were read at a 10 ns step and were 11 % low (VC1). With the 2 ns step the design of R_C = 1071.9 Ω reads 127.0 µA at ``ss_cold`` in ``make ramp`` and in the signoff run of the clean-clone CI run at commit b89cab4, and 121.2 µA once ``inv2`` drives GN (clean-clone CI run at commit e1bd5db).
    * - LR4
      - The budget counted the static deck as 72 of 138 runs. It is 84 (six corners, six at 50 mV, 60 samples and 12 fault runs), about 160 of 200 CPU-minutes. Extraction then adds a build, a netlist, a GDS and an RC extraction to each of six fault copies and six ``coarse_open`` runs, so a goal of 40 minutes of signoff on 8 cores still breaks 60 minutes of CI on 2 cores.
      - high
@@ -191,10 +191,10 @@ The ramps of ``iref`` were then found to step too coarsely (VC1), and the design
      - high
      - Both ``tran`` lines of ``tb/iref.sp`` step at most 2 ns, 0.12 % under the figure at 0.5 ns, for about 11 more CPU-minutes a signoff. The ramp terms were measured again, the coarse unit search was extended from 7.5 to 9.5 um, and the design was re-sized until it gave back itself: R_C = 1071.9 Ω on an 8 um unit.
      - The step table in The VREF current of Benches of dac8 (signoff's run folders of the CI run at commit 92c84e5, run again at each limit); ``iref`` at every corner on the re-sized design.
-     - closed on the schematic: ``iref`` reads 127.0 µA at ``ss_cold`` and at most that at every other corner, inside the sizer's bound of 127.5 µA, in the signoff run of the clean-clone CI run at commit b89cab4, and ``make design`` gives the committed design back from the terms of its own netlist.
+     - closed on the schematic: ``iref`` reads 127.0 µA at ``ss_cold`` and at most that at every other corner, inside the sizer's bound of 127.5 µA, in the signoff run of the clean-clone CI run at commit b89cab4, and ``make design`` gives the committed design back from the terms of its own netlist. With ``inv2`` driving GN it reads 121.2 µA there, and ``make design`` again gives the same design back (clean-clone CI run at commit e1bd5db).
    * - VC2
-     - With VREF present and VDD at 0 V, OUT floats, and ``iref`` starts each ramp at the balance of leakage (0.83 V at ``ss_cold``), which OUT reaches only slowly at the cold corners. From a discharged load the VDD ramp at code 255 draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA.
+     - With VREF present and VDD at 0 V, OUT floats, and ``iref`` starts each ramp at the balance of leakage (0.83 V at ``ss_cold``), which OUT reaches only slowly at the cold corners. From a discharged load the VDD ramp at code 255 draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA (190.7 and 174.7 µA once ``inv2`` drives GN).
      - high
-     - None yet. Holding every switch open until VDD is up only moves the load's charge into a code step at full VDD, which draws 517 µA at ``ss_cold``, so the fix must limit the current of the load's first charge or keep OUT from floating low while VREF is present. That design is not started.
+     - None yet. Holding every switch open until VDD is up only moves the load's charge into a code step at full VDD, which draws 517 µA at ``ss_cold`` (528 µA with ``inv2``), so the fix must limit the current of the load's first charge or keep OUT from floating low while VREF is present. That design is not started.
      - ``make iref-start`` (``tb/iref_start.sp`` from the balance, 0 V and VREF, with the code step 0 to 255 for scale; ``tests/agreement/test_iref_start.py``).
-     - open: the run of 2026-12-26 04:28 UTC on the netlist of commit b89cab4 (Benches of dac8, Start of the load); ``bohtap:iref:discharged_load`` in ``signoff/pending``.
+     - open: the run of 2026-12-26 04:28 UTC on the netlist of commit b89cab4, and the run that ended at 06:37 UTC on the netlist of commit e1bd5db (Benches of dac8, Start of the load); ``bohtap:iref:discharged_load`` in ``signoff/pending``.

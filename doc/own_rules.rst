@@ -56,7 +56,7 @@ Pairs closer than five times the rule's space are searched, and the least space 
 Figures on the drawn cells
 --------------------------
 
-These figures come from ``make rules`` on the 21 cells that ``make gds`` wrote from the design with predecoded decoders, on 2026-12-25.
+These figures come from ``make rules`` on the 22 cells that ``make gds`` wrote at commit e1bd5db, where each decoder slice drives GN with ``inv2``, on 2026-12-26. The 21 cells before it gave the same figures on 2026-12-25.
 Only the two strings have a pair that a spacing rule covers within the search distance: the 0.48 µm Metal1 of the guard ring stands 0.52 µm from the head metal of the dummies tied to it, against 0.22 µm of M1.e.
 Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm (M2.e to M5.e), 3 µm (the .f rules) or 25 µm (TM2.bR) and passes.
 
@@ -80,6 +80,10 @@ Every other spacing rule prints ``no pair closer than`` 1.1 µm (M1.e), 1.2 µm 
      -
      - M1.e 0.520 µm at (1.030, 0.770), pass
    * - ``inv``
+     - 2.330 µm
+     - (0.805, 2.629)
+     - no pair, pass
+   * - ``inv2``
      - 2.330 µm
      - (0.805, 2.629)
      - no pair, pass
@@ -167,6 +171,7 @@ We ran the kit's deck (``ihp-sg13g2.drc``, tables ``latchup metal1 metaln topmet
 
 and ``signoff run --only drc`` on two scratch configurations, one with the five drawn cells and one with the nine cases where a rule misses or the two differ.
 Signoff's verdicts matched the deck's runs on every cell and case that both ran.
+``inv2`` and the ``dec_slice`` that holds it were added later, and the same command on their two GDS of commit e1bd5db printed ``none`` for both, as ``make rules`` and signoff's ``drc`` pass them.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ Signoff's benches on the netlist and on the extracted netlist are the measure of
 Result
 ------
 
-From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV and the ramp terms of this design's own netlist, measured with the ramps of ``iref`` stepped at most 2 ns (The coarse unit and the VREF current). It was committed at b89cab4, and a second ``make ramp`` and ``make design`` on its netlist gave it back unchanged.
+From ``make design`` on the full sweep of 32 gates (192 tables), with VREFL from 0 V to 50 mV and the ramp terms of this design's own netlist, measured with the ramps of ``iref`` stepped at most 2 ns (The coarse unit and the VREF current). It was committed at b89cab4, and a second ``make ramp`` and ``make design`` on its netlist gave it back unchanged. After each decoder slice took ``inv2`` to drive GN (commit e1bd5db, Benches of dac8, GN drive of the slice), ``make ramp`` and ``make design`` on the new netlist gave the same design again, and only the VREF current lines of the report and its binding row changed.
 The run writes ``design/dac8.toml`` and beside it ``design/dac8.report``, the predicted figure of every row at every corner and VREFL point.
 Both are generated, committed, and compared by CI with a fresh run.
 
@@ -119,14 +119,14 @@ Predicted figures, the least margin of each row over VREFL:
      - 157
    * - iref (µA)
      - 127.5
-     - 90.5
-     - 127.0
-     - 114.5
+     - 90.6
+     - 121.2
+     - 108.4
      - 72.5
-     - 104.2
+     - 104.4
      - 79.7
 
-The VREF current binds, 127.0 µA at ``ss_cold`` against the bound of 127.5 µA, and the DNL comes next, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against 0.3 LSB.
+The DNL binds, 0.296 LSB at ``ss_cold`` (VREFL 50 mV) against 0.3 LSB. The VREF current bound while the slices drove GN with ``inv``, 127.0 µA at ``ss_cold`` against the bound of 127.5 µA; with ``inv2`` the ramp terms at the cold slow corners fell by about 6 µA, and it reads 121.2 µA there.
 Settling is slowest at ``ss_cold_rc``, 198.5 ns for the step 255 to 120, and INL with mismatch is closest at ``ff_hot_lv``, 0.827 LSB against 1 LSB.
 At ``ff_hot_lv`` leakage adds -0.502 LSB to the INL and +0.226 LSB to the DNL at VREFL = 0 V, and at the other corners it adds less than 0.04 LSB.
 The model is monotonic at every corner.
@@ -196,6 +196,10 @@ The terms move with the design, so the design and its terms were iterated until 
      - 48.9 µA
      - 127.0 µA
      - the same 8.0 um design (predicted 127.0 µA)
+   * - the 8.0 um design with ``inv2`` driving GN
+     - 43.1 µA
+     - 121.2 µA
+     - the same 8.0 um design (predicted 121.2 µA); shorter units are not sized on these terms
 
 The load's term grew from the first design to the 6.5 um one while the strings' current fell, so a re-sized design has its terms measured again before it is taken.
 With the terms of the 7.0 um design, the 6.75 um unit predicts 127.2 µA, inside the bound by 0.3 µA, but its own terms were not measured. Were they to lie between those of the 6.5 and 7.0 um designs, 35.3 to 36.0 µA, it would read up to 127.9 µA, past the bound, and the iteration would swing between the two units. That is why the sizer takes no unit shorter than the one its terms come from, which also makes the iteration end.

@@ -39,13 +39,14 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 |---|---|---|
 | `rc_unit` | one coarse rppd unit at the sized length (4 × 8 um, about 536 Ω); two in series make a coarse segment | A, B, VSS |
 | `rf_unit` | one fine rppd unit at the sized length (0.5 × 7.6 um, about 4.0 kΩ) | A, B, VSS |
-| `rle` | end resistor of the fine string at the sized length (0.5 × 1.415 um, about 859 Ω) | A, B, VSS |
+| `rle` | end resistor of the fine string at the sized length (0.5 × 1.285 um, about 793 Ω) | A, B, VSS |
 | `tg_wW_lL_fF` | transmission gate, NMOS W um and PMOS 2W um at L nm in F fingers each, one for every switch size the design uses | A, B, GN, GP, NW, VSS |
 | `inv` | inverter on VDD, NMOS 1 um and PMOS 2 um at L = 0.13 um | IN, OUT, VDD, VSS |
+| `inv2` | inverter on VDD at twice those widths, NMOS 2 um and PMOS 4 um, the most the gate row holds; it drives a decoder output's switch gates | IN, OUT, VDD, VSS |
 | `nand2`, `nor2` | NAND and NOR on VDD at L = 0.13 um, the series devices twice as wide (NMOS 2 um and PMOS 2 um, NMOS 1 um and PMOS 4 um) | A, B, OUT, VDD, VSS |
 | `inv_ref` | PMOS gate driver on VREFH, NMOS 1/0.5 um and a weak PMOS pull-up of 0.3/0.5 um | IN, OUT, VREFH, VSS |
 | `predecoder` | 2-to-4 predecoder: an inverter pair for each address bit and four NAND2, output Pk low when A1 A0 = k | A1, A0, P0 to P3, VDD, VSS |
-| `dec_slice` | one output of a 4-to-16 decoder: a NOR2 of two predecoded lines, two inverters to its NMOS-gate drive GN on VDD and an `inv_ref` to its PMOS-gate drive GP on VREFH | A, B, GN, GP, VDD, VREFH, VSS |
+| `dec_slice` | one output of a 4-to-16 decoder: a NOR2 of two predecoded lines, an `inv` and an `inv2` to its NMOS-gate drive GN on VDD and an `inv_ref` to its PMOS-gate drive GP on VREFH | A, B, GN, GP, VDD, VREFH, VSS |
 | `decoder` | 4-to-16 decoder: two `predecoder` (D3 D2 and D1 D0) shared by 16 `dec_slice`, slice k on line k / 4 of the first and k mod 4 of the second | D3 to D0, GN0 to GN15, GP0 to GP15, VDD, VREFH, VSS |
 | `fine_select` | the decoded row (16 switches from the taps to OUT) or the 4-level tree, as the design chooses | T0 to T15, OUT, D3 to D0, VDD, VREFH, VSS |
 | `coarse_string` | 32 `rc_unit` in one common-centroid row, a dummy `rc_unit` at both ends, links of one length and a guard ring (doc/strings.rst) | N0 to N16, VSS |
@@ -55,10 +56,10 @@ One typed Rust description of each cell gives both its SPICE subcircuit and its 
 
 The gate, the PMOS gate and the NWell of a transmission gate are separate ports, because the PMOS gate driver and the switch NWells are tied to VREFH.
 Every device is drawn by bohtap from the SG13G2 layout rules and the kit's layer map; no kit cell or PCell output is placed.
-The leaf cells at the sizes of `design/dac8.toml` (`rc_unit`, `rf_unit`, `rle`, every transmission gate the design uses, `inv_ref`, `inv`, `nand2`, `nor2`, `predecoder`, `dec_slice`) and both strings are drawn and are in signoff's library; a test holds that library to the cells that the design draws. `decoder`, `fine_select`, `coarse_switches` and `dac8` have a netlist only, and `dac8` is held to its schematic until its layout exists.
+The leaf cells at the sizes of `design/dac8.toml` (`rc_unit`, `rf_unit`, `rle`, every transmission gate the design uses, `inv_ref`, `inv`, `inv2`, `nand2`, `nor2`, `predecoder`, `dec_slice`) and both strings are drawn and are in signoff's library; a test holds that library to the cells that the design draws. `decoder`, `fine_select`, `coarse_switches` and `dac8` have a netlist only, and `dac8` is held to its schematic until its layout exists.
 
 The logic gates share one row plan, with vertical gates over the NMOS and PMOS, rails on Metal1 and the same rail and track heights in every gate, so any two abut.
-`predecoder` places its four inverters and four NAND2 in such a row. `dec_slice` places its NOR2 and two inverters in a row and its `inv_ref` beside them, 1.8 um away because their NWells are on different nets (NW.b1).
+`predecoder` places its four inverters and four NAND2 in such a row. `dec_slice` places its NOR2, `inv` and `inv2` in a row and its `inv_ref` beside them, 1.8 um away because their NWells are on different nets (NW.b1).
 In both, the joined nets rise on Metal2 to Metal3 tracks over the PMOS (four in `predecoder`, two in `dec_slice`, all inside the cell). The GDS is flat while the netlist stays hierarchical, and signoff's LVS flattens the schematic (24 and 10 transistors) and matches it to the extracted layout.
 A decoder holds 208 transistors against 304 before predecoding, so dac8 has 512 instead of 704.
 
