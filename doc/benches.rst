@@ -612,41 +612,50 @@ One ``signoff run`` makes 114 bench runs and 24 fault runs, 138 ngspice runs in 
      - CPU-minutes at a86fd28
      - CPU-minutes at 138e075
      - CPU-minutes at b89cab4
+     - CPU-minutes at e1bd5db and at 0162467
    * - ``static``
      - 6 corners, 6 at VREFL = 50 mV and 60 samples, and 12 for two faults
      - 162.5
      - 79.2
      - 70.8
+     - 71.5 and 87.9
    * - ``carry``
      - 6 and 6 at 50 mV, and 6 for a fault
      - 5.6
      - 2.9
      - 3.0
+     - 3.0 and 3.7
    * - ``noise``
      - 6 and 6 at 50 mV
      - 1.0
      - 0.8
      - 1.1
+     - 1.0 and 1.2
    * - ``settle``
      - 6 and 6 at 50 mV, and 6 for a fault
      - 30.1
      - 16.4
      - 17.1
+     - 16.9 and 21.9
    * - ``iref``
      - 6
      - 7.7
      - 4.7
      - 15.4
+     - 15.6 and 17.9
    * - all
      - 138
      - 206.9
      - 104.0
      - 107.3
+     - 108.0 and 132.6
 
 Each figure is the sum over the runs of the time from the deck's ``run.sp`` being written to the last file written in its folder, read from ``build/signoff/dac8`` of the clean-clone CI runs at those commits.
-The shell's ``times`` before and after the signoff run of ``.ci/run`` gives 104.7 CPU-minutes of user and system time for the 138e075 run and 109.4 for the b89cab4 run, within 2 % of the sums.
+The shell's ``times`` before and after the signoff run of ``.ci/run`` gives 104.7 CPU-minutes of user and system time for the 138e075 run, 109.4 for the b89cab4 run, and 110.4 and 135.6 for the runs at e1bd5db and 0162467, within 2.5 % of the sums.
 At b89cab4 the ramps of ``iref`` step at most 2 ns (The VREF current), which adds about 11 CPU-minutes, and the coarse unit is 8 um. The machine was shared in each of these runs, so a difference of a few CPU-minutes in ``static`` is not a change of the deck.
 The 60 Monte Carlo samples of ``static`` take about 61 s each, so they hold 61 of the 104 CPU-minutes (123 of 207 before).
+The runs at e1bd5db and 0162467 made the same 138 runs of the same decks on the same netlist, since 0162467 changed only documents, and ngspice does the same work in both. The first shared the machine with ``make iref-start`` and ``make crossings`` of this issue, and the second had it to itself as far as this sandbox shows, yet the second took 23 % more CPU time. The host is shared beyond what its counters here show, so a single run's CPU-minutes are good to about a quarter.
+In the run at 0162467 the 60 samples held 65.1 of the 132.6 CPU-minutes: 42.3 for the 30 at ``tt`` (median 85 s against 55 s for the run at ``tt`` without mismatch, as mismatch runs fall back to gmin stepping more often; Fewer points a code) and 22.8 for the 30 at ``ff_hot_lv`` (median 41 s).
 
 The two changes act on different parts of a run.
 KLU and a plot of OUT alone make ``static`` 0.74 times as long on the old netlist (Solver and saved vectors).
@@ -659,29 +668,35 @@ Predecoding then removes 192 of the 704 transistors, whose PSP103 evaluation is 
      - a86fd28
      - 138e075
      - b89cab4
+     - e1bd5db and 0162467
    * - signoff on 8 cores (benches, faults, DRC, LVS and extraction)
      - 1344 s, 335 s and 77 s, 29.3 minutes
      - 676 s, 204 s and 52 s, 15.5 minutes
      - 704 s, 202 s and 43 s, 15.8 minutes
+     - 710 s, 210 s and 48 s, 16.1 minutes; 873 s, 272 s and 56 s, 20.0 minutes
    * - whole CI on 8 cores
      - 2210 s, 36.8 minutes
      - 1369 s, 22.8 minutes
      - 1523 s, 25.4 minutes
+     - 1870 s, 31.2 minutes; 1879 s, 31.3 minutes
    * - CPU-minutes of CI before signoff (tests, ``make ramp``, ``make design``)
      - not measured
      - 45.0
      - 55.5
+     - 65.1 and 66.5
    * - signoff on 2 cores, estimate
      - about 105 minutes
      - about 53 minutes
      - about 55 minutes
+     - about 55 and 68 minutes
    * - whole CI on 2 cores, estimate
      - past 2 hours
      - about 75 minutes
      - about 85 minutes
+     - about 88 and 101 minutes
 
-The 2-core estimates divide the CPU-minutes by two, which holds because the 138 runs are independent and the longest took 155 s (184 s at b89cab4), and add the rest of CI at its CPU-minutes over two.
-CI on 8 cores ends well within its 60 minutes. A whole signoff on the schematic is 109 CPU-minutes against the aim of 80 CPU-minutes for a signoff that also holds the extracted netlist, its fault copies' builds and their extractions, so CI on 2 cores would still take longer than 60 minutes (``bohtap:runs:budget`` in ``signoff/pending``).
+The 2-core estimates divide the CPU-minutes by two, which holds because the 138 runs are independent and the longest took 155 s (184 s at b89cab4, 160 and 190 s at e1bd5db and 0162467), and add the rest of CI at its CPU-minutes over two.
+CI on 8 cores ends well within its 60 minutes. A whole signoff on the schematic is 108 to 133 CPU-minutes in the two latest runs against the aim of 80 CPU-minutes for a signoff that also holds the extracted netlist, its fault copies' builds and their extractions, so CI on 2 cores would still take longer than 60 minutes (``bohtap:runs:budget`` in ``signoff/pending``).
 No row, corner or sample was dropped. The extracted ``static`` and ``settle`` are timed once the layout of dac8 exists, before ``parasitics = "rc"`` is set for the whole.
 
 Outside signoff, CI runs ``make ramp`` before ``make design``, six runs of the ``iref`` deck, one a corner, about 17 CPU-minutes with the 2 ns step (5 before), and the sizer's own run stays near 20 CPU-minutes.

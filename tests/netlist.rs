@@ -279,7 +279,9 @@ fn decoder_levels(text: &str, code: usize) -> std::collections::HashMap<String, 
                 .map(|n| map.get(n).cloned().unwrap_or(format!("{path}{n}")))
                 .collect();
             match cell.as_str() {
-                "inv" | "inv2" | "inv_ref" => gates.push((cell, vec![nets[0].clone()], nets[1].clone())),
+                "inv" | "inv2" | "inv_ref" => {
+                    gates.push((cell, vec![nets[0].clone()], nets[1].clone()))
+                }
                 "nand2" | "nor2" => gates.push((cell, nets[..2].to_vec(), nets[2].clone())),
                 _ => {
                     let (ports, _) = &cells[&cell];

@@ -283,33 +283,29 @@ fn gate_cell(row: &Row) -> Result<Cell, Error> {
     })
 }
 
-/// Inverter on VDD.
-pub fn inv(_kit: Kit) -> Result<Cell, Error> {
+/// An inverter on VDD at `strength` times the unit widths.
+fn inverter(cell: &'static str, strength: i32) -> Result<Cell, Error> {
     use Diffusion::*;
     gate_cell(&Row {
-        cell: "inv",
+        cell,
         ports: &["IN", "OUT", "VDD", "VSS"],
         gates: &["IN"],
         nmos: &[Rail, Out],
         pmos: &[Rail, Out],
-        n_width: N_UNIT,
-        p_width: P_UNIT,
+        n_width: strength * N_UNIT,
+        p_width: strength * P_UNIT,
     })
+}
+
+/// Inverter on VDD.
+pub fn inv(_kit: Kit) -> Result<Cell, Error> {
+    inverter("inv", 1)
 }
 
 /// Inverter on VDD at twice the widths of `inv`, the most the row's room holds: the gate drive
 /// GN of a decoder slice, which loads it with the gates of the switches.
 pub fn inv2(_kit: Kit) -> Result<Cell, Error> {
-    use Diffusion::*;
-    gate_cell(&Row {
-        cell: "inv2",
-        ports: &["IN", "OUT", "VDD", "VSS"],
-        gates: &["IN"],
-        nmos: &[Rail, Out],
-        pmos: &[Rail, Out],
-        n_width: 2 * N_UNIT,
-        p_width: 2 * P_UNIT,
-    })
+    inverter("inv2", 2)
 }
 
 /// Two-input NAND on VDD; the series NMOS are twice as wide.
