@@ -276,6 +276,36 @@ So each slice now drives GN with ``inv2``, an inverter at twice the widths of ``
 It is drawn in the same row plan, so ``dec_slice`` keeps its footprint, and ``inv2`` is in signoff's library, clean in DRC, LVS and extraction.
 In the signoff run of the clean-clone CI run at commit e1bd5db, ``settle`` and ``settle_vrefl`` read the times of the last column at every corner, to the printed digits, and no other row's figure moved except the VREF current, which fell (The VREF current).
 
+The VREF current of the same netlists was run the same way, ``tb/iref.sp`` with each corner's header (a scratch run of the ``inv2`` netlist at ``ss_cold`` read 121.151 µA, as signoff does):
+
+.. list-table:: iref_max_ua, µA
+   :header-rows: 1
+
+   * - corner
+     - before predecoding, scratch run of 2026-12-26
+     - predecoded, ``inv2`` to GN, signoff at e1bd5db
+   * - ``tt``
+     - 90.48
+     - 90.59
+   * - ``ss_cold``
+     - 131.40
+     - 121.15
+   * - ``ss_cold_rc``
+     - 120.01
+     - 108.35
+   * - ``ss_hot``
+     - 72.59
+     - 72.59
+   * - ``ff_cold``
+     - 104.17
+     - 104.39
+   * - ``ff_hot_lv``
+     - 81.07
+     - 81.07
+
+The row's worst falls by 10.2 µA. At ``tt`` and ``ff_cold`` the current rises by 0.11 and 0.23 µA, 0.1 and 0.2 %, where it stays 59 and 46 µA under the limit; those two corner figures are worse, and the row's figure is not.
+Noise was not run on the netlist before predecoding of this design; on the design with R_C = 942.3 Ω predecoding left it unchanged (the table above).
+
 Figures against the predictions
 -------------------------------
 

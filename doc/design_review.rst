@@ -185,7 +185,7 @@ The ramps of ``iref`` were then found to step too coarsely (VC1), and the design
      - high
      - ``static``, ``carry`` and ``settle`` run with KLU, ``static`` and ``carry`` save OUT alone, and both decoders are predecoded (208 transistors each instead of 304). No row, corner or sample is dropped. CI stays within 60 minutes on 8 cores, and a whole signoff with the extracted netlist, the fault builds and their extractions aims at 80 CPU-minutes. The extracted ``static`` and ``settle`` are timed before ``rc`` is set everywhere.
      - The count and time in each closing note and in Run count and time of Benches of dac8; ``klu_decks_agree_with_the_sparse_solver`` in ``tests/measure.rs`` for OUT before and after KLU.
-     - open: the clean-clone CI run at commit 138e075 made the same 138 runs in 104 CPU-minutes, where the run at a86fd28 took 207, and CI took 22.8 minutes on 8 cores (36.8 before). The 2 ns step of VC1 raised it to 109 CPU-minutes at b89cab4 (25.4 minutes of CI). That is still past 80 CPU-minutes before any extraction, and about 75 minutes of CI on 2 cores. The Monte Carlo samples of ``static`` are 61 of the 104 CPU-minutes. The predecoded slice first settled up to 0.06 ns slower than the old decoder at the cold slow corners; with ``inv2`` driving GN it settles 0.11 to 0.17 ns faster at every corner, and no figure of a corner is worse than before predecoding; the Monte Carlo samples of the two netlists are different draws and are compared by their spread (GN drive of the slice and Predecoded decoders in Benches of dac8). Fewer points a code in ``static`` were tried and not taken, because the fallbacks to gmin stepping that they cause at other corners and in mismatch runs cost more than they save (Fewer points a code). The clean-clone CI runs at commits e1bd5db and 0162467, the same runs on the same netlist, took 108.0 and 132.6 CPU-minutes of signoff and 31.2 and 31.3 minutes of CI on 8 cores, about 88 and 101 minutes on 2, so the spread of the shared machine is as large as the distance to the aim. Nothing is extracted yet (``bohtap:runs:budget`` in ``signoff/pending``).
+     - open: the clean-clone CI run at commit 138e075 made the same 138 runs in 104 CPU-minutes, where the run at a86fd28 took 207, and CI took 22.8 minutes on 8 cores (36.8 before). The 2 ns step of VC1 raised it to 109 CPU-minutes at b89cab4 (25.4 minutes of CI). That is still past 80 CPU-minutes before any extraction, and about 75 minutes of CI on 2 cores. The Monte Carlo samples of ``static`` are 61 of the 104 CPU-minutes. The predecoded slice first settled up to 0.06 ns slower than the old decoder at the cold slow corners; with ``inv2`` driving GN it settles 0.11 to 0.17 ns faster at every corner. No row's figure is worse than before predecoding: the static and fault figures are unchanged, and the VREF current's worst falls from 131.4 to 121.2 µA, though at ``tt`` and ``ff_cold`` it rises by 0.11 and 0.23 µA. The Monte Carlo samples of the two netlists are different draws and are compared by their spread (GN drive of the slice and Predecoded decoders in Benches of dac8). Fewer points a code in ``static`` were tried and not taken, because the fallbacks to gmin stepping that they cause at other corners and in mismatch runs cost more than they save (Fewer points a code). The clean-clone CI runs at commits e1bd5db and 0162467, the same runs on the same netlist, took 108.0 and 132.6 CPU-minutes of signoff and 31.2 and 31.3 minutes of CI on 8 cores, about 88 and 101 minutes on 2, so the spread of the shared machine is as large as the distance to the aim. Nothing is extracted yet (``bohtap:runs:budget`` in ``signoff/pending``).
    * - VC1
      - The ramps of ``iref`` stepped at ngspice's own limit of 10 ns. The load's current peak as the switches close lasts some tens of nanoseconds, so at ``ss_cold`` the bench read 122.3 µA where runs at a limit of 2, 1 and 0.5 ns read 137.9, 138.0 and 138.0 µA. The sizer's 15 % margin held on a figure 11 % low.
      - high
