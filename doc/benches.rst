@@ -274,7 +274,7 @@ Against the netlist before predecoding at those four corners, a skewed pair (the
 Slices with only a weaker GN pull-down (NMOS 0.5 or 0.3 µm, for a longer overlap of the old and new taps) ranged from 0.019 ns slower to 0.034 ns faster at the two cold slow corners, so the overlap alone does not account for the loss.
 So each slice now drives GN with ``inv2``, an inverter at twice the widths of ``inv``, the most the gate row holds (commit e1bd5db).
 It is drawn in the same row plan, so ``dec_slice`` keeps its footprint, and ``inv2`` is in signoff's library, clean in DRC, LVS and extraction.
-In the signoff run of the clean-clone CI run at commit e1bd5db, ``settle`` and ``settle_vrefl`` read the times of the last column at every corner, to the printed digits, and no other row's figure moved except the VREF current, which fell (The VREF current).
+In the signoff run of the clean-clone CI run at commit e1bd5db, ``settle`` and ``settle_vrefl`` read the times of the last column at every corner, to the printed digits, and no other row's figure moved except the VREF current, whose worst fell from 127.0 to 121.2 µA while ``tt`` and ``ff_cold`` rose by 0.13 and 0.23 µA against the run at commit b89cab4 (The VREF current).
 
 The VREF current of the same netlists was run the same way, ``tb/iref.sp`` with each corner's header (a scratch run of the ``inv2`` netlist at ``ss_cold`` read 121.151 µA, as signoff does):
 
@@ -488,7 +488,7 @@ The sizer carries both terms as measured (see The coarse unit and the VREF curre
      - 64.3
 
 With R_C = 1071.9 Ω the worst is 121.2 µA at ``ss_cold``, 19.2 % below the limit of 150 µA and inside the sizer's bound of 127.5 µA.
-On the netlist of commit b89cab4, with ``inv`` driving GN, the same run read 127.0 µA there and 114.5 µA at ``ss_cold_rc``. The larger driver lowers the load's term at the cold slow corners by about 6 µA and moves the other corners by at most 0.2 µA.
+On the netlist of commit b89cab4, with ``inv`` driving GN, the same run read 127.0 µA there and 114.5 µA at ``ss_cold_rc``. The larger driver lowers the load's term at the cold slow corners by about 6 µA, raises ``tt`` and ``ff_cold`` by 0.13 and 0.23 µA, and moves ``ss_hot`` and ``ff_hot_lv`` by less than 0.01 µA.
 
 Time step of the ramps
 ~~~~~~~~~~~~~~~~~~~~~~
