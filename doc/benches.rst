@@ -488,6 +488,7 @@ The sizer carries both terms as measured (see The coarse unit and the VREF curre
      - 64.3
 
 With R_C = 1071.9 Ω the worst is 121.2 µA at ``ss_cold``, 19.2 % below the limit of 150 µA and inside the sizer's bound of 127.5 µA.
+These figures hold for VDD ramping from 0 V in 10 µs. A faster ramp closes the switches faster and draws more, and a 1 µs ramp fails the limit at ``ss_cold``, ``ss_cold_rc`` and ``ff_cold``.
 On the netlist of commit b89cab4, with ``inv`` driving GN, the same run read 127.0 µA there and 114.5 µA at ``ss_cold_rc``. The larger driver lowers the load's term at the cold slow corners by about 6 µA, raises ``tt`` and ``ff_cold`` by 0.13 and 0.23 µA, and moves ``ss_hot`` and ``ff_hot_lv`` by less than 0.01 µA.
 
 Time step of the ramps

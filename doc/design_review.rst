@@ -191,10 +191,16 @@ The ramps of ``iref`` were then found to step too coarsely (VC1), and the design
      - high
      - Both ``tran`` lines of ``tb/iref.sp`` step at most 2 ns, 0.12 % under the figure at 0.5 ns, for about 11 more CPU-minutes a signoff. The ramp terms were measured again, the coarse unit search was extended from 7.5 to 9.5 um, and the design was re-sized until it gave back itself: R_C = 1071.9 Ω on an 8 um unit.
      - The step table in The VREF current of Benches of dac8 (signoff's run folders of the CI run at commit 92c84e5, run again at each limit); ``iref`` at every corner on the re-sized design.
-     - closed on the schematic: ``iref`` reads 127.0 µA at ``ss_cold`` and at most that at every other corner, inside the sizer's bound of 127.5 µA, in the signoff run of the clean-clone CI run at commit b89cab4, and ``make design`` gives the committed design back from the terms of its own netlist. With ``inv2`` driving GN it reads 121.2 µA there, and ``make design`` again gives the same design back (clean-clone CI run at commit e1bd5db).
+     - closed on the schematic: ``iref``, with VDD ramped from 0 V in 10 µs, reads 127.0 µA at ``ss_cold`` and at most that at every other corner, inside the sizer's bound of 127.5 µA, in the signoff run of the clean-clone CI run at commit b89cab4, and ``make design`` gives the committed design back from the terms of its own netlist. With ``inv2`` driving GN it reads 121.2 µA there, and ``make design`` again gives the same design back (clean-clone CI run at commit e1bd5db).
    * - VC2
      - With VREF present and VDD at 0 V, OUT floats, and ``iref`` starts each ramp at the balance of leakage (0.83 V at ``ss_cold``), which OUT reaches only slowly at the cold corners. From a discharged load the VDD ramp at code 255 draws 195.4 µA at ``ss_cold`` and 180.3 µA at ``ss_cold_rc``, past the limit of 150 µA (190.7 and 174.7 µA once ``inv2`` drives GN).
      - high
      - None yet. Holding every switch open until VDD is up only moves the load's charge into a code step at full VDD, which draws 517 µA at ``ss_cold`` (528 µA with ``inv2``), so the fix must limit the current of the load's first charge or keep OUT from floating low while VREF is present. That design is not started.
      - ``make iref-start`` (``tb/iref_start.sp`` from the balance, 0 V and VREF, with the code step 0 to 255 for scale; ``tests/agreement/test_iref_start.py``).
      - open: the run of 2026-12-26 04:28 UTC on the netlist of commit b89cab4, and the run that ended at 06:37 UTC on the netlist of commit e1bd5db (Benches of dac8, Start of the load); ``bohtap:iref:discharged_load`` in ``signoff/pending``.
+   * - VC3
+     - Claims of the VREF current row named no VDD ramp, though the figure holds only for the bench's 10 µs ramp.
+     - low
+     - Each statement of the figure names that ramp.
+     - The VREF current in Benches of dac8.
+     - closed

@@ -41,7 +41,7 @@ Each figure is predicted at each corner of the specification and held to the lim
 The search is greedy, so a smaller design that needs two switches widened at once can be missed.
 The network has no wiring capacitance or resistance, no decoder delay and no charge injection, and it reads the off current of a select switch about 8 % low (see Select leakage).
 Its VREF current during the supply ramps rests on terms measured on one design, which a re-sized design moves by a few µA (see The coarse unit and the VREF current).
-Those terms start the load at the balance of leakage, as the ``iref`` bench does. From a discharged load the current at the cold slow corners is past the limit, and the sizer does not hold it (Start of the load in Benches of dac8).
+Those terms come from the 10 µs VDD ramps of the ``iref`` bench, so the sizer does not hold a faster ramp (The VREF current in Benches of dac8), and they start the load at the balance of leakage, as the bench does. From a discharged load the current at the cold slow corners is past the limit, and the sizer does not hold it (Start of the load in Benches of dac8).
 Signoff's benches on the netlist and on the extracted netlist are the measure of all of these.
 
 Result
